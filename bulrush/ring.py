@@ -1,0 +1,401 @@
+import importlib.util
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from bulrush import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = 7
+CODES = 1 << BITS
+TARGETS = {"3g0": 3.0e9, "4g0": 4.0e9}
+FINE = (0.3, 0.7)
+# the lock point lies within a band step below vdd/2, and vctrl's gain bends within 0.1 vdd,
+# so the points straddle it closely
+LOCK_POINTS = (0.42, 0.46, 0.5)
+PHASES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "nat")
+
+# band 0 frequency and period increase per code at tt, for the time step and the first run's length
+GUESS_BAND0_HZ = 5.7e9
+GUESS_UNIT = 0.0127
+
+HOLD = 60e-12
+EDGE = 15e-12
+SEL_AFTER_LAUNCH = 45e-12
+SETTLE_PERIODS = 1
+MEASURED_PERIODS = 2
+# T/50 at band 0; slower bands keep it, since their buffer edges stay as fast and a
+# step of T/50 there leaves the period wobbling by 1 %
+MAX_STEP = 3.5e-12
+LOAD_FINS = 4
+
+
+def project_junctions():
+    spec = importlib.util.spec_from_file_location("project_netlist", ROOT / "tools" / "netlist.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.junctions
+
+
+junctions = project_junctions()
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class TooShort(BenchError):
+    pass
+
+
+@dataclass
+class Environment:
+    folder: Path
+    vdd: float
+    corner: str = ""
+    cache: dict = field(default_factory=dict)
+    runs: int = 0
+
+    @classmethod
+    def from_signoff(cls, folder=None):
+        missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(key)]
+        if missing:
+            raise BenchError(f"not set: {', '.join(missing)}; run under signoff")
+        where = Path(folder) if folder else Path(os.environ["SIGNOFF_DIR"])
+        where.mkdir(parents=True, exist_ok=True)
+        return cls(where, float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", ""))
+
+    def deck_name(self, label):
+        self.runs += 1
+        return f"ring{self.runs:03d}_{label}"
+
+    def expected_period(self, code, vctrl):
+        """From the nearest measured point, scaled by the code, and whether that point had this vctrl."""
+        if not self.cache:
+            return None, False
+        nearest = min(self.cache, key=lambda key: (abs(key[1] - vctrl), abs(key[0] - code)))
+        return guess_period(code) / guess_period(nearest[0]) / self.cache[nearest], abs(nearest[1] - vctrl) < 1e-6
+
+
+def code_bits(code):
+    if int(code) != code or not 0 <= int(code) < CODES:
+        raise ValueError(f"band code {code} is outside 0..{CODES - 1}")
+    return [(int(code) >> bit) & 1 for bit in range(BITS)]
+
+
+def guess_period(code):
+    return (1 + GUESS_UNIT * code) / GUESS_BAND0_HZ
+
+
+# ring runs
+
+def load_lines():
+    """Every phase drives a 4-fin inverter, the size of the flops and gates that take the phases."""
+    areas = junctions(LOAD_FINS)
+    lines = []
+    for phase in PHASES:
+        lines.append(f"nlp_{phase} l_{phase} {phase} vl vl pmos_lvt nfin={LOAD_FINS} l=20n {areas}")
+        lines.append(f"nln_{phase} l_{phase} {phase} 0 0 nmos_lvt nfin={LOAD_FINS} l=20n {areas}")
+    return lines
+
+
+def ring_deck(code, vctrl, vdd, data_file, period, step):
+    """The ring held with sel high on a low refp, launched by a rising refp, then running free."""
+    launch = HOLD
+    release = launch + SEL_AFTER_LAUNCH
+    stop = launch + (SETTLE_PERIODS + MEASURED_PERIODS + 0.3) * period
+    nets = ["vr", "vl", "vctrl", "sel", "sel_s", "refp", "refp_s", "refn", "refn_s", *PHASES,
+            *(f"band{bit}" for bit in range(BITS)), *(f"band{bit}_s" for bit in range(BITS)),
+            *(f"l_{phase}" for phase in PHASES)]
+    lines = [
+        f"ring bench: band {code}, vctrl {vctrl:.4f} V",
+        spice.header().rstrip(),
+        f'.include "{ROOT / "netlist" / "bc_ring.sp"}"',
+        "vring vr 0 {vdd}",
+        "vload vl 0 {vdd}",
+        f"vvctrl vctrl 0 {vctrl:.6g}",
+    ]
+    for bit, level in enumerate(code_bits(code)):
+        lines += [f"vband{bit} band{bit}_s 0 {level * vdd:.6g}", f"rband{bit} band{bit}_s band{bit} 1k"]
+    lines += [
+        f"vsel sel_s 0 pwl(0 {vdd:.6g} {release:.6g} {vdd:.6g} {release + EDGE:.6g} 0)",
+        "rsel sel_s sel 1k",
+        f"vrefp refp_s 0 pwl(0 0 {launch - EDGE / 2:.6g} 0 {launch + EDGE / 2:.6g} {vdd:.6g})",
+        "rrefp refp_s refp 1k",
+        f"vrefn refn_s 0 pwl(0 {vdd:.6g} {launch - EDGE / 2:.6g} {vdd:.6g} {launch + EDGE / 2:.6g} 0)",
+        "rrefn refn_s refn 1k",
+        "xring vr 0 vctrl " + " ".join(f"band{bit}" for bit in range(BITS)) + " sel refp refn " + " ".join(PHASES) + " bc_ring",
+        *load_lines(),
+        *(f"cw_{net} {net} 0 {{cwire}}" for net in nets),
+        ".options method=trap noopiter",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f"wrdata {data_file} v(p0) v(n3) i(vring)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", launch
+
+
+def period_of(time, p0, n3, vdd, launch):
+    """Mean period after the settling periods, and the window it was taken over."""
+    level = vdd / 2
+    rises = measure.crossings(time, p0, level, "rise")
+    edges = np.concatenate([rises, measure.crossings(time, p0, level, "fall"),
+                            measure.crossings(time, n3, level, "rise"), measure.crossings(time, n3, level, "fall")])
+    if np.any(edges < launch - EDGE):
+        raise BenchError(f"the ring moved at {edges.min() * 1e12:.1f} ps while sel held it on a low refp")
+    if rises.size == 0:
+        raise TooShort("no rising p0 edge")
+    if rises.size > 1 and rises[0] - launch > 0.5 * (rises[1] - rises[0]):
+        raise BenchError(f"the first p0 edge came {(rises[0] - launch) * 1e12:.1f} ps after the rising refp")
+    needed = SETTLE_PERIODS + MEASURED_PERIODS + 1
+    if rises.size < needed:
+        raise TooShort(f"{rises.size} rising p0 edges, {needed} needed")
+    counted = rises[SETTLE_PERIODS:needed]
+    periods = np.diff(counted)
+    if np.ptp(periods) > 0.02 * np.mean(periods):
+        raise BenchError(f"periods spread by {np.ptp(periods) / np.mean(periods) * 100:.2f} %: the ring has not settled")
+    return float(np.mean(periods)), (counted[0], counted[-1])
+
+
+def run_once(code, vctrl, env, period, step):
+    name = env.deck_name(f"b{code:03d}_v{round(vctrl * 1000):03d}")
+    data_file = f"{name}.txt"
+    deck, launch = ring_deck(code, vctrl, env.vdd, data_file, period, step)
+    spice.run(deck, env.folder, name)
+    data = spice.read_wrdata(env.folder / data_file)
+    for column in ("time", "v(p0)", "v(n3)", "i(vring)"):
+        if column not in data:
+            raise BenchError(f"{data_file}: no column {column}")
+    return data, launch
+
+
+def simulate(code, vctrl, env, power=False):
+    """Frequency in Hz of one code at one vctrl, and the ring's supply power in W when asked."""
+    expected, same_vctrl = env.expected_period(code, vctrl)
+    period = expected * (1.05 if same_vctrl else 1.2) if expected else guess_period(code) * 1.6
+    step = MAX_STEP
+    for attempt in range(3):
+        try:
+            data, launch = run_once(code, vctrl, env, period, step)
+            measured, (start, stop) = period_of(data["time"], data["v(p0)"], data["v(n3)"], env.vdd, launch)
+            break
+        except TooShort:
+            if attempt == 2:
+                raise
+            period *= 1.6
+        except spice.SimulationError as error:
+            # BSIM-CMG can fail to converge on a large step at a fast edge: one retry at half the step
+            if attempt == 2 or "Timestep too small" not in str(error):
+                raise
+            step /= 2
+    env.cache.setdefault((int(code), round(float(vctrl), 6)), 1 / measured)
+    if not power:
+        return 1 / measured, None
+    time = data["time"]
+    window = (time >= start) & (time <= stop)
+    current = -np.trapezoid(data["i(vring)"][window], time[window]) / (time[window][-1] - time[window][0])
+    return 1 / measured, current * env.vdd
+
+
+def frequency(codes, vctrl_values, env):
+    """Ring frequency in Hz for every code (rows) and vctrl (columns), one short run each."""
+    table = np.zeros((len(codes), len(vctrl_values)))
+    for row, code in enumerate(codes):
+        for column, vctrl in enumerate(vctrl_values):
+            key = (int(code), round(float(vctrl), 6))
+            if key not in env.cache:
+                simulate(int(code), float(vctrl), env)
+            table[row, column] = env.cache[key]
+    return table
+
+
+def search_band(target_hz, env, vctrl=None):
+    """The on-chip BAND search at vmid: from the MSB, keep a bit while the ring is still at or above the target."""
+    level = env.vdd / 2 if vctrl is None else vctrl
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        if frequency([trial], [level], env)[0, 0] >= target_hz:
+            code = trial
+    return code
+
+
+# band arithmetic
+
+def fit_codes():
+    return [0, *(1 << bit for bit in range(BITS)), CODES - 1]
+
+
+def fit_bands(codes, frequencies):
+    """Period as a + L + q L^2 with L = sum b_i c_i, exact through code 0, each single bit and all ones.
+
+    The bits alone (q = 0) would put all of the ring's curvature, the delay per unit load falling as
+    the load grows, into the steps at the major carries.
+    """
+    values = np.asarray(frequencies, dtype=float)
+    if list(codes) != fit_codes():
+        raise ValueError(f"the fit needs codes {fit_codes()}, not {list(codes)}")
+    if values.shape != (len(codes),) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"frequencies must be {len(codes)} positive finite values: {values}")
+    periods = 1 / values
+    a = periods[0]
+    single = periods[1:-1] - a
+    whole = periods[-1] - a
+    if np.any(single <= 0) or whole <= 0:
+        raise ValueError("a band bit does not lower the frequency")
+
+    def bits_at(curvature):
+        if curvature == 0:
+            return single
+        return (np.sqrt(1 + 4 * curvature * single) - 1) / (2 * curvature)
+
+    def excess(curvature):
+        total = bits_at(curvature).sum()
+        return total + curvature * total ** 2 - whole
+
+    low, high = -0.2499 / single.max(), 10 / whole
+    if excess(low) * excess(high) > 0:
+        raise ValueError("all ones lies outside any curvature the fit can take")
+    for _ in range(200):
+        middle = (low + high) / 2
+        if excess(low) * excess(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    curvature = (low + high) / 2
+    return float(a), bits_at(curvature), float(curvature)
+
+
+def fitted(a, b, curvature, codes=None):
+    codes = range(CODES) if codes is None else codes
+    weights = np.asarray(b, dtype=float)
+    if weights.shape != (BITS,):
+        raise ValueError(f"{weights.size} bit weights, {BITS} needed")
+    load = np.array([np.dot(weights, code_bits(code)) for code in codes])
+    return 1 / (a + load + curvature * load ** 2)
+
+
+def step_max_pct(frequencies):
+    """Largest step between adjacent codes in % of the lower frequency, and the code below it."""
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("at least two positive frequencies needed")
+    steps = np.abs(values[1:] - values[:-1]) / np.minimum(values[1:], values[:-1]) * 100
+    worst = int(np.argmax(steps))
+    return float(steps[worst]), worst
+
+
+def margin_pct(target, low, high):
+    """How far the target sits inside [low, high], in % of the target; negative outside."""
+    if not (target > 0 and np.isfinite(low) and np.isfinite(high)):
+        raise ValueError(f"target {target}, band edges {low} and {high}")
+    if low > high:
+        raise ValueError(f"band edge at 0.3 vdd ({low:.6g}) above the one at 0.7 vdd ({high:.6g})")
+    return min(target - low, high - target) / target * 100
+
+
+def cover_pct(target, edges):
+    """Best pair of adjacent codes by the smaller of their two margins; edges maps code to (f at 0.3 vdd, f at 0.7 vdd)."""
+    pairs = [(code, code + 1) for code in sorted(edges) if code + 1 in edges]
+    if not pairs:
+        raise ValueError("no two adjacent codes among the band edges")
+    best = None
+    for pair in pairs:
+        value = min(margin_pct(target, *edges[code]) for code in pair)
+        if best is None or value > best[0]:
+            best = (value, pair)
+    return best
+
+
+def lock_point(vctrl_values, frequencies, target, vdd):
+    """vctrl where a quadratic through the points reaches the target, and (1/f) df/dvctrl there."""
+    volts = np.asarray(vctrl_values, dtype=float)
+    values = np.asarray(frequencies, dtype=float)
+    if volts.ndim != 1 or volts.shape != values.shape or volts.size < 3:
+        raise ValueError("at least three vctrl points with one frequency each")
+    order = np.argsort(volts)
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values[order]) <= 0):
+        raise ValueError(f"frequency does not rise with vctrl: {values}")
+    centre = vdd / 2
+    curve = np.polyfit(volts - centre, values, 2)
+    roots = np.roots(curve - np.array([0, 0, target]))
+    real = roots[np.abs(roots.imag) < 1e-9 * np.abs(roots).max()].real + centre
+    inside = real[(real >= volts.min()) & (real <= volts.max())]
+    if inside.size != 1:
+        raise ValueError(f"the band does not reach {target:.4g} Hz once between {volts.min():.3f} and {volts.max():.3f} V")
+    lock = float(inside[0])
+    slope = np.polyval(np.polyder(curve), lock - centre)
+    return lock, float(slope / target)
+
+
+# bench
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main():
+    env = Environment.from_signoff()
+    vdd = env.vdd
+    fine = [level * vdd for level in FINE]
+    middle = vdd / 2
+
+    codes = fit_codes()
+    measured = frequency(codes, [middle, fine[0], fine[1]], env)
+    fits = {}
+    for column, name in enumerate(("middle", "low", "high")):
+        fits[name] = fitted(*fit_bands(codes, measured[:, column]))
+    step, below = step_max_pct(fits["middle"])
+    print("the largest band step comes from the fit at vdd/2 through code 0, each single bit and all ones", flush=True)
+    report("band_step_max_pct", step)
+    report("band_step_max_code", below)
+    report("fmax_ghz", measured[0, 0] / 1e9)
+    report("fmin_ghz", measured[-1, 0] / 1e9)
+
+    worst_fit = 0.0
+    for tag, target in TARGETS.items():
+        pair = cover_pct(target, {code: (fits["low"][code], fits["high"][code]) for code in range(CODES)})[1]
+        around = [code for code in range(pair[0] - 2, pair[1] + 3) if 0 <= code < CODES]
+        table = frequency(around, fine, env)
+        edges = {code: tuple(table[row]) for row, code in enumerate(around)}
+        predicted = np.array([[fits["low"][code], fits["high"][code]] for code in around])
+        worst_fit = max(worst_fit, float(np.max(np.abs(predicted / table - 1)) * 100))
+        cover, held_by = cover_pct(target, edges)
+        report(f"cover_{tag}_pct", cover)
+        report(f"cover_{tag}_pair", held_by[0])
+
+        band = search_band(target, env)
+        report(f"band_{tag}", band)
+        points = [level * vdd for level in LOCK_POINTS]
+        curve = frequency([band], points, env)[0]
+        try:
+            vlock, kvco = lock_point(points, curve, target, vdd)
+        except ValueError as error:
+            raise BenchError(f"band {band} has no lock point for {target / 1e9:.1f} GHz: {error}") from None
+        neighbour = band + 1 if band < CODES - 1 else band - 1
+        band_step = abs(fits["middle"][band] - fits["middle"][neighbour])
+        report(f"vlock_{tag}_v", vlock)
+        report(f"kvco_{tag}_per_v", kvco)
+        fine_range = frequency([band], fine, env)[0]
+        report(f"fine_steps_{tag}", (fine_range[1] - fine_range[0]) / band_step)
+        if tag == "4g0":
+            locked, power = simulate(band, vlock, env, power=True)
+            report("f_lock_4g0_ghz", locked / 1e9)
+            report("power_4g0_mw", power * 1e3)
+    report("fit_error_pct", worst_fit)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SimulationError, ValueError, FileNotFoundError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
