@@ -2,19 +2,22 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist loop plots unit test clean
+.PHONY: all netlist ring loop plots unit test clean
 
-all: netlist loop plots
+all: netlist ring loop plots
 
 netlist: $(NETLISTS)
 
 build/cells/%.spice: cells/%.sch tools/netlist.py xschemrc $(wildcard cells/sym/*.sym)
 	$(PYTHON) tools/netlist.py $*
 
+ring: netlist
+	signoff sim signoff/bulrush.toml ring --corner tt
+
 loop: netlist
 	signoff sim signoff/bulrush.toml loop --corner tt
 
-plots: netlist
+plots:
 	$(PYTHON) tools/plots.py
 
 unit:

@@ -1,11 +1,11 @@
 charge pump bench: currents, matching, leakage and ripple
 
-* The supply ramps and every transient starts from zero (uic): the operating point of the two
-* pumps does not converge at ff, -40 C, while a ramp starts them every time.
+* Every run starts from zero (uic) on a supply ramp, and each held state is a run of its own.
+* The operating point does not converge at ff, -40 C, and a switch change at 0.1 ns steps can
+* stall the time step, while a ramp into a static state runs at every corner.
 vdd vdd 0 pwl(0 0 5n {vdd})
 
-* pump held at 0.3, 0.5 and 0.7 vdd; each state is a run of its own from a supply ramp,
-* because a switch change at 0.1 ns steps stalls the time step in the bias and pump models
+* pump held at 0.3, 0.5 and 0.7 vdd
 xbias_dc vdd 0 icp_dc ibias_dc vmid_dc bc_bias
 nload_dc ibias_dc ibias_dc vdd vdd pmos_lvt nfin=8 l=20n
 xcp_dc vdd 0 up_dc upb_dc dn_dc dnb_dc icp_dc en_dc cp_dc bc_cp

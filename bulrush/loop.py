@@ -58,6 +58,7 @@ class Setting:
     fit: tuple
     kvco: float
     tref: float = 5e-12
+    load_factor: float = 1.0
     notes: list = field(default_factory=list)
 
 
@@ -72,7 +73,7 @@ def includes(*names):
 def reference_pwl(vdd, cycles, step_cycle=None, step=0.0, edge=40e-12):
     """ref_in: rising edges at FIRST_EDGE + k T_REF, later by step from step_cycle on."""
     points = [(0.0, 0.0)]
-    for k in range(cycles + 2):
+    for k in range(int(np.ceil(cycles)) + 2):
         shift = step if step_cycle is not None and k >= step_cycle else 0.0
         rise = FIRST_EDGE + k * T_REF + shift
         fall = rise + T_REF / 2
@@ -312,16 +313,39 @@ def behaviour_frequencies(fit, points):
     return [fnom * (1 + kv1 * (v - vfit) + kv2 * (v - vfit) ** 2) for v in points]
 
 
+def loaded_frequency(corner, setting):
+    """Free-running frequency of the ring in the whole loop, with every block's load on its phases."""
+    spice.run(transistor_deck(corner, setting, 0.55, "loaded.txt v(xmdll.p0)"), corner.folder, "loaded")
+    data = spice.read_wrdata(corner.folder / "loaded.txt")
+    rises = measure.crossings(data["time"], data["v(xmdll.p0)"], corner.vdd / 2, "rise")
+    launch = FIRST_EDGE + T_REF
+    free = rises[(rises > launch + 2 / F_OUT)]
+    if len(free) < 6:
+        raise spice.SimulationError(f"the loaded ring gave {len(free)} free-running edges after the launch")
+    return 1 / float(np.mean(np.diff(free)))
+
+
 def choose_setting(corner):
-    """Band as the on-chip search reaches it, the ring's lock point, and the behavioural fit."""
+    """Band as the on-chip search reaches it on the loaded ring, its lock point, and the behavioural fit.
+
+    The ring bench loads each phase with one small inverter. In the loop the phases carry the select
+    generator, divider, DCC and trim detector, which slow the ring, so the search target for the ring
+    bench's ring is scaled by the loaded ring's frequency, measured once in the whole loop.
+    """
     environment = ring.Environment.from_signoff(corner.folder / "ring")
-    band = ring.search_band(F_OUT, environment)
     points = np.array(ring.LOCK_POINTS) * corner.vdd
+    band = ring.search_band(F_OUT, environment)
     curve = ring.frequency([band], points, environment)[0]
     vlock, kvco = ring.lock_point(points, curve, F_OUT, corner.vdd)
+    load_factor = loaded_frequency(corner, Setting(band, TRIM_MID, vlock, None, kvco)) / F_OUT
+    target = F_OUT / load_factor
+    band = ring.search_band(target, environment)
+    curve = ring.frequency([band], points, environment)[0]
+    vlock, kvco = ring.lock_point(points, curve, target, corner.vdd)
     setting = Setting(band, TRIM_MID, vlock, None, kvco)
+    setting.load_factor = load_factor
     fit_points = points[[0, len(points) // 2, -1]]
-    setting.fit, setting.tref = fit_behaviour(setting, fit_points, curve[[0, len(points) // 2, -1]], environment)
+    setting.fit, setting.tref = fit_behaviour(setting, fit_points, curve[[0, len(points) // 2, -1]] * load_factor, environment)
     return setting
 
 
@@ -416,6 +440,7 @@ def main(argv=None):
     print(f"band = {setting.band}")
     print(f"vlock_v = {setting.vlock:.4f}")
     print(f"kvco_per_v = {setting.kvco:.4f}")
+    print(f"ring_load_factor = {setting.load_factor:.4f}")
 
     setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting)
     print(f"trim = {setting.trim}")

@@ -1,0 +1,105 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, with its cause and the fix.
+
+Select window closed after the ring's own edge
+----------------------------------------------
+
+The settling run showed the first ring cycle after each injection 27 ps longer than the others, a
+sawtooth of that size in the output timing. The window closed on the falling p3, which is the same
+instant at which n3 rises at the mux input, and the select generator's delay kept the mux on the
+reference branch past it. The window now closes on the rising p2, 2T/8 after the injected edge plus the
+generator's delay. It still stays open beyond a natural edge 56 ps late (the largest residual of the
+band search) at 4.0 GHz.
+
+Behavioural ring lost its pulse
+-------------------------------
+
+The first behavioural ring ran its p and n chains as two free inverter chains joined only at the mux,
+an eight-stage ring whose duty cycle nothing held. After an injection the pulse narrowed until the ring
+stopped. Each n output is now the complement of its p stage, as the keepers make it in the transistor
+ring.
+
+Behavioural divider ignored its clock
+-------------------------------------
+
+XSPICE flip-flops default to output delays of 1 ns, so the behavioural divider toggled on every fourth
+edge. Every digital model in it now states its delays (1 ps).
+
+Whole-loop deck has no operating point
+--------------------------------------
+
+ngspice finds no DC operating point for the whole loop, and none for the divider or the kit flip-flops
+at -40 C: stack nodes between two off devices leave the matrix singular. The loop decks start from
+power-up with ``uic`` and a 0.5 ns supply ramp, which the bias start-up must survive anyway. Block
+benches use ``uic`` under reset or ``.options rshunt=1e10``.
+
+Whole-loop deck far slower than planned
+---------------------------------------
+
+The first cut has about 1,400 BSIM-CMG devices against the 350 planned, and the kit flip-flops bring
+about 530 extracted resistors each. The whole loop costs about 30 s of CPU per simulated ns with KLU
+and a 2.5 ps step on a loaded machine, so 40 reference cycles would take over an hour a corner. The
+divider was rebuilt from 178 to 86 devices with its own dynamic flops, and the transistor run is 12
+reference cycles until the other blocks follow.
+
+Settling deck aborted near reference edges
+------------------------------------------
+
+With a 5 ps maximum step the settling deck stopped with "timestep too small" 80 ps after each
+reference edge. Both loop decks use a 2.5 ps maximum step.
+
+Ring: disabled branches loaded the input
+----------------------------------------
+
+Each plain stage carries a disabled copy of the mux's reference branch, so every stage delays as the
+mux does. With the copy's gates on the stage input, the band curve bent by 4 % and lost range. The
+copy's gates are now tied as the mux's are while refp is low, which cut the curvature to 1.5 %.
+
+Ring: Kvco/f too high and S-shaped
+----------------------------------
+
+A large vctrl footer gave about 0.8 /V with a sharp S-shaped curve. The footer is now 15 fins at vdd in
+parallel with 24 fins on vctrl, which gives 0.55 /V at the 4.0 GHz lock point at tt.
+
+Ring: natural edge late and the top step too large
+--------------------------------------------------
+
+The nat replica's dummy load had two branches, which made nat 1.25 ps late; it now has one. The code-0
+step was 1.33 %; the bit capacitors were retuned from the fits to 1.295 %.
+
+Ring bench: step and period noise
+---------------------------------
+
+BSIM-CMG failed to converge on a large step at a fast edge, and a step that followed each code's period
+left 0.1 ps of noise on the LSB. The ring bench uses a fixed 3.5 ps maximum step and retries once at
+half the step.
+
+PFD replica too fast
+--------------------
+
+The first tau_win replica came out 19 ps fast, so it equalled the reset time instead of exceeding it by
+20 ps. The shared clear gate carried two flop loads and the replica's outputs were unloaded. One clear
+gate per flop, with the same loads copied into the replica, gives +19.4 ps at tt.
+
+Trim line: binary capacitors and kick-back
+------------------------------------------
+
+The 0.15 fF wire load on each plate net broke the binary ratios, so the line is built of equal unit
+cells. The step 31 to 32 was 1.76 ps because the rising node kicked the switch gates through their
+channels; local buffers sized to each bit's gates brought it to 0.69 ps.
+
+Divider: TSPC stopped and leaked
+--------------------------------
+
+The first TSPC stage never toggled, because its keepers were as strong as the evaluation stack; the
+master keeper is gone and the eval keeper is weaker. At ss and 125 C the master node of a stopped
+divider drifted 16 mV/ns; the reset state now drives every node while the clock is stopped, and a
+delayed-clock keeper holds eval.
+
+Kit-cell symbols netlisted as empty subcircuits
+-----------------------------------------------
+
+xschem wrote empty .subckt stubs for kit-cell symbols, which the netlister took for the cell's own
+ports. The symbols carry ``spice_primitive=true``.

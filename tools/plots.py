@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Plots of the typical-corner runs for the datasheet: tuning curves and the lock transient.
+
+Reads the folders that `signoff sim signoff/bulrush.toml ring --corner tt` and `... loop --corner tt`
+leave under build/signoff, and writes doc/tuning_tt.png and doc/lock_tt.png.
+"""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from bulrush import loop, measure, spice  # noqa: E402
+
+RUN = re.compile(r"ring\d+_b(\d+)_v(\d+)\.txt$")
+
+
+def only_folder(pattern):
+    found = sorted(ROOT.glob(pattern))
+    if len(found) != 1:
+        raise FileNotFoundError(f"{pattern}: {len(found)} folders, one expected; run `make` first")
+    return found[0]
+
+
+def tuning(folder):
+    """(code, vctrl) -> frequency from every ring run that the bench left."""
+    points = {}
+    for path in folder.glob("ring*_b*_v*.txt"):
+        match = RUN.search(path.name)
+        if not match:
+            continue
+        data = spice.read_wrdata(path)
+        rises = measure.crossings(data["time"], data["v(p0)"], 0.35, "rise")
+        if len(rises) < 3:
+            raise ValueError(f"{path}: fewer than three rising edges")
+        period = np.mean(np.diff(rises[1:]))
+        points[(int(match[1]), int(match[2]) / 1000)] = 1 / period
+    if not points:
+        raise FileNotFoundError(f"{folder}: no ring runs")
+    return points
+
+
+def plot_tuning(points, out):
+    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    codes = sorted({code for code, _ in points})
+    for code in codes:
+        curve = sorted((vctrl, frequency) for (c, vctrl), frequency in points.items() if c == code)
+        if len(curve) < 2:
+            continue
+        volts, values = zip(*curve)
+        axis.plot(volts, np.array(values) / 1e9, marker="o", markersize=3, linewidth=1, label=f"band {code}")
+    for target in (3.0, 4.0):
+        axis.axhline(target, color="grey", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("ring frequency (GHz)")
+    axis.set_title("Ring tuning at tt, 25 C (schematic, ring bench)", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+
+
+def plot_lock(folder, out):
+    vdd = 0.70
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.8), sharex=False)
+    for name, label in (("run_a.txt", "run a: behavioural ring and divider"), ("run_b.txt", "run b: all transistors")):
+        data = spice.read_wrdata(folder / name)
+        prefix = "xmdll." if name == "run_b.txt" else ""
+        cycles = loop.cycles_of(data["time"], data[f"v({prefix}refp)"], data[f"v({prefix}p0)"], data[f"v({prefix}nat)"], vdd)
+        upper.plot(np.arange(len(cycles.injected)), (cycles.natural - cycles.injected) * 1e12, marker="o", markersize=3, label=label)
+        lower.plot(data["time"] * 1e9, data[f"v({prefix}vctrl)"], linewidth=0.8, label=label)
+    upper.axhline(5, color="grey", linewidth=0.6, linestyle="--")
+    upper.axhline(-5, color="grey", linewidth=0.6, linestyle="--")
+    upper.set_xlabel("reference cycle after the launch")
+    upper.set_ylabel("natural - injected (ps)")
+    upper.legend(fontsize=7)
+    lower.set_xlabel("time (ns)")
+    lower.set_ylabel("vctrl (V)")
+    upper.set_title("Lock at tt, 4.0 GHz (schematic, loop bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+
+
+def main():
+    ring_folder = only_folder("build/signoff/bulrush.sim.ring/spec/ring/tt*")
+    loop_folder = only_folder("build/signoff/bulrush.sim.loop/spec/loop/tt*")
+    plot_tuning(tuning(ring_folder), ROOT / "doc" / "tuning_tt.png")
+    plot_lock(loop_folder, ROOT / "doc" / "lock_tt.png")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FileNotFoundError, ValueError, KeyError, spice.SimulationError) as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        sys.exit(1)
