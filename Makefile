@@ -15,7 +15,7 @@ ring: netlist
 	signoff sim signoff/bulrush.toml ring --corner tt
 
 loop: netlist
-	signoff sim signoff/bulrush.toml loop --corner tt
+	signoff sim signoff/bulrush.toml loop_long --corner tt
 
 plots:
 	$(PYTHON) tools/plots.py

@@ -60,23 +60,23 @@ cw6 upb_dc 0 {cwire}
 cw7 dn_dc 0 {cwire}
 cw8 dnb_dc 0 {cwire}
 cw9 en_dc 0 {cwire}
-cw15 icp 0 {cwire}
-cw16 ibias 0 {cwire}
-cw17 vmid 0 {cwire}
-cw18 cp_out 0 {cwire}
-cw19 vctrl 0 {cwire}
-cw20 up 0 {cwire}
-cw21 upb 0 {cwire}
-cw22 dn 0 {cwire}
-cw23 dnb 0 {cwire}
-cw24 en 0 {cwire}
-cw25 preset 0 {cwire}
-cw26 up_i 0 {cwire}
-cw27 upb_i 0 {cwire}
-cw28 dn_i 0 {cwire}
-cw29 dnb_i 0 {cwire}
-cw30 en_i 0 {cwire}
-cw32 hold 0 {cwire}
+cw10 icp 0 {cwire}
+cw11 ibias 0 {cwire}
+cw12 vmid 0 {cwire}
+cw13 cp_out 0 {cwire}
+cw14 vctrl 0 {cwire}
+cw15 up 0 {cwire}
+cw16 upb 0 {cwire}
+cw17 dn 0 {cwire}
+cw18 dnb 0 {cwire}
+cw19 en 0 {cwire}
+cw20 preset 0 {cwire}
+cw21 up_i 0 {cwire}
+cw22 upb_i 0 {cwire}
+cw23 dn_i 0 {cwire}
+cw24 dnb_i 0 {cwire}
+cw25 en_i 0 {cwire}
+cw26 hold 0 {cwire}
 
 .option method=trap
 .control

@@ -55,7 +55,147 @@ Ports
 Blocks
 ------
 
-BLOCK_TABLE
+Ring (bc_ring_inj, bc_ring_stage)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four pseudo-differential stages of tristate inverters with 6-fin keepers, a vctrl footer of 24 fins
+in parallel with 15 fins at vdd, and seven binary capacitor bands switched by 1 to 64-fin devices.
+Stage 1 is the injection mux, and nat is a full copy of the mux core with sel tied low. The largest
+step comes from a fit of the period over code 0, each single bit and all ones, checked against the
+codes that the bench simulates around each target.
+
+.. list-table:: Ring bench (signoff sim ring, schematic)
+   :header-rows: 1
+
+   * - Corner, temperature
+     - cover 3.0 / 4.0 GHz (%)
+     - band 3.0 / 4.0 GHz
+     - Kvco/f 3.0 / 4.0 GHz (/V)
+     - largest step (%)
+   * - tt, -40 C
+     - 4.59 / 4.25
+     - 80 / 40
+     - 0.68 / 0.61
+     - 1.36
+   * - tt, 25 C
+     - 4.68 / 4.11
+     - 69 / 32
+     - 0.58 / 0.55
+     - 1.295
+   * - tt, 125 C
+     - 4.33 / 4.04
+     - 59 / 24
+     - 0.45 / 0.41
+     - 1.26
+   * - ss, -40 C
+     - 4.11 / 3.45
+     - 33 / 10
+     - 0.63 / 0.64
+     - 1.68
+   * - ss, 125 C
+     - 4.12 / 2.95
+     - 22 / 1
+     - 0.50 / 0.43
+     - 1.65
+   * - ff, 125 C
+     - 4.43 / 4.15
+     - 127 / 68
+     - 0.41 / 0.36
+     - 1.03
+   * - ff, -40 C
+     - bench exits: range 3.52 to 7.69 GHz
+     -
+     -
+     - 1.75
+
+At tt and 25 C the range at vctrl = vdd/2 is 2.18 to 5.69 GHz, the fine range of the 4.0 GHz band
+covers 10.6 band steps, and the ring with its nat replica draws 0.59 mW at 4.0 GHz. The band
+capacitors follow cscale and dominate the load at high codes, so the bottom of the range moves by 0.62
+to 1.62 times over the corners; 3.0 GHz is out of reach at ff and -40 C.
+
+Divider (bc_div2_tspc, bc_div_mod)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A TSPC divide-by-2 drives a Johnson counter of four dynamic C2MOS flops at the half rate, 86 devices
+in all. An idle latch holds every node while the clock is stopped in reset. tc is the terminal state
+gated by the half-rate clock.
+
+.. list-table:: Divider bench (signoff sim div, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - count at 8.0, 1.5 and 4.0 GHz with n16 high
+     - 16, 16, 16
+     - 16, 16, 16
+     - 16, 16, 16
+   * - count at 3.0 GHz with n16 low
+     - 12
+     - 12
+     - 12
+   * - first tc after edge (n16 high, low)
+     - 14, 10
+     - 14, 10
+     - 14, 10
+   * - tc delay after the clock edge (ps)
+     - 50.7
+     - 68.9
+     - 38.8
+   * - power at 4.0 GHz (uW)
+     - 10.7
+     - 9.4
+     - 12.7
+
+PFD (bc_pfd) and trim delay (bc_trim_dly)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two kit flip-flops (DFFASRHQNx1) with D tied high, each cleared by its own NOR of the delayed
+both-high signal and pfd_rst, with four kit inverters in the reset path. err_up and err_dn are kit
+flip-flops clocked by replicas of the reset path plus 20 ps. The trim line drives a node loaded by 63
+equal units of a 1-fin switch and 0.5 fF, so each step adds one unit.
+
+.. list-table:: PFD and trim benches (signoff sim pfd, signoff sim trim, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - wrong error bits, fbg leading and lagging by tau_win -+ 10 ps
+     - 0
+     - 0
+     - 0
+   * - reset time, ref_pdd to dn cleared (ps)
+     - 168.4
+     - 231.6
+     - 126.1
+   * - inserted reset delay (ps)
+     - 26.3
+     - 36.7
+     - 19.4
+   * - tau_win (ps)
+     - 187.8
+     - 259.2
+     - 141.4
+   * - trim step (ps)
+     - 0.666
+     - 1.126
+     - 0.403
+   * - trim delay at code 0 and 63 against code 32 (ps)
+     - -20.3 / +21.7
+     - -34.1 / +36.8
+     - -12.4 / +13.0
+   * - smallest trim step (ps)
+     - 0.48
+     - 0.77
+     - 0.32
+
+The reset time is the kit flip-flop's clock-to-output and reset-to-output delays added to the inserted
+delay, so up and dn overlap for about 110 ps at lock. The trim line is a capacitance driven by a
+current and spreads 2.8 times from ss to ff, against the 1.6 times that its step and range allow
+together.
 
 Loop
 ----

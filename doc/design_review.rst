@@ -74,3 +74,51 @@ pending list.
      - Behavioural ring and divider for the settling run, 40 transistor cycles, faults on short
        benches.
      - Each bench's run time is in the datasheet.
+
+.. list-table:: Second reading of the plan
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Disposition
+     - Covered by
+   * - 1
+     - The launching reference edge sets UP with no fbg edge to pair with, so every later cycle reads
+       slow and a fast ring is driven further fast.
+     - pfd_rst is held through the launch and released 1 ns later, before the first fbg edge. The
+       sequencer that owns pfd_rst is not built yet, and the rule goes into its description.
+     - Loop bench stimulus; pending row ``case_launch_pfd_rst``.
+   * - 2
+     - A natural edge just before the window closes gives a runt fbg that the PFD can miss, and UP
+       then latches for a whole cycle.
+     - The select generator holds fbg high until nat falls once it has risen. The mid-cycle PFD clear
+       and the LOCKING time-out belong to the logic, not built yet.
+     - Bench ``selgen`` (``fbg_min_pulse_ps``); pending row ``case_locking_timeout``.
+   * - 3
+     - Injection removes a reference step whatever the pump does, so a run with the pump cut still
+       shows lock and a correction.
+     - Correction is judged on the change of the natural duration N T_nat after the step against the
+       change that the measured Kvco/f and the nominal pump predict. The settling run starts with
+       vctrl 10 mV off its lock value. The model comparison is not built yet.
+     - Bench ``loop`` (``natural_change_ps``, ``correction_ok``).
+   * - 4
+     - Nothing draws mismatch on the trim detector, whose remainder stays in the output as
+       deterministic jitter and spur.
+     - Not built yet.
+     - Pending row ``bbpd_seeds``.
+   * - 5
+     - A code 6.25 % slow can read no error bit in the last cycle of a band step, and the search can
+       take the wrong half.
+     - Not built yet: the band search must decide each step from the majority of its 16 readings.
+     - Pending row ``case_band_majority``.
+   * - 6
+     - The DCC needs most correction at 3.0 GHz, which its bench did not run.
+     - Not built yet: the DCC bench must run 40 % and 60 % inputs at 3.0 and 4.0 GHz.
+     - Pending row ``dcc_seeds``.
+   * - 7
+     - The select window as planned closes 3T/8 after the injected edge, the instant at which the
+       ring's own edge reaches the mux, so the generator's delay stretches the first ring cycle after
+       every injection (27 ps in the settling run).
+     - The window closes on the rising p2, 2T/8 after the injected edge plus the generator's delay.
+     - Bench ``loop`` (run a).

@@ -88,7 +88,7 @@ def plot_lock(folder, out):
 
 def main():
     ring_folder = only_folder("build/signoff/bulrush.sim.ring/spec/ring/tt*")
-    loop_folder = only_folder("build/signoff/bulrush.sim.loop/spec/loop/tt*")
+    loop_folder = only_folder("build/signoff/bulrush.sim.loop_long/spec/loop_long/tt*")
     plot_tuning(tuning(ring_folder), ROOT / "doc" / "tuning_tt.png")
     plot_lock(loop_folder, ROOT / "doc" / "lock_tt.png")
     return 0
