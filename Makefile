@@ -12,13 +12,14 @@ build/cells/%.spice: cells/%.sch tools/netlist.py xschemrc $(wildcard cells/sym/
 	$(PYTHON) tools/netlist.py $*
 
 ring: netlist
-	signoff sim signoff/bulrush.toml ring --corner tt
+	signoff sim signoff/bulrush.toml ring --corner tt --at temp=25
 
 loop: netlist
 	signoff sim signoff/bulrush.toml loop_long --corner tt
 
 plots:
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py tuning $(wildcard build/signoff/bulrush.sim.ring/spec/ring/tt*)
+	$(PYTHON) tools/plots.py lock $(wildcard build/signoff/bulrush.sim.loop_long/spec/loop_long/tt*)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -108,6 +108,11 @@ codes that the bench simulates around each target.
      -
      - 1.75
 
+.. figure:: tuning_tt.png
+
+   Ring frequency against vctrl for the bands that the ring bench simulated at tt and 25 C
+   (``signoff sim`` of the ring bench, schematic).
+
 At tt and 25 C the range at vctrl = vdd/2 is 2.18 to 5.69 GHz, the fine range of the 4.0 GHz band
 covers 10.6 band steps, and the ring with its nat replica draws 0.59 mW at 4.0 GHz. The band
 capacitors follow cscale and dominate the load at high codes, so the bottom of the range moves by 0.62
@@ -197,12 +202,113 @@ delay, so up and dn overlap for about 110 ps at lock. The trim line is a capacit
 current and spreads 2.8 times from ss to ff, against the 1.6 times that its step and range allow
 together.
 
+Pump, filter and bias (bc_cp, bc_lf, bc_bias)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A current-steering pump of four-high stacks of 32 fins, whose down current is set by a quarter-scale
+replica and a folded rail-to-rail amplifier so that it equals the up current at any cp_out, with a
+unity-gain buffer on the dump node. The filter is C1 = 0.5 pF, R2 = 40 kOhm and C2 = 0.1 pF, with
+preset transmission gates to vmid. The bias is a beta multiplier with an 11.5 kOhm resistor and a
+start-up through eight 1-fin devices in series; vmid is a 2 x 50 kOhm divider with 20 pF.
+
+.. list-table:: Pump and bias benches (signoff sim cp, signoff sim bias, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Icp up / down at 0.5 vdd (uA)
+     - 20.34 / 20.34
+     - 22.17 / 22.18
+     - 20.88 / 20.88
+   * - worst up/down mismatch over 0.3 to 0.7 vdd (%)
+     - 0.038
+     - 0.26
+     - 0.033
+   * - leakage with cp_en low (nA)
+     - 0.013
+     - 0.16
+     - 0.022
+   * - vctrl ripple (mV)
+     - 0.032
+     - 0.066
+     - 0.027
+   * - bias start from a 1 us supply ramp (ns)
+     - 778
+     - 802
+     - 810
+   * - filter preset from 0 V (ns)
+     - 1.35
+     - 2.03
+     - 0.74
+
+The ripple pole is 48 MHz at tt, 33 MHz at ss and 75 MHz at ff, outside 30 to 60 MHz at ff. Icp/C1
+moves by -9 % at ss and +28 % at ff, because a resistor sets the bias current.
+
+Duty-cycle corrector (bc_dcc) and spine (bc_spine)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first-cut DCC deck runs nominal devices with 40, 50 and 60 % input duty at 3.0 and 4.0 GHz into the
+spine and its 100 fF load. In the sign-off run of commit 6888c89 the worst duty error at the spine was
+0.89 % at tt and 0.94 % at ss, both at 3.0 GHz with 40 % input, with no runt pulse from the clock gate
+at tt. At ff the deck finds no operating point. The row of the specification needs ten mismatch seeds,
+which the deck does not draw yet.
+
 Loop
 ----
 
-LOOP_TABLE
+The loop bench (``make loop``) sets the band as the on-chip search would reach it on the loaded ring,
+fits the behavioural ring and divider to the transistor ring at the corner, emulates the trim search
+from the launch delays of a short whole-loop run, then runs the settling run (transistor core,
+behavioural ring and divider, 16 reference cycles from vctrl 10 mV off its lock value) and the
+transistor run (every block in transistors, 12 reference cycles from lock with a 20 ps reference step
+at cycle 6). It is not part of the sign-off run yet, because on the first cut's 1,400 devices one corner
+takes over an hour.
+
+.. list-table:: Loop bench at tt in the sign-off run of commit 3717322, stopped before its settling run
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - From
+   * - ring in the loop against the ring bench's ring, same band and vctrl
+     - 0.968
+     - whole-loop run, schematic
+   * - band for 4.0 GHz, lock vctrl, Kvco/f at the lock point
+     - 28, 0.335 V, 0.51 /V
+     - ring runs, schematic
+   * - natural-to-injected offset at trim code 32, from the launch delays
+     - -24 ps
+     - whole-loop run, schematic
+
+The offset at mid-code lies beyond the trim line's +21.7 ps, so the search ends at code 63. At ss the
+loaded ring cannot reach 4.0 GHz at vdd/2, and at ff the whole-loop deck does not converge at the
+launch; both are in the pending list.
 
 Bench run times
 ---------------
 
-RUNTIME_TABLE
+Run times are wall times on one core of a shared 8-core machine, so they read high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run time, one corner
+   * - ring (about 65 short ring runs)
+     - about 4 min
+   * - div
+     - about 1 min
+   * - pfd
+     - 4.5 to 5.5 min
+   * - trim
+     - 6 to 7.5 min
+   * - cp, bias
+     - 4 to 5.5 min, 2 min
+   * - loop: ring search and fit
+     - about 10 min
+   * - loop: whole-loop run of 10 ns (probe)
+     - 8 to 13 min
+   * - loop: settling and transistor runs
+     - not completed in this landing

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Plots of the typical-corner runs for the datasheet: tuning curves and the lock transient.
 
-Reads the folders that `signoff sim signoff/bulrush.toml ring --corner tt` and `... loop --corner tt`
-leave under build/signoff, and writes doc/tuning_tt.png and doc/lock_tt.png.
+Reads a run folder of the ring bench or of the loop bench and writes doc/tuning_tt.png or doc/lock_tt.png.
 """
 import re
 import sys
@@ -19,13 +18,6 @@ sys.path.insert(0, str(ROOT))
 from bulrush import loop, measure, spice  # noqa: E402
 
 RUN = re.compile(r"ring\d+_b(\d+)_v(\d+)\.txt$")
-
-
-def only_folder(pattern):
-    found = sorted(ROOT.glob(pattern))
-    if len(found) != 1:
-        raise FileNotFoundError(f"{pattern}: {len(found)} folders, one expected; run `make` first")
-    return found[0]
 
 
 def tuning(folder):
@@ -59,7 +51,7 @@ def plot_tuning(points, out):
         axis.axhline(target, color="grey", linewidth=0.6, linestyle="--")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("ring frequency (GHz)")
-    axis.set_title("Ring tuning at tt, 25 C (schematic, ring bench)", fontsize=9)
+    axis.set_title("Ring tuning at tt (schematic, ring bench)", fontsize=9)
     axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
@@ -86,17 +78,22 @@ def plot_lock(folder, out):
     figure.savefig(out, dpi=110)
 
 
-def main():
-    ring_folder = only_folder("build/signoff/bulrush.sim.ring/spec/ring/tt*")
-    loop_folder = only_folder("build/signoff/bulrush.sim.loop_long/spec/loop_long/tt*")
-    plot_tuning(tuning(ring_folder), ROOT / "doc" / "tuning_tt.png")
-    plot_lock(loop_folder, ROOT / "doc" / "lock_tt.png")
+def main(argv):
+    if len(argv) != 3 or argv[1] not in ("tuning", "lock"):
+        raise ValueError("usage: plots.py tuning|lock RUN_FOLDER")
+    folder = Path(argv[2])
+    if not folder.is_dir():
+        raise FileNotFoundError(f"{folder}: no such run folder; run the bench first")
+    if argv[1] == "tuning":
+        plot_tuning(tuning(folder), ROOT / "doc" / "tuning_tt.png")
+    else:
+        plot_lock(folder, ROOT / "doc" / "lock_tt.png")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (FileNotFoundError, ValueError, KeyError, spice.SimulationError) as error:
         print(f"plots failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -27,7 +27,27 @@ ref_in ─► refbuf ─ refp/refn ───────────────
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (pre-layout) netlists, all from the sign-off run of commit 6888c89 (`.ci/run`
+on a clean clone, 28 minutes on 8 cores, of which `signoff run` took 1,683 s): the ring bench at each
+corner and temperature end, and the project's own rows on the block benches. The loop, model and logic rows are not measured yet; `signoff/pending`
+says why.
+
+| figure | limit of the specification | tt | ss | ff | run | from |
+|---|---|---|---|---|---|---|
+| 3.0 GHz cover, two adjacent bands (%) | 0 or more | 4.59 (-40 C), 4.33 (125 C) | 4.11, 4.12 | bench exits at -40 C (range 3.52 to 7.69 GHz), 4.43 at 125 C | ring bench | schematic |
+| 4.0 GHz cover, two adjacent bands (%) | 0 or more | 4.25, 4.04 | 3.45, 2.95 | not printed at -40 C, 4.15 at 125 C | ring bench | schematic |
+| largest band step (%) | 1.3 or less (plan) | 1.36, 1.26 | 1.68, 1.65 | 1.75, 1.03 | ring bench | schematic |
+| reference spur at 4.0 GHz (dBc) | -32 or less | not measured | not measured | not measured | loop bench | |
+| deterministic jitter at 4.0 GHz (ps pp) | 5 or less | not measured | not measured | not measured | loop bench | |
+| random jitter at ss (ps rms) | 4 or less | | not measured | | model | |
+| tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | not measured | not measured | not measured | model | |
+| relock from the preset band (us) | 2 or less | not measured | not measured | not measured | model | |
+| spine duty error (%), nominal devices, 40 to 60 % input at 3.0 and 4.0 GHz | 2 or less | 0.89 | 0.94 | deck fails (no operating point) | first-cut DCC deck; the row needs ten mismatch seeds | schematic |
+| power at 4.0 GHz (mW) | 9 or less | not measured | | | loop bench | |
+| lock, natural-to-injected offset (ps) | 5 or less | not measured | not measured | not measured | loop bench | |
+| PFD error bits on the wrong side | 0 | 0 | 0 | 0 | block bench pfd | schematic |
+| divider count at 8.0, 1.5 and 3.0 GHz | 16, 16, 12 | 16, 16, 12 | 16, 16, 12 | 16, 16, 12 | block bench div | schematic |
+| trim step (ps) | 0.5 to 0.8 (plan) | 0.666 | 1.126 | 0.403 | block bench trim | schematic |
 
 The datasheet (`doc/datasheet.rst`) gives the figures of every block bench and the run behind each.
 
