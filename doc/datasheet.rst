@@ -279,7 +279,10 @@ takes over an hour.
      - 28, 0.335 V, 0.51 /V
      - ring runs, schematic
    * - natural-to-injected offset at trim code 32, from the launch delays
-     - -24 ps
+     - -23.1 ps
+     - whole-loop run, schematic
+   * - trim code of the emulated search, offset predicted there
+     - 63, -1.3 ps
      - whole-loop run, schematic
 
 The offset at mid-code lies beyond the trim line's +21.7 ps, so the search ends at code 63. At ss the
