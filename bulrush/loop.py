@@ -2,9 +2,8 @@
 
 Run a settles from preset codes and voltages with vctrl off its lock value, on the transistor core with
 the behavioural ring and divider fitted at the corner. Run b is the whole loop on transistors, started in
-lock, with a reference phase step at cycle 20.
+lock, with a reference phase step at cycle STEP_CYCLE.
 """
-import argparse
 import os
 import sys
 from dataclasses import dataclass, field
@@ -429,13 +428,8 @@ def search_trim(corner, setting):
     return code, offset_mid, predicted, lsb
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--model-only", action="store_true")
-    args = parser.parse_args(argv)
+def main():
     corner = Corner.from_environment()
-    if args.model_only:
-        return 0
     setting = choose_setting(corner)
     print(f"band = {setting.band}")
     print(f"vlock_v = {setting.vlock:.4f}")
