@@ -29,8 +29,8 @@ ref_in ─► refbuf ─ refp/refn ───────────────
 
 Figures from the schematic (pre-layout) netlists, all from the sign-off run of commit 6888c89 (`.ci/run`
 on a clean clone, 28 minutes on 8 cores, of which `signoff run` took 1,683 s): the ring bench at each
-corner and temperature end, and the project's own rows on the block benches. The loop, model and logic rows are not measured yet; `signoff/pending`
-says why.
+corner and temperature end, and the project's own rows on the block benches. The loop, model and
+logic rows are not measured yet; `signoff/pending` says why.
 
 | figure | limit of the specification | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
@@ -49,12 +49,14 @@ says why.
 | divider count at 8.0, 1.5 and 3.0 GHz | 16, 16, 12 | 16, 16, 12 | 16, 16, 12 | 16, 16, 12 | block bench div | schematic |
 | trim step (ps) | 0.5 to 0.8 (plan) | 0.666 | 1.126 | 0.403 | block bench trim | schematic |
 
-The datasheet (`doc/datasheet.rst`) gives the figures of every block bench and the run behind each.
+The datasheet (`doc/datasheet.rst`) gives the figures of the block benches recorded so far and the run
+behind each. The select generator, trim detector, reference buffer and spine benches are in `benches/`
+but have no rows and no recorded figures yet.
 
 ## Commands
 
-`make` netlists every cell from its schematic, runs the loop bench at the typical corner and draws
-its plots into `doc/`. `make test` is what CI runs: the unit tests, then `signoff run
+`make` netlists every cell from its schematic, runs the ring and loop benches at the typical corner
+and draws their plots into `doc/`. `make test` is what CI runs: the unit tests, then `signoff run
 signoff/bulrush.toml` whole. `.ci/run` installs the Python packages, runs `make test` and prints
 `signoff/pending`, the list of everything that is not met or not built yet.
 
