@@ -53,13 +53,15 @@ cw_clk_en clk_en 0 {cwire}
 cw_out out 0 {cwire}
 cw_fb fb 0 {cwire}
 
-* the kit flip-flop finds no operating point at ff, -40 C, with the default abstol of 1 pA
-.options method=trap abstol=1e-10
+* the kit cells have no operating point at ff, -40 C, so every corner starts from power-up;
+* vc starts at the mid-range level that its bleeder sets while clk_en is low
+.options method=trap
+.ic v(xdut.vc)=0.33
 
 * every cycle of fb is measured and assigned to the phase in which it began:
 * 40, 60 and 50 % in at 4 GHz, the gate test at 50 %, then 40 and 60 % in at 3 GHz
 .control
-tran 1p 81.5n 0 2p
+tran 1p 81.5n 0 2p uic
 compose starts values 1.023e-9 19.235e-9 33.235e-9 43.387e-9 53.235e-9 67.235e-9
 compose ends values 19.225e-9 33.225e-9 43.387e-9 53.225e-9 67.225e-9 81e-9
 let phases = length(starts)
@@ -81,6 +83,10 @@ while rise lt 80.9e-9
   meas tran edge_next when v(fb)=$&half rise=1 from=$&edge_fall > /dev/null
   let fall = edge_fall
   let next = edge_next
+  if (fall le rise) or (next le fall)
+    echo "Error: the spine output stopped toggling after $&rise s"
+    break
+  end
   let duty = (fall - rise) / (next - rise)
   let error = abs(duty - 0.5)
   let cycles = cycles + 1

@@ -28,7 +28,8 @@ ref_in ─► refbuf ─ refp/refn ───────────────
 ## Results
 
 Figures from the schematic (pre-layout) netlists, all from the sign-off run of commit 6888c89 (`.ci/run`
-on a clean clone, 28 minutes on 8 cores, of which `signoff run` took 1,683 s): the ring bench at each
+on a clean clone, 28 minutes on 8 cores, of which `signoff run` took 1,683 s; the same run of commit
+52ff342 took 20 minutes, 1,166 s in `signoff run`, on a quieter machine): the ring bench at each
 corner and temperature end, and the project's own rows on the block benches. The loop, model and
 logic rows are not measured yet; `signoff/pending` says why.
 
