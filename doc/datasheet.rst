@@ -202,6 +202,49 @@ delay, so up and dn overlap for about 110 ps at lock. The trim line is a capacit
 current and spreads 2.8 times from ss to ff, against the 1.6 times that its step and range allow
 together.
 
+Select generator (bc_selgen) and trim detector (bc_bbpd)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The select driver is one stage of own devices on the falling n1 and the rising p2, so its opening delay
+(6 ps at tt) comes little off the half-window. q0 is a kit flip-flop on p2, q1 a kit latch open while
+n0 is high, and a flip-flop on refp with a set-reset flop carries hold through the launch. fbg is the
+window latched by nat, so once nat has risen inside the window fbg runs until nat falls. The trim
+detector is a copy of the mux core held on its reference branch, into a mutex of two NAND gates armed by
+sel, read into a kit flip-flop that holds inj_early to the next injection.
+
+.. list-table:: Select generator and trim detector benches (signoff sim selgen, signoff sim bbpd, schematic, stand-in phase sources for selgen)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - window open, close against the injected edge (T)
+     - -0.343, +0.342
+     - -0.336, +0.373
+     - -0.351, +0.323
+   * - reference falling edges passed
+     - 0
+     - 0
+     - 0
+   * - shortest fbg pulse, natural edge 10 ps before the close (ps)
+     - 124.6
+     - 125.4
+     - 124.2
+   * - trim detector remainder at the mux output (ps)
+     - 5.20
+     - 11.44
+     - 1.34
+   * - nat against the mux's own natural p0 (ps)
+     - -1.36
+     - -2.11
+     - -0.93
+
+The remainder misses its 1 ps budget at tt and ss because the detector's ports (nat, refp, sel) cannot
+carry vctrl, the band code or refn, so its reference replica runs with the bands off, a divider in
+place of vctrl and a local inverter for refn. A scratch run with those nets wired flipped about 0.6 ps
+from the mux's natural edge at tt.
+
 Pump, filter and bias (bc_cp, bc_lf, bc_bias)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -103,3 +103,17 @@ Kit-cell symbols netlisted as empty subcircuits
 
 xschem wrote empty .subckt stubs for kit-cell symbols, which the netlister took for the cell's own
 ports. The symbols carry ``spice_primitive=true``.
+
+Select driver too slow, and q1 late
+-----------------------------------
+
+Two AOI22 stages opened the window 22 ps late at tt and 29 ps at ss, against 18.75 ps of half-window
+at 4.0 GHz to spare; one stage of own devices on the falling n1 opens it in 6 ps. As a flip-flop on the
+rising n0, q1 needed q0 within T/4 of p2, but the kit flip-flop's clock-to-output is 45 ps at tt; q1 is
+now a latch open while n0 is high.
+
+Trim detector over its budget
+-----------------------------
+
+The detector's remainder is 5.2 ps at tt and 11.4 ps at ss against 1 ps, because its ports leave its
+reference replica without vctrl, the band code and refn. Not fixed yet: the cell needs those ports.

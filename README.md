@@ -51,8 +51,8 @@ logic rows are not measured yet; `signoff/pending` says why.
 | trim step (ps) | 0.5 to 0.8 (plan) | 0.666 | 1.126 | 0.403 | block bench trim | schematic |
 
 The datasheet (`doc/datasheet.rst`) gives the figures of the block benches recorded so far and the run
-behind each. The select generator, trim detector, reference buffer and spine benches are in `benches/`
-but have no rows and no recorded figures yet.
+behind each. The reference buffer and spine benches are in `benches/` but have no rows and no recorded figures
+yet.
 
 ## Commands
 
