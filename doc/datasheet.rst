@@ -298,6 +298,43 @@ spine and its 100 fF load. In the sign-off run of commit 6888c89 the worst duty 
 at tt. At ff the deck finds no operating point. The row of the specification needs ten mismatch seeds,
 which the deck does not draw yet.
 
+.. list-table:: Reference buffer, spine and DCC (signoff sim refbuf, spine, dcc, schematic; the dcc column at ff comes from the deck on branch helpers-in-flight)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - refp rise / fall, 20-80 % at the mux (ps)
+     - 6.41 / 6.43
+     - 9.09 / 8.59
+     - 4.90 / 5.14
+   * - refp against refn crossing skew (ps)
+     - 0.27
+     - 0.48
+     - 0.14
+   * - spine rise / fall into 100 fF at 4.0 GHz (ps)
+     - 13.5 / 13.8
+     - 20.4 / 19.3
+     - 9.3 / 10.0
+   * - spine power at 4.0 GHz (uW)
+     - 260
+     - 231
+     - 295
+   * - DCC worst duty error, nominal devices (%)
+     - 0.89
+     - 0.94
+     - 0.97
+   * - DCC settling (ns), loop bandwidth (MHz)
+     - 11.5, 62
+     - 12.9, 78
+     - 12.4, 62
+
+A ten-seed DC run of the DCC pump alone at 10 mV of threshold mismatch gave an up/down current imbalance
+from -15.9 to +18.4 %, which is about 2.5 % of duty error (1 sigma). The self-biased sources sit near
+threshold and each is only three device instances, so the pump must be rebuilt before the duty row can
+hold under mismatch.
+
 Loop
 ----
 
