@@ -6,7 +6,7 @@ lock, with a reference phase step at cycle STEP_CYCLE.
 """
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -58,7 +58,8 @@ class Setting:
     kvco: float
     tref: float = 5e-12
     load_factor: float = 1.0
-    notes: list = field(default_factory=list)
+    fit_error: float = 0.0
+    fit_skew: float = 0.0
 
 
 def bits(name, value, width):
@@ -303,7 +304,7 @@ def fit_behaviour(setting, points, targets, env):
             break
         fit = quadratic(points, np.array([f * t / m for f, t, m in zip(behaviour_frequencies(fit, points), targets, measured)]), env.vdd / 2)
         tref = max(1e-12, tref + skew / np.log(2))
-    setting.notes.append(f"behavioural ring within {error * 100:.2f} % of the transistor ring, injection delay within {abs(skew) * 1e12:.2f} ps")
+    setting.fit_error, setting.fit_skew = float(error), float(skew)
     return fit, tref
 
 
@@ -435,6 +436,8 @@ def main():
     print(f"vlock_v = {setting.vlock:.4f}")
     print(f"kvco_per_v = {setting.kvco:.4f}")
     print(f"ring_load_factor = {setting.load_factor:.4f}")
+    print(f"behaviour_fit_err_pct = {setting.fit_error * 100:.3f}")
+    print(f"behaviour_injection_skew_ps = {setting.fit_skew * 1e12:.3f}")
 
     setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting)
     print(f"trim = {setting.trim}")
