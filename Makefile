@@ -15,11 +15,11 @@ ring: netlist
 	signoff sim signoff/bulrush.toml ring --corner tt --at temp=25
 
 loop: netlist
-	signoff sim signoff/bulrush.toml loop_long --corner tt
+	signoff sim signoff/bulrush.toml loop --corner tt
 
 plots:
 	$(PYTHON) tools/plots.py tuning $(wildcard build/signoff/bulrush.sim.ring/spec/ring/tt*)
-	$(PYTHON) tools/plots.py lock $(wildcard build/signoff/bulrush.sim.loop_long/spec/loop_long/tt*)
+	$(PYTHON) tools/plots.py lock $(wildcard build/signoff/bulrush.sim.loop/spec/loop/tt*)
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,9 +1,3 @@
-"""Loop bench: the closed MDLL at one corner.
-
-Run a settles from preset codes and voltages with vctrl off its lock value, on the transistor core with
-the behavioural ring and divider fitted at the corner. Run b is the whole loop on transistors, started in
-lock, with a reference phase step at cycle STEP_CYCLE.
-"""
 import os
 import sys
 from dataclasses import dataclass
@@ -19,16 +13,20 @@ T_REF = 1 / F_REF
 RATIO = 16
 F_OUT = RATIO * F_REF
 FIRST_EDGE = 2e-9
-STEP_CYCLE = 6
+LAUNCH = FIRST_EDGE + T_REF
+PUMP_DELAY_CYCLES = 8
+SETTLE_CYCLES = 48
+AFTER_CYCLES = 24
+STEP_CYCLE = PUMP_DELAY_CYCLES + SETTLE_CYCLES
+RUN_CYCLES = STEP_CYCLE + AFTER_CYCLES
 STEP_PS = 20.0
-CYCLES_A = 16
-CYCLES_B = 12
-FIRST_STEADY = 2
-SETTLE_OFFSET_V = 0.010
+START_PHASE_PS = 20.0
+LOCK_CYCLES = 8
+STEADY_CYCLES = 16
 TRIM_MID = 32
 SUPPLY_RAMP = 0.5e-9
-STEP_A = 2.5e-12
-STEP_B = 2.5e-12
+LOGIC_DELAY = 100e-12
+MAX_STEP = 2.5e-12
 ICP_NOMINAL = 20e-6
 C1_NOMINAL = 0.5e-12
 
@@ -54,12 +52,11 @@ class Setting:
     band: int
     trim: int
     vlock: float
-    fit: tuple
     kvco: float
-    tref: float = 5e-12
-    load_factor: float = 1.0
-    fit_error: float = 0.0
-    fit_skew: float = 0.0
+
+    def vstart(self):
+        """vctrl that puts the natural edge START_PHASE_PS late after one reference cycle: a slow ring."""
+        return self.vlock - START_PHASE_PS * 1e-12 / T_REF / self.kvco
 
 
 def bits(name, value, width):
@@ -70,283 +67,242 @@ def includes(*names):
     return spice.header() + "".join(f'.include "{ROOT / "netlist" / name}"\n' for name in names)
 
 
+def wires(names):
+    return "\n".join(f"cw_{name} {name} 0 {{cwire}}" for name in names.split())
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+
+
+# decks
+
 def reference_pwl(vdd, cycles, step_cycle=None, step=0.0, edge=40e-12):
-    """ref_in: rising edges at FIRST_EDGE + k T_REF, later by step from step_cycle on."""
+    """ref_in: rising edges at FIRST_EDGE + k T_REF, later by step from reference edge step_cycle on."""
     points = [(0.0, 0.0)]
     for k in range(int(np.ceil(cycles)) + 2):
         shift = step if step_cycle is not None and k >= step_cycle else 0.0
         rise = FIRST_EDGE + k * T_REF + shift
         fall = rise + T_REF / 2
         points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
-    return " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+    return pwl(points)
 
 
-def controls(vdd, band, trim, clock_out, n16=1):
-    """The logic's outputs as the sequencer drives them for a restart into LOCKING."""
-    launch = FIRST_EDGE + T_REF
-    static = {**bits("band", band, 7), **bits("trim", trim, 6), "n16": n16, "inj_en": 1, "lf_preset": 0}
-    if clock_out:
-        static["clk_en"] = 1
-    lines = ["* logic outputs through 1 kOhm"]
-    for net, level in static.items():
-        lines.append(f"v{net} {net}_s 0 {level * vdd:.4g}")
-        lines.append(f"r{net} {net}_s {net} 1k")
-    moving = {
-        "hold": [(0, vdd), (FIRST_EDGE + 0.3e-9, vdd), (FIRST_EDGE + 0.32e-9, 0)],
-        "div_rst_n": [(0, 0), (FIRST_EDGE + 3e-9, 0), (FIRST_EDGE + 3.02e-9, vdd)],
-        "pfd_rst": [(0, vdd), (launch + 1e-9, vdd), (launch + 1.02e-9, 0)],
-        "cp_en": [(0, 0), (launch + 1e-9, 0), (launch + 1.02e-9, vdd)],
+def restart(vdd, launch, period, pump=True):
+    """hold, div_rst_n, pfd_rst and cp_en as the sequencer drives them for a restart into LOCKING.
+
+    hold falls after the reference edge before the launch, so the next edge launches the ring. The
+    divider leaves reset on the falling ref_clk edge before the launch and pfd_rst on the one after it,
+    before the first fbg edge, and cp_en rises PUMP_DELAY_CYCLES after the launch.
+    """
+    edge = 20e-12
+    waves = {
+        "hold": [(0, vdd), (launch - period + LOGIC_DELAY, vdd), (launch - period + LOGIC_DELAY + edge, 0)],
+        "div_rst_n": [(0, 0), (launch - period / 2 + LOGIC_DELAY, 0), (launch - period / 2 + LOGIC_DELAY + edge, vdd)],
+        "pfd_rst": [(0, vdd), (launch + period / 2 + LOGIC_DELAY, vdd), (launch + period / 2 + LOGIC_DELAY + edge, 0)],
     }
+    if pump:
+        pump_on = launch + PUMP_DELAY_CYCLES * period + LOGIC_DELAY
+        waves["cp_en"] = [(0, 0), (pump_on, 0), (pump_on + edge, vdd)]
+    return waves
+
+
+def drive(vdd, static, moving):
+    """Logic outputs through 1 kOhm, each with its wire."""
+    lines = []
+    for net, level in static.items():
+        lines += [f"v{net} {net}_s 0 {level * vdd:.4g}", f"r{net} {net}_s {net} 1k"]
     for net, points in moving.items():
-        text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
-        lines.append(f"v{net} {net}_s 0 pwl({text})")
-        lines.append(f"r{net} {net}_s {net} 1k")
+        lines += [f"v{net} {net}_s 0 pwl({pwl(points)})", f"r{net} {net}_s {net} 1k"]
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in [*static, *moving]]
     return "\n".join(lines) + "\n"
 
 
+def controls(vdd, band, trim, n16=1):
+    """The logic's outputs for a restart into LOCKING, with clk_force running the spine."""
+    static = {**bits("band", band, 7), **bits("trim", trim, 6), "n16": n16, "inj_en": 1, "lf_preset": 0, "clk_en": 1}
+    return drive(vdd, static, restart(vdd, LAUNCH, T_REF))
+
+
 def port_list():
-    return ("ref_in " + " ".join(f"band{b}" for b in range(7)) + " " + " ".join(f"trim{b}" for b in range(6)))
+    return "ref_in " + " ".join(f"band{b}" for b in range(7)) + " " + " ".join(f"trim{b}" for b in range(6))
 
 
-def transient(cycles, tmax):
-    """From power-up: the operating point of the whole loop does not converge, so the supply ramps from 0."""
-    stop = FIRST_EDGE + (cycles + 1) * T_REF
-    return f"tran {tmax:.3g} {stop:.6g} 0 {tmax:.3g} uic"
+PROBES = ("v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.vctrl) v(xmdll.sel) v(xmdll.xcore.fbg) "
+          "v(xmdll.xcore.ref_pdd) v(out) v(inj_early) v(err_up) v(err_dn) i(vip)")
 
 
-def settling_deck(corner, setting, cycles):
-    """Run a: transistor core, behavioural ring and divider."""
-    fnom, vfit, kv1, kv2 = setting.fit
-    vstart = setting.vlock + SETTLE_OFFSET_V
-    return f"""settling run: transistor core, behavioural ring and divider
-{includes("bc_core.sp", "bc_ring_beh.sp", "bc_div_beh.sp")}
-vip vip 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})
-vsrc vsrc 0 {{vdd}}
-vref ref_s 0 pwl({reference_pwl(corner.vdd, cycles)})
-rref ref_s ref_in 1k
-{controls(corner.vdd, setting.band, setting.trim, False)}
-xcore vip 0 {port_list()} inj_en cp_en lf_preset hold pfd_rst
-+ p0 p1 p2 p3 n0 n1 n2 n3 nat tc sel refp refn vctrl
-+ err_up err_dn inj_early ref_clk bc_core
-xring vip 0 vctrl {" ".join(f"band{b}" for b in range(7))} sel refp refn p0 p1 p2 p3 n0 n1 n2 n3 nat bc_ring_beh
-+ fnom={fnom:.6g} vfit={vfit:.6g} kv1={kv1:.6g} kv2={kv2:.6g} tref={setting.tref:.4g}
-xdiv vip 0 n0 n16 div_rst_n tc div_out bc_div_beh
-{wires("ref_in p0 p1 p2 p3 n0 n1 n2 n3 nat tc sel refp refn vctrl err_up err_dn inj_early ref_clk div_out")}
-.ic v(vctrl)={vstart:.5f} v(xcore.cp_out)={vstart:.5f}
-.options method=trap klu
-.control
-set wr_singlescale
-set wr_vecnames
-{transient(cycles, STEP_A)}
-wrdata run_a.txt v(refp) v(p0) v(nat) v(vctrl) v(inj_early)
-.endc
-.end
-"""
-
-
-def transistor_deck(corner, setting, cycles, probes="run_b.txt v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.vctrl) v(out) v(inj_early) i(vip)"):
-    """Run b: the whole loop on transistors, started in lock, reference step at STEP_CYCLE."""
-    return f"""transistor run: the whole loop on transistors
+def loop_deck(corner, setting, cycles, output, step_cycle=None):
+    """The whole loop on transistors from power-up, launched at LAUNCH, with vctrl and C1 preset."""
+    stop = LAUNCH + (cycles + 0.5) * T_REF
+    start = setting.vstart()
+    step = f"{STEP_PS * 1e-12:.4g}" if step_cycle is not None else "0"
+    reference = reference_pwl(corner.vdd, (stop - FIRST_EDGE) / T_REF,
+                              None if step_cycle is None else step_cycle + 1, STEP_PS * 1e-12)
+    return f"""whole loop on transistors, band {setting.band}, trim {setting.trim}, reference step {step} s
 {includes("bc_core.sp", "bc_ring.sp", "bc_div.sp", "bc_mdll.sp")}
 vip vip 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})
-vsrc vsrc 0 {{vdd}}
-vref ref_s 0 pwl({reference_pwl(corner.vdd, cycles, STEP_CYCLE + 1, STEP_PS * 1e-12)})
+vref ref_s 0 pwl({reference})
 rref ref_s ref_in 1k
-{controls(corner.vdd, setting.band, setting.trim, True)}
+{controls(corner.vdd, setting.band, setting.trim)}
 xmdll vip 0 {port_list()} n16 inj_en cp_en lf_preset hold pfd_rst div_rst_n clk_en
 + err_up err_dn inj_early ref_clk div_out out bc_mdll
 cload out 0 100f
 {wires("ref_in err_up err_dn inj_early ref_clk div_out")}
-.ic v(xmdll.vctrl)={setting.vlock:.5f} v(xmdll.xcore.cp_out)={setting.vlock:.5f}
+.ic v(xmdll.vctrl)={start:.5f} v(xmdll.xcore.cp_out)={start:.5f}
 .options method=trap klu
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{transient(cycles, STEP_B)}
-wrdata {probes}
+tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic
+wrdata {output}
 .endc
 .end
 """
 
 
-def wires(names):
-    return "\n".join(f"cw_{name} {name} 0 {{cwire}}" for name in names.split())
-
+# analysis
 
 @dataclass
 class Cycles:
-    """Per reference cycle: the reference edge, the injected p0 edge and its natural partner."""
+    """Per injected reference cycle: the reference edge, the injected p0 edge, its natural partner, and
+    the ring cycles from this injection to the next."""
     reference: np.ndarray
     injected: np.ndarray
     natural: np.ndarray
     counts: np.ndarray
 
+    def offsets_ps(self):
+        return (self.natural - self.injected) * 1e12
 
-def cycles_of(time, refp, p0, nat, vdd):
+
+def cycles_of(time, refp, p0, nat, vdd, launch):
+    """Injected cycles from the first reference edge after the launch on. The launching edge has no
+    natural partner, and the edges before it drive a ring held on the reference, so neither counts."""
     level = vdd / 2
     reference = measure.crossings(time, refp, level, "rise")
+    reference = reference[reference > launch + T_REF / 2]
+    if reference.size < 2:
+        raise spice.SimulationError(f"{reference.size} reference edges after the launch at {launch * 1e9:.3f} ns")
     ring_edges = measure.crossings(time, p0, level, "rise")
     natural_edges = measure.crossings(time, nat, level, "rise")
     injected = []
-    for edge in reference[1:]:
+    for edge in reference:
         after = ring_edges[(ring_edges > edge) & (ring_edges < edge + 0.1e-9)]
         if len(after) != 1:
             raise spice.SimulationError(f"no single injected p0 edge after the reference edge at {edge * 1e9:.3f} ns")
         injected.append(after[0])
     injected = np.array(injected)
+    if natural_edges.size == 0:
+        raise spice.SimulationError("no natural edge")
     nearest = np.array([natural_edges[np.argmin(np.abs(natural_edges - edge))] for edge in injected])
     natural = measure.edge_offset(nearest, injected, 0.5 / F_OUT) + injected
     counts = np.array(measure.cycles_between(ring_edges, injected))
-    return Cycles(reference[1:], injected, natural, counts)
+    return Cycles(reference[:-1], injected[:-1], natural[:-1], counts)
 
 
-def lock_error_ps(cycles, last=8):
-    offsets = (cycles.natural - cycles.injected)[-last:]
-    if len(offsets) < last:
-        raise spice.SimulationError(f"only {len(offsets)} reference cycles to judge lock")
-    return float(np.max(np.abs(offsets)) * 1e12)
+def cycle_table(time, refp, p0, nat, sel, vctrl, vdd, launch):
+    """One line a reference cycle after the launch, the edges against the reference edge in ps, read
+    before any judgement so that a run that loses injection still shows where and how."""
+    level = vdd / 2
+    reference = measure.crossings(time, refp, level, "rise")
+    ring_edges = measure.crossings(time, p0, level, "rise")
+    natural_edges = measure.crossings(time, nat, level, "rise")
+    opening = measure.crossings(time, sel, level, "rise")
+    lines = []
+    for edge in reference[reference > launch + T_REF / 2]:
+        def near(edges, before, after):
+            found = edges[(edges > edge - before) & (edges < edge + after)]
+            return " ".join(f"{(value - edge) * 1e12:+.1f}" for value in found) or "none"
+        lines.append(f"{edge * 1e9:8.3f} ns: p0 {near(ring_edges, 0.5 / F_OUT, 0.5 / F_OUT)}, nat {near(natural_edges, 0.5 / F_OUT, 0.5 / F_OUT)}, "
+                     f"sel opens {near(opening, 0.5 / F_OUT, 0.1e-9)}, vctrl {np.interp(edge, time, vctrl) * 1e3:.2f} mV")
+    return lines
 
 
-def analyse_a(corner, data):
-    cycles = cycles_of(data["time"], data["v(refp)"], data["v(p0)"], data["v(nat)"], corner.vdd)
-    return {"lock_err_ps": lock_error_ps(cycles), "offsets_ps": (cycles.natural - cycles.injected) * 1e12,
-            "vctrl_end": float(data["v(vctrl)"][-1]), "cycles": cycles}
+def lock_error_ps(offsets_ps, last=LOCK_CYCLES):
+    offsets = np.asarray(offsets_ps, dtype=float)
+    if offsets.ndim != 1 or offsets.size < last:
+        raise spice.SimulationError(f"only {offsets.size} reference cycles to judge lock, {last} needed")
+    return float(np.max(np.abs(offsets[-last:])))
 
 
 def natural_durations(cycles):
-    """N T_nat of each cycle: from the injected edge to the next natural edge."""
+    """N T_nat of each cycle: from one injected edge to the natural edge that the next injection replaces."""
     return cycles.natural[1:] - cycles.injected[:-1]
 
 
-def analyse_b(corner, data, setting):
+def correction(durations, step_index, predicted, after=AFTER_CYCLES - 2):
+    """Change of N T_nat after a reference step, against the steady cycles before it.
+
+    The change is taken positive for a ring that slows after a later reference. It passes when its
+    peak has the right sign and at least half the predicted size, and when the loop then lets go of it
+    (the last cycles below 0.6 of the peak), which a pump cut off or latched cannot show.
+    """
+    values = np.asarray(durations, dtype=float)
+    if not 2 <= step_index < values.size - 2:
+        raise ValueError(f"step at cycle {step_index} of {values.size}")
+    if not predicted > 0:
+        raise ValueError(f"predicted change {predicted} is not positive")
+    before = values[max(0, step_index - STEADY_CYCLES):step_index]
+    response = values[step_index:step_index + after] - np.mean(before)
+    peak = float(np.max(response))
+    tail = response[-4:]
+    ok = peak > 0.5 * predicted and np.all(tail < 0.6 * peak)
+    return int(ok), response, peak
+
+
+def analyse(corner, data, setting):
     time = data["time"]
-    cycles = cycles_of(time, data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"], corner.vdd)
-    step_index = int(np.argmin(np.abs(cycles.reference - (FIRST_EDGE + (STEP_CYCLE + 1) * T_REF))))
-    steady = slice(FIRST_STEADY, step_index)
+    cycles = cycles_of(time, data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"], corner.vdd, LAUNCH)
+    offsets = cycles.offsets_ps()
+    step_index = STEP_CYCLE - 1
+    step_time = LAUNCH + STEP_CYCLE * T_REF
+    if cycles.reference.size <= step_index + 4 or abs(cycles.reference[step_index] - step_time - STEP_PS * 1e-12) > 50e-12:
+        raise spice.SimulationError("no stepped reference edge where the step was placed")
+    steady = slice(step_index - STEADY_CYCLES, step_index)
+    start, stop = cycles.injected[steady.start], cycles.injected[step_index]
     out = measure.crossings(time, data["v(out)"], corner.vdd / 2, "rise")
-    start, stop = cycles.injected[steady.start], cycles.injected[step_index - 1]
     edges = out[(out >= start) & (out < stop)]
-    whole = int(len(edges) // RATIO) * RATIO
-    edges = edges[:whole]
+    edges = edges[:int(len(edges) // RATIO) * RATIO + 1]
     tie = measure.tie(edges)
     window = (time >= start) & (time < stop)
     supply = -np.trapezoid(data["i(vip)"][window], time[window]) / (time[window][-1] - time[window][0])
-    durations = natural_durations(cycles)
-    before = durations[FIRST_STEADY:step_index - 1]
-    after = durations[step_index:step_index + 4]
-    change = (np.mean(after) - np.mean(before)) * 1e12
-    predicted = RATIO / F_OUT * setting.kvco * ICP_NOMINAL * STEP_PS * 1e-12 / C1_NOMINAL * 1e12
+    predicted = T_REF * setting.kvco * ICP_NOMINAL * STEP_PS * 1e-12 / C1_NOMINAL
+    ok, response, peak = correction(natural_durations(cycles), step_index, predicted)
     early = inj_early_balance(time, data["v(inj_early)"], cycles.reference[steady], corner.vdd)
     return {
+        "offsets": offsets,
+        "response": response * 1e12,
+        "lock_err_ps": lock_error_ps(offsets[:step_index]),
         "count_err": measure.count_error(cycles.counts, RATIO),
-        "correction_ok": int(change > 0.5 * predicted),
-        "natural_change_ps": change,
-        "natural_change_expected_ps": predicted,
+        "correction_ok": ok,
+        "correction_peak_ps": peak * 1e12,
+        "correction_expected_ps": predicted * 1e12,
         "dj_pp_ps": measure.dj_pp(tie) * 1e12,
         "spur_dbc": measure.spur_dbc(edges, F_OUT, F_REF),
         "power_mw": supply * corner.vdd * 1e3,
         "inj_early_balance": early,
-        "lock_err_b_ps": float(np.max(np.abs((cycles.natural - cycles.injected)[steady])) * 1e12),
+        "vctrl_end_v": float(data["v(xmdll.vctrl)"][-1]),
     }
 
 
 def inj_early_balance(time, value, reference_edges, vdd):
-    """Share of steady cycles whose inj_early reads 1 just before the next reference edge."""
-    samples = np.interp(reference_edges + T_REF - 0.5e-9, time, value)
+    """Share of cycles whose inj_early reads 1 just before the next reference edge."""
+    samples = np.interp(np.asarray(reference_edges) + T_REF - 0.5e-9, time, value)
     return float(np.mean(samples > vdd / 2))
 
 
-def behaviour_deck(code, vctrl, vdd, data_file, fit, tref):
-    """The ring bench's deck with the behavioural ring in place of the transistor one."""
-    fnom, vfit, kv1, kv2 = fit
-    deck, launch = ring.ring_deck(code, vctrl, vdd, data_file, *ring_timing())
-    deck = deck.replace(f'"{ROOT / "netlist" / "bc_ring.sp"}"', f'"{ROOT / "netlist" / "bc_ring_beh.sp"}"')
-    deck = deck.replace(" nat bc_ring\n", f" nat bc_ring_beh fnom={fnom:.6g} vfit={vfit:.6g} kv1={kv1:.6g} kv2={kv2:.6g} tref={tref:.4g}\n")
-    return deck, launch
+# codes as the searches reach them
 
-
-def ring_timing():
-    """Run length and step of a ring run near the 4.0 GHz lock point."""
-    return 1.3 / F_OUT, 1 / (F_OUT * 100)
-
-
-def ring_run(deck_and_launch, env, label, data_file):
-    deck, launch = deck_and_launch
-    spice.run(deck, env.folder, label)
-    data = spice.read_wrdata(env.folder / data_file)
-    period, _ = ring.period_of(data["time"], data["v(p0)"], data["v(n3)"], env.vdd, launch)
-    first = measure.crossings(data["time"], data["v(p0)"], env.vdd / 2, "rise")[0]
-    return 1 / period, first - launch
-
-
-def quadratic(points, frequencies, centre):
-    kv2, kv1, f0 = np.polyfit(np.asarray(points) - centre, frequencies, 2)
-    return (float(f0), centre, float(kv1 / f0), float(kv2 / f0))
-
-
-def fit_behaviour(setting, points, targets, env):
-    """Fit the behavioural ring to the transistor one: frequency at three vctrl points and the injection delay."""
-    tref = 5e-12
-    fit = quadratic(points, targets, env.vdd / 2)
-    _, injection = ring_run(ring.ring_deck(setting.band, setting.vlock, env.vdd, "launch_tr.txt", *ring_timing()), env, "launch_tr", "launch_tr.txt")
-    for attempt in range(3):
-        measured, delays = [], []
-        for index, vctrl in enumerate(points):
-            data_file = f"beh{attempt}_{index}.txt"
-            frequency, delay = ring_run(behaviour_deck(setting.band, vctrl, env.vdd, data_file, fit, tref), env,
-                                        f"beh{attempt}_{index}", data_file)
-            measured.append(frequency)
-            delays.append(delay)
-        error = np.max(np.abs(np.array(measured) / targets - 1))
-        skew = injection - delays[len(points) // 2]
-        if error < 1e-3 and abs(skew) < 0.3e-12:
-            break
-        fit = quadratic(points, np.array([f * t / m for f, t, m in zip(behaviour_frequencies(fit, points), targets, measured)]), env.vdd / 2)
-        tref = max(1e-12, tref + skew / np.log(2))
-    setting.fit_error, setting.fit_skew = float(error), float(skew)
-    return fit, tref
-
-
-def behaviour_frequencies(fit, points):
-    fnom, vfit, kv1, kv2 = fit
-    return [fnom * (1 + kv1 * (v - vfit) + kv2 * (v - vfit) ** 2) for v in points]
-
-
-def loaded_frequency(corner, setting):
-    """Free-running frequency of the ring in the whole loop, with every block's load on its phases."""
-    spice.run(transistor_deck(corner, setting, 0.55, "loaded.txt v(xmdll.p0)"), corner.folder, "loaded")
-    data = spice.read_wrdata(corner.folder / "loaded.txt")
-    rises = measure.crossings(data["time"], data["v(xmdll.p0)"], corner.vdd / 2, "rise")
-    launch = FIRST_EDGE + T_REF
-    free = rises[(rises > launch + 2 / F_OUT)]
-    if len(free) < 6:
-        raise spice.SimulationError(f"the loaded ring gave {len(free)} free-running edges after the launch")
-    return 1 / float(np.mean(np.diff(free)))
-
-
-def choose_setting(corner):
-    """Band as the on-chip search reaches it on the loaded ring, its lock point, and the behavioural fit.
-
-    The ring bench loads each phase with one small inverter. In the loop the phases carry the select
-    generator, divider, DCC and trim detector, which slow the ring, so the search target for the ring
-    bench's ring is scaled by the loaded ring's frequency, measured once in the whole loop.
-    """
-    environment = ring.Environment.from_signoff(corner.folder / "ring")
+def choose_band(corner):
+    """The BAND search on the ring as the ring bench loads it, then the lock point on that band."""
+    environment = ring.Environment(corner.folder, corner.vdd, corner.name)
     points = np.array(ring.LOCK_POINTS) * corner.vdd
     band = ring.search_band(F_OUT, environment)
     curve = ring.frequency([band], points, environment)[0]
     vlock, kvco = ring.lock_point(points, curve, F_OUT, corner.vdd)
-    load_factor = loaded_frequency(corner, Setting(band, TRIM_MID, vlock, None, kvco)) / F_OUT
-    target = F_OUT / load_factor
-    band = ring.search_band(target, environment)
-    curve = ring.frequency([band], points, environment)[0]
-    vlock, kvco = ring.lock_point(points, curve, target, corner.vdd)
-    setting = Setting(band, TRIM_MID, vlock, None, kvco)
-    setting.load_factor = load_factor
-    fit_points = points[[0, len(points) // 2, -1]]
-    setting.fit, setting.tref = fit_behaviour(setting, fit_points, curve[[0, len(points) // 2, -1]] * load_factor, environment)
-    return setting
+    return Setting(band, TRIM_MID, vlock, kvco)
 
 
 def trim_deck(corner, code, data_file):
@@ -356,7 +312,6 @@ def trim_deck(corner, code, data_file):
     return f"""trim delay at code {code}
 {spice.header()}
 vip vip 0 {{vdd}}
-vsrc vsrc 0 {{vdd}}
 vref ref_s 0 pwl(0 0 0.5n 0 0.54n {{vdd}})
 rref ref_s ref_in 1k
 {codes}vrst pfd_rst 0 {{vdd}}
@@ -367,6 +322,7 @@ xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
 {wires("ref_in refp refn ref_pd ref_clk ref_pdd up upb dn dnb err_up err_dn")}
 .options method=trap klu
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5p {stop:.3g} 0 0.5p uic
@@ -389,35 +345,35 @@ def trim_delay(corner, code, cache):
     return cache[code]
 
 
-def lock_offset_probe(corner, setting):
-    """Natural-to-injected offset that the loop would settle to at the current trim code.
+def balance_offset(corner, setting):
+    """Natural-to-injected offset at which the PFD balances, at the current trim code.
 
-    The PFD balances ref_pdd against fbg, so the natural edge settles at ref_pdd less the gate delay
-    from nat to fbg. Both delays come from the launch and the first injection of a short run.
+    The PFD balances ref_pdd against fbg, so the natural edge settles at ref_pdd less the delay from nat
+    to fbg. Both delays come from the first injected cycle of a short run of the whole loop.
     """
-    spice.run(transistor_deck(corner, setting, 2, "probe.txt v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.xcore.ref_pdd) v(xmdll.xcore.fbg)"),
-              corner.folder, "probe")
+    probes = "probe.txt v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.xcore.ref_pdd) v(xmdll.xcore.fbg)"
+    spice.run(loop_deck(corner, setting, 1.3, probes), corner.folder, "probe")
     data = spice.read_wrdata(corner.folder / "probe.txt")
     time, level = data["time"], corner.vdd / 2
-    launch = FIRST_EDGE + T_REF
+    injection = LAUNCH + T_REF
     p0 = measure.crossings(time, data["v(xmdll.p0)"], level, "rise")
     pdd = measure.crossings(time, data["v(xmdll.xcore.ref_pdd)"], level, "rise")
     nat = measure.crossings(time, data["v(xmdll.nat)"], level, "rise")
     fbg = measure.crossings(time, data["v(xmdll.xcore.fbg)"], level, "rise")
-    injected = p0[(p0 > launch) & (p0 < launch + 0.2e-9)]
-    delayed = pdd[(pdd > launch) & (pdd < launch + 0.5e-9)]
-    gated = fbg[(fbg > launch + T_REF - 0.5e-9) & (fbg < launch + T_REF + 0.5e-9)]
+    injected = p0[(p0 > injection) & (p0 < injection + 0.2e-9)]
+    delayed = pdd[(pdd > injection) & (pdd < injection + 0.5e-9)]
+    gated = fbg[(fbg > injection - 0.5e-9) & (fbg < injection + 0.5e-9)]
     if len(injected) != 1 or len(delayed) != 1 or len(gated) != 1:
-        raise spice.SimulationError(f"probe run: {len(injected)} launch edges, {len(delayed)} ref_pdd edges, {len(gated)} fbg edges")
+        raise spice.SimulationError(f"probe run: {len(injected)} injected edges, {len(delayed)} ref_pdd edges, {len(gated)} fbg edges")
     natural = nat[np.argmin(np.abs(nat - gated[0]))]
     return float(delayed[0] - injected[0] - (gated[0] - natural))
 
 
 def search_trim(corner, setting):
-    """The on-chip TRIM search with a detector of no offset: from the MSB, keep a bit while the
-    natural edge is not late."""
+    """The TRIM search with a detector of no offset: from the MSB, keep a bit while the natural edge
+    is not late."""
     cache = {}
-    offset_mid = lock_offset_probe(corner, setting)
+    offset_mid = balance_offset(corner, setting)
     reference = trim_delay(corner, setting.trim, cache)
     code = 0
     for bit in reversed(range(6)):
@@ -429,32 +385,37 @@ def search_trim(corner, setting):
     return code, offset_mid, predicted, lsb
 
 
+def report(name, value):
+    print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
 def main():
     corner = Corner.from_environment()
-    setting = choose_setting(corner)
-    print(f"band = {setting.band}")
-    print(f"vlock_v = {setting.vlock:.4f}")
-    print(f"kvco_per_v = {setting.kvco:.4f}")
-    print(f"ring_load_factor = {setting.load_factor:.4f}")
-    print(f"behaviour_fit_err_pct = {setting.fit_error * 100:.3f}")
-    print(f"behaviour_injection_skew_ps = {setting.fit_skew * 1e12:.3f}")
+    setting = choose_band(corner)
+    report("band", setting.band)
+    report("vlock_v", setting.vlock)
+    report("kvco_per_v", setting.kvco)
 
     setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting)
-    print(f"trim = {setting.trim}")
-    print(f"trim_offset_mid_ps = {offset_mid * 1e12:.3f}")
-    print(f"trim_offset_predicted_ps = {predicted * 1e12:.3f}")
-    print(f"trim_lsb_ps = {lsb * 1e12:.3f}")
+    report("trim", setting.trim)
+    report("trim_offset_mid_ps", offset_mid * 1e12)
+    report("trim_offset_predicted_ps", predicted * 1e12)
+    report("trim_lsb_ps", lsb * 1e12)
 
-    spice.run(settling_deck(corner, setting, CYCLES_A), corner.folder, "run_a")
-    run_a = analyse_a(corner, spice.read_wrdata(corner.folder / "run_a.txt"))
-    print(f"lock_err_ps = {run_a['lock_err_ps']:.3f}")
-
-    spice.run(transistor_deck(corner, setting, CYCLES_B), corner.folder, "run_b")
-    run_b = analyse_b(corner, spice.read_wrdata(corner.folder / "run_b.txt"), setting)
-    for name in ("count_err", "correction_ok", "dj_pp_ps", "spur_dbc", "power_mw", "inj_early_balance",
-                 "natural_change_ps", "natural_change_expected_ps", "lock_err_b_ps"):
-        value = run_b[name]
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.run(loop_deck(corner, setting, RUN_CYCLES, "run.txt " + PROBES, STEP_CYCLE), corner.folder, "run")
+    data = spice.read_wrdata(corner.folder / "run.txt")
+    print("edges of each reference cycle after the launch against the reference edge (ps), transistor run:")
+    for line in cycle_table(data["time"], data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"],
+                            data["v(xmdll.sel)"], data["v(xmdll.vctrl)"], corner.vdd, LAUNCH):
+        print("  " + line)
+    result = analyse(corner, data, setting)
+    print("natural-to-injected offset of each cycle after the launch (ps), transistor run: "
+          + " ".join(f"{value:.2f}" for value in result["offsets"]))
+    print("change of N T_nat after the reference step (ps), transistor run: "
+          + " ".join(f"{value:.3f}" for value in result["response"]))
+    for name in ("lock_err_ps", "count_err", "correction_ok", "correction_peak_ps", "correction_expected_ps",
+                 "dj_pp_ps", "spur_dbc", "power_mw", "inj_early_balance", "vctrl_end_v"):
+        report(name, result[name])
     return 0
 
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built, with its cause and the fix.
+Each note records a failure met while the design was built, with its cause and the fix.
 
 Select window closed after the ring's own edge
 ----------------------------------------------
@@ -117,3 +117,57 @@ Trim detector over its budget
 
 The detector's remainder is 5.2 ps at tt and 11.4 ps at ss against 1 ps, because its ports leave its
 reference replica without vctrl, the band code and refn. Not fixed yet: the cell needs those ports.
+
+fbg gated by the select window
+------------------------------
+
+In the first settling run the behavioural ring was fitted 3.2 % off, so after the launch the natural
+edge came 177 ps before the reference, outside the select window. fbg was nat gated by that window,
+so the PFD saw no fbg edge, UP latched and vctrl ran to the rail. The same happens on silicon after any
+disturbance beyond the window, and in BAND a ring 1.4 % fast drifts by several ring periods over 16
+cycles. fbg is now a flop that takes q1 on the rising nat: q1 spans the N-th natural edge by half a ring
+period on each side in ring time, so fbg rises with that edge at any offset from the reference and in
+every mode, and stays high for one ring cycle. The select window gates injection only.
+
+Kit cells in the select generator
+---------------------------------
+
+The select generator's 17 kit cells entered the loop in their extracted views and cost more CPU than its
+own devices by far. Its flops and latches are now static master-slave circuits of own devices with
+clocked-inverter keepers, clocked by the ring's complementary phases where one exists, and its gates are
+own complex gates.
+
+Loop analysis stopped on the launch
+-----------------------------------
+
+The loop bench analysed every reference edge after the first, including the launching edge, whose
+injected p0 edge has no natural partner, so the bench exited although the loop ran. The analysis now
+starts at the first injected cycle after the launch, and a unit test holds a launch cycle in its input.
+
+Band chosen on a lightly loaded ring
+------------------------------------
+
+The loop bench took the band and the lock point from the ring bench, whose phases carried one 4-fin
+inverter each. In the whole loop the select generator, divider, DCC and trim detector slow the ring by
+2 to 3 %, so at tt the natural edge of the first injected cycle came 159 ps after the reference, before
+the window opened, and no injection followed. The ring bench now carries the loop's own loads on every
+phase.
+
+Divider released on the launching edge
+--------------------------------------
+
+The sequencer released div_rst_n on the launching ref_clk edge, so the divider's reset recovery had to
+fit within half a ring period less the logic's output delay before the first rising n0, about 40 ps at
+band 0. div_rst_n is now released on the falling ref_clk edge before the launch, when the held ring's
+last edge has passed and no other comes until the launch.
+
+Select window opened by a falling reference
+-------------------------------------------
+
+In the select generator bench with the reference falling on the N-th natural edge, sel opened 37 ps
+after refp fell, just as the ring's own edge rose, and the mux then pulled p0 back to the low reference:
+a 45 ps runt and an extra ring edge that the divider counted. The opening was gated by refp at the
+moment (sel may rise while refp is low), and the opening phase n1 stays low until T/8 after the natural
+edge, so a reference that fell inside that interval opened the window late. refp is now taken into a
+latch that closes on the falling n1, so only a reference already low when the window opens can open it,
+and the path that keeps sel high until the rising p2 holds a window that is open but never opens one.

@@ -16,60 +16,108 @@ def square(time, edges, width):
 
 
 def waves(offset, period=250e-12, cycles=4, injected_delay=30e-12, drop=None):
-    """refp, p0 and nat for a locked x16 ring: p0 rises injected_delay after each reference edge and then
-    every period; nat rises where p0 would have risen without injection, offset after the injected edge."""
-    time = np.arange(0, loop.FIRST_EDGE + (cycles + 1) * loop.T_REF, STEP)
-    reference = [loop.FIRST_EDGE + k * loop.T_REF for k in range(cycles + 1)]
-    ring, natural = [], []
-    for edge in reference:
+    """refp, p0 and nat of a x16 loop: p0 follows the reference edge at FIRST_EDGE while the ring is held,
+    the edge at LAUNCH launches it with no natural partner, and from then on p0 rises injected_delay
+    after each reference edge and then every period, while nat rises where p0 would have risen without
+    injection, offset after the injected edge."""
+    time = np.arange(0, loop.LAUNCH + (cycles + 1) * loop.T_REF, STEP)
+    reference = [loop.FIRST_EDGE] + [loop.LAUNCH + k * loop.T_REF for k in range(cycles + 1)]
+    ring, natural = [loop.FIRST_EDGE + injected_delay], []
+    for index, edge in enumerate(reference[1:]):
         start = edge + injected_delay
         ring += [start + k * period for k in range(16)]
-        natural += [start + k * period for k in range(1, 16)] + [start + offset]
+        natural += [start + k * period for k in range(1, 16)]
+        if index:
+            natural.append(start + offset)
     if drop is not None:
         ring.pop(drop)
+    natural.sort()
     return time, square(time, reference, 2e-9), square(time, ring, period / 2), square(time, natural, period / 2)
 
 
 @pytest.mark.parametrize("offset", [3e-12, -4e-12])
-def test_cycles_read_offset_and_count(offset):
+def test_cycles_start_after_the_launch_and_read_offset_and_count(offset):
     time, refp, p0, nat = waves(offset)
-    cycles = loop.cycles_of(time, refp, p0, nat, VDD)
-    assert np.allclose((cycles.natural - cycles.injected) * 1e12, offset * 1e12, atol=0.05)
+    cycles = loop.cycles_of(time, refp, p0, nat, VDD, loop.LAUNCH)
+    assert cycles.reference[0] == pytest.approx(loop.LAUNCH + loop.T_REF, abs=2e-12)
+    assert np.allclose(cycles.offsets_ps(), offset * 1e12, atol=0.05)
     assert set(cycles.counts) == {16}
 
 
+def test_launch_cycle_has_no_natural_partner_and_breaks_an_analysis_from_it():
+    time, refp, p0, nat = waves(2e-12)
+    with pytest.raises((spice.SimulationError, ValueError)):
+        loop.cycles_of(time, refp, p0, nat, VDD, loop.FIRST_EDGE)
+
+
 def test_lock_error_takes_the_worst_magnitude_of_the_last_cycles():
-    time, refp, p0, nat = waves(2e-12, cycles=10)
-    cycles = loop.cycles_of(time, refp, p0, nat, VDD)
-    cycles.natural = cycles.injected + np.array([9, 0, 1, -6, 2, 1, 0, 1, 1, 0]) * 1e-12
-    assert loop.lock_error_ps(cycles) == pytest.approx(6.0)
-    cycles.natural = cycles.injected + np.array([9, 0, 1, 6, 2, 1, -2, 1, 1, 0]) * 1e-12
-    assert loop.lock_error_ps(cycles) == pytest.approx(6.0)
-    assert loop.lock_error_ps(cycles, last=3) == pytest.approx(1.0)
+    assert loop.lock_error_ps([9, 0, 1, -6, 2, 1, 0, 1, 1, 0]) == pytest.approx(6.0)
+    assert loop.lock_error_ps([9, 0, 1, 6, 2, 1, -2, 1, 1, 0]) == pytest.approx(6.0)
+    assert loop.lock_error_ps([9, 0, 1, 6, 2, 1, -2, 1, 1, 0], last=3) == pytest.approx(1.0)
 
 
 def test_lock_error_needs_enough_cycles():
-    time, refp, p0, nat = waves(1e-12, cycles=3)
     with pytest.raises(spice.SimulationError):
-        loop.lock_error_ps(loop.cycles_of(time, refp, p0, nat, VDD))
+        loop.lock_error_ps([1.0, 2.0, 3.0])
 
 
 def test_dropped_ring_edge_changes_the_count():
-    time, refp, p0, nat = waves(0.0, drop=20)
-    counts = loop.cycles_of(time, refp, p0, nat, VDD).counts
+    time, refp, p0, nat = waves(0.0, drop=40)
+    counts = loop.cycles_of(time, refp, p0, nat, VDD, loop.LAUNCH).counts
     assert sorted(set(counts)) == [15, 16]
 
 
 def test_natural_duration_runs_from_one_injection_to_the_next_natural_edge():
     time, refp, p0, nat = waves(5e-12)
-    durations = loop.natural_durations(loop.cycles_of(time, refp, p0, nat, VDD))
+    durations = loop.natural_durations(loop.cycles_of(time, refp, p0, nat, VDD, loop.LAUNCH))
     assert np.allclose(durations, loop.T_REF + 5e-12, atol=0.1e-12)
 
 
 def test_missing_injection_fails():
     time, refp, p0, nat = waves(0.0, injected_delay=150e-12)
     with pytest.raises(spice.SimulationError):
-        loop.cycles_of(time, refp, p0, nat, VDD)
+        loop.cycles_of(time, refp, p0, nat, VDD, loop.LAUNCH)
+
+
+def first_order(steps, before=16, peak=1.6e-12, fraction=0.08, noise=None):
+    """N T_nat of a first-order loop: steady, then a change that decays by fraction a cycle."""
+    values = np.full(before + steps, loop.T_REF)
+    values[before:] += peak * (1 - fraction) ** np.arange(steps)
+    if noise is not None:
+        values += noise
+    return values, before
+
+
+def test_correction_passes_a_working_loop():
+    values, index = first_order(24)
+    ok, response, peak = loop.correction(values, index, predicted=1.6e-12)
+    assert ok == 1
+    assert peak == pytest.approx(1.6e-12)
+    assert response[0] == pytest.approx(1.6e-12)
+
+
+def test_correction_fails_a_pump_cut_off():
+    noise = np.random.default_rng(7).normal(0, 0.05e-12, 40)
+    values, index = first_order(24, peak=0.0, noise=noise)
+    assert loop.correction(values, index, predicted=1.6e-12)[0] == 0
+
+
+def test_correction_fails_the_wrong_sign():
+    values, index = first_order(24, peak=-1.6e-12)
+    assert loop.correction(values, index, predicted=1.6e-12)[0] == 0
+
+
+def test_correction_fails_half_the_gain_missing_and_a_change_that_never_decays():
+    values, index = first_order(24, peak=0.7e-12)
+    assert loop.correction(values, index, predicted=1.6e-12)[0] == 0
+    values, index = first_order(24, fraction=0.0)
+    assert loop.correction(values, index, predicted=1.6e-12)[0] == 0
+
+
+def test_correction_rejects_a_step_outside_the_run():
+    values, _ = first_order(24)
+    with pytest.raises(ValueError):
+        loop.correction(values, values.size - 1, predicted=1.6e-12)
 
 
 def test_inj_early_balance_counts_high_samples():
@@ -78,3 +126,23 @@ def test_inj_early_balance_counts_high_samples():
     value = np.where((time > 6e-9) & (time < 10e-9), VDD, 0.0)
     assert loop.inj_early_balance(time, value, reference, VDD) == pytest.approx(0.25)
     assert loop.inj_early_balance(time, VDD - value, reference, VDD) == pytest.approx(0.75)
+
+
+def test_start_sets_a_slow_ring_twenty_ps_off():
+    setting = loop.Setting(band=30, trim=32, vlock=0.33, kvco=0.5)
+    fraction = (setting.vstart() - setting.vlock) * setting.kvco
+    assert fraction * loop.T_REF * 1e12 == pytest.approx(-loop.START_PHASE_PS)
+
+
+def test_cycle_table_reads_each_edge_against_its_reference_and_shows_a_missing_injection():
+    time, refp, p0, nat = waves(3e-12, cycles=3)
+    sel = refp.copy()
+    vctrl = np.full_like(time, 0.33)
+    lines = loop.cycle_table(time, refp, p0, nat, sel, vctrl, VDD, loop.LAUNCH)
+    assert len(lines) == 3
+    assert "p0 +30.0, nat +33.0" in lines[0]
+    assert "vctrl 330.00 mV" in lines[0]
+    time, refp, p0, nat = waves(3e-12, cycles=3, drop=17)
+    lines = loop.cycle_table(time, refp, p0, nat, sel, vctrl, VDD, loop.LAUNCH)
+    assert "p0 none, nat +33.0" in lines[0]
+    assert "p0 +30.0" in lines[1]

@@ -59,21 +59,19 @@ def plot_tuning(points, out):
 
 def plot_lock(folder, out):
     vdd = 0.70
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.8), sharex=False)
-    for name, label in (("run_a.txt", "run a: behavioural ring and divider"), ("run_b.txt", "run b: all transistors")):
-        data = spice.read_wrdata(folder / name)
-        prefix = "xmdll." if name == "run_b.txt" else ""
-        cycles = loop.cycles_of(data["time"], data[f"v({prefix}refp)"], data[f"v({prefix}p0)"], data[f"v({prefix}nat)"], vdd)
-        upper.plot(np.arange(len(cycles.injected)), (cycles.natural - cycles.injected) * 1e12, marker="o", markersize=3, label=label)
-        lower.plot(data["time"] * 1e9, data[f"v({prefix}vctrl)"], linewidth=0.8, label=label)
-    upper.axhline(5, color="grey", linewidth=0.6, linestyle="--")
-    upper.axhline(-5, color="grey", linewidth=0.6, linestyle="--")
-    upper.set_xlabel("reference cycle after the launch")
+    data = spice.read_wrdata(folder / "run.txt")
+    cycles = loop.cycles_of(data["time"], data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"], vdd, loop.LAUNCH)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.8))
+    upper.plot(np.arange(1, len(cycles.injected) + 1), cycles.offsets_ps(), marker="o", markersize=3)
+    for bound in (5, -5):
+        upper.axhline(bound, color="grey", linewidth=0.6, linestyle="--")
+    upper.axvline(loop.STEP_CYCLE, color="grey", linewidth=0.6)
+    upper.set_xlabel("injected reference cycle after the launch")
     upper.set_ylabel("natural - injected (ps)")
-    upper.legend(fontsize=7)
+    upper.set_title("Lock and a 20 ps reference step at tt, 4.0 GHz (schematic, loop bench)", fontsize=9)
+    lower.plot(data["time"] * 1e9, data["v(xmdll.vctrl)"] * 1e3, linewidth=0.8)
     lower.set_xlabel("time (ns)")
-    lower.set_ylabel("vctrl (V)")
-    upper.set_title("Lock at tt, 4.0 GHz (schematic, loop bench)", fontsize=9)
+    lower.set_ylabel("vctrl (mV)")
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 

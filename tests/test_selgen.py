@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from bulrush import selgen
+
+PERIOD = 250e-12
+
+
+def natural_edges(count=80, start=1e-9):
+    return start + PERIOD * np.arange(count)
+
+
+def test_feedback_every_sixteenth_natural_edge_counts_sixteen():
+    natural = natural_edges()
+    feedback = natural[[3, 19, 35, 51]] + 25e-12
+    assert list(selgen.cycles_per_feedback(natural, feedback, 0.5 * PERIOD)) == [16, 16, 16]
+
+
+def test_feedback_count_sees_a_missed_and_an_extra_edge():
+    natural = natural_edges()
+    assert list(selgen.cycles_per_feedback(natural, natural[[3, 19, 51]] + 25e-12, 0.5 * PERIOD)) == [16, 32]
+    assert list(selgen.cycles_per_feedback(natural, natural[[3, 19, 20, 35]] + 25e-12, 0.5 * PERIOD)) == [16, 1, 15]
+
+
+def test_feedback_far_from_any_natural_edge_fails():
+    natural = natural_edges()
+    with pytest.raises(ValueError):
+        selgen.cycles_per_feedback(natural, natural[[3, 19]] + 0.7 * PERIOD, 0.5 * PERIOD)
+    with pytest.raises(ValueError):
+        selgen.cycles_per_feedback(natural, [0.5e-9, 4.5e-9], 0.5 * PERIOD)
+
+
+def test_wrong_bits_by_side_in_both_orders():
+    reference = np.array([2e-9, 6e-9, 10e-9])
+    early = reference - 60e-12
+    late = reference + 60e-12
+    no = np.zeros(3, bool)
+    yes = np.ones(3, bool)
+    assert selgen.wrong_bits(reference, early, no, yes)[0] == 0
+    assert selgen.wrong_bits(reference, early, yes, no)[0] == 3
+    assert selgen.wrong_bits(reference, late, yes, no)[0] == 0
+    assert selgen.wrong_bits(reference, late, no, yes)[0] == 3
+    count, lead = selgen.wrong_bits(reference, early, no, yes)
+    assert lead == pytest.approx([-60e-12] * 3)
+
+
+def test_wrong_bits_pairs_each_reference_with_its_nearest_feedback():
+    reference = np.array([2e-9, 6e-9])
+    feedback = np.array([1.95e-9, 6.08e-9])
+    assert selgen.wrong_bits(reference, feedback, [False, True], [True, False])[0] == 0
+    assert selgen.wrong_bits(reference, feedback, [True, False], [False, True])[0] == 2
+
+
+def test_wrong_bits_needs_one_bit_each_cycle():
+    with pytest.raises(ValueError):
+        selgen.wrong_bits([2e-9, 6e-9], [2.1e-9], [True], [False, False])
+
+
+def test_runt_pulses_count_short_highs_and_lows():
+    rises = np.array([0, 250, 500, 750]) * 1e-12
+    falls = rises + 125e-12
+    assert selgen.runt_pulses(rises, falls, 0.3 * PERIOD) == 0
+    assert selgen.runt_pulses(rises, np.array([125, 300, 625, 875]) * 1e-12, 0.3 * PERIOD) == 1
+    assert selgen.runt_pulses(np.array([0, 250, 320, 750]) * 1e-12, falls, 0.3 * PERIOD) == 2
+
+
+def test_runt_pulses_reject_a_bad_minimum():
+    with pytest.raises(ValueError):
+        selgen.runt_pulses([0.0, 1e-9], [0.5e-9], 0.0)
+
+
+def test_bits_are_read_half_a_nanosecond_before_the_next_reference():
+    time = np.arange(0, 12e-9, 10e-12)
+    value = np.where((time > 3e-9) & (time < 9.6e-9), 0.7, 0.0)
+    bits = selgen.bits_before(time, value, [2e-9, 6e-9], 4e-9, 0.7)
+    assert list(bits) == [True, True]
+    bits = selgen.bits_before(time, value, [2e-9, 6e-9], 4.5e-9, 0.7)
+    assert list(bits) == [True, False]
