@@ -200,7 +200,7 @@ class Plant:
         return readings
 
     def scramble(self, rng):
-        """Random ring phase, divider count and PFD state, as a restart may find them."""
+        """Random ring phase, divider count, PFD state and error bits, as a restart may find them."""
         p = self.params
         ratio = self.controls.ratio
         if not self.held:
@@ -210,9 +210,11 @@ class Plant:
             self.schedule(self.time + rng.uniform(0, self.period), self.natural_edge, self.ring_token)
         if self.count is not None:
             self.count = int(rng.integers(0, ratio))
-        self.set_pfd(int(rng.integers(0, 2)), int(rng.integers(0, 2)))
-        if self.up and self.dn:
-            self.schedule(self.time + p.pfd_reset, self.clear_pfd, self.pfd_token)
+        if not self.controls.pfd_rst:
+            self.set_pfd(int(rng.integers(0, 2)), int(rng.integers(0, 2)))
+            if self.up and self.dn:
+                self.schedule(self.time + p.pfd_reset, self.clear_pfd, self.pfd_token)
+        self.err_up, self.err_dn = int(rng.integers(0, 2)), int(rng.integers(0, 2))
 
     def lose_fbg(self, edges=1):
         self.fbg_to_drop += edges

@@ -1,0 +1,5 @@
+module bc_ctrl (
+    input  logic ref_clk
+);
+    logic held
+endmodule

@@ -1,0 +1,79 @@
+import math
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from bulrush import logic
+from model.plant import Parameters
+
+CASES = Path(__file__).resolve().parent.parent / "cases"
+NOMINAL = Parameters()
+
+
+def test_results_mark_failures_and_skips():
+    outcome = logic.read_results(CASES / "logic_results.xml", ["lock_x16", "cal_fail_slow", "clk_force"])
+    assert outcome == {"lock_x16": True, "cal_fail_slow": False, "clk_force": False, "reset_test": True}
+
+
+def test_results_missing_a_case_fail():
+    with pytest.raises(logic.LogicBenchError, match="no result for lock_x12"):
+        logic.read_results(CASES / "logic_results.xml", ["lock_x16", "lock_x12"])
+
+
+@pytest.mark.parametrize("name", ["logic_results_garbled.xml", "no_such_file.xml"])
+def test_garbled_or_missing_results_fail(name):
+    with pytest.raises(logic.LogicBenchError):
+        logic.read_results(CASES / name, ["lock_x16"])
+
+
+def test_case_lines_are_read_by_name():
+    lines = logic.read_lines(CASES / "logic_cases.jsonl")
+    assert lines["cal_fail_slow"]["passed"] is False
+    assert lines["reset"]["unknown_outputs"] == 3
+
+
+def test_garbled_case_line_fails():
+    with pytest.raises(logic.LogicBenchError, match="garbled"):
+        logic.read_lines(CASES / "logic_cases_garbled.jsonl")
+
+
+def test_missing_simulator_fails_the_bench(monkeypatch, tmp_path, capsys):
+    which = shutil.which
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: None if tool == "iverilog" else which(tool))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main() == 1
+    assert "missing tool: iverilog" in capsys.readouterr().err
+
+
+def test_broken_rtl_fails_the_build(monkeypatch, tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    shutil.copy(CASES / "logic_broken.sv", rtl / "bc_ctrl.sv")
+    monkeypatch.setattr(logic, "RTL", rtl)
+    with pytest.raises(logic.LogicBenchError, match="Icarus build failed"):
+        logic.simulate(tmp_path / "run", ["lock_x16"], {})
+
+
+def test_relock_from_the_preset_band_is_the_lock_count(tmp_path):
+    # from the ideal band at vmid the error bits stay clear, so lock is 64 readings after the launch
+    time = logic.relock_us(NOMINAL, folder=tmp_path)
+    cycles = time / (NOMINAL.t_ref * 1e6)
+    assert 64 + 3 <= cycles <= 64 + 12
+
+
+def test_relock_after_a_step_takes_longer(tmp_path):
+    preset = logic.relock_us(NOMINAL, folder=tmp_path / "preset")
+    stepped = logic.relock_us(NOMINAL, after=replace(NOMINAL, f_fast=NOMINAL.f_fast * 0.98), folder=tmp_path / "step")
+    assert preset < stepped < 2.0
+
+
+def test_relock_out_of_reach_is_infinite(tmp_path):
+    band = NOMINAL.ideal_band(16) + 40
+    assert math.isinf(logic.relock_us(NOMINAL, band=band, max_cycles=300, folder=tmp_path))
+
+
+def test_relock_rejects_a_ratio():
+    with pytest.raises(ValueError):
+        logic.relock_us(NOMINAL, ratio=14)
