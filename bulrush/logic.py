@@ -1,4 +1,3 @@
-"""Logic bench: bc_ctrl in Icarus through cocotb, its loops closed around the plant model."""
 import dataclasses
 import json
 import math
@@ -13,9 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "logic"
 TOP = "bc_ctrl"
-CASE_NAMES = ("lock_x16", "lock_x12", "lock_preset_x16", "lock_preset_x12", "cal_fail_slow", "cal_fail_fast",
-              "relock_after_step", "relock_beyond_two_codes", "band_random_start", "band_fifteen_sixteen",
-              "launch_pfd_reset", "locking_time_out", "lost_fbg_edges", "clk_force", "lol_fast_side", "n16_in_reset")
+CASE_NAMES = ("lock_x16", "lock_x12", "lock_preset_x16", "lock_preset_x12", "trim_beyond_range", "cal_fail_slow",
+              "cal_fail_fast", "relock_after_step", "relock_beyond_two_codes", "band_random_start",
+              "band_fifteen_sixteen", "band_at_the_ends", "launch_pfd_reset", "locking_time_out", "lost_fbg_edges",
+              "clk_force", "lol_fast_side", "n16_in_reset")
 T_REF = 4e-9
 
 

@@ -14,7 +14,7 @@ class Parameters:
     f_ref: float = 250e6
     vdd: float = 0.70
 
-    # ring at vctrl = vmid; band_step is the period step of one band LSB against band 0
+    # ring at vmid, with band_step the period step of one band LSB against band 0
     f_fast: float = 5.69e9
     band_step: float = 0.0127
     band_weights: tuple = (1, 2, 4, 8, 16, 32, 64)
@@ -185,8 +185,8 @@ class Plant:
         return self.params.natural_period(self.controls.band, self.v2)
 
     def step(self, controls, mid_cycle=None):
-        """One reference cycle: controls apply from the rising ref_clk edge, mid_cycle from the falling one.
-        Returns the error bits as the logic samples them at the next rising edge."""
+        """Runs one reference cycle. controls apply from the rising ref_clk edge and mid_cycle from the
+        falling one. Returns the error bits as the logic samples them at the next rising edge."""
         p = self.params
         start = self.cycle * p.t_ref
         self.schedule(start + p.logic_delay, self.apply, controls)

@@ -26,7 +26,7 @@ module bc_band_search (
     assign dns_next = dns + {4'd0, err_dn};
     assign decide   = sample && samples == SAMPLES - 1;
 
-    // majority of the step's readings; a tie keeps the bit, so the search ends on the fast side
+    // a tie keeps the bit, so the search ends on the fast side
     assign slow = ups_next > dns_next;
 
     always_ff @(posedge clk or negedge rst_n)

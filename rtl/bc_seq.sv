@@ -56,9 +56,9 @@ module bc_seq (
     localparam logic [2:0] RELOCK   = 3'd5;
     localparam logic [2:0] CAL_FAIL = 3'd6;
 
-    // cycles from a restart: hold in cycle 0, launch on the reference edge that ends cycle 1,
-    // first reading of the launched ring on the synchronised error bits in cycle 5, and first
-    // reading after the pump has acted in cycle 13
+    // the ring is held in cycle 0 of a restart and launched by the reference edge that ends cycle 1.
+    // its first reading reaches the synchronised error bits in cycle 5, and the first reading after
+    // the pump has acted arrives in cycle 13
     localparam int LAUNCH       = 2;
     localparam int FIRST_SAMPLE = 5;
     localparam int BAND_SAMPLES = 16;
@@ -309,9 +309,9 @@ module bc_seq (
         if (!rst_n) cleared <= '0;
         else        cleared <= {cleared[1:0], clear_now};
 
-    // pfd_rst moves on the falling ref_clk edge, half a cycle from the reference and fbg edges:
+    // pfd_rst moves on the falling ref_clk edge, half a cycle away from the reference and fbg edges.
     // it is released after the launching edge and before the first fbg edge, and a clear always
-    // spans one whole pair of edges
+    // spans a whole pair of edges
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) pfd_rst <= 1'b1;
         else        pfd_rst <= pfd_hold || clear_now;

@@ -122,6 +122,27 @@ async def lock_preset_x12(dut):
     await run_case("lock_preset_x12", lambda dut, benches: lock(dut, benches, 12, True), dut)
 
 
+async def trim_out_of_range(dut, benches):
+    details = []
+    for skew, code in ((30e-12, 0), (-30e-12, 63)):
+        params = replace(NOMINAL, pdd_delay=NOMINAL.fbg_delay + skew)
+        bench = await new_bench(dut, benches, params)
+        cycles = await calibrate(bench, 16, params.ideal_band(16))
+        if not bench.check(cycles is not None, f"LOCKED not reached with a skew of {skew * 1e12:.0f} ps"):
+            continue
+        await bench.run(4)
+        trim = bench.last.outputs["trim"]
+        bench.check(trim == code, f"trim {trim} with a skew of {skew * 1e12:.0f} ps, expected {code}")
+        bench.check(bench.last.trim_fail == 1 and bench.last.lock == 1, "STATUS trim_fail or lock not set")
+        details.append(f"{skew * 1e12:+.0f} ps ended at trim {trim} with trim_fail set")
+    return ", ".join(details) + ", lock held"
+
+
+@cocotb.test()
+async def trim_beyond_range(dut):
+    await run_case("trim_beyond_range", trim_out_of_range, dut)
+
+
 # calibration that cannot succeed
 
 async def cal_fail(dut, benches, f_fast, ratio, band):
@@ -295,6 +316,25 @@ async def band_fifteen_sixteen(dut):
     await run_case("band_fifteen_sixteen", fifteen_sixteen, dut)
 
 
+async def band_edges(dut, benches):
+    details = []
+    for band, steps in ((0, 8), (126, 7)):
+        f_fast = (1 + NOMINAL.band_step * (band + 0.5)) * 16 * NOMINAL.f_ref
+        params = replace(NOMINAL, f_fast=f_fast)
+        bench = await new_bench(dut, benches, params)
+        found = await search(bench, 16)
+        bench.check(found == band == params.ideal_band(16), f"band {found}, expected {band}")
+        bench.check(bench.last.state == LOCKING, f"state {STATE_NAMES[bench.last.state]} after the search")
+        bench.check(len(bench.plant.launches) == steps, f"{len(bench.plant.launches)} band steps, expected {steps}")
+        details.append(f"band {found} after {len(bench.plant.launches)} steps")
+    return ", ".join(details) + ", both without CAL_FAIL"
+
+
+@cocotb.test()
+async def band_at_the_ends(dut):
+    await run_case("band_at_the_ends", band_edges, dut)
+
+
 # launch order
 
 async def launch_order(dut, benches):
@@ -348,7 +388,7 @@ async def locking_timeout(dut, benches):
     bench.check(lengths == [256, 256, 256], f"LOCKING lasted {lengths} cycles")
     bench.check(not any(record.lock for record in bench.records), "lock asserted")
     bench.check(bench.last.cal_fail == 1, "STATUS cal_fail not set")
-    return f"LOCKING timed out after {lengths} cycles, back to BAND twice, then CAL_FAIL"
+    return f"LOCKING timed out after {', '.join(map(str, lengths))} cycles, back to BAND twice, then CAL_FAIL"
 
 
 @cocotb.test()
