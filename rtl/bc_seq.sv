@@ -252,7 +252,6 @@ module bc_seq (
             lol_event     <= 1'b0;
             lock_clear    <= 1'b1;
             hold          <= 1'b1;
-            div_rst_n     <= 1'b0;
             pfd_hold      <= 1'b1;
             inj_en        <= 1'b0;
             cp_en         <= 1'b0;
@@ -275,7 +274,6 @@ module bc_seq (
             lock_clear    <= restart || parked_next || state_next == BAND;
 
             hold      <= parked_next || (restarting_next && since_next == 0);
-            div_rst_n <= !(parked_next || (restarting_next && since_next < LAUNCH));
             pfd_hold  <= parked_next || (restarting_next && since_next < LAUNCH);
             inj_en    <= injecting_next;
             cp_en     <= state_next == TRIM || state_next == LOCKED ||
@@ -308,6 +306,13 @@ module bc_seq (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) cleared <= '0;
         else        cleared <= {cleared[1:0], clear_now};
+
+    // div_rst_n is released on the falling ref_clk edge before the launch. The held ring follows refp,
+    // so its last falling edge has clocked the divider by then, and the launch is the first edge counted
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) div_rst_n <= 1'b0;
+        else        div_rst_n <= !(state == RESET || state == CAL_FAIL ||
+                                   ((state == BAND || state == LOCKING || state == RELOCK) && since_restart < LAUNCH - 1));
 
     // pfd_rst moves on the falling ref_clk edge, half a cycle away from the reference and fbg edges.
     // it is released after the launching edge and before the first fbg edge, and a clear always
