@@ -1,0 +1,683 @@
+import json
+import math
+import os
+import sys
+import time
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from bulrush import measure, ring, spice
+from model import fit, netlist, noise, plant, response
+
+try:
+    from bulrush import logic
+    LOGIC_MISSING = None
+    BENCH_FAILURES = (logic.LogicBenchError,)
+except ImportError as error:
+    logic, LOGIC_MISSING, BENCH_FAILURES = None, error, ()
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 250e6
+RATIO = 16
+F_OUT = RATIO * F_REF
+EDGE = 15e-12
+HOLD = 60e-12
+SEL_AFTER_LAUNCH = 45e-12
+
+# each node is kicked once every 2 * KICK_SPACING ring periods plus 1/KICKS of one, so the kicks
+# walk through the cycle
+KICKS = 20
+KICK_CHARGE = 0.5e-15
+KICK_SPACING = 2.5
+KICK_SETTLE = 1.2
+KICK_SHARPNESS = 25000
+ISF_LEAD = 6
+ISF_STEP = 1.5e-12
+BIAS_POINTS = 16
+NOISE_SPAN = (1e3, 1e10)
+WHITE_BELOW = 1e9
+
+PUMP_SWITCH = 150e-9
+PUMP_STOP = 200e-9
+PUMP_WINDOW = 20e-9
+
+PFD_START = 1.5e-9
+PFD_EVENT = 0.6e-9
+PFD_OFFSETS = (0.0, 0.5e-12, -0.5e-12, 1e-12, -1e-12, 10e-12, -10e-12)
+PFD_STEP = 2e-12
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    folder: Path
+    scales: dict
+    cells: str
+
+    @classmethod
+    def from_environment(cls):
+        keys = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER", "SIGNOFF_NETLIST", "SIGNOFF_RSCALE",
+                "SIGNOFF_CSCALE")
+        missing = [key for key in keys if not os.environ.get(key)]
+        if missing:
+            raise BenchError(f"not set: {', '.join(missing)}; run under signoff")
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
+        if not cells.is_file():
+            raise BenchError(f"$SIGNOFF_NETLIST names {cells}, which is not a file")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        scales = {"rscale": float(os.environ["SIGNOFF_RSCALE"]), "cscale": float(os.environ["SIGNOFF_CSCALE"])}
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                   folder, scales, cells.read_text())
+
+    def circuit(self, name):
+        return netlist.find(self.cells, name)
+
+
+def ring_level():
+    return netlist.find((ROOT / "netlist" / "bc_ring.sp").read_text(), "bc_ring")
+
+
+def wires(nets):
+    return [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
+
+
+def driven(net, level):
+    """A static logic level through 1 kOhm."""
+    return [f"v{net} {net}_s 0 {level:.6g}", f"r{net} {net}_s {net} 1k"]
+
+
+def control(*commands):
+    return [".control", "set wr_singlescale", "set wr_vecnames", *commands, ".endc", ".end"]
+
+
+def simulate(deck, folder, name, data_file):
+    spice.run(deck, folder, name)
+    return increasing(spice.read_wrdata(Path(folder) / data_file))
+
+
+def increasing(data):
+    """The rows of a transient whose time moves on. ngspice can print a time point twice at a breakpoint,
+    because wrdata rounds the time to ten digits."""
+    time_axis = data["time"]
+    keep = np.concatenate([[True], np.diff(time_axis) != 0])
+    if np.any(np.diff(time_axis[keep]) <= 0):
+        raise BenchError("the transient's time runs backwards")
+    return {name: values[keep] for name, values in data.items()}
+
+
+# ring lock point
+
+@dataclass
+class LockPoint:
+    band: int
+    vlock: float
+    kvco: float
+    neighbours: dict
+
+
+def lock_point(corner):
+    """Band and vctrl for 4.0 GHz, as the ring bench finds them, with Kvco/f there and the band's neighbours at vmid."""
+    environment = ring.Environment(corner.folder / "ring", corner.vdd, corner.name)
+    environment.folder.mkdir(parents=True, exist_ok=True)
+    band = ring.search_band(F_OUT, environment)
+    points = np.array(ring.LOCK_POINTS) * corner.vdd
+    curve = ring.frequency([band], points, environment)[0]
+    try:
+        vlock, kvco = ring.lock_point(points, curve, F_OUT, corner.vdd)
+    except ValueError as error:
+        raise BenchError(f"band {band} has no 4.0 GHz lock point: {error}") from None
+    codes = [code for code in (band - 1, band, band + 1) if 0 <= code < ring.CODES]
+    middle = ring.frequency(codes, [corner.vdd / 2], environment)[:, 0]
+    return LockPoint(band, vlock, kvco, dict(zip(codes, middle)))
+
+
+# impulse sensitivity
+
+@dataclass
+class Sensitivity:
+    period: float
+    injection_delay: float
+    phases: dict
+    isf: dict
+    bias_phases: np.ndarray
+    bias: dict
+    nodes: dict
+
+
+def kicked_stage(level):
+    """The second plain stage of the ring: its instance and its port-to-net map."""
+    stages = [words for words in level.elements if words[0][0].lower() == "x" and words[-1].lower() == "bc_ring_stage"]
+    if not stages:
+        raise BenchError("bc_ring has no bc_ring_stage instance")
+    words = stages[1] if len(stages) > 1 else stages[0]
+    return words[0], words[1:-1]
+
+
+def storage_nodes(stage):
+    """The stage's internal nets that drive outp and outn."""
+    nodes = {}
+    for output in ("outp", "outn"):
+        gates = [gate for gate in netlist.drivers(stage, output) if gate not in stage.ports]
+        if len(gates) != 1:
+            raise BenchError(f"bc_ring_stage: {output} is driven from {sorted(gates) or 'no internal net'}, not one")
+        nodes[output] = gates[0]
+    return nodes
+
+
+def isf_deck(corner, lock, data_file):
+    level = ring_level()
+    stage_cell = corner.circuit("bc_ring_stage")
+    name, nets = kicked_stage(level)
+    ports = dict(zip(stage_cell.ports, nets))
+    core = storage_nodes(stage_cell)
+    period = 1 / F_OUT
+    kick_period = 2 * KICK_SPACING * period + period / KICKS
+    first = HOLD + ISF_LEAD * period
+    stop = first + KICKS * kick_period + 2 * period
+    release = HOLD + SEL_AFTER_LAUNCH
+    vdd = corner.vdd
+    ring_nets = {"vdd": "vr", "vss": "0", "vctrl": "vctrl", "n16": "vr", "sel": "sel", "refp": "refp", "refn": "refn",
+                 **{f"band{bit}": f"band{bit}" for bit in range(ring.BITS)}, **{phase: phase for phase in ring.PHASES}}
+    lines = [
+        f"isf run: ring at band {lock.band}, vctrl {lock.vlock:.4f} V, charge kicks",
+        spice.header().rstrip(),
+        f'.include "{ROOT / "netlist" / "bc_ring.sp"}"',
+        "vring vr 0 {vdd}",
+        "vload vl 0 {vdd}",
+        f"vvctrl vctrl 0 {lock.vlock:.6g}",
+    ]
+    for bit, state in enumerate(ring.code_bits(lock.band)):
+        lines += driven(f"band{bit}", state * vdd)
+    lines += [
+        f"vsel sel_s 0 pwl(0 {vdd:.6g} {release:.6g} {vdd:.6g} {release + EDGE:.6g} 0)",
+        "rsel sel_s sel 1k",
+        f"vrefp refp_s 0 pwl(0 0 {HOLD - EDGE / 2:.6g} 0 {HOLD + EDGE / 2:.6g} {vdd:.6g})",
+        "rrefp refp_s refp 1k",
+        f"vrefn refn_s 0 pwl(0 {vdd:.6g} {HOLD - EDGE / 2:.6g} {vdd:.6g} {HOLD + EDGE / 2:.6g} 0)",
+        "rrefn refn_s refn 1k",
+        netlist.instance("xring", level, ring_nets),
+        *ring.load_lines(),
+        *wires(["vr", "vl", "vctrl", "sel", "sel_s", "refp", "refp_s", "refn", "refn_s", *ring.PHASES,
+                *(f"band{bit}" for bit in range(ring.BITS)), *(f"band{bit}_s" for bit in range(ring.BITS)),
+                *(f"l_{phase}" for phase in ring.PHASES)]),
+    ]
+
+    # smooth kicks of a raised-cosine power, so the kicks set no breakpoints of their own
+    width = kick_period / (math.pi * math.sqrt(KICK_SHARPNESS))
+    amplitude = KICK_CHARGE / (math.sqrt(math.pi) * width)
+    targets = {"out": ports["outp"], "core": f"xring.{name}.{core['outp']}"}
+    for index, (label, node) in enumerate(targets.items()):
+        centre = first + index * KICK_SPACING * period
+        gate = f"u(time - {centre - period:.6g}) * u({centre + (KICKS - 0.5) * kick_period:.6g} - time)"
+        shape = f"pow(0.5 + 0.5 * cos({2 * math.pi / kick_period:.9g} * (time - {centre:.9g})), {KICK_SHARPNESS})"
+        lines.append(f"bkick_{label} 0 {node} i = {amplitude:.6g} * {gate} * {shape}")
+
+    probes = [*(f"v({phase})" for phase in ring.PHASES if phase != "nat"), "v(refp)",
+              *(f"v(xring.{name}.{net})" for net in core.values())]
+    lines += [
+        ".options method=trap",
+        *control(f"tran {ISF_STEP:.3g} {stop:.6g} 0 {ISF_STEP:.3g}", f"wrdata {data_file} " + " ".join(probes)),
+    ]
+    kicks = {label: first + index * KICK_SPACING * period + np.arange(KICKS) * kick_period
+             for index, label in enumerate(targets)}
+    nodes = {"inp": ports["inp"], "inn": ports["inn"], "outp": ports["outp"], "outn": ports["outn"],
+             "corep": f"xring.{name}.{core['outp']}", "coren": f"xring.{name}.{core['outn']}"}
+    return "\n".join(lines) + "\n", kicks, nodes, core
+
+
+def sensitivity(corner, lock):
+    deck, kicks, nodes, core = isf_deck(corner, lock, "isf.txt")
+    data = simulate(deck, corner.folder, "isf", "isf.txt")
+    time_axis = data["time"]
+    level = corner.vdd / 2
+    period = 1 / F_OUT
+    settled = HOLD + 2 * period
+    sets = []
+    for phase in ring.PHASES:
+        if phase == "nat":
+            continue
+        for edge in ("rise", "fall"):
+            found = measure.crossings(time_axis, data[f"v({phase})"], level, edge)
+            sets.append(found[found > settled])
+    p0 = measure.crossings(time_axis, data["v(p0)"], level, "rise")
+    refp = measure.crossings(time_axis, data["v(refp)"], level, "rise")
+    if refp.size != 1 or p0.size < 10:
+        raise BenchError(f"isf run: {refp.size} reference edges and {p0.size} rising p0 edges")
+    first_kick = min(values[0] for values in kicks.values())
+    clean = p0[(p0 > settled) & (p0 < first_kick - period)]
+    if clean.size < 3:
+        raise BenchError("isf run: too few undisturbed cycles before the first kick")
+    measured = float(np.mean(np.diff(clean)))
+
+    every = np.sort(np.concatenate(list(kicks.values())))
+    shifts = fit.kick_shifts(sets, every, measured, KICK_SETTLE)
+    phases, isf = {}, {}
+    for label, times in kicks.items():
+        mine = np.isin(every, times)
+        phases[label] = fit.kick_phases(every[mine], p0)
+        isf[label] = shifts[mine] / KICK_CHARGE
+
+    start = clean[-2]
+    bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    bias_times = start + bias_phases * measured
+    bias = {key: np.interp(bias_times, time_axis, data[f"v({net})"]) for key, net in nodes.items()}
+    return Sensitivity(measured, float(p0[0] - refp[0]), phases, isf, bias_phases, bias, core)
+
+
+# device noise at the bias points
+
+def noise_deck(corner, lock, isf, file_pattern):
+    stage = corner.circuit("bc_ring_stage")
+    vdd = corner.vdd
+    bias = isf.bias
+    held = {"outp": "outp", "outn": "outn", "corep": f"xs.{isf.nodes['outp']}", "coren": f"xs.{isf.nodes['outn']}"}
+    nets = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "n16": "vdd", "inp": "inp", "inn": "inn", "outp": "outp",
+            "outn": "outn", **{f"band{bit}": f"band{bit}" for bit in range(ring.BITS)}}
+    lines = [
+        f"stage noise: bc_ring_stage held at {BIAS_POINTS} points of the cycle",
+        spice.header().rstrip(),
+        "vdd vdd 0 {vdd}",
+        f"vvctrl vctrl 0 {lock.vlock:.6g}",
+        *(f"vband{bit} band{bit} 0 {state * vdd:.6g}" for bit, state in enumerate(ring.code_bits(lock.band))),
+        f"vinp inp 0 {bias['inp'][0]:.6g}",
+        f"vinn inn 0 {bias['inn'][0]:.6g}",
+        netlist.instance("xs", stage, nets),
+        *(f"vhold_{key} {node} 0 {bias[key][0]:.6g}" for key, node in held.items()),
+        *(f"hsense_{key} sense_{key} 0 vhold_{key} 1" for key in held),
+        "vin in 0 dc 0 ac 1",
+        "rin in 0 1",
+        ".options rshunt=1e12",
+    ]
+    start, stop = NOISE_SPAN
+    commands = []
+    for point in range(BIAS_POINTS):
+        commands += [f"alter vinp dc = {bias['inp'][point]:.6g}", f"alter vinn dc = {bias['inn'][point]:.6g}"]
+        commands += [f"alter vhold_{key} dc = {bias[key][point]:.6g}" for key in held]
+        for key in held:
+            commands += [f"noise v(sense_{key}) vin dec 4 {start:g} {stop:g}", "setplot previous",
+                         f"wrdata {file_pattern.format(point=point, node=key)} onoise_spectrum"]
+    return "\n".join(lines + control(*commands)) + "\n", list(held)
+
+
+@dataclass
+class StageNoise:
+    white: dict
+    flicker: dict
+
+
+def stage_noise(corner, lock, isf):
+    pattern = "stage_noise_{point:02d}_{node}.txt"
+    deck, keys = noise_deck(corner, lock, isf, pattern)
+    spice.run(deck, corner.folder, "stage_noise")
+    white = {key: np.zeros(BIAS_POINTS) for key in keys}
+    flicker = {key: np.zeros(BIAS_POINTS) for key in keys}
+    for point in range(BIAS_POINTS):
+        for key in keys:
+            data = spice.read_wrdata(corner.folder / pattern.format(point=point, node=key))
+            if "frequency" not in data or "onoise_spectrum" not in data:
+                raise BenchError(f"noise at point {point}, node {key}: no spectrum written")
+            white[key][point], flicker[key][point] = fit.white_and_flicker(data["frequency"], data["onoise_spectrum"] ** 2,
+                                                                           WHITE_BELOW)
+    return StageNoise(white, flicker)
+
+
+# loop filter noise on vctrl
+
+def filter_noise(corner, lock):
+    lf = corner.circuit("bc_lf")
+    nets = {"vdd": "vdd", "vss": "0", "cp_out": "cp_out", "vctrl": "vctrl", "vmid": "vmid", "lf_preset": "lf_preset"}
+    deck = "\n".join([
+        "filter noise: bc_lf with the pump off, vctrl at the lock point",
+        spice.header().rstrip(),
+        "vdd vdd 0 {vdd}",
+        "vvmid vmid 0 {vdd/2}",
+        "vpreset lf_preset 0 0",
+        netlist.instance("xlf", lf, nets),
+        # the pump is off, so only a noiseless gigaohm fixes the filter's DC level
+        "rhold cp_out hold 1e9 noisy=0",
+        f"vhold hold 0 {lock.vlock:.6g}",
+        *wires(["cp_out", "vctrl", "vmid", "lf_preset"]),
+        "vin in 0 dc 0 ac 1",
+        "rin in 0 1",
+        *control("noise v(vctrl) vin dec 10 1e4 1e10", "setplot previous", "wrdata lf_noise.txt onoise_spectrum"),
+    ]) + "\n"
+    spice.run(deck, corner.folder, "lf_noise")
+    data = spice.read_wrdata(corner.folder / "lf_noise.txt")
+    return data["frequency"], data["onoise_spectrum"] ** 2
+
+
+# pump current, filter capacitors and the pfd
+
+def bias_lines(corner):
+    bias = corner.circuit("bc_bias")
+    nets = {"vdd": "vdd", "vss": "0", "ref_clk": "ref_clk", "icp": "icp", "ibias": "ibias", "vmid": "vmid"}
+    lines = [netlist.instance("xbias", bias, nets)]
+    if "ref_clk" in bias.ports:
+        half = 0.5 / F_REF
+        lines += [f"vref_clk ref_clk_s 0 pulse(0 {corner.vdd:.6g} {half:.6g} {EDGE:.3g} {EDGE:.3g} {half - EDGE:.6g} {1 / F_REF:.6g})",
+                  "rref_clk ref_clk_s ref_clk 1k", *wires(["ref_clk"])]
+    return lines + wires(["icp", "ibias", "vmid"])
+
+
+def pump_lines(corner, lock):
+    """Bias and pump, enabled, with cp_out held at the lock point through 10 Ohm."""
+    pump = netlist.instance("xcp", corner.circuit("bc_cp"), {
+        "vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "icp": "icp",
+        "cp_en": "cp_en", "cp_out": "cp_out"})
+    return [*bias_lines(corner), pump, *driven("cp_en", corner.vdd), f"vhold hold 0 {lock.vlock:.6g}",
+            "rhold cp_out hold 10", *wires(["cp_en", "cp_out", "hold"])]
+
+
+def pump_deck(corner, lock, data_file):
+    vdd = corner.vdd
+
+    def switched(net, before, after):
+        return [f"v{net} {net}_s 0 pwl(0 {before:.6g} {PUMP_SWITCH:.6g} {before:.6g} {PUMP_SWITCH + EDGE:.6g} {after:.6g})",
+                f"r{net} {net}_s {net} 1k"]
+
+    return "\n".join([
+        "pump current: bc_bias and bc_cp, up held on and then down, cp_out at the lock point",
+        spice.header().rstrip(),
+        "vdd vdd 0 pwl(0 0 5n {vdd})",
+        *pump_lines(corner, lock),
+        *switched("up", vdd, 0), *switched("upb", 0, vdd), *switched("dn", 0, vdd), *switched("dnb", vdd, 0),
+        *wires(["up", "upb", "dn", "dnb"]),
+        ".options method=trap",
+        *control(f"tran 20p {PUMP_STOP:.6g} 0 50p uic", f"wrdata {data_file} i(vhold)"),
+    ]) + "\n"
+
+
+def pump_current(corner, lock):
+    data = simulate(pump_deck(corner, lock, "pump.txt"), corner.folder, "pump", "pump.txt")
+    time_axis, current = data["time"], data["i(vhold)"]
+
+    def mean(end):
+        window = (time_axis >= end - PUMP_WINDOW) & (time_axis <= end)
+        return float(np.trapezoid(current[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0]))
+
+    if time_axis[-1] < PUMP_STOP * 0.999:
+        raise BenchError(f"pump run stopped at {time_axis[-1] * 1e9:.1f} ns")
+    # ngspice counts the current that the pump pushes into cp_out as positive in vhold
+    up, earlier = mean(PUMP_SWITCH - 1e-9), mean(PUMP_SWITCH - 1e-9 - PUMP_WINDOW)
+    down = -mean(PUMP_STOP)
+    if abs(up - earlier) > 0.01 * abs(up):
+        raise BenchError(f"pump current still moving before the switch: {earlier * 1e6:.3f} then {up * 1e6:.3f} uA")
+    if up <= 0 or down <= 0:
+        raise BenchError(f"pump current of the wrong sign: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA")
+    return up, down
+
+
+def filter_values(corner):
+    lf = corner.circuit("bc_lf")
+    c1 = netlist.between(lf, "c", "cp_out", "vss", corner.scales)
+    r2 = netlist.between(lf, "r", "cp_out", "vctrl", corner.scales)
+    c2 = netlist.between(lf, "c", "vctrl", "vss", corner.scales)
+    if None in (c1, r2, c2):
+        raise BenchError(f"bc_lf: C1 {c1}, R2 {r2}, C2 {c2}; a part is missing between cp_out, vctrl and vss")
+    return c1, r2, c2
+
+
+def pfd_deck(corner, lock, data_file):
+    vdd = corner.vdd
+    pfd = corner.circuit("bc_pfd")
+    reference, feedback = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, offset in enumerate(PFD_OFFSETS):
+        start = PFD_START + index * PFD_EVENT
+        for points, rise in ((reference, start), (feedback, start + offset)):
+            fall = start + PFD_EVENT / 2
+            points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    stop = PFD_START + len(PFD_OFFSETS) * PFD_EVENT
+
+    def pwl(points):
+        return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+
+    nets = {name: name for name in pfd.ports}
+    nets["vss"] = "0"
+    return "\n".join([
+        "pfd dead zone: bc_pfd into bc_cp, fbg against ref_pdd at offsets about zero",
+        spice.header().rstrip(),
+        "vdd vdd 0 pwl(0 0 0.5n {vdd})",
+        *pump_lines(corner, lock),
+        netlist.instance("xpfd", pfd, nets),
+        f"vref ref_pdd_s 0 pwl({pwl(reference)})",
+        "rref ref_pdd_s ref_pdd 1k",
+        f"vfbg fbg_s 0 pwl({pwl(feedback)})",
+        "rfbg fbg_s fbg 1k",
+        f"vrst pfd_rst_s 0 pwl(0 {vdd:.6g} {PFD_START - 0.5e-9:.6g} {vdd:.6g} {PFD_START - 0.5e-9 + EDGE:.6g} 0)",
+        "rrst pfd_rst_s pfd_rst 1k",
+        *wires([net for net in pfd.ports if net not in ("vdd", "vss")]),
+        ".options method=trap rshunt=1e10",
+        *control(f"tran {PFD_STEP:.3g} {stop:.6g} 0 {PFD_STEP:.3g} uic", f"wrdata {data_file} v(up) v(dn) v(ref_pdd) v(fbg)"),
+    ]) + "\n"
+
+
+def pfd_widths(corner, lock):
+    data = simulate(pfd_deck(corner, lock, "pfd.txt"), corner.folder, "pfd", "pfd.txt")
+    time_axis, level = data["time"], corner.vdd / 2
+    edges = {(name, edge): measure.crossings(time_axis, data[f"v({name})"], level, edge)
+             for name in ("up", "dn", "ref_pdd", "fbg") for edge in ("rise", "fall")}
+    offsets, up_widths, down_widths = [], [], []
+    for index in range(len(PFD_OFFSETS)):
+        start = PFD_START + index * PFD_EVENT - 0.1e-9
+        stop = start + 0.9 * PFD_EVENT
+
+        def one(name, edge):
+            found = edges[(name, edge)]
+            found = found[(found > start) & (found < stop)]
+            if found.size != 1:
+                raise BenchError(f"pfd event {index}: {found.size} {edge} edges of {name}")
+            return found[0]
+
+        offsets.append(one("fbg", "rise") - one("ref_pdd", "rise"))
+        up_widths.append(one("up", "fall") - one("up", "rise"))
+        down_widths.append(one("dn", "fall") - one("dn", "rise"))
+    return np.array(offsets), np.array(up_widths), np.array(down_widths)
+
+
+# every block at the corner
+
+@dataclass
+class Measured:
+    lock: LockPoint
+    isf: Sensitivity
+    noise: StageNoise
+    filter_frequencies: np.ndarray
+    filter_density: np.ndarray
+    icp_up: float
+    icp_down: float
+    c1: float
+    r2: float
+    c2: float
+    dead_zone: float
+    pfd_reset: float
+    stages: int
+    seconds: dict = field(default_factory=dict)
+
+
+def measure_corner(corner):
+    """Every block figure that the model takes, from simulations at this corner."""
+    seconds = {}
+
+    def timed(label, action, *arguments):
+        start = time.monotonic()
+        result = action(*arguments)
+        seconds[label] = time.monotonic() - start
+        return result
+
+    lock = timed("lock", lock_point, corner)
+    isf = timed("isf", sensitivity, corner, lock)
+    stage = timed("noise", stage_noise, corner, lock, isf)
+    frequencies, density = timed("filter", filter_noise, corner, lock)
+    icp_up, icp_down = timed("pump", pump_current, corner, lock)
+    c1, r2, c2 = filter_values(corner)
+    offsets, up_widths, down_widths = timed("pfd", pfd_widths, corner, lock)
+    dead_zone, reset = fit.dead_zone(offsets, up_widths - down_widths, up_widths, down_widths)
+    stages = sum(1 for words in ring_level().elements if words[0][0].lower() == "x")
+    return Measured(lock, isf, stage, frequencies, density, icp_up, icp_down, c1, r2, c2, dead_zone, reset, stages, seconds)
+
+
+# model
+
+RJ_CYCLES = 1 << 16
+RJ_SEGMENT = 1 << 19
+SOURCE_CYCLES = 1 << 15
+SOURCE_SEGMENT = 1 << 18
+PN_OFFSET = 1e6
+SOURCES = {"ring_white": ("white",), "ring_flicker": ("flicker",), "filter": ("filter",)}
+
+
+def parameters(measured, corner):
+    """The plant's parameters at this corner. Those that no block run here measures keep their nominal values."""
+    lock = measured.lock
+    nominal = plant.Parameters()
+    vmid = corner.vdd / 2
+    band_period = math.exp(lock.kvco * (lock.vlock - vmid)) / F_OUT
+    codes = sorted(lock.neighbours)
+    periods = [1 / lock.neighbours[code] for code in codes]
+    relative = (periods[-1] - periods[0]) / (codes[-1] - codes[0]) / (1 / lock.neighbours[lock.band])
+    if not 0 < relative * lock.band < 1:
+        raise BenchError(f"band step of {relative * 100:.3f} % at band {lock.band} does not fit the plant's band law")
+    step = relative / (1 - relative * lock.band)
+    return replace(
+        nominal, vdd=corner.vdd, f_fast=(1 + step * lock.band) / band_period, band_step=step, kvco_f=lock.kvco,
+        icp=measured.icp_up, dn_mismatch=measured.icp_down / measured.icp_up - 1, c1=measured.c1, r2=measured.r2,
+        c2=measured.c2, pfd_reset=measured.pfd_reset,
+        # the error bits keep the window beyond the reset that the plan sets
+        tau_win=measured.pfd_reset + nominal.tau_win - nominal.pfd_reset)
+
+
+@dataclass
+class RingNoise:
+    variance: float
+    flicker_weight: float
+    corner: float
+    pn_white: float
+    nodes: dict
+
+
+def ring_noise(measured):
+    isf, stage = measured.isf, measured.noise
+    mirrors = {"outp": ("out", 0.0), "outn": ("out", 0.5), "corep": ("core", 0.0), "coren": ("core", 0.5)}
+    variance = weight = 0.0
+    nodes = {}
+    for node, (label, shift) in mirrors.items():
+        part, flicker = noise.node_terms(isf.phases[label] + shift, isf.isf[label], isf.bias_phases, stage.white[node],
+                                         stage.flicker[node], isf.period)
+        nodes[node] = (part, flicker)
+        variance += measured.stages * part
+        weight += measured.stages * flicker ** 2
+    f0 = 1 / isf.period
+    white, _ = noise.phase_noise([PN_OFFSET], f0, variance, weight)
+    return RingNoise(variance, weight, noise.flicker_corner(f0, variance, weight), float(white[0]), nodes)
+
+
+def sources(measured, params):
+    ring_part = ring_noise(measured)
+    f0 = 1 / measured.isf.period
+    sigma = math.sqrt(noise.period_variance(ring_part.pn_white, PN_OFFSET, f0))
+    filter_variance = noise.averaged_variance(measured.filter_frequencies, measured.filter_density, params.t_ref)
+    filter_corner = noise.corner_of(measured.filter_frequencies, measured.filter_density)
+    return response.NoiseSources(sigma, ring_part.corner, filter_variance, filter_corner), ring_part
+
+
+def log_curve(frequencies, density, f0, points=160):
+    keep = frequencies > 0
+    grid = np.geomspace(frequencies[keep][0], frequencies[keep][-1], points)
+    level = noise.to_phase_noise(np.interp(grid, frequencies[keep], density[keep]), f0)
+    return grid.tolist(), (10 * np.log10(np.maximum(level, 1e-30))).tolist()
+
+
+def model_figures(params, noise_sources, ring_part, folder):
+    figures, curves = {}, {}
+    f0 = RATIO * params.f_ref
+
+    tones = response.frequency_response(response.plant_runner(params), params.f_ref)
+    figures["bw_mhz"] = tones.bandwidth() / 1e6
+    figures["peaking_db"] = tones.peaking()
+    figures["bw_first_order_mhz"] = params.icp * params.kvco_f / (2 * math.pi * params.c1) / 1e6
+    curves["response"] = {"frequencies": tones.frequencies.tolist(), "gain_db": tones.magnitude_db.tolist()}
+
+    frequencies, density, rj = response.output_jitter(params, noise_sources, RJ_CYCLES, ("white", "flicker", "filter"),
+                                                      RJ_SEGMENT)
+    figures["rj_ps"] = rj * 1e12
+    curves["total"] = log_curve(frequencies, density, f0)
+    for name, parts in SOURCES.items():
+        frequencies, density, part = response.output_jitter(params, noise_sources, SOURCE_CYCLES, parts, SOURCE_SEGMENT,
+                                                            seed=2)
+        figures[f"rj_{name}_ps"] = part * 1e12
+        curves[name] = log_curve(frequencies, density, f0)
+    offsets = np.geomspace(1e4, 1e9, 101)
+    white, flicker = noise.phase_noise(offsets, f0, ring_part.variance, ring_part.flicker_weight)
+    curves["free_running"] = [offsets.tolist(), (10 * np.log10(white + flicker)).tolist()]
+
+    if logic is None:
+        print(f"relock_us is not printed: the logic bench's relock run cannot be imported ({LOGIC_MISSING})", flush=True)
+    else:
+        figures["relock_us"] = logic.relock_us(params, ratio=RATIO, folder=Path(folder) / "relock")
+    return figures, curves
+
+
+# bench
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main():
+    start = time.monotonic()
+    corner = Corner.from_environment()
+    measured = measure_corner(corner)
+    lock = measured.lock
+    report("band_4g0", lock.band)
+    report("vlock_v", lock.vlock)
+    report("kvco_per_v", lock.kvco)
+    report("period_ps", measured.isf.period * 1e12)
+    report("inj_delay_ps", measured.isf.injection_delay * 1e12)
+    report("icp_up_ua", measured.icp_up * 1e6)
+    report("icp_dn_ua", measured.icp_down * 1e6)
+    report("c1_pf", measured.c1 * 1e12)
+    report("r2_kohm", measured.r2 * 1e-3)
+    report("c2_pf", measured.c2 * 1e12)
+    report("dead_zone_ps", measured.dead_zone * 1e12)
+    report("pfd_reset_ps", measured.pfd_reset * 1e12)
+
+    params = parameters(measured, corner)
+    noise_sources, ring_part = sources(measured, params)
+    report("pn_white_1mhz_dbc", 10 * math.log10(ring_part.pn_white))
+    report("sigma_t_fs", noise_sources.sigma * 1e15)
+    report("flicker_corner_khz", noise_sources.corner / 1e3)
+    report("vctrl_noise_uv", math.sqrt(noise_sources.filter_variance) * 1e6)
+    print("rj_ps is an estimate from simulated impulse sensitivities and device noise (.noise), run through the "
+          "phase-domain model; ngspice transients are noiseless", flush=True)
+
+    model_start = time.monotonic()
+    figures, curves = model_figures(params, noise_sources, ring_part, corner.folder)
+    measured.seconds["model"] = time.monotonic() - model_start
+    for name, value in figures.items():
+        report(name, value)
+    record = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "scales": corner.scales,
+              "parameters": asdict(params), "sources": asdict(noise_sources), "figures": figures, "curves": curves,
+              "isf": {label: [measured.isf.phases[label].tolist(), measured.isf.isf[label].tolist()] for label in measured.isf.isf}}
+    (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
+    for label, value in measured.seconds.items():
+        report(f"seconds_{label}", value, 3)
+    report("seconds_total", time.monotonic() - start, 3)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SimulationError, fit.FitError, netlist.NetlistError, noise.NoiseError,
+            response.ResponseError, ValueError, FileNotFoundError, *BENCH_FAILURES) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

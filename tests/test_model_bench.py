@@ -1,0 +1,130 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bulrush import model as bench
+from model import netlist, noise
+
+STAGE = """.subckt bc_ring_stage vdd vss vctrl band0 band1 band2 band3 band4 band5 band6 inp inn outp outn
+NIN xa inp foot vss nmos_lvt nfin=20 l=20n
+NBAP outn xa vdd vdd pmos_lvt nfin=20 l=20n
+NBAN outn xa vss vss nmos_lvt nfin=20 l=20n
+NBBP outp xb vdd vdd pmos_lvt nfin=20 l=20n
+NBBN outp xb vss vss nmos_lvt nfin=20 l=20n
+.ends bc_ring_stage
+.subckt bc_lf vdd vss cp_out vctrl vmid lf_preset
+C1 cp_out vss {0.5p*cscale} m=1
+R2 cp_out vctrl {40k*rscale} m=1
+C2 vctrl vss {0.1p*cscale} m=1
+.ends bc_lf
+.subckt bc_bias vdd vss ref_clk icp ibias vmid
+R1 icp vss 1k
+.ends bc_bias
+"""
+
+
+def corner(text=STAGE, scale=1.2):
+    return bench.Corner("ss", 0.665, 125, Path("."), {"rscale": scale, "cscale": scale}, text)
+
+
+def test_kicked_stage_is_the_second_plain_stage():
+    name, nets = bench.kicked_stage(bench.ring_level())
+    assert name == "xstage3"
+    assert nets[-4:] == ["p1", "n1", "p2", "n2"]
+
+
+def test_storage_nodes_drive_the_outputs():
+    assert bench.storage_nodes(netlist.find(STAGE, "bc_ring_stage")) == {"outp": "xb", "outn": "xa"}
+
+
+def test_a_stage_without_one_driver_fails():
+    text = STAGE.replace("NBBN outp xb vss", "NBBN outp xc vss")
+    with pytest.raises(bench.BenchError):
+        bench.storage_nodes(netlist.find(text, "bc_ring_stage"))
+
+
+def test_filter_values_follow_the_corner():
+    c1, r2, c2 = bench.filter_values(corner())
+    assert (c1, r2, c2) == pytest.approx((0.6e-12, 48e3, 0.12e-12))
+
+
+def test_filter_without_its_resistor_fails():
+    with pytest.raises(bench.BenchError):
+        bench.filter_values(corner(STAGE.replace("R2 cp_out vctrl", "R2 cp_out vmid")))
+
+
+def test_bias_with_a_reference_clock_gets_one():
+    lines = bench.bias_lines(corner())
+    assert lines[0] == "xbias vdd 0 ref_clk icp ibias vmid bc_bias"
+    assert any(line.startswith("vref_clk ") for line in lines)
+    plain = bench.bias_lines(corner(STAGE.replace("vss ref_clk icp", "vss icp")))
+    assert not any("ref_clk" in line for line in plain)
+
+
+def test_bias_with_an_unknown_port_fails():
+    with pytest.raises(netlist.NetlistError):
+        bench.bias_lines(corner(STAGE.replace("vss ref_clk icp", "vss trim icp")))
+
+
+def test_corner_needs_the_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.Corner.from_environment()
+
+
+def measured(kvco=0.55, vlock=0.33):
+    lock = bench.LockPoint(40, vlock, kvco, {39: 4.05e9, 40: 4.01e9, 41: 3.97e9})
+    phases = np.arange(16) / 16
+    isf = bench.Sensitivity(250e-12, 37e-12, {"out": phases, "core": phases}, {"out": np.full(16, 300.0),
+                            "core": np.full(16, 600.0)}, phases, {}, {"outp": "xb", "outn": "xa"})
+    stage = bench.StageNoise({key: np.full(16, 4e-23) for key in ("outp", "outn", "corep", "coren")},
+                             {key: np.full(16, 1e-18) for key in ("outp", "outn", "corep", "coren")})
+    frequencies = np.geomspace(1e4, 1e10, 61)
+    density = 4e-16 / (1 + (frequencies / 40e6) ** 2)
+    return bench.Measured(lock, isf, stage, frequencies, density, 20.4e-6, 20.2e-6, 0.6e-12, 48e3, 0.12e-12, 0.0,
+                          110e-12, 4)
+
+
+def test_parameters_put_the_lock_point_where_the_ring_bench_found_it():
+    values = measured()
+    params = bench.parameters(values, corner())
+    assert params.natural_period(40, 0.33) == pytest.approx(1 / bench.F_OUT, rel=1e-12)
+    assert params.ideal_band(16) == 40
+    step = params.band_period(41) / params.band_period(40) - 1
+    assert step == pytest.approx((1 / 3.97e9 - 1 / 4.05e9) / 2 * 4.01e9, rel=1e-9)
+    assert params.icp == pytest.approx(20.4e-6)
+    assert params.dn_mismatch == pytest.approx(20.2 / 20.4 - 1)
+    assert params.tau_win - params.pfd_reset == pytest.approx(20e-12)
+    assert params.c1 == pytest.approx(0.6e-12)
+
+
+def test_ring_noise_adds_every_node_of_every_stage():
+    values = measured()
+    part = bench.ring_noise(values)
+    one = 250e-12 * (300.0 ** 2 + 600.0 ** 2) * 4e-23 / 2 * 2
+    assert part.variance == pytest.approx(4 * one, rel=1e-6)
+    white, _ = noise.phase_noise([bench.PN_OFFSET], 4e9, part.variance)
+    assert part.pn_white == pytest.approx(white[0], rel=1e-9)
+
+
+def test_sources_take_sigma_from_the_phase_noise_at_one_offset():
+    values = measured()
+    params = bench.parameters(values, corner())
+    found, part = bench.sources(values, params)
+    assert found.sigma == pytest.approx(math.sqrt(part.variance), rel=1e-9)
+    assert found.filter_corner == pytest.approx(40e6, rel=0.02)
+    assert found.filter_variance < 4e-16 * 40e6 * math.pi / 2
+
+
+def test_repeated_time_points_are_dropped():
+    data = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v(up)": np.array([0.0, 0.1, 0.2, 0.3])}
+    kept = bench.increasing(data)
+    assert kept["time"].tolist() == [0.0, 1.0, 2.0]
+    assert kept["v(up)"].tolist() == [0.0, 0.1, 0.3]
+
+
+def test_time_running_backwards_fails():
+    with pytest.raises(bench.BenchError):
+        bench.increasing({"time": np.array([0.0, 2.0, 1.0, 3.0])})
