@@ -551,7 +551,7 @@ def parameters(measured, corner):
         nominal, vdd=corner.vdd, f_fast=(1 + step * lock.band) / band_period, band_step=step, kvco_f=lock.kvco,
         icp=measured.icp_up, dn_mismatch=measured.icp_down / measured.icp_up - 1, c1=measured.c1, r2=measured.r2,
         c2=measured.c2, pfd_reset=measured.pfd_reset,
-        # the error bits keep the window beyond the reset that the plan sets
+        # the error bits keep their nominal margin of tau_win over the reset
         tau_win=measured.pfd_reset + nominal.tau_win - nominal.pfd_reset)
 
 

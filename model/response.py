@@ -9,8 +9,8 @@ from model import noise, plant
 RATIO = 16
 SETTLE = 300
 # the plant's reference edges are shifted by this much whenever an offset is applied, because an
-# event cannot be scheduled before the nominal edge that triggers it; delay and offset together must
-# stay inside the select window's lead of 0.375 ring periods
+# event cannot be scheduled before the nominal edge that triggers it. Delay and offset together must
+# stay inside the select window's lead of 0.375 ring periods.
 REFERENCE_DELAY = 30e-12
 OFFSET_LIMIT = 25e-12
 RJ_BAND = (10e3, 100e6)
