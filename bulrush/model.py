@@ -503,8 +503,9 @@ class Measured:
     seconds: dict = field(default_factory=dict)
 
 
-def measure_corner(corner):
-    """Every block figure that the model takes, from simulations at this corner."""
+def measure_corner(corner, with_noise=True):
+    """Every block figure that the model takes, from simulations at this corner. Without noise, the
+    sensitivity and noise runs are left out, which is all that a loop response needs."""
     seconds = {}
 
     def timed(label, action, *arguments):
@@ -514,9 +515,11 @@ def measure_corner(corner):
         return result
 
     lock = timed("lock", lock_point, corner)
-    isf = timed("isf", sensitivity, corner, lock)
-    stage = timed("noise", stage_noise, corner, lock, isf)
-    frequencies, density = timed("filter", filter_noise, corner, lock)
+    isf = stage = frequencies = density = None
+    if with_noise:
+        isf = timed("isf", sensitivity, corner, lock)
+        stage = timed("noise", stage_noise, corner, lock, isf)
+        frequencies, density = timed("filter", filter_noise, corner, lock)
     icp_up, icp_down = timed("pump", pump_current, corner, lock)
     c1, r2, c2 = filter_values(corner)
     offsets, up_widths, down_widths = timed("pfd", pfd_widths, corner, lock)

@@ -128,3 +128,9 @@ def test_repeated_time_points_are_dropped():
 def test_time_running_backwards_fails():
     with pytest.raises(bench.BenchError):
         bench.increasing({"time": np.array([0.0, 2.0, 1.0, 3.0])})
+
+
+def test_parameters_need_no_noise_runs():
+    values = measured()
+    values.isf = values.noise = values.filter_frequencies = values.filter_density = None
+    assert bench.parameters(values, corner()).ideal_band(16) == 40
