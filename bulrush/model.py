@@ -587,9 +587,7 @@ def sources(measured, params):
     ring_part = ring_noise(measured)
     f0 = 1 / measured.isf.period
     sigma = math.sqrt(noise.period_variance(ring_part.pn_white, PN_OFFSET, f0))
-    filter_variance = noise.averaged_variance(measured.filter_frequencies, measured.filter_density, params.t_ref)
-    filter_corner = noise.corner_of(measured.filter_frequencies, measured.filter_density)
-    return response.NoiseSources(sigma, ring_part.corner, filter_variance, filter_corner), ring_part
+    return response.NoiseSources(sigma, ring_part.corner, measured.filter_frequencies, measured.filter_density), ring_part
 
 
 def log_curve(frequencies, density, f0, points=160):
@@ -658,7 +656,8 @@ def main():
     report("pn_white_1mhz_dbc", 10 * math.log10(ring_part.pn_white))
     report("sigma_t_fs", noise_sources.sigma * 1e15)
     report("flicker_corner_khz", noise_sources.corner / 1e3)
-    report("vctrl_noise_uv", math.sqrt(noise_sources.filter_variance) * 1e6)
+    averaged = noise.averaged_variance(noise_sources.filter_frequencies, noise_sources.filter_density, params.t_ref)
+    report("vctrl_noise_uv", math.sqrt(averaged) * 1e6)
     print("rj_ps is an estimate from simulated impulse sensitivities and device noise (.noise), run through the "
           "phase-domain model; ngspice transients are noiseless", flush=True)
 
@@ -668,7 +667,9 @@ def main():
     for name, value in figures.items():
         report(name, value)
     record = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "scales": corner.scales,
-              "parameters": asdict(params), "sources": asdict(noise_sources), "figures": figures, "curves": curves,
+              "parameters": asdict(params), "sigma_t": noise_sources.sigma, "flicker_corner": noise_sources.corner,
+              "filter_noise": [noise_sources.filter_frequencies.tolist(), noise_sources.filter_density.tolist()],
+              "figures": figures, "curves": curves,
               "isf": {label: [measured.isf.phases[label].tolist(), measured.isf.isf[label].tolist()] for label in measured.isf.isf}}
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
     for label, value in measured.seconds.items():

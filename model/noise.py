@@ -133,29 +133,28 @@ def averaged_variance(frequencies, density, interval):
     if f.size < 2 or f.shape != s.shape or np.any(np.diff(f) <= 0) or np.any(s < 0):
         raise NoiseError("density needs increasing frequencies and non-negative values")
     fine = np.logspace(math.log10(f[0]), math.log10(f[-1]), 2000)
-    level = np.exp(np.interp(np.log(fine), np.log(f), np.log(np.maximum(s, 1e-300))))
-    return float(np.trapezoid(level * np.sinc(fine * interval) ** 2, fine))
+    return float(np.trapezoid(averaged(fine, np.interp(np.log(fine), np.log(f), s), interval), fine))
 
 
-def corner_of(frequencies, density):
-    """Frequency at which a low-pass density falls to half its low-frequency level."""
+def averaged(frequencies, density, interval):
+    """The density of a signal's mean over each interval, sampled once an interval, below half that rate."""
+    return np.asarray(density, dtype=float) * np.sinc(np.asarray(frequencies, dtype=float) * interval) ** 2
+
+
+def shaped(count, rate, frequencies, density, rng=None):
+    """Gaussian sequence at rate whose one-sided density (units^2/Hz) follows the given one, which is
+    interpolated on log frequency and held at its ends."""
     f = np.asarray(frequencies, dtype=float)
     s = np.asarray(density, dtype=float)
-    plateau = np.median(s[: max(3, f.size // 8)])
-    below = np.flatnonzero(s < plateau / 2)
-    if below.size == 0 or below[0] == 0:
-        raise NoiseError("the density does not fall to half its low-frequency level")
-    index = below[0]
-    return float(np.exp(np.interp(math.log(plateau / 2), np.log(s[[index, index - 1]]), np.log(f[[index, index - 1]]))))
-
-
-def correlated_steps(count, variance, corner, interval, rng=None):
-    """First-order low-pass Gaussian sequence, one sample per interval, with the given variance."""
+    if f.size < 2 or f.shape != s.shape or np.any(np.diff(f) <= 0) or np.any(f <= 0) or np.any(s < 0):
+        raise NoiseError("density needs increasing positive frequencies and non-negative values")
+    if not np.all(np.isfinite(s)):
+        raise NoiseError("density holds NaN or infinity")
     rng = rng or np.random.default_rng(2)
-    a = math.exp(-2 * math.pi * corner * interval)
-    drive = rng.standard_normal(int(count)) * math.sqrt(variance * (1 - a * a))
-    first = rng.standard_normal() * math.sqrt(variance)
-    return signal.lfilter([1.0], [1.0, -a], drive, zi=[a * first])[0]
+    spectrum = np.fft.rfft(rng.standard_normal(int(count)))
+    bins = np.fft.rfftfreq(int(count), 1 / rate)
+    level = np.interp(np.log(np.maximum(bins, f[0])), np.log(f), s)
+    return np.fft.irfft(spectrum * np.sqrt(level * rate / 2), int(count))
 
 
 def jitter_density(tie, rate, segment):

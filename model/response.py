@@ -211,8 +211,8 @@ def model_error_pct(model, transistor):
 class NoiseSources:
     sigma: float
     corner: float
-    filter_variance: float
-    filter_corner: float
+    filter_frequencies: np.ndarray
+    filter_density: np.ndarray
 
 
 def perturbations(params, sources, count, parts, seed=1):
@@ -226,7 +226,8 @@ def perturbations(params, sources, count, parts, seed=1):
     if "flicker" in parts and sources.corner > 0:
         total += noise.flicker_filtered(white, sources.sigma, rate, sources.corner, rng) - white
     if "filter" in parts:
-        steps = noise.correlated_steps(count // RATIO + 1, sources.filter_variance, sources.filter_corner, params.t_ref, rng)
+        density = noise.averaged(sources.filter_frequencies, sources.filter_density, params.t_ref)
+        steps = noise.shaped(count // RATIO + 1, params.f_ref, sources.filter_frequencies, density, rng)
         total += -params.t_ref / RATIO * params.kvco_f * np.repeat(steps, RATIO)[:count]
     return total
 

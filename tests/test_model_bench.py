@@ -114,8 +114,7 @@ def test_sources_take_sigma_from_the_phase_noise_at_one_offset():
     params = bench.parameters(values, corner())
     found, part = bench.sources(values, params)
     assert found.sigma == pytest.approx(math.sqrt(part.variance), rel=1e-9)
-    assert found.filter_corner == pytest.approx(40e6, rel=0.02)
-    assert found.filter_variance < 4e-16 * 40e6 * math.pi / 2
+    assert found.filter_density is values.filter_density
 
 
 def test_repeated_time_points_are_dropped():

@@ -139,23 +139,37 @@ def test_averaged_variance_of_white_noise():
     assert variance == pytest.approx(2e-16 / (2 * interval), rel=0.02)
 
 
-def test_corner_of_a_first_order_low_pass():
-    frequencies = np.geomspace(1e4, 1e10, 121)
-    density = 5e-16 / (1 + (frequencies / 40e6) ** 2)
-    assert noise.corner_of(frequencies, density) == pytest.approx(40e6, rel=0.02)
+def test_averaged_density_vanishes_at_the_averaging_rate():
+    values = noise.averaged(np.array([1.0, 250e6, 125e6]), np.full(3, 1e-16), 4e-9)
+    assert values == pytest.approx([1e-16, 0, 1e-16 * (2 / math.pi) ** 2], abs=1e-22)
 
 
-def test_corner_of_a_flat_density_fails():
+def test_shaped_white_noise_has_its_variance():
+    rate = 250e6
+    values = noise.shaped(1 << 18, rate, np.array([1e3, 1e9]), np.full(2, 2e-16))
+    assert np.var(values) == pytest.approx(2e-16 * rate / 2, rel=0.02)
+
+
+def test_shaped_noise_follows_a_low_pass_density():
+    rate, corner = 250e6, 20e6
+    frequencies = np.geomspace(1e3, 1e9, 121)
+    density = 4e-16 / (1 + (frequencies / corner) ** 2) + 1e-12 / frequencies
+    values = noise.shaped(1 << 18, rate, frequencies, density)
+    found, estimate = signal.welch(values, fs=rate, nperseg=1 << 12)
+    for frequency in (0.3e6, 5e6, 60e6):
+        index = np.argmin(np.abs(found - frequency))
+        expected = np.interp(found[index], frequencies, density)
+        assert 10 * math.log10(np.mean(estimate[index - 2:index + 3]) / expected) == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("frequencies, density", [
+    (np.array([1e3, 1e6]), np.array([1e-16, np.nan])),
+    (np.array([1e3, 1e6]), np.array([1e-16, -1e-16])),
+    (np.array([1e6, 1e3]), np.array([1e-16, 1e-16])),
+])
+def test_shaped_noise_rejects_garbled_densities(frequencies, density):
     with pytest.raises(noise.NoiseError):
-        noise.corner_of(np.geomspace(1e4, 1e8, 20), np.ones(20))
-
-
-def test_correlated_steps_have_their_variance_and_correlation():
-    interval, corner = 4e-9, 40e6
-    steps = noise.correlated_steps(1 << 18, 1e-8, corner, interval)
-    assert np.var(steps) == pytest.approx(1e-8, rel=0.03)
-    lag = np.corrcoef(steps[:-1], steps[1:])[0, 1]
-    assert lag == pytest.approx(math.exp(-2 * math.pi * corner * interval), abs=0.01)
+        noise.shaped(1024, 250e6, frequencies, density)
 
 
 # integrated jitter

@@ -131,7 +131,7 @@ def test_reference_offsets_beyond_the_plant_window_fail():
 def test_white_period_jitter_accumulates_between_injections():
     params = plant.Parameters()
     sigma = 0.2e-12
-    sources = response.NoiseSources(sigma, 0.0, 0.0, 40e6)
+    sources = response.NoiseSources(sigma, 0.0, np.array([1e3, 1e9]), np.zeros(2))
     count = response.RATIO * (2048 + response.SETTLE + 64)
     values = response.perturbations(params, sources, count, ("white",))
     assert np.std(values) == pytest.approx(sigma, rel=0.02)
@@ -159,3 +159,16 @@ def test_random_tie_with_a_missing_edge_fails():
     edges = np.delete(np.arange(200) * 250e-12, 50)
     with pytest.raises(response.ResponseError):
         response.random_tie(edges, 250e-12)
+
+
+def test_filter_noise_moves_every_ring_cycle_of_a_reference_cycle_alike():
+    params = plant.Parameters()
+    level = 5e-16
+    sources = response.NoiseSources(0.0, 0.0, np.array([1e3, 1e10]), np.full(2, level))
+    values = response.perturbations(params, sources, response.RATIO * 8192, ("filter",))
+    cycles = values.reshape(-1, response.RATIO)
+    assert np.all(cycles == cycles[:, :1])
+    grid = np.linspace(0, params.f_ref / 2, 4001)
+    variance = np.trapezoid(level * np.sinc(grid * params.t_ref) ** 2, grid)
+    expected = params.t_ref / response.RATIO * params.kvco_f * math.sqrt(variance)
+    assert np.std(cycles[:, 0]) == pytest.approx(expected, rel=0.03)
