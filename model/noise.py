@@ -3,7 +3,6 @@ import math
 import numpy as np
 from scipy import optimize, signal
 
-BOLTZMANN = 1.380649e-23
 FLICKER_SECTIONS = 4
 FLICKER_SPACING = math.sqrt(10)
 
