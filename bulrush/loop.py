@@ -1,11 +1,11 @@
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from bulrush import measure, ring, spice
+from bulrush import measure, model, spice
+from model import response
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 250e6
@@ -29,22 +29,6 @@ LOGIC_DELAY = 100e-12
 MAX_STEP = 2.5e-12
 ICP_NOMINAL = 20e-6
 C1_NOMINAL = 0.5e-12
-
-
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP") if not os.environ.get(key)]
-        if missing:
-            raise spice.SimulationError(f"not set: {', '.join(missing)}; run under signoff")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                   Path(os.environ["SIGNOFF_DIR"]))
 
 
 @dataclass
@@ -232,6 +216,15 @@ def natural_durations(cycles):
     return cycles.natural[1:] - cycles.injected[:-1]
 
 
+def step_change(durations, step_index, after=AFTER_CYCLES - 2):
+    """Change of N T_nat in each cycle from the first late reference edge on, against the mean of the
+    LOCK_CYCLES cycles before it, as the model reports its own."""
+    values = np.asarray(durations, dtype=float)
+    if not LOCK_CYCLES <= step_index < values.size - 2:
+        raise ValueError(f"step at cycle {step_index} of {values.size}")
+    return values[step_index:step_index + after] - np.mean(values[step_index - LOCK_CYCLES:step_index])
+
+
 def correction(durations, step_index, predicted, after=AFTER_CYCLES - 2):
     """Change of N T_nat after a reference step, against the steady cycles before it.
 
@@ -239,17 +232,12 @@ def correction(durations, step_index, predicted, after=AFTER_CYCLES - 2):
     peak has the right sign and at least half the predicted size, and when the loop then lets go of it
     (the last cycles below 0.6 of the peak), which a pump cut off or latched cannot show.
     """
-    values = np.asarray(durations, dtype=float)
-    if not 2 <= step_index < values.size - 2:
-        raise ValueError(f"step at cycle {step_index} of {values.size}")
     if not predicted > 0:
         raise ValueError(f"predicted change {predicted} is not positive")
-    before = values[max(0, step_index - STEADY_CYCLES):step_index]
-    response = values[step_index:step_index + after] - np.mean(before)
-    peak = float(np.max(response))
-    tail = response[-4:]
-    ok = peak > 0.5 * predicted and np.all(tail < 0.6 * peak)
-    return int(ok), response, peak
+    change = step_change(durations, step_index, after)
+    peak = float(np.max(change))
+    ok = peak > 0.5 * predicted and np.all(change[-4:] < 0.6 * peak)
+    return int(ok), change, peak
 
 
 def analyse(corner, data, setting):
@@ -269,11 +257,11 @@ def analyse(corner, data, setting):
     window = (time >= start) & (time < stop)
     supply = -np.trapezoid(data["i(vip)"][window], time[window]) / (time[window][-1] - time[window][0])
     predicted = T_REF * setting.kvco * ICP_NOMINAL * STEP_PS * 1e-12 / C1_NOMINAL
-    ok, response, peak = correction(natural_durations(cycles), step_index, predicted)
+    ok, change, peak = correction(natural_durations(cycles), step_index, predicted)
     early = inj_early_balance(time, data["v(inj_early)"], cycles.reference[steady], corner.vdd)
     return {
         "offsets": offsets,
-        "response": response * 1e12,
+        "change": change,
         "lock_err_ps": lock_error_ps(offsets[:step_index]),
         "count_err": measure.count_error(cycles.counts, RATIO),
         "correction_ok": ok,
@@ -294,16 +282,6 @@ def inj_early_balance(time, value, reference_edges, vdd):
 
 
 # codes as the searches reach them
-
-def choose_band(corner):
-    """The BAND search on the ring as the ring bench loads it, then the lock point on that band."""
-    environment = ring.Environment(corner.folder, corner.vdd, corner.name)
-    points = np.array(ring.LOCK_POINTS) * corner.vdd
-    band = ring.search_band(F_OUT, environment)
-    curve = ring.frequency([band], points, environment)[0]
-    vlock, kvco = ring.lock_point(points, curve, F_OUT, corner.vdd)
-    return Setting(band, TRIM_MID, vlock, kvco)
-
 
 def trim_deck(corner, code, data_file):
     """Reference buffer and trim delay line into the PFD, ref_in to ref_pdd at one code."""
@@ -390,8 +368,9 @@ def report(name, value):
 
 
 def main():
-    corner = Corner.from_environment()
-    setting = choose_band(corner)
+    corner = model.Corner.from_environment()
+    lock = model.lock_point(corner)
+    setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
     report("band", setting.band)
     report("vlock_v", setting.vlock)
     report("kvco_per_v", setting.kvco)
@@ -412,16 +391,21 @@ def main():
     print("natural-to-injected offset of each cycle after the launch (ps), transistor run: "
           + " ".join(f"{value:.2f}" for value in result["offsets"]))
     print("change of N T_nat after the reference step (ps), transistor run: "
-          + " ".join(f"{value:.3f}" for value in result["response"]))
+          + " ".join(f"{value * 1e12:.3f}" for value in result["change"]))
     for name in ("lock_err_ps", "count_err", "correction_ok", "correction_peak_ps", "correction_expected_ps",
                  "dj_pp_ps", "spur_dbc", "power_mw", "inj_early_balance", "vctrl_end_v"):
         report(name, result[name])
+
+    params = model.parameters(model.measure_corner(corner, with_noise=False, lock=lock), corner)
+    predicted = response.step_change(params, STEP_PS * 1e-12, result["change"].size)
+    print("change of N T_nat after the reference step (ps), model: " + " ".join(f"{value * 1e12:.3f}" for value in predicted))
+    report("model_err_pct", response.model_error_pct(predicted, result["change"]))
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, ValueError, FileNotFoundError) as error:
+    except (spice.SimulationError, model.BenchError, response.ResponseError, ValueError, FileNotFoundError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

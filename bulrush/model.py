@@ -503,9 +503,10 @@ class Measured:
     seconds: dict = field(default_factory=dict)
 
 
-def measure_corner(corner, with_noise=True):
+def measure_corner(corner, with_noise=True, lock=None):
     """Every block figure that the model takes, from simulations at this corner. Without noise, the
-    sensitivity and noise runs are left out, which is all that a loop response needs."""
+    sensitivity and noise runs are left out, which is all that a loop response needs. A lock point
+    already found at this corner is taken as it is."""
     seconds = {}
 
     def timed(label, action, *arguments):
@@ -514,7 +515,8 @@ def measure_corner(corner, with_noise=True):
         seconds[label] = time.monotonic() - start
         return result
 
-    lock = timed("lock", lock_point, corner)
+    if lock is None:
+        lock = timed("lock", lock_point, corner)
     isf = stage = frequencies = density = None
     if with_noise:
         isf = timed("isf", sensitivity, corner, lock)

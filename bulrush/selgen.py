@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bulrush import loop, measure, ring, spice
+from bulrush import loop, measure, model, ring, spice
 
 RATIO = loop.RATIO
 BAND_CYCLES = 16
@@ -158,7 +158,7 @@ def window(edges, reference, period_ring):
 
 
 def main():
-    corner = loop.Corner.from_environment()
+    corner = model.Corner.from_environment()
     environment = ring.Environment(corner.folder, corner.vdd, corner.name)
     band = ring.search_band(loop.F_OUT, environment)
     points = np.array(ring.LOCK_POINTS) * corner.vdd

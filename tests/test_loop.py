@@ -146,3 +146,13 @@ def test_cycle_table_reads_each_edge_against_its_reference_and_shows_a_missing_i
     lines = loop.cycle_table(time, refp, p0, nat, sel, vctrl, VDD, loop.LAUNCH)
     assert "p0 none, nat +33.0" in lines[0]
     assert "p0 +30.0" in lines[1]
+
+
+def test_step_change_is_taken_against_the_eight_cycles_before_the_step():
+    values, index = first_order(10, before=16)
+    values[:8] += 5e-12
+    change = loop.step_change(values, index, after=10)
+    assert change[0] == pytest.approx(1.6e-12)
+    assert change[-1] == pytest.approx(1.6e-12 * 0.92 ** 9)
+    with pytest.raises(ValueError):
+        loop.step_change(values, 4)
