@@ -134,7 +134,9 @@ xmdll vip 0 {port_list()} n16 inj_en cp_en lf_preset hold pfd_rst div_rst_n clk_
 cload out 0 100f
 {wires("ref_in err_up err_dn inj_early ref_clk div_out")}
 .ic v(xmdll.vctrl)={start:.5f} v(xmdll.xcore.cp_out)={start:.5f}
-.options method=trap klu
+* a 1 GOhm shunt on every node lets the stack nodes between two off devices stay solvable at ff and
+* -40 C, where the solver otherwise stopped on a too small step; it leaks 0.35 nA from C1
+.options method=trap klu abstol=1e-11 rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale
@@ -298,7 +300,7 @@ xref vip 0 ref_in refp refn ref_pd ref_clk bc_refbuf
 xtrim vip 0 ref_pd {" ".join(f"trim{b}" for b in range(6))} ref_pdd bc_trim_dly
 xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
 {wires("ref_in refp refn ref_pd ref_clk ref_pdd up upb dn dnb err_up err_dn")}
-.options method=trap klu
+.options method=trap klu abstol=1e-11 rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale

@@ -171,3 +171,12 @@ moment (sel may rise while refp is low), and the opening phase n1 stays low unti
 edge, so a reference that fell inside that interval opened the window late. refp is now taken into a
 latch that closes on the falling n1, so only a reference already low when the window opens can open it,
 and the path that keeps sel high until the rising p2 holds a window that is open but never opens one.
+
+Solver stopped at ff and -40 C
+------------------------------
+
+At ff and -40 C the select generator bench stopped with "timestep too small" on vctrl, 6 to 12 ns into a
+run, with the default solver and with KLU alike, and with Newton's iteration limit raised to 100. A
+1 GOhm shunt on every node with an absolute current tolerance of 10 pA ran it through, as did a 1.25 ps
+step at twice the cost. The whole-loop and select generator decks now use KLU with the shunt. The shunt
+leaks 0.35 nA from C1, which the loop meets with an offset of less than 0.1 ps.
