@@ -1,389 +1,503 @@
-charge pump bench: currents, matching, leakage and ripple
+bc_cp: held currents, up/down mismatch over vctrl, leakage, ripple and power at 250 MHz
 
-* Every run starts from zero (uic) on a supply ramp, and each held state is a run of its own.
-* The operating point does not converge at ff, -40 C, and a switch change at 0.1 ns steps can
-* stall the time step, while a ramp into a static state runs at every corner.
+* Held states each on their own pump and bias, from a supply ramp under uic: the operating point of
+* the bias does not converge at every corner. The 2 kOhm sources stand in for the PFD's outputs.
 vdd vdd 0 pwl(0 0 5n {vdd})
 
-* pump held at 0.3, 0.5 and 0.7 vdd
-xbias_dc vdd 0 icp_dc ibias_dc vmid_dc bc_bias
-nload_dc ibias_dc ibias_dc vdd vdd pmos_lvt nfin=8 l=20n
-xcp_dc vdd 0 up_dc upb_dc dn_dc dnb_dc icp_dc en_dc cp_dc bc_cp
-rhold cp_dc hold 10
-vhold hold 0 {0.3*vdd}
-vup_dc up_dc_s 0 {vdd}
-vupb_dc upb_dc_s 0 0
-vdn_dc dn_dc_s 0 0
-vdnb_dc dnb_dc_s 0 {vdd}
-ven_dc en_dc_s 0 {vdd}
+xbias_up_03 vdd 0 icp_up_03 ibias_up_03 vmid_up_03 bc_bias
+NP_load_up_03 ibias_up_03 ibias_up_03 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_up_03 vdd 0 up_up_03 upb_up_03 dn_up_03 dnb_up_03 icp_up_03 en_up_03 out_up_03 bc_cp
+vup_up_03 up_up_03_s 0 {1*vdd}
+rup_up_03 up_up_03_s up_up_03 2k
+vupb_up_03 upb_up_03_s 0 {0*vdd}
+rupb_up_03 upb_up_03_s upb_up_03 2k
+vdn_up_03 dn_up_03_s 0 {0*vdd}
+rdn_up_03 dn_up_03_s dn_up_03 2k
+vdnb_up_03 dnb_up_03_s 0 {1*vdd}
+rdnb_up_03 dnb_up_03_s dnb_up_03 2k
+ven_up_03 en_up_03_s 0 {1*vdd}
+ren_up_03 en_up_03_s en_up_03 2k
+rhold_up_03 out_up_03 hold_up_03 10
+vhold_up_03 hold_up_03 0 {0.3*vdd}
+cw_icp_up_03 icp_up_03 0 {cwire}
+cw_ibias_up_03 ibias_up_03 0 {cwire}
+cw_vmid_up_03 vmid_up_03 0 {cwire}
+cw_up_up_03 up_up_03 0 {cwire}
+cw_upb_up_03 upb_up_03 0 {cwire}
+cw_dn_up_03 dn_up_03 0 {cwire}
+cw_dnb_up_03 dnb_up_03 0 {cwire}
+cw_en_up_03 en_up_03 0 {cwire}
+cw_out_up_03 out_up_03 0 {cwire}
+cw_hold_up_03 hold_up_03 0 {cwire}
+xbias_dn_03 vdd 0 icp_dn_03 ibias_dn_03 vmid_dn_03 bc_bias
+NP_load_dn_03 ibias_dn_03 ibias_dn_03 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_dn_03 vdd 0 up_dn_03 upb_dn_03 dn_dn_03 dnb_dn_03 icp_dn_03 en_dn_03 out_dn_03 bc_cp
+vup_dn_03 up_dn_03_s 0 {0*vdd}
+rup_dn_03 up_dn_03_s up_dn_03 2k
+vupb_dn_03 upb_dn_03_s 0 {1*vdd}
+rupb_dn_03 upb_dn_03_s upb_dn_03 2k
+vdn_dn_03 dn_dn_03_s 0 {1*vdd}
+rdn_dn_03 dn_dn_03_s dn_dn_03 2k
+vdnb_dn_03 dnb_dn_03_s 0 {0*vdd}
+rdnb_dn_03 dnb_dn_03_s dnb_dn_03 2k
+ven_dn_03 en_dn_03_s 0 {1*vdd}
+ren_dn_03 en_dn_03_s en_dn_03 2k
+rhold_dn_03 out_dn_03 hold_dn_03 10
+vhold_dn_03 hold_dn_03 0 {0.3*vdd}
+cw_icp_dn_03 icp_dn_03 0 {cwire}
+cw_ibias_dn_03 ibias_dn_03 0 {cwire}
+cw_vmid_dn_03 vmid_dn_03 0 {cwire}
+cw_up_dn_03 up_dn_03 0 {cwire}
+cw_upb_dn_03 upb_dn_03 0 {cwire}
+cw_dn_dn_03 dn_dn_03 0 {cwire}
+cw_dnb_dn_03 dnb_dn_03 0 {cwire}
+cw_en_dn_03 en_dn_03 0 {cwire}
+cw_out_dn_03 out_dn_03 0 {cwire}
+cw_hold_dn_03 hold_dn_03 0 {cwire}
+xbias_off_03 vdd 0 icp_off_03 ibias_off_03 vmid_off_03 bc_bias
+NP_load_off_03 ibias_off_03 ibias_off_03 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_off_03 vdd 0 up_off_03 upb_off_03 dn_off_03 dnb_off_03 icp_off_03 en_off_03 out_off_03 bc_cp
+vup_off_03 up_off_03_s 0 {0*vdd}
+rup_off_03 up_off_03_s up_off_03 2k
+vupb_off_03 upb_off_03_s 0 {1*vdd}
+rupb_off_03 upb_off_03_s upb_off_03 2k
+vdn_off_03 dn_off_03_s 0 {0*vdd}
+rdn_off_03 dn_off_03_s dn_off_03 2k
+vdnb_off_03 dnb_off_03_s 0 {1*vdd}
+rdnb_off_03 dnb_off_03_s dnb_off_03 2k
+ven_off_03 en_off_03_s 0 {1*vdd}
+ren_off_03 en_off_03_s en_off_03 2k
+rhold_off_03 out_off_03 hold_off_03 10
+vhold_off_03 hold_off_03 0 {0.3*vdd}
+cw_icp_off_03 icp_off_03 0 {cwire}
+cw_ibias_off_03 ibias_off_03 0 {cwire}
+cw_vmid_off_03 vmid_off_03 0 {cwire}
+cw_up_off_03 up_off_03 0 {cwire}
+cw_upb_off_03 upb_off_03 0 {cwire}
+cw_dn_off_03 dn_off_03 0 {cwire}
+cw_dnb_off_03 dnb_off_03 0 {cwire}
+cw_en_off_03 en_off_03 0 {cwire}
+cw_out_off_03 out_off_03 0 {cwire}
+cw_hold_off_03 hold_off_03 0 {cwire}
+xbias_leak_up_03 vdd 0 icp_leak_up_03 ibias_leak_up_03 vmid_leak_up_03 bc_bias
+NP_load_leak_up_03 ibias_leak_up_03 ibias_leak_up_03 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_leak_up_03 vdd 0 up_leak_up_03 upb_leak_up_03 dn_leak_up_03 dnb_leak_up_03 icp_leak_up_03 en_leak_up_03 out_leak_up_03 bc_cp
+vup_leak_up_03 up_leak_up_03_s 0 {1*vdd}
+rup_leak_up_03 up_leak_up_03_s up_leak_up_03 2k
+vupb_leak_up_03 upb_leak_up_03_s 0 {0*vdd}
+rupb_leak_up_03 upb_leak_up_03_s upb_leak_up_03 2k
+vdn_leak_up_03 dn_leak_up_03_s 0 {0*vdd}
+rdn_leak_up_03 dn_leak_up_03_s dn_leak_up_03 2k
+vdnb_leak_up_03 dnb_leak_up_03_s 0 {1*vdd}
+rdnb_leak_up_03 dnb_leak_up_03_s dnb_leak_up_03 2k
+ven_leak_up_03 en_leak_up_03_s 0 {0*vdd}
+ren_leak_up_03 en_leak_up_03_s en_leak_up_03 2k
+rhold_leak_up_03 out_leak_up_03 hold_leak_up_03 10
+vhold_leak_up_03 hold_leak_up_03 0 {0.3*vdd}
+cw_icp_leak_up_03 icp_leak_up_03 0 {cwire}
+cw_ibias_leak_up_03 ibias_leak_up_03 0 {cwire}
+cw_vmid_leak_up_03 vmid_leak_up_03 0 {cwire}
+cw_up_leak_up_03 up_leak_up_03 0 {cwire}
+cw_upb_leak_up_03 upb_leak_up_03 0 {cwire}
+cw_dn_leak_up_03 dn_leak_up_03 0 {cwire}
+cw_dnb_leak_up_03 dnb_leak_up_03 0 {cwire}
+cw_en_leak_up_03 en_leak_up_03 0 {cwire}
+cw_out_leak_up_03 out_leak_up_03 0 {cwire}
+cw_hold_leak_up_03 hold_leak_up_03 0 {cwire}
+xbias_leak_dn_03 vdd 0 icp_leak_dn_03 ibias_leak_dn_03 vmid_leak_dn_03 bc_bias
+NP_load_leak_dn_03 ibias_leak_dn_03 ibias_leak_dn_03 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_leak_dn_03 vdd 0 up_leak_dn_03 upb_leak_dn_03 dn_leak_dn_03 dnb_leak_dn_03 icp_leak_dn_03 en_leak_dn_03 out_leak_dn_03 bc_cp
+vup_leak_dn_03 up_leak_dn_03_s 0 {0*vdd}
+rup_leak_dn_03 up_leak_dn_03_s up_leak_dn_03 2k
+vupb_leak_dn_03 upb_leak_dn_03_s 0 {1*vdd}
+rupb_leak_dn_03 upb_leak_dn_03_s upb_leak_dn_03 2k
+vdn_leak_dn_03 dn_leak_dn_03_s 0 {1*vdd}
+rdn_leak_dn_03 dn_leak_dn_03_s dn_leak_dn_03 2k
+vdnb_leak_dn_03 dnb_leak_dn_03_s 0 {0*vdd}
+rdnb_leak_dn_03 dnb_leak_dn_03_s dnb_leak_dn_03 2k
+ven_leak_dn_03 en_leak_dn_03_s 0 {0*vdd}
+ren_leak_dn_03 en_leak_dn_03_s en_leak_dn_03 2k
+rhold_leak_dn_03 out_leak_dn_03 hold_leak_dn_03 10
+vhold_leak_dn_03 hold_leak_dn_03 0 {0.3*vdd}
+cw_icp_leak_dn_03 icp_leak_dn_03 0 {cwire}
+cw_ibias_leak_dn_03 ibias_leak_dn_03 0 {cwire}
+cw_vmid_leak_dn_03 vmid_leak_dn_03 0 {cwire}
+cw_up_leak_dn_03 up_leak_dn_03 0 {cwire}
+cw_upb_leak_dn_03 upb_leak_dn_03 0 {cwire}
+cw_dn_leak_dn_03 dn_leak_dn_03 0 {cwire}
+cw_dnb_leak_dn_03 dnb_leak_dn_03 0 {cwire}
+cw_en_leak_dn_03 en_leak_dn_03 0 {cwire}
+cw_out_leak_dn_03 out_leak_dn_03 0 {cwire}
+cw_hold_leak_dn_03 hold_leak_dn_03 0 {cwire}
+xbias_up_05 vdd 0 icp_up_05 ibias_up_05 vmid_up_05 bc_bias
+NP_load_up_05 ibias_up_05 ibias_up_05 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_up_05 vdd 0 up_up_05 upb_up_05 dn_up_05 dnb_up_05 icp_up_05 en_up_05 out_up_05 bc_cp
+vup_up_05 up_up_05_s 0 {1*vdd}
+rup_up_05 up_up_05_s up_up_05 2k
+vupb_up_05 upb_up_05_s 0 {0*vdd}
+rupb_up_05 upb_up_05_s upb_up_05 2k
+vdn_up_05 dn_up_05_s 0 {0*vdd}
+rdn_up_05 dn_up_05_s dn_up_05 2k
+vdnb_up_05 dnb_up_05_s 0 {1*vdd}
+rdnb_up_05 dnb_up_05_s dnb_up_05 2k
+ven_up_05 en_up_05_s 0 {1*vdd}
+ren_up_05 en_up_05_s en_up_05 2k
+rhold_up_05 out_up_05 hold_up_05 10
+vhold_up_05 hold_up_05 0 {0.5*vdd}
+cw_icp_up_05 icp_up_05 0 {cwire}
+cw_ibias_up_05 ibias_up_05 0 {cwire}
+cw_vmid_up_05 vmid_up_05 0 {cwire}
+cw_up_up_05 up_up_05 0 {cwire}
+cw_upb_up_05 upb_up_05 0 {cwire}
+cw_dn_up_05 dn_up_05 0 {cwire}
+cw_dnb_up_05 dnb_up_05 0 {cwire}
+cw_en_up_05 en_up_05 0 {cwire}
+cw_out_up_05 out_up_05 0 {cwire}
+cw_hold_up_05 hold_up_05 0 {cwire}
+xbias_dn_05 vdd 0 icp_dn_05 ibias_dn_05 vmid_dn_05 bc_bias
+NP_load_dn_05 ibias_dn_05 ibias_dn_05 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_dn_05 vdd 0 up_dn_05 upb_dn_05 dn_dn_05 dnb_dn_05 icp_dn_05 en_dn_05 out_dn_05 bc_cp
+vup_dn_05 up_dn_05_s 0 {0*vdd}
+rup_dn_05 up_dn_05_s up_dn_05 2k
+vupb_dn_05 upb_dn_05_s 0 {1*vdd}
+rupb_dn_05 upb_dn_05_s upb_dn_05 2k
+vdn_dn_05 dn_dn_05_s 0 {1*vdd}
+rdn_dn_05 dn_dn_05_s dn_dn_05 2k
+vdnb_dn_05 dnb_dn_05_s 0 {0*vdd}
+rdnb_dn_05 dnb_dn_05_s dnb_dn_05 2k
+ven_dn_05 en_dn_05_s 0 {1*vdd}
+ren_dn_05 en_dn_05_s en_dn_05 2k
+rhold_dn_05 out_dn_05 hold_dn_05 10
+vhold_dn_05 hold_dn_05 0 {0.5*vdd}
+cw_icp_dn_05 icp_dn_05 0 {cwire}
+cw_ibias_dn_05 ibias_dn_05 0 {cwire}
+cw_vmid_dn_05 vmid_dn_05 0 {cwire}
+cw_up_dn_05 up_dn_05 0 {cwire}
+cw_upb_dn_05 upb_dn_05 0 {cwire}
+cw_dn_dn_05 dn_dn_05 0 {cwire}
+cw_dnb_dn_05 dnb_dn_05 0 {cwire}
+cw_en_dn_05 en_dn_05 0 {cwire}
+cw_out_dn_05 out_dn_05 0 {cwire}
+cw_hold_dn_05 hold_dn_05 0 {cwire}
+xbias_off_05 vdd 0 icp_off_05 ibias_off_05 vmid_off_05 bc_bias
+NP_load_off_05 ibias_off_05 ibias_off_05 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_off_05 vdd 0 up_off_05 upb_off_05 dn_off_05 dnb_off_05 icp_off_05 en_off_05 out_off_05 bc_cp
+vup_off_05 up_off_05_s 0 {0*vdd}
+rup_off_05 up_off_05_s up_off_05 2k
+vupb_off_05 upb_off_05_s 0 {1*vdd}
+rupb_off_05 upb_off_05_s upb_off_05 2k
+vdn_off_05 dn_off_05_s 0 {0*vdd}
+rdn_off_05 dn_off_05_s dn_off_05 2k
+vdnb_off_05 dnb_off_05_s 0 {1*vdd}
+rdnb_off_05 dnb_off_05_s dnb_off_05 2k
+ven_off_05 en_off_05_s 0 {1*vdd}
+ren_off_05 en_off_05_s en_off_05 2k
+rhold_off_05 out_off_05 hold_off_05 10
+vhold_off_05 hold_off_05 0 {0.5*vdd}
+cw_icp_off_05 icp_off_05 0 {cwire}
+cw_ibias_off_05 ibias_off_05 0 {cwire}
+cw_vmid_off_05 vmid_off_05 0 {cwire}
+cw_up_off_05 up_off_05 0 {cwire}
+cw_upb_off_05 upb_off_05 0 {cwire}
+cw_dn_off_05 dn_off_05 0 {cwire}
+cw_dnb_off_05 dnb_off_05 0 {cwire}
+cw_en_off_05 en_off_05 0 {cwire}
+cw_out_off_05 out_off_05 0 {cwire}
+cw_hold_off_05 hold_off_05 0 {cwire}
+xbias_leak_up_05 vdd 0 icp_leak_up_05 ibias_leak_up_05 vmid_leak_up_05 bc_bias
+NP_load_leak_up_05 ibias_leak_up_05 ibias_leak_up_05 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_leak_up_05 vdd 0 up_leak_up_05 upb_leak_up_05 dn_leak_up_05 dnb_leak_up_05 icp_leak_up_05 en_leak_up_05 out_leak_up_05 bc_cp
+vup_leak_up_05 up_leak_up_05_s 0 {1*vdd}
+rup_leak_up_05 up_leak_up_05_s up_leak_up_05 2k
+vupb_leak_up_05 upb_leak_up_05_s 0 {0*vdd}
+rupb_leak_up_05 upb_leak_up_05_s upb_leak_up_05 2k
+vdn_leak_up_05 dn_leak_up_05_s 0 {0*vdd}
+rdn_leak_up_05 dn_leak_up_05_s dn_leak_up_05 2k
+vdnb_leak_up_05 dnb_leak_up_05_s 0 {1*vdd}
+rdnb_leak_up_05 dnb_leak_up_05_s dnb_leak_up_05 2k
+ven_leak_up_05 en_leak_up_05_s 0 {0*vdd}
+ren_leak_up_05 en_leak_up_05_s en_leak_up_05 2k
+rhold_leak_up_05 out_leak_up_05 hold_leak_up_05 10
+vhold_leak_up_05 hold_leak_up_05 0 {0.5*vdd}
+cw_icp_leak_up_05 icp_leak_up_05 0 {cwire}
+cw_ibias_leak_up_05 ibias_leak_up_05 0 {cwire}
+cw_vmid_leak_up_05 vmid_leak_up_05 0 {cwire}
+cw_up_leak_up_05 up_leak_up_05 0 {cwire}
+cw_upb_leak_up_05 upb_leak_up_05 0 {cwire}
+cw_dn_leak_up_05 dn_leak_up_05 0 {cwire}
+cw_dnb_leak_up_05 dnb_leak_up_05 0 {cwire}
+cw_en_leak_up_05 en_leak_up_05 0 {cwire}
+cw_out_leak_up_05 out_leak_up_05 0 {cwire}
+cw_hold_leak_up_05 hold_leak_up_05 0 {cwire}
+xbias_leak_dn_05 vdd 0 icp_leak_dn_05 ibias_leak_dn_05 vmid_leak_dn_05 bc_bias
+NP_load_leak_dn_05 ibias_leak_dn_05 ibias_leak_dn_05 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_leak_dn_05 vdd 0 up_leak_dn_05 upb_leak_dn_05 dn_leak_dn_05 dnb_leak_dn_05 icp_leak_dn_05 en_leak_dn_05 out_leak_dn_05 bc_cp
+vup_leak_dn_05 up_leak_dn_05_s 0 {0*vdd}
+rup_leak_dn_05 up_leak_dn_05_s up_leak_dn_05 2k
+vupb_leak_dn_05 upb_leak_dn_05_s 0 {1*vdd}
+rupb_leak_dn_05 upb_leak_dn_05_s upb_leak_dn_05 2k
+vdn_leak_dn_05 dn_leak_dn_05_s 0 {1*vdd}
+rdn_leak_dn_05 dn_leak_dn_05_s dn_leak_dn_05 2k
+vdnb_leak_dn_05 dnb_leak_dn_05_s 0 {0*vdd}
+rdnb_leak_dn_05 dnb_leak_dn_05_s dnb_leak_dn_05 2k
+ven_leak_dn_05 en_leak_dn_05_s 0 {0*vdd}
+ren_leak_dn_05 en_leak_dn_05_s en_leak_dn_05 2k
+rhold_leak_dn_05 out_leak_dn_05 hold_leak_dn_05 10
+vhold_leak_dn_05 hold_leak_dn_05 0 {0.5*vdd}
+cw_icp_leak_dn_05 icp_leak_dn_05 0 {cwire}
+cw_ibias_leak_dn_05 ibias_leak_dn_05 0 {cwire}
+cw_vmid_leak_dn_05 vmid_leak_dn_05 0 {cwire}
+cw_up_leak_dn_05 up_leak_dn_05 0 {cwire}
+cw_upb_leak_dn_05 upb_leak_dn_05 0 {cwire}
+cw_dn_leak_dn_05 dn_leak_dn_05 0 {cwire}
+cw_dnb_leak_dn_05 dnb_leak_dn_05 0 {cwire}
+cw_en_leak_dn_05 en_leak_dn_05 0 {cwire}
+cw_out_leak_dn_05 out_leak_dn_05 0 {cwire}
+cw_hold_leak_dn_05 hold_leak_dn_05 0 {cwire}
+xbias_up_07 vdd 0 icp_up_07 ibias_up_07 vmid_up_07 bc_bias
+NP_load_up_07 ibias_up_07 ibias_up_07 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_up_07 vdd 0 up_up_07 upb_up_07 dn_up_07 dnb_up_07 icp_up_07 en_up_07 out_up_07 bc_cp
+vup_up_07 up_up_07_s 0 {1*vdd}
+rup_up_07 up_up_07_s up_up_07 2k
+vupb_up_07 upb_up_07_s 0 {0*vdd}
+rupb_up_07 upb_up_07_s upb_up_07 2k
+vdn_up_07 dn_up_07_s 0 {0*vdd}
+rdn_up_07 dn_up_07_s dn_up_07 2k
+vdnb_up_07 dnb_up_07_s 0 {1*vdd}
+rdnb_up_07 dnb_up_07_s dnb_up_07 2k
+ven_up_07 en_up_07_s 0 {1*vdd}
+ren_up_07 en_up_07_s en_up_07 2k
+rhold_up_07 out_up_07 hold_up_07 10
+vhold_up_07 hold_up_07 0 {0.7*vdd}
+cw_icp_up_07 icp_up_07 0 {cwire}
+cw_ibias_up_07 ibias_up_07 0 {cwire}
+cw_vmid_up_07 vmid_up_07 0 {cwire}
+cw_up_up_07 up_up_07 0 {cwire}
+cw_upb_up_07 upb_up_07 0 {cwire}
+cw_dn_up_07 dn_up_07 0 {cwire}
+cw_dnb_up_07 dnb_up_07 0 {cwire}
+cw_en_up_07 en_up_07 0 {cwire}
+cw_out_up_07 out_up_07 0 {cwire}
+cw_hold_up_07 hold_up_07 0 {cwire}
+xbias_dn_07 vdd 0 icp_dn_07 ibias_dn_07 vmid_dn_07 bc_bias
+NP_load_dn_07 ibias_dn_07 ibias_dn_07 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_dn_07 vdd 0 up_dn_07 upb_dn_07 dn_dn_07 dnb_dn_07 icp_dn_07 en_dn_07 out_dn_07 bc_cp
+vup_dn_07 up_dn_07_s 0 {0*vdd}
+rup_dn_07 up_dn_07_s up_dn_07 2k
+vupb_dn_07 upb_dn_07_s 0 {1*vdd}
+rupb_dn_07 upb_dn_07_s upb_dn_07 2k
+vdn_dn_07 dn_dn_07_s 0 {1*vdd}
+rdn_dn_07 dn_dn_07_s dn_dn_07 2k
+vdnb_dn_07 dnb_dn_07_s 0 {0*vdd}
+rdnb_dn_07 dnb_dn_07_s dnb_dn_07 2k
+ven_dn_07 en_dn_07_s 0 {1*vdd}
+ren_dn_07 en_dn_07_s en_dn_07 2k
+rhold_dn_07 out_dn_07 hold_dn_07 10
+vhold_dn_07 hold_dn_07 0 {0.7*vdd}
+cw_icp_dn_07 icp_dn_07 0 {cwire}
+cw_ibias_dn_07 ibias_dn_07 0 {cwire}
+cw_vmid_dn_07 vmid_dn_07 0 {cwire}
+cw_up_dn_07 up_dn_07 0 {cwire}
+cw_upb_dn_07 upb_dn_07 0 {cwire}
+cw_dn_dn_07 dn_dn_07 0 {cwire}
+cw_dnb_dn_07 dnb_dn_07 0 {cwire}
+cw_en_dn_07 en_dn_07 0 {cwire}
+cw_out_dn_07 out_dn_07 0 {cwire}
+cw_hold_dn_07 hold_dn_07 0 {cwire}
+xbias_off_07 vdd 0 icp_off_07 ibias_off_07 vmid_off_07 bc_bias
+NP_load_off_07 ibias_off_07 ibias_off_07 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_off_07 vdd 0 up_off_07 upb_off_07 dn_off_07 dnb_off_07 icp_off_07 en_off_07 out_off_07 bc_cp
+vup_off_07 up_off_07_s 0 {0*vdd}
+rup_off_07 up_off_07_s up_off_07 2k
+vupb_off_07 upb_off_07_s 0 {1*vdd}
+rupb_off_07 upb_off_07_s upb_off_07 2k
+vdn_off_07 dn_off_07_s 0 {0*vdd}
+rdn_off_07 dn_off_07_s dn_off_07 2k
+vdnb_off_07 dnb_off_07_s 0 {1*vdd}
+rdnb_off_07 dnb_off_07_s dnb_off_07 2k
+ven_off_07 en_off_07_s 0 {1*vdd}
+ren_off_07 en_off_07_s en_off_07 2k
+rhold_off_07 out_off_07 hold_off_07 10
+vhold_off_07 hold_off_07 0 {0.7*vdd}
+cw_icp_off_07 icp_off_07 0 {cwire}
+cw_ibias_off_07 ibias_off_07 0 {cwire}
+cw_vmid_off_07 vmid_off_07 0 {cwire}
+cw_up_off_07 up_off_07 0 {cwire}
+cw_upb_off_07 upb_off_07 0 {cwire}
+cw_dn_off_07 dn_off_07 0 {cwire}
+cw_dnb_off_07 dnb_off_07 0 {cwire}
+cw_en_off_07 en_off_07 0 {cwire}
+cw_out_off_07 out_off_07 0 {cwire}
+cw_hold_off_07 hold_off_07 0 {cwire}
+xbias_leak_up_07 vdd 0 icp_leak_up_07 ibias_leak_up_07 vmid_leak_up_07 bc_bias
+NP_load_leak_up_07 ibias_leak_up_07 ibias_leak_up_07 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_leak_up_07 vdd 0 up_leak_up_07 upb_leak_up_07 dn_leak_up_07 dnb_leak_up_07 icp_leak_up_07 en_leak_up_07 out_leak_up_07 bc_cp
+vup_leak_up_07 up_leak_up_07_s 0 {1*vdd}
+rup_leak_up_07 up_leak_up_07_s up_leak_up_07 2k
+vupb_leak_up_07 upb_leak_up_07_s 0 {0*vdd}
+rupb_leak_up_07 upb_leak_up_07_s upb_leak_up_07 2k
+vdn_leak_up_07 dn_leak_up_07_s 0 {0*vdd}
+rdn_leak_up_07 dn_leak_up_07_s dn_leak_up_07 2k
+vdnb_leak_up_07 dnb_leak_up_07_s 0 {1*vdd}
+rdnb_leak_up_07 dnb_leak_up_07_s dnb_leak_up_07 2k
+ven_leak_up_07 en_leak_up_07_s 0 {0*vdd}
+ren_leak_up_07 en_leak_up_07_s en_leak_up_07 2k
+rhold_leak_up_07 out_leak_up_07 hold_leak_up_07 10
+vhold_leak_up_07 hold_leak_up_07 0 {0.7*vdd}
+cw_icp_leak_up_07 icp_leak_up_07 0 {cwire}
+cw_ibias_leak_up_07 ibias_leak_up_07 0 {cwire}
+cw_vmid_leak_up_07 vmid_leak_up_07 0 {cwire}
+cw_up_leak_up_07 up_leak_up_07 0 {cwire}
+cw_upb_leak_up_07 upb_leak_up_07 0 {cwire}
+cw_dn_leak_up_07 dn_leak_up_07 0 {cwire}
+cw_dnb_leak_up_07 dnb_leak_up_07 0 {cwire}
+cw_en_leak_up_07 en_leak_up_07 0 {cwire}
+cw_out_leak_up_07 out_leak_up_07 0 {cwire}
+cw_hold_leak_up_07 hold_leak_up_07 0 {cwire}
+xbias_leak_dn_07 vdd 0 icp_leak_dn_07 ibias_leak_dn_07 vmid_leak_dn_07 bc_bias
+NP_load_leak_dn_07 ibias_leak_dn_07 ibias_leak_dn_07 vdd vdd pmos_lvt nfin=8 l=20n
+xcp_leak_dn_07 vdd 0 up_leak_dn_07 upb_leak_dn_07 dn_leak_dn_07 dnb_leak_dn_07 icp_leak_dn_07 en_leak_dn_07 out_leak_dn_07 bc_cp
+vup_leak_dn_07 up_leak_dn_07_s 0 {0*vdd}
+rup_leak_dn_07 up_leak_dn_07_s up_leak_dn_07 2k
+vupb_leak_dn_07 upb_leak_dn_07_s 0 {1*vdd}
+rupb_leak_dn_07 upb_leak_dn_07_s upb_leak_dn_07 2k
+vdn_leak_dn_07 dn_leak_dn_07_s 0 {1*vdd}
+rdn_leak_dn_07 dn_leak_dn_07_s dn_leak_dn_07 2k
+vdnb_leak_dn_07 dnb_leak_dn_07_s 0 {0*vdd}
+rdnb_leak_dn_07 dnb_leak_dn_07_s dnb_leak_dn_07 2k
+ven_leak_dn_07 en_leak_dn_07_s 0 {0*vdd}
+ren_leak_dn_07 en_leak_dn_07_s en_leak_dn_07 2k
+rhold_leak_dn_07 out_leak_dn_07 hold_leak_dn_07 10
+vhold_leak_dn_07 hold_leak_dn_07 0 {0.7*vdd}
+cw_icp_leak_dn_07 icp_leak_dn_07 0 {cwire}
+cw_ibias_leak_dn_07 ibias_leak_dn_07 0 {cwire}
+cw_vmid_leak_dn_07 vmid_leak_dn_07 0 {cwire}
+cw_up_leak_dn_07 up_leak_dn_07 0 {cwire}
+cw_upb_leak_dn_07 upb_leak_dn_07 0 {cwire}
+cw_dn_leak_dn_07 dn_leak_dn_07 0 {cwire}
+cw_dnb_leak_dn_07 dnb_leak_dn_07 0 {cwire}
+cw_en_leak_dn_07 en_leak_dn_07 0 {cwire}
+cw_out_leak_dn_07 out_leak_dn_07 0 {cwire}
+cw_hold_leak_dn_07 hold_leak_dn_07 0 {cwire}
 
-* static states go through 2 kOhm
-rdrv_up_dc up_dc_s up_dc 2k
-rdrv_upb_dc upb_dc_s upb_dc 2k
-rdrv_dn_dc dn_dc_s dn_dc 2k
-rdrv_dnb_dc dnb_dc_s dnb_dc 2k
-rdrv_en_dc en_dc_s en_dc 2k
-
-* pump with filter, preset until 30 ns; the pulse train is set before the second run
-xbias vdd 0 icp ibias vmid bc_bias
-nload ibias ibias vdd vdd pmos_lvt nfin=8 l=20n
-xcp vdd 0 up upb dn dnb icp en cp_out bc_cp
+* pump, filter and bias in a loop-like setting; up and dn pulse together for 40 ps each cycle
+vcpsup cpsup 0 pwl(0 0 5n {vdd})
+vbiassup biassup 0 pwl(0 0 5n {vdd})
+xbias biassup 0 icp ibias vmid bc_bias
+NP_load ibias ibias biassup biassup pmos_lvt nfin=8 l=20n
+xcp cpsup 0 up upb dn dnb icp en cp_out bc_cp
 xlf vdd 0 cp_out vctrl vmid preset bc_lf
-nring vdd vctrl 0 0 nmos_lvt nfin=4 l=20n
+NN_ring vdd vctrl 0 0 nmos_lvt nfin=4 l=20n
+vup up_s 0 pulse({vdd} 0 36n 15p 15p 40p 4n)
+vupb upb_s 0 pulse(0 {vdd} 36n 15p 15p 40p 4n)
+vdn dn_s 0 pulse({vdd} 0 36n 15p 15p 40p 4n)
+vdnb dnb_s 0 pulse(0 {vdd} 36n 15p 15p 40p 4n)
+ven en_s 0 0
+vpreset preset_s 0 pulse({vdd} 0 30n 0.1n 0.1n 1 2)
+.subckt cp_driver vdd in out
+NP out in vdd vdd pmos_lvt nfin=4 l=20n
+NN out in 0 0 nmos_lvt nfin=3 l=20n
+.ends cp_driver
+rup up_s up_i 1k
+rupb upb_s upb_i 1k
+rdn dn_s dn_i 1k
+rdnb dnb_s dnb_i 1k
+ren en_s en_i 1k
+xdrv_up vdd up_i up cp_driver
+xdrv_upb vdd upb_i upb cp_driver
+xdrv_dn vdd dn_i dn cp_driver
+xdrv_dnb vdd dnb_i dnb cp_driver
+xdrv_en vdd en_i en cp_driver
+rpreset preset_s preset 2k
+cw1 icp 0 {cwire}
+cw2 ibias 0 {cwire}
+cw3 vmid 0 {cwire}
+cw4 cp_out 0 {cwire}
+cw5 vctrl 0 {cwire}
+cw6 up 0 {cwire}
+cw7 upb 0 {cwire}
+cw8 dn 0 {cwire}
+cw9 dnb 0 {cwire}
+cw10 en 0 {cwire}
+cw11 preset 0 {cwire}
+cw12 up_i 0 {cwire}
+cw13 upb_i 0 {cwire}
+cw14 dn_i 0 {cwire}
+cw15 dnb_i 0 {cwire}
+cw16 en_i 0 {cwire}
+cw17 up_s 0 {cwire}
+cw18 upb_s 0 {cwire}
+cw19 dn_s 0 {cwire}
+cw20 dnb_s 0 {cwire}
+cw21 en_s 0 {cwire}
+cw22 preset_s 0 {cwire}
 .ic v(vmid)={vdd/2}
 
-vup up_s 0 pulse(0 {vdd} 1 15p 15p 40p 4n)
-vupb upb_s 0 pulse({vdd} 0 1 15p 15p 40p 4n)
-vdn dn_s 0 pulse(0 {vdd} 1 15p 15p 40p 4n)
-vdnb dnb_s 0 pulse({vdd} 0 1 15p 15p 40p 4n)
-ven en_s 0 {vdd}
-vpreset preset_s 0 pulse({vdd} 0 30n 0.1n 0.1n 1 2)
-xdrv_up 0 vdd up_s up_i INVx1_ASAP7_75t_L
-xdrv_up2 0 vdd up_i up INVx2_ASAP7_75t_L
-xdrv_upb 0 vdd upb_s upb_i INVx1_ASAP7_75t_L
-xdrv_upb2 0 vdd upb_i upb INVx2_ASAP7_75t_L
-xdrv_dn 0 vdd dn_s dn_i INVx1_ASAP7_75t_L
-xdrv_dn2 0 vdd dn_i dn INVx2_ASAP7_75t_L
-xdrv_dnb 0 vdd dnb_s dnb_i INVx1_ASAP7_75t_L
-xdrv_dnb2 0 vdd dnb_i dnb INVx2_ASAP7_75t_L
-xdrv_en 0 vdd en_s en_i INVx1_ASAP7_75t_L
-xdrv_en2 0 vdd en_i en INVx2_ASAP7_75t_L
-rdrv_preset preset_s preset 2k
-
-* wire load on the bench nets
-cw1 icp_dc 0 {cwire}
-cw2 ibias_dc 0 {cwire}
-cw3 vmid_dc 0 {cwire}
-cw4 cp_dc 0 {cwire}
-cw5 up_dc 0 {cwire}
-cw6 upb_dc 0 {cwire}
-cw7 dn_dc 0 {cwire}
-cw8 dnb_dc 0 {cwire}
-cw9 en_dc 0 {cwire}
-cw10 icp 0 {cwire}
-cw11 ibias 0 {cwire}
-cw12 vmid 0 {cwire}
-cw13 cp_out 0 {cwire}
-cw14 vctrl 0 {cwire}
-cw15 up 0 {cwire}
-cw16 upb 0 {cwire}
-cw17 dn 0 {cwire}
-cw18 dnb 0 {cwire}
-cw19 en 0 {cwire}
-cw20 preset 0 {cwire}
-cw21 up_i 0 {cwire}
-cw22 upb_i 0 {cwire}
-cw23 dn_i 0 {cwire}
-cw24 dnb_i 0 {cwire}
-cw25 en_i 0 {cwire}
-cw26 hold 0 {cwire}
-
-.option method=trap
+.options method=trap
 .control
 set num_threads=1
-
-* held currents, averaged over 60 to 70 ns after the supply ramp
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
+tran 2p 48n 0 2p uic
+let stop_time = time[length(time) - 1]
+if stop_time < 47.9e-9
+  echo "Error: the run stopped at $&stop_time s"
   quit 1
 end
-meas tran i_up_03_a avg i(vhold) from=60n to=70n
-meas tran supply_v find v(vdd) at=60n
-set supply_v = "$&supply_v"
-set i_up_03_a = "$&i_up_03_a"
 
-let level = 0.5 * $supply_v
-alter ven_dc dc = $supply_v
-alter vup_dc dc = $supply_v
-alter vupb_dc dc = 0
-alter vdn_dc dc = 0
-alter vdnb_dc dc = $supply_v
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_up_05_a avg i(vhold) from=60n to=70n
-set i_up_05_a = "$&i_up_05_a"
+* held currents, averaged over 60 to 70 ns of the held states
+meas tran i_up_03 avg i(vhold_up_03) from=38n to=48n
+meas tran i_dn_03 avg i(vhold_dn_03) from=38n to=48n
+meas tran i_off_03 avg i(vhold_off_03) from=38n to=48n
+meas tran i_leak_up_03 avg i(vhold_leak_up_03) from=38n to=48n
+meas tran i_leak_dn_03 avg i(vhold_leak_dn_03) from=38n to=48n
+meas tran i_up_05 avg i(vhold_up_05) from=38n to=48n
+meas tran i_dn_05 avg i(vhold_dn_05) from=38n to=48n
+meas tran i_off_05 avg i(vhold_off_05) from=38n to=48n
+meas tran i_leak_up_05 avg i(vhold_leak_up_05) from=38n to=48n
+meas tran i_leak_dn_05 avg i(vhold_leak_dn_05) from=38n to=48n
+meas tran i_up_07 avg i(vhold_up_07) from=38n to=48n
+meas tran i_dn_07 avg i(vhold_dn_07) from=38n to=48n
+meas tran i_off_07 avg i(vhold_off_07) from=38n to=48n
+meas tran i_leak_up_07 avg i(vhold_leak_up_07) from=38n to=48n
+meas tran i_leak_dn_07 avg i(vhold_leak_dn_07) from=38n to=48n
+let iup_03 = i_up_03 - i_off_03
+let iup_05 = i_up_05 - i_off_05
+let iup_07 = i_up_07 - i_off_07
+let idn_03 = i_off_03 - i_dn_03
+let idn_05 = i_off_05 - i_dn_05
+let idn_07 = i_off_07 - i_dn_07
+let icp_up_ua = iup_05*1e6
+let icp_dn_ua = idn_05*1e6
+let mismatch = vector(3)
+let mismatch[0] = 200*abs(iup_03 - idn_03)/(iup_03 + idn_03)
+let mismatch[1] = 200*abs(iup_05 - idn_05)/(iup_05 + idn_05)
+let mismatch[2] = 200*abs(iup_07 - idn_07)/(iup_07 + idn_07)
+let cp_mismatch_pct = vecmax(mismatch)
+let leaks = vector(9)
+let leaks[0] = abs(i_leak_up_03)
+let leaks[1] = abs(i_leak_up_05)
+let leaks[2] = abs(i_leak_up_07)
+let leaks[3] = abs(i_leak_dn_03)
+let leaks[4] = abs(i_leak_dn_05)
+let leaks[5] = abs(i_leak_dn_07)
+let leaks[6] = abs(i_off_03)
+let leaks[7] = abs(i_off_05)
+let leaks[8] = abs(i_off_07)
+let cp_off_leak_na = vecmax(leaks)*1e9
+print icp_up_ua icp_dn_ua cp_mismatch_pct cp_off_leak_na
 
-let level = 0.7 * $supply_v
-alter ven_dc dc = $supply_v
-alter vup_dc dc = $supply_v
-alter vupb_dc dc = 0
-alter vdn_dc dc = 0
-alter vdnb_dc dc = $supply_v
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_up_07_a avg i(vhold) from=60n to=70n
-set i_up_07_a = "$&i_up_07_a"
-
-let level = 0.3 * $supply_v
-alter ven_dc dc = $supply_v
-alter vup_dc dc = 0
-alter vupb_dc dc = $supply_v
-alter vdn_dc dc = $supply_v
-alter vdnb_dc dc = 0
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_dn_03_a avg i(vhold) from=60n to=70n
-set i_dn_03_a = "$&i_dn_03_a"
-
-let level = 0.5 * $supply_v
-alter ven_dc dc = $supply_v
-alter vup_dc dc = 0
-alter vupb_dc dc = $supply_v
-alter vdn_dc dc = $supply_v
-alter vdnb_dc dc = 0
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_dn_05_a avg i(vhold) from=60n to=70n
-set i_dn_05_a = "$&i_dn_05_a"
-
-let level = 0.7 * $supply_v
-alter ven_dc dc = $supply_v
-alter vup_dc dc = 0
-alter vupb_dc dc = $supply_v
-alter vdn_dc dc = $supply_v
-alter vdnb_dc dc = 0
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_dn_07_a avg i(vhold) from=60n to=70n
-set i_dn_07_a = "$&i_dn_07_a"
-
-let level = 0.3 * $supply_v
-alter ven_dc dc = 0
-alter vup_dc dc = $supply_v
-alter vupb_dc dc = 0
-alter vdn_dc dc = 0
-alter vdnb_dc dc = $supply_v
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_leak_up_03_a avg i(vhold) from=60n to=70n
-set i_leak_up_03_a = "$&i_leak_up_03_a"
-
-let level = 0.5 * $supply_v
-alter ven_dc dc = 0
-alter vup_dc dc = $supply_v
-alter vupb_dc dc = 0
-alter vdn_dc dc = 0
-alter vdnb_dc dc = $supply_v
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_leak_up_05_a avg i(vhold) from=60n to=70n
-set i_leak_up_05_a = "$&i_leak_up_05_a"
-
-let level = 0.7 * $supply_v
-alter ven_dc dc = 0
-alter vup_dc dc = $supply_v
-alter vupb_dc dc = 0
-alter vdn_dc dc = 0
-alter vdnb_dc dc = $supply_v
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_leak_up_07_a avg i(vhold) from=60n to=70n
-set i_leak_up_07_a = "$&i_leak_up_07_a"
-
-let level = 0.3 * $supply_v
-alter ven_dc dc = 0
-alter vup_dc dc = 0
-alter vupb_dc dc = $supply_v
-alter vdn_dc dc = $supply_v
-alter vdnb_dc dc = 0
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_leak_dn_03_a avg i(vhold) from=60n to=70n
-set i_leak_dn_03_a = "$&i_leak_dn_03_a"
-
-let level = 0.5 * $supply_v
-alter ven_dc dc = 0
-alter vup_dc dc = 0
-alter vupb_dc dc = $supply_v
-alter vdn_dc dc = $supply_v
-alter vdnb_dc dc = 0
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_leak_dn_05_a avg i(vhold) from=60n to=70n
-set i_leak_dn_05_a = "$&i_leak_dn_05_a"
-
-let level = 0.7 * $supply_v
-alter ven_dc dc = 0
-alter vup_dc dc = 0
-alter vupb_dc dc = $supply_v
-alter vdn_dc dc = $supply_v
-alter vdnb_dc dc = 0
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_leak_dn_07_a avg i(vhold) from=60n to=70n
-set i_leak_dn_07_a = "$&i_leak_dn_07_a"
-
-let level = 0.3 * $supply_v
-alter ven_dc dc = 0
-alter vup_dc dc = 0
-alter vupb_dc dc = $supply_v
-alter vdn_dc dc = 0
-alter vdnb_dc dc = $supply_v
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_leak_off_03_a avg i(vhold) from=60n to=70n
-set i_leak_off_03_a = "$&i_leak_off_03_a"
-
-let level = 0.5 * $supply_v
-alter ven_dc dc = 0
-alter vup_dc dc = 0
-alter vupb_dc dc = $supply_v
-alter vdn_dc dc = 0
-alter vdnb_dc dc = $supply_v
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_leak_off_05_a avg i(vhold) from=60n to=70n
-set i_leak_off_05_a = "$&i_leak_off_05_a"
-
-let level = 0.7 * $supply_v
-alter ven_dc dc = 0
-alter vup_dc dc = 0
-alter vupb_dc dc = $supply_v
-alter vdn_dc dc = 0
-alter vdnb_dc dc = $supply_v
-alter vhold dc = $&level
-tran 0.1n 70n 0 0.1n uic
-let end_time = time[length(time) - 1]
-if end_time < 69.9e-9
-  echo "Error: held-current run stopped early"
-  quit 1
-end
-meas tran i_leak_off_07_a avg i(vhold) from=60n to=70n
-set i_leak_off_07_a = "$&i_leak_off_07_a"
-
-let icp_up_ua = ($i_up_05_a) * 1e6
-let icp_dn_ua = -1e6 * ($i_dn_05_a)
-let mismatch_03 = 200 * abs($i_up_03_a + ($i_dn_03_a)) / ($i_up_03_a - ($i_dn_03_a))
-let mismatch_05 = 200 * abs($i_up_05_a + ($i_dn_05_a)) / ($i_up_05_a - ($i_dn_05_a))
-let mismatch_07 = 200 * abs($i_up_07_a + ($i_dn_07_a)) / ($i_up_07_a - ($i_dn_07_a))
-let cp_mismatch_pct = mismatch_03
-if mismatch_05 > cp_mismatch_pct
-  let cp_mismatch_pct = mismatch_05
-end
-if mismatch_07 > cp_mismatch_pct
-  let cp_mismatch_pct = mismatch_07
-end
-let cp_off_leak_na = abs($i_leak_up_03_a)
-if abs($i_leak_up_05_a) > cp_off_leak_na
-  let cp_off_leak_na = abs($i_leak_up_05_a)
-end
-if abs($i_leak_up_07_a) > cp_off_leak_na
-  let cp_off_leak_na = abs($i_leak_up_07_a)
-end
-if abs($i_leak_dn_03_a) > cp_off_leak_na
-  let cp_off_leak_na = abs($i_leak_dn_03_a)
-end
-if abs($i_leak_dn_05_a) > cp_off_leak_na
-  let cp_off_leak_na = abs($i_leak_dn_05_a)
-end
-if abs($i_leak_dn_07_a) > cp_off_leak_na
-  let cp_off_leak_na = abs($i_leak_dn_07_a)
-end
-if abs($i_leak_off_03_a) > cp_off_leak_na
-  let cp_off_leak_na = abs($i_leak_off_03_a)
-end
-if abs($i_leak_off_05_a) > cp_off_leak_na
-  let cp_off_leak_na = abs($i_leak_off_05_a)
-end
-if abs($i_leak_off_07_a) > cp_off_leak_na
-  let cp_off_leak_na = abs($i_leak_off_07_a)
-end
-let cp_off_leak_na = cp_off_leak_na * 1e9
-set icp_up_ua = "$&icp_up_ua"
-set icp_dn_ua = "$&icp_dn_ua"
-set cp_mismatch_pct = "$&cp_mismatch_pct"
-set cp_off_leak_na = "$&cp_off_leak_na"
-
-* ripple on vctrl in the third reference cycle of up and dn both pulsing 40 ps
-alter @vup[pulse] = [ 0 $supply_v 36n 15p 15p 40p 4n ]
-alter @vupb[pulse] = [ $supply_v 0 36n 15p 15p 40p 4n ]
-alter @vdn[pulse] = [ 0 $supply_v 36n 15p 15p 40p 4n ]
-alter @vdnb[pulse] = [ $supply_v 0 36n 15p 15p 40p 4n ]
-tran 1p 48n 0 2p uic
-let end_time = time[length(time) - 1]
-if end_time < 47.9e-9
-  echo "Error: ripple run stopped early"
-  quit 1
-end
+* ripple and drift of vctrl over the third cycle of 40 ps pulses, and the supply of pump and bias
 meas tran vctrl_max_v max v(vctrl) from=43n to=47n
 meas tran vctrl_min_v min v(vctrl) from=43n to=47n
 meas tran vctrl_start_v find v(vctrl) at=43n
 meas tran vctrl_end_v find v(vctrl) at=47n
-let cp_ripple_mv = (vctrl_max_v - vctrl_min_v) * 1e3
-let cp_drift_mv = (vctrl_end_v - vctrl_start_v) * 1e3
-
-echo "icp_up_ua = $icp_up_ua"
-echo "icp_dn_ua = $icp_dn_ua"
-echo "cp_mismatch_pct = $cp_mismatch_pct"
-echo "cp_off_leak_na = $cp_off_leak_na"
-print cp_ripple_mv
-print cp_drift_mv
+meas tran cp_supply_a avg i(vcpsup) from=40n to=48n
+meas tran bias_supply_a avg i(vbiassup) from=40n to=48n
+meas tran supply_v find v(cpsup) at=40n
+let cp_ripple_mv = (vctrl_max_v - vctrl_min_v)*1e3
+let cp_drift_mv = (vctrl_end_v - vctrl_start_v)*1e3
+let cp_power_uw = -cp_supply_a*supply_v*1e6
+let bias_power_uw = -bias_supply_a*supply_v*1e6
+print cp_ripple_mv cp_drift_mv cp_power_uw bias_power_uw
 .endc
+
 .end

@@ -9,19 +9,28 @@ vsrc src 0 pulse(0 {vdd} 100p {ramp} {ramp} {period/2-ramp} {period})
 rsrc src ref_in 2k
 xdut vref 0 ref_in refp refn ref_pd ref_clk bc_refbuf
 
-* mux ref-path gates, trim detector and select generator on refp
-Nmux_p_n lp refp 0 0 nmos_lvt nfin=4 l=20n
-Nmux_p_p lp refp vdd vdd pmos_lvt nfin=4 l=20n
-Ndet_n ld refp 0 0 nmos_lvt nfin=3 l=20n
-Ndet_p ld refp vdd vdd pmos_lvt nfin=3 l=20n
-Nmux_n_n ln refn 0 0 nmos_lvt nfin=4 l=20n
-Nmux_n_p ln refn vdd vdd pmos_lvt nfin=4 l=20n
+* loads as in the loop: the ring's mux and its nat replica take 20/20 fins on each output, the trim
+* detector another 20/20 on each and an inverter on refp, the select generator a flop clock and a gate
+.subckt refbuf_gate vdd in
+NP out in vdd vdd pmos_lvt nfin=20 l=20n
+NN out in 0 0 nmos_lvt nfin=20 l=20n
+.ends refbuf_gate
+xmux_p vdd refp refbuf_gate
+xnat_p vdd refp refbuf_gate
+xdet_p vdd refp refbuf_gate
+xmux_n vdd refn refbuf_gate
+xnat_n vdd refn refbuf_gate
+xdet_n vdd refn refbuf_gate
+NP_det_inv ld refp vdd vdd pmos_lvt nfin=4 l=20n
+NN_det_inv ld refp 0 0 nmos_lvt nfin=3 l=20n
+NP_sel ls refp vdd vdd pmos_lvt nfin=3 l=20n
+NN_sel ls refp 0 0 nmos_lvt nfin=3 l=20n
 
-* trim delay line and control logic
-Ntrim_n lt ref_pd 0 0 nmos_lvt nfin=2 l=20n
-Ntrim_p lt ref_pd vdd vdd pmos_lvt nfin=2 l=20n
-Nlogic_n lc ref_clk 0 0 nmos_lvt nfin=10 l=20n
-Nlogic_p lc ref_clk vdd vdd pmos_lvt nfin=10 l=20n
+* trim delay line input and the control logic's clock
+NP_trim lt ref_pd vdd vdd pmos_lvt nfin=3 l=20n
+NN_trim lt ref_pd 0 0 nmos_lvt nfin=3 l=20n
+NP_logic lc ref_clk vdd vdd pmos_lvt nfin=10 l=20n
+NN_logic lc ref_clk 0 0 nmos_lvt nfin=10 l=20n
 
 cw_src src 0 {cwire}
 cw_ref_in ref_in 0 {cwire}
@@ -29,9 +38,8 @@ cw_refp refp 0 {cwire}
 cw_refn refn 0 {cwire}
 cw_ref_pd ref_pd 0 {cwire}
 cw_ref_clk ref_clk 0 {cwire}
-cw_lp lp 0 {cwire}
 cw_ld ld 0 {cwire}
-cw_ln ln 0 {cwire}
+cw_ls ls 0 {cwire}
 cw_lt lt 0 {cwire}
 cw_lc lc 0 {cwire}
 
@@ -57,5 +65,6 @@ cw_lc lc 0 {cwire}
 .meas tran refn_fall_ps param='refn_fall_s*1e12'
 .meas tran ref_skew_ps param='max(abs(refp_up-refn_down),abs(refp_down-refn_up))*1e12'
 .meas tran refbuf_power_uw param='-supply*vdd*1e6'
+.meas tran refbuf_edge_ps param='max(max(rise_s,fall_s),max(refn_rise_s,refn_fall_s))*1e12'
 
 .end
