@@ -70,7 +70,7 @@ xdut vsup 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
 
 * the pump as the load of up, upb, dn and dnb, and the logic's input inverters on the error bits
 xpump vdd 0 up upb dn dnb icp vdd cp_load bc_cp
-rload vmid cp_load 1meg
+rload vmid cp_load {1meg*rscale}
 cload cp_load 0 {0.5p*cscale}
 NP_err_up_load err_up_sync err_up vdd vdd pmos_lvt nfin=2 l=20n
 NN_err_up_load err_up_sync err_up 0 0 nmos_lvt nfin=2 l=20n
