@@ -22,9 +22,9 @@ WARM = 1
 OPEN = 0.375
 CLOSE = 0.34
 REF_FALL = {1: 0.5, 2: 0.75}
-REF_BUFFER = 33e-12
+MUX_DELAY = 30e-12
 SOURCE_EDGE = 15e-12
-REF_EDGE = 40e-12
+REF_EDGE = 15e-12
 SEL_DELAY = 10e-12
 STEP = 4e-12
 
@@ -170,12 +170,14 @@ def deck(setting, netlist, targets, data_file, select=True, step=None):
     detector = {"vdd": "vdd", "vss": "0", "p0": "p0", "nat": "nat", "sel": "sel", "inj_early": "inj_early"}
     cycles = injection_cycles(setting, len(targets))
     last = cycles[-1] if cycles else LEAD_IN
-    stop = natural_time(setting, last) + (setting.every - OPEN) * PERIOD
+    stop = natural_time(setting, last) + (setting.every + CLOSE) * PERIOD
     reference, window = [(0, 0)], [(0, 0)]
     for cycle, target in zip(cycles, targets):
         natural = natural_time(setting, cycle)
         rise = natural - target - setting.lead
-        fall = natural + REF_FALL[setting.every] * PERIOD - REF_BUFFER
+        # refp must fall after the window has closed and before the next one opens, so ref_in falls
+        # by the reference buffer's own delay (the lead less the mux's) ahead of that point
+        fall = natural + REF_FALL[setting.every] * PERIOD - (setting.lead - MUX_DELAY)
         reference += [(rise - REF_EDGE / 2, 0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0)]
         if select:
             opening, closing = natural - OPEN * PERIOD - SEL_DELAY, natural + CLOSE * PERIOD - SEL_DELAY
@@ -186,6 +188,8 @@ def deck(setting, netlist, targets, data_file, select=True, step=None):
             "refp", "refn", "ref_pd", "ref_clk", "load_pd", "load_clk", "load_p1", "load_n1", "sel_s", "sel_g", "sel_b", "sel", "p0", "n0", "nat",
             "p1", "n1", "inj_early", "load_p0", "load_nat", "load_n0", "load_refp", "load_early",
             "n16_s", "n16", *(f"band{bit}" for bit in range(BITS)), *(f"band{bit}_s" for bit in range(BITS))]
+    # vctrl sits on 2 pF, not the filter's 100 fF: with an injection every cycle, each kick on a 100 fF
+    # vctrl reached the next cycle's natural edge and moved the flip by 0.14 ps with the order of the offsets
     lines = [
         "trim detector: offset sweep through the mux",
         f'.include "{corner_header()}"',
@@ -306,7 +310,9 @@ def analyse(data, setting, count):
     for index, cycle in enumerate(injection_cycles(setting, count)):
         natural = phase + cycle * PERIOD
         injected = edge_near(p0, natural, f"injection {index}")
-        sample = natural + (setting.every - OPEN - 0.05) * PERIOD
+        # the slave holds inj_early from one falling sel to the next, so it is read just before the next
+        # one, which leaves it the longest time to settle
+        sample = natural + (setting.every + CLOSE) * PERIOD - SEL_DELAY - 0.05 * PERIOD
         if sample > time[-1]:
             raise ValueError(f"injection {index}: the run ends before inj_early is read")
         offsets.append(natural - injected)

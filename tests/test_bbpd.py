@@ -76,7 +76,7 @@ def sweep_data(offsets, remainder, phase=80 * PS, nat_error=0.0, swap=False):
     """p0, nat and inj_early of a run: free cycles, then one injection a cycle, each offset early of the natural edge."""
     setting = bbpd.Setting(VDD, Path("."), 0.01, every=1, phase=phase)
     cycles = bbpd.injection_cycles(setting, len(offsets))
-    stop = phase + (cycles[-1] + 1) * bbpd.PERIOD
+    stop = phase + (cycles[-1] + 1 + bbpd.CLOSE) * bbpd.PERIOD
     time = np.arange(0, stop, STEP)
     natural = [phase + k * bbpd.PERIOD for k in range(cycles[-1] + 2)]
     injected = {cycle: offset for cycle, offset in zip(cycles, offsets)}
