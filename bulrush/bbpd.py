@@ -409,6 +409,10 @@ class Remainders:
     def worst(self):
         return float(self.values[np.argmax(np.abs(self.values))])
 
+    @property
+    def deltas(self):
+        return self.values - self.nominal
+
 
 def remainders(band=BAND, vctrl=None, seeds=SEEDS, folder=None):
     """Remainder of the detector and the mux paths it compares, at the signoff corner: nominal and one a seed."""

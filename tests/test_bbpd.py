@@ -198,3 +198,8 @@ def test_worst_takes_the_largest_magnitude_in_either_order():
 def test_sigma_of_the_seeds():
     result = bbpd.Remainders(0.0, np.array([-1.0, 0.0, 1.0]) * PS, (1, 2, 3), 0.01, 0.0, 0.0, 0.1 * PS, 0.0)
     assert result.sigma == pytest.approx(1.0 * PS)
+
+
+def test_deltas_are_taken_from_the_nominal():
+    result = bbpd.Remainders(0.5 * PS, np.array([0.2, 1.5]) * PS, (1, 2), 0.01, 0.0, 0.0, 0.1 * PS, 0.0)
+    np.testing.assert_allclose(result.deltas, np.array([-0.3, 1.0]) * PS)
