@@ -11,7 +11,7 @@ xtrim vdd vss ref_pd trim0 trim1 trim2 trim3 trim4 trim5 ref_pdd bc_trim_dly
 
 * injection and trim detection
 xsel vdd vss tc p0 p1 p2 p3 n0 n1 n2 n3 nat refp inj_en hold sel fbg bc_selgen
-xbbpd vdd vss nat refp sel inj_early bc_bbpd
+xbbpd vdd vss p0 nat sel inj_early bc_bbpd
 
 * tracking loop
 xpfd vdd vss ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
