@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bulrush import measure, model, spice
+from bulrush import bbpd, measure, model, spice
 from model import response
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -263,6 +263,7 @@ def analyse(corner, data, setting):
     early = inj_early_balance(time, data["v(inj_early)"], cycles.reference[steady], corner.vdd)
     return {
         "offsets": offsets,
+        "edges": edges,
         "change": change,
         "lock_err_ps": lock_error_ps(offsets[:step_index]),
         "count_err": measure.count_error(cycles.counts, RATIO),
@@ -275,6 +276,23 @@ def analyse(corner, data, setting):
         "inj_early_balance": early,
         "vctrl_end_v": float(data["v(xmdll.vctrl)"][-1]),
     }
+
+
+def with_remainder(edges, remainder):
+    """Output edges as they fall when the natural edge lands remainder after the injected one: the
+    offset builds up over the N ring cycles of each reference cycle, and the injection takes it back.
+    The edges start at an injected cycle."""
+    times = measure.as_times(edges, "edges", minimum=RATIO + 1)
+    return times + remainder * (np.arange(times.size) % RATIO) / RATIO
+
+
+def jitter_with_remainder(edges, remainder):
+    """DJ (s) and spur (dBc) with the detector's remainder added in the worse of its two signs."""
+    results = []
+    for sign in (1, -1):
+        shifted = with_remainder(edges, sign * abs(remainder))
+        results.append((measure.dj_pp(measure.tie(shifted)), measure.spur_dbc(shifted, F_OUT, F_REF)))
+    return max(dj for dj, _ in results), max(spur for _, spur in results)
 
 
 def inj_early_balance(time, value, reference_edges, vdd):
@@ -395,8 +413,21 @@ def main():
     print("change of N T_nat after the reference step (ps), transistor run: "
           + " ".join(f"{value * 1e12:.3f}" for value in result["change"]))
     for name in ("lock_err_ps", "count_err", "correction_ok", "correction_peak_ps", "correction_expected_ps",
-                 "dj_pp_ps", "spur_dbc", "power_mw", "inj_early_balance", "vctrl_end_v"):
+                 "power_mw", "inj_early_balance", "vctrl_end_v"):
         report(name, result[name])
+    report("dj_run_pp_ps", result["dj_pp_ps"])
+    report("spur_run_dbc", result["spur_dbc"])
+
+    detector = bbpd.remainders(band=setting.band, vctrl=setting.vlock, folder=corner.folder / "bbpd")
+    print(f"trim detector remainders over {len(detector.seeds)} seeds at a threshold sigma of "
+          f"{detector.vt_sigma * 1e3:.3g} mV (ps): " + " ".join(f"{value * 1e12:.2f}" for value in detector.values))
+    report("bbpd_nominal_ps", detector.nominal * 1e12)
+    report("bbpd_sigma_ps", detector.sigma * 1e12)
+    report("bbpd_worst_ps", detector.worst * 1e12)
+    dj, spur = jitter_with_remainder(result["edges"], detector.worst)
+    print("dj_pp_ps and spur_dbc: the transistor run with the worst seed's remainder added as a sawtooth")
+    report("dj_pp_ps", dj * 1e12)
+    report("spur_dbc", spur)
 
     params = model.parameters(model.measure_corner(corner, with_noise=False, lock=lock), corner)
     predicted = response.step_change(params, STEP_PS * 1e-12, result["change"].size)

@@ -156,3 +156,38 @@ def test_step_change_is_taken_against_the_eight_cycles_before_the_step():
     assert change[-1] == pytest.approx(1.6e-12 * 0.92 ** 9)
     with pytest.raises(ValueError):
         loop.step_change(values, 4)
+
+
+def ideal_edges(cycles=16, start=1e-9):
+    return start + np.arange(cycles * loop.RATIO + 1) / loop.F_OUT
+
+
+def test_remainder_builds_up_over_each_reference_cycle_and_is_taken_back():
+    edges = ideal_edges(2)
+    shifted = loop.with_remainder(edges, 2e-12)
+    offsets = shifted - edges
+    assert offsets[0] == 0
+    assert offsets[15] == pytest.approx(2e-12 * 15 / 16)
+    assert offsets[16] == 0
+    assert offsets[17] == pytest.approx(2e-12 / 16)
+
+
+def test_jitter_with_remainder_known_sawtooth():
+    dj, spur = loop.jitter_with_remainder(ideal_edges(), 2e-12)
+    assert dj == pytest.approx(2e-12 * 15 / 16, rel=1e-6)
+    assert spur == pytest.approx(20 * np.log10(loop.F_OUT * 2e-12), abs=1.5)
+    assert loop.jitter_with_remainder(ideal_edges(), -2e-12)[0] == pytest.approx(dj)
+    assert loop.jitter_with_remainder(ideal_edges(), 4e-12)[1] == pytest.approx(spur + 20 * np.log10(2), abs=0.01)
+
+
+def test_jitter_with_remainder_takes_the_worse_sign_of_an_existing_sawtooth():
+    edges = loop.with_remainder(ideal_edges(), 1e-12)
+    dj, _ = loop.jitter_with_remainder(edges, 2e-12)
+    assert dj == pytest.approx(3e-12 * 15 / 16, rel=1e-6)
+    edges = loop.with_remainder(ideal_edges(), -1e-12)
+    assert loop.jitter_with_remainder(edges, 2e-12)[0] == pytest.approx(dj, rel=1e-6)
+
+
+def test_jitter_with_remainder_needs_edges():
+    with pytest.raises(ValueError):
+        loop.jitter_with_remainder([1e-9, 1.25e-9], 1e-12)
