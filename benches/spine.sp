@@ -1,16 +1,17 @@
-bc_spine: edges into the 100 fF spine load and duty at 4 GHz
+bc_spine: edges into the 100 fF spine load and power at 4.0 GHz
 
-vdd vdd 0 {vdd}
+vdrive vdrive 0 {vdd}
 vspine vspine 0 {vdd}
 
+* source through 1 kOhm into a copy of the duty corrector's output inverter
 .param period=250p
 vsrc src 0 pulse(0 {vdd} 0 15p 15p {period/2-15p} {period})
-xdrive1 0 vdd src drive INVx2_ASAP7_75t_L
-xdrive2 0 vdd drive in INVx4_ASAP7_75t_L
+rsrc src drive 1k
+npd in drive vdrive vdrive pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+nnd in drive 0 0 nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 xdut vspine 0 in out bc_spine
 cload out 0 100f
 
-cw_src src 0 {cwire}
 cw_drive drive 0 {cwire}
 cw_in in 0 {cwire}
 cw_out out 0 {cwire}
@@ -22,10 +23,10 @@ cw_out out 0 {cwire}
 .meas tran rise_s trig v(out) val={0.2*vdd} rise=15 targ v(out) val={0.8*vdd} rise=15
 .meas tran fall_s trig v(out) val={0.8*vdd} fall=15 targ v(out) val={0.2*vdd} fall=15
 .meas tran out_up when v(out)={0.5*vdd} rise=15
-.meas tran out_down when v(out)={0.5*vdd} fall=15
+.meas tran out_down when v(out)={0.5*vdd} fall=16
 .meas tran out_next when v(out)={0.5*vdd} rise=16
 .meas tran in_up when v(in)={0.5*vdd} rise=15
-.meas tran in_down when v(in)={0.5*vdd} fall=15
+.meas tran in_down when v(in)={0.5*vdd} fall=16
 .meas tran in_next when v(in)={0.5*vdd} rise=16
 .meas tran supply avg i(vspine) from=2n to=5n
 
