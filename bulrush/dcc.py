@@ -38,8 +38,8 @@ class Segment:
 
 # the gate segment runs at 3.0 GHz with 40 % input: clk_en falls in its second cycle and rises in its
 # sixth, at phases that differ from seed to seed
-PLAN = (Segment("4g0_in40", 4e9, 0.40, 48), Segment("3g0_in40", 3e9, 0.40, 24), Segment("gate", 3e9, 0.40, 24),
-        Segment("3g0_in60", 3e9, 0.60, 36), Segment("4g0_in60", 4e9, 0.60, 28))
+PLAN = (Segment("4g0_in40", 4e9, 0.40, 48), Segment("3g0_in40", 3e9, 0.40, 36), Segment("gate", 3e9, 0.40, 24),
+        Segment("3g0_in60", 3e9, 0.60, 45), Segment("4g0_in60", 4e9, 0.60, 28))
 DUTY_CASES = ("4g0_in40", "3g0_in40", "3g0_in60", "4g0_in60")
 GATE_OFF_CYCLE = 1
 GATE_ON_CYCLE = 5
@@ -116,6 +116,8 @@ def with_mismatch(netlist, sigma, seed, cells=CELLS):
 # deck
 
 def deck(header, cells_file, vdd, bounds, rises, falls, enable, data_file):
+    """From power-up: with the loop closed through the spine and the flop's dynamic nodes floating, ngspice
+    finds no operating point, so the supplies ramp from 0 and the integrator starts at its preset."""
     stop = max(end for _, end in bounds.values())
     off, on = enable
     enable_points = [(0.0, 0.0), (ENABLE_AT, 0.0), (ENABLE_AT + 20e-12, vdd), (off, vdd), (off + 20e-12, 0.0),

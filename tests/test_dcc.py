@@ -49,7 +49,7 @@ def test_schedule_has_every_cycle_at_its_duty():
     start, end = bounds["3g0_in60"]
     inside = (rises >= start) & (rises < end)
     assert np.allclose((falls - rises)[inside] / (1 / 3e9), 0.6)
-    assert end - start == pytest.approx(36 / 3e9)
+    assert end - start == pytest.approx(45 / 3e9)
     assert bounds["4g0_in40"][0] == pytest.approx(dcc.FIRST_EDGE)
 
 
