@@ -22,6 +22,7 @@ REENABLE_CYCLES = 16
 RUNT_FRACTION = 0.35
 STEP_HIGH_PCT = 5.0
 STEP_LOW_PCT = 0.1
+NOISE_PCT = 0.5
 
 
 @dataclass
@@ -212,7 +213,8 @@ def decay_time(times, errors, high=STEP_HIGH_PCT, low=STEP_LOW_PCT):
     """Time constant of an error decaying from high to low (percent), fitted on the log of its magnitude.
 
     Only the first monotonic run inside the band is used, so a ringing tail cannot pass for a fast loop.
-    Where the run is a single cycle, the step from the cycle before it gives an upper bound instead.
+    Where the run is a single cycle, the step from the cycle before it gives an upper bound instead, as long
+    as the error stays below that cycle's and ends within the noise of a settled loop.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -237,7 +239,8 @@ def decay_time(times, errors, high=STEP_HIGH_PCT, low=STEP_LOW_PCT):
     after = first + 1
     if run and after < errors.size and magnitude[after] < magnitude[first] and np.sign(errors[after]) == sign:
         return float((times[after] - times[first]) / np.log(magnitude[first] / max(magnitude[after], low)))
-    if first > 0 and np.all(magnitude[first:] <= high / 2):
+    tail = magnitude[-max(1, errors.size // 4):]
+    if first > 0 and np.all(tail <= NOISE_PCT) and np.all(magnitude[first + 1:] < magnitude[first - 1]):
         return float((times[first] - times[first - 1]) / np.log(magnitude[first - 1] / max(magnitude[first], low)))
     raise BenchError("the error does not decay after it entered the band")
 

@@ -234,6 +234,18 @@ def test_decay_time_of_a_step_that_overshoots_uses_the_cycle_before():
     assert dcc.decay_time(times, errors) == pytest.approx(250e-12 / np.log(6.4 / 0.75), rel=1e-6)
 
 
+def test_decay_time_of_a_ringing_step_is_bounded_by_its_first_cycle():
+    times = np.arange(8) * 1 / 3e9
+    errors = np.array([15.21, 4.06, -1.07, -1.02, 0.09, 0.19, 0.01, -0.03])
+    assert dcc.decay_time(times, errors) == pytest.approx((1 / 3e9) / np.log(15.21 / 4.06), rel=1e-6)
+
+
+def test_decay_time_of_a_step_that_overshoots_past_its_first_band_cycle():
+    times = np.arange(12) * 1 / 3e9
+    errors = np.array([16.05, 6.09, 0.63, -0.83, -0.34, 0.04, 0.06, 0.01, -0.01, -0.01, 0.0, 0.0])
+    assert dcc.decay_time(times, errors) == pytest.approx((1 / 3e9) / np.log(6.09 / 0.63), rel=1e-6)
+
+
 def test_overshoot_is_the_largest_error_of_the_other_sign():
     assert dcc.overshoot([14.0, -0.25, -1.17, 0.2]) == pytest.approx(1.17 / 14 * 100)
     assert dcc.overshoot([-7.0, -1.0, 0.7, 0.1]) == pytest.approx(10.0)
