@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=in_b}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {2 fins: clocks the flop and the latch; in carries 9 fins of gate in all} -20 245 0 0 0.15 0.15 {}
+T {2 fins: clocks the flop and the latch, and in carries 9 fins of gate in all} -20 245 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 200 200 0 0 {name=NN_in model=nmos_lvt nfin=2}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=in_b}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=in}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 420 170 0 1 {name=l9 sig_type=std_logic lab=sync_stack}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=clk_en}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {single-phase flop on the falling edge of in: en_b moves only while in is low} 380 245 0 0 0.15 0.15 {}
+T {single-phase flop on the falling edge of in, so en_b moves only while in is low} 380 245 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 600 200 0 0 {name=NP_sync_clock model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l13 sig_type=std_logic lab=sync_first}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=in_b}
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 1020 390 0 1 {name=l53 sig_type=std_logic lab=gated}
 C {devices/lab_pin.sym} 980 420 0 0 {name=l54 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1020 450 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 420 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {nand gate: gated stays high while disabled, so out stays low} 980 465 0 0 0.15 0.15 {}
+T {nand gate, so gated stays high and out stays low while disabled} 980 465 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 1200 420 0 0 {name=NP_gate_en model=pmos_lvt nfin=2}
 C {devices/lab_pin.sym} 1220 390 0 1 {name=l57 sig_type=std_logic lab=gated}
 C {devices/lab_pin.sym} 1180 420 0 0 {name=l58 sig_type=std_logic lab=en}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1420 390 0 1 {name=l61 sig_type=std_logic lab=gated}
 C {devices/lab_pin.sym} 1380 420 0 0 {name=l62 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l63 sig_type=std_logic lab=gate_mid}
 C {devices/lab_pin.sym} 1420 420 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {in next to the output; en is still while in is high, so only whole pulses pass} 1380 465 0 0 0.15 0.15 {}
+T {in next to the output, and en is still while in is high, so only whole pulses pass} 1380 465 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 0 640 0 0 {name=NN_gate_en model=nmos_lvt nfin=2}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l65 sig_type=std_logic lab=gate_mid}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l66 sig_type=std_logic lab=en}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 220 610 0 1 {name=l69 sig_type=std_logic lab=hold_up}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l70 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 640 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {latch open while in is high: the pump starts and stops just after a rising in, while fb is low} 180 685 0 0 0.15 0.15 {}
+T {latch open while in is high, so the pump starts and stops just after a rising in, while fb is low} 180 685 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 400 640 0 0 {name=NP_hold_clock model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 420 610 0 1 {name=l73 sig_type=std_logic lab=pump_on_b}
 C {devices/lab_pin.sym} 380 640 0 0 {name=l74 sig_type=std_logic lab=in_b}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 620 1050 0 1 {name=l141 sig_type=std_logic lab=control_r
 C {devices/lab_pin.sym} 580 1080 0 0 {name=l142 sig_type=std_logic lab=integrator_rise}
 C {devices/lab_pin.sym} 620 1110 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1080 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {two 1-fin devices a side, about 2 uA each at tt: two averaged halve the offset that the pump sees} 580 1125 0 0 0.15 0.15 {}
+T {two 1-fin devices a side, about 2 uA each at tt, to average the offset that the pump sees} 580 1125 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 800 1080 0 0 {name=NN_gain_rise_b model=nmos_lvt nfin=1}
 C {devices/lab_pin.sym} 820 1050 0 1 {name=l145 sig_type=std_logic lab=control_rise}
 C {devices/lab_pin.sym} 780 1080 0 0 {name=l146 sig_type=std_logic lab=integrator_rise}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 1420 1050 0 1 {name=l157 sig_type=std_logic lab=control_
 C {devices/lab_pin.sym} 1380 1080 0 0 {name=l158 sig_type=std_logic lab=control_mid}
 C {devices/lab_pin.sym} 1420 1110 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 1080 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {loads gated from the mean of both outputs: diodes for the mean, high gain for the difference} 1380 1125 0 0 0.15 0.15 {}
+T {loads gated from the mean of both outputs act as diodes for the mean and give high gain for the difference} 1380 1125 0 0 0.15 0.15 {}
 C {sym/pfet.sym} 0 1300 0 0 {name=NP_load_rise_b model=pmos_lvt nfin=1}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l161 sig_type=std_logic lab=control_rise}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l162 sig_type=std_logic lab=control_mid}
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 20 1490 0 1 {name=l193 sig_type=std_logic lab=sink_commo
 C {devices/lab_pin.sym} -20 1520 0 0 {name=l194 sig_type=std_logic lab=integrator_mid}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l195 sig_type=std_logic lab=sink_foot}
 C {devices/lab_pin.sym} 20 1520 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {gate on the mean of the integrator: common-mode control} -20 1565 0 0 0.15 0.15 {}
+T {gate on the mean of the integrator, for common-mode control} -20 1565 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 200 1520 0 0 {name=NN_sink_rise model=nmos_lvt nfin=2}
 C {devices/lab_pin.sym} 220 1490 0 1 {name=l197 sig_type=std_logic lab=integrator_rise}
 C {devices/lab_pin.sym} 180 1520 0 0 {name=l198 sig_type=std_logic lab=fb_pass}
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 400 1770 0 0 {name=l232 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 600 1740 0 0 {name=C_integrator m=1 value="\{70f*cscale\}"}
 C {devices/lab_pin.sym} 600 1710 0 0 {name=l233 sig_type=std_logic lab=integrator_rise}
 C {devices/lab_pin.sym} 600 1770 0 0 {name=l234 sig_type=std_logic lab=integrator_fall}
-T {70 fF across and 140 fF to ground: loop time constant 0.6 ns or less at ss, overshoot small at ff} 580 1785 0 0 0.15 0.15 {}
+T {70 fF across and 140 fF to ground: time constant 0.7 to 1.6 ns at ss, overshoot below 1 % at ff} 580 1785 0 0 0.15 0.15 {}
 C {devices/capa.sym} 800 1740 0 0 {name=C_integrator_rise m=1 value="\{140f*cscale\}"}
 C {devices/lab_pin.sym} 800 1710 0 0 {name=l235 sig_type=std_logic lab=integrator_rise}
 C {devices/lab_pin.sym} 800 1770 0 0 {name=l236 sig_type=std_logic lab=vss}
