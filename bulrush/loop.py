@@ -134,9 +134,12 @@ xmdll vip 0 {port_list()} n16 inj_en cp_en lf_preset hold pfd_rst div_rst_n clk_
 cload out 0 100f
 {wires("ref_in err_up err_dn inj_early ref_clk div_out")}
 .ic v(xmdll.vctrl)={start:.5f} v(xmdll.xcore.cp_out)={start:.5f}
-* a 1 GOhm shunt on every node lets the stack nodes between two off devices stay solvable at ff and
-* -40 C, where the solver otherwise stopped on a too small step; it leaks 0.35 nA from C1
-.options method=trap klu abstol=1e-11 rshunt=1e9
++ v(xmdll.xcore.xcp.rep)={start:.5f} v(xmdll.xcore.xcp.dump)={start:.5f}
++ v(xmdll.xdcc.integrator_rise)={0.47 * corner.vdd:.4f} v(xmdll.xdcc.integrator_fall)={0.47 * corner.vdd:.4f}
++ v(xmdll.xdcc.integrator_mid)={0.47 * corner.vdd:.4f}
+* a 1 GOhm shunt on every node and a tight truncation error let the solver through at ff and -40 C,
+* where it otherwise stopped on a too small step; the shunt leaks 0.35 nA from C1
+.options method=trap klu abstol=1e-11 rshunt=1e9 trtol=1
 .control
 set num_threads=1
 set wr_singlescale

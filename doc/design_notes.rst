@@ -177,6 +177,8 @@ Solver stopped at ff and -40 C
 
 At ff and -40 C the select generator bench stopped with "timestep too small" on vctrl, 6 to 12 ns into a
 run, with the default solver and with KLU alike, and with Newton's iteration limit raised to 100. A
-1 GOhm shunt on every node with an absolute current tolerance of 10 pA ran it through, as did a 1.25 ps
-step at twice the cost. The whole-loop and select generator decks now use KLU with the shunt. The shunt
-leaks 0.35 nA from C1, which the loop meets with an offset of less than 0.1 ps.
+1 GOhm shunt on every node with an absolute current tolerance of 10 pA ran one case through and stopped
+in the next. A 1.25 ps step ran it through at 1.7 times the CPU, and so did a truncation-error factor of
+1 (trtol) in place of 7, at no measurable cost at tt. The whole-loop and select generator decks now use
+KLU, the shunt and trtol = 1. The shunt leaks 0.35 nA from C1, which the loop meets with an offset of
+less than 0.1 ps.
