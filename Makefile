@@ -2,9 +2,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist ring loop plots unit test clean
+.PHONY: all netlist ring loop model plots unit test clean
 
-all: netlist ring loop plots
+all: netlist ring loop model plots
 
 netlist: $(NETLISTS)
 
@@ -17,9 +17,13 @@ ring: netlist
 loop: netlist
 	signoff sim signoff/bulrush.toml loop --corner tt
 
+model: netlist
+	signoff sim signoff/bulrush.toml model --corner ss
+
 plots:
 	$(PYTHON) tools/plots.py tuning $(wildcard build/signoff/bulrush.sim.ring/spec/ring/tt*)
 	$(PYTHON) tools/plots.py lock $(wildcard build/signoff/bulrush.sim.loop/spec/loop/tt*)
+	$(PYTHON) -m model.plot build/signoff/bulrush.sim.model/spec/model/ss/model.json doc/phase_noise_ss.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

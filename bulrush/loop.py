@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,17 +17,26 @@ FIRST_EDGE = 2e-9
 LAUNCH = FIRST_EDGE + T_REF
 PUMP_DELAY_CYCLES = 8
 SETTLE_CYCLES = 48
-AFTER_CYCLES = 24
-STEP_CYCLE = PUMP_DELAY_CYCLES + SETTLE_CYCLES
+SETTLING_RUN_CYCLES = PUMP_DELAY_CYCLES + SETTLE_CYCLES
+STEADY_CYCLES = 8
+STEP_CYCLE = 1 + STEADY_CYCLES
+AFTER_CYCLES = 18
 RUN_CYCLES = STEP_CYCLE + AFTER_CYCLES
 STEP_PS = 20.0
 START_PHASE_PS = 20.0
 LOCK_CYCLES = 8
-STEADY_CYCLES = 16
 TRIM_MID = 32
 SUPPLY_RAMP = 0.5e-9
 LOGIC_DELAY = 100e-12
 MAX_STEP = 2.5e-12
+SETTLING_MAX_STEP = 5e-12
+PROBE_CYCLES = 1.3
+TRIM_RUN_CYCLES = 40
+TAIL_START = 8
+LOAD_TOLERANCE = 0.003
+FIT_PERIOD_TOLERANCE = 0.002
+FIT_DELAY_TOLERANCE = 1e-12
+FIT_ROUNDS = 8
 ICP_NOMINAL = 20e-6
 C1_NOMINAL = 0.5e-12
 
@@ -72,12 +82,12 @@ def reference_pwl(vdd, cycles, step_cycle=None, step=0.0, edge=40e-12):
     return pwl(points)
 
 
-def restart(vdd, launch, period, pump=True):
+def restart(vdd, launch, period, pump_delay=PUMP_DELAY_CYCLES):
     """hold, div_rst_n, pfd_rst and cp_en as the sequencer drives them for a restart into LOCKING.
 
     hold falls after the reference edge before the launch, so the next edge launches the ring. The
     divider leaves reset on the falling ref_clk edge before the launch and pfd_rst on the one after it,
-    before the first fbg edge, and cp_en rises PUMP_DELAY_CYCLES after the launch.
+    before the first fbg edge, and cp_en rises pump_delay cycles after the launch (none: never).
     """
     edge = 20e-12
     waves = {
@@ -85,8 +95,8 @@ def restart(vdd, launch, period, pump=True):
         "div_rst_n": [(0, 0), (launch - period / 2 + LOGIC_DELAY, 0), (launch - period / 2 + LOGIC_DELAY + edge, vdd)],
         "pfd_rst": [(0, vdd), (launch + period / 2 + LOGIC_DELAY, vdd), (launch + period / 2 + LOGIC_DELAY + edge, 0)],
     }
-    if pump:
-        pump_on = launch + PUMP_DELAY_CYCLES * period + LOGIC_DELAY
+    if pump_delay is not None:
+        pump_on = launch + pump_delay * period + LOGIC_DELAY
         waves["cp_en"] = [(0, 0), (pump_on, 0), (pump_on + edge, vdd)]
     return waves
 
@@ -102,10 +112,12 @@ def drive(vdd, static, moving):
     return "\n".join(lines) + "\n"
 
 
-def controls(vdd, band, trim, n16=1):
+def controls(vdd, band, trim, pump_delay=PUMP_DELAY_CYCLES, n16=1):
     """The logic's outputs for a restart into LOCKING, with clk_force running the spine."""
     static = {**bits("band", band, 7), **bits("trim", trim, 6), "n16": n16, "inj_en": 1, "lf_preset": 0, "clk_en": 1}
-    return drive(vdd, static, restart(vdd, LAUNCH, T_REF))
+    if pump_delay is None:
+        static["cp_en"] = 0
+    return drive(vdd, static, restart(vdd, LAUNCH, T_REF, pump_delay))
 
 
 def port_list():
@@ -114,37 +126,84 @@ def port_list():
 
 PROBES = ("v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.vctrl) v(xmdll.sel) v(xmdll.xcore.fbg) "
           "v(xmdll.xcore.ref_pdd) v(out) v(inj_early) v(err_up) v(err_dn) i(vip)")
+SETTLING_PROBES = ("v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.vctrl) v(xmdll.sel) v(xmdll.xcore.fbg) "
+                   "v(xmdll.xcore.ref_pdd)")
+PROBE_VECTORS = "v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.xcore.ref_pdd) v(xmdll.xcore.fbg)"
 
 
-def loop_deck(corner, setting, cycles, output, step_cycle=None):
-    """The whole loop on transistors from power-up, launched at LAUNCH, with vctrl and C1 preset."""
+@dataclass
+class Fit:
+    """Behavioural ring: frequency fnom (1 + kv1 (v - vfit)), and tinj, the time constant of the mux
+    stage while sel is high, which sets the injection delay."""
+    fnom: float
+    vfit: float
+    kv1: float
+    tinj: float = 30e-12
+
+    def instance(self):
+        return f"fnom={self.fnom:.8g} vfit={self.vfit:.6g} kv1={self.kv1:.6g} kv2=0 tinj={self.tinj:.4g}"
+
+
+def settling_level(fit):
+    """bc_mdll with the behavioural ring and divider in place of the transistor ones, and without the
+    duty corrector and spine, which load neither the behavioural ring nor the loop."""
+    lines = []
+    for line in (ROOT / "netlist" / "bc_mdll.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[-1] in ("bc_dcc", "bc_spine"):
+            continue
+        if words and words[-1] == "bc_ring":
+            line = line.replace(" bc_ring", f" bc_ring_beh {fit.instance()}")
+        elif words and words[-1] == "bc_div":
+            line = line.replace(" bc_div", " bc_div_beh")
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    for name in ("xring", "xdiv"):
+        if f"{name} " not in text:
+            raise spice.SimulationError(f"bc_mdll has no instance {name} to swap for its behavioural model")
+    return text
+
+
+def loop_deck(corner, setting, cycles, output, step_cycle=None, start=None, pump_delay=PUMP_DELAY_CYCLES,
+              fit=None):
+    """The whole loop from power-up, launched at LAUNCH, with vctrl and C1 preset to start (by default
+    START_PHASE_PS slow). With a fit, the ring and divider are behavioural."""
     stop = LAUNCH + (cycles + 0.5) * T_REF
-    start = setting.vstart()
+    start = setting.vstart() if start is None else start
     step = f"{STEP_PS * 1e-12:.4g}" if step_cycle is not None else "0"
     reference = reference_pwl(corner.vdd, (stop - FIRST_EDGE) / T_REF,
                               None if step_cycle is None else step_cycle + 1, STEP_PS * 1e-12)
-    return f"""whole loop on transistors, band {setting.band}, trim {setting.trim}, reference step {step} s
-{includes("bc_core.sp", "bc_ring.sp", "bc_div.sp", "bc_mdll.sp")}
+    if fit is None:
+        title = "whole loop on transistors"
+        level = includes("bc_core.sp", "bc_ring.sp", "bc_div.sp", "bc_mdll.sp")
+        presets = (f"+ v(xmdll.xdcc.integrator_rise)={0.47 * corner.vdd:.4f} v(xmdll.xdcc.integrator_fall)={0.47 * corner.vdd:.4f}\n"
+                   f"+ v(xmdll.xdcc.integrator_mid)={0.47 * corner.vdd:.4f}\n")
+        max_step = MAX_STEP
+    else:
+        title = "settling run, behavioural ring and divider"
+        level = includes("bc_core.sp", "bc_ring_beh.sp", "bc_div_beh.sp") + settling_level(fit)
+        presets = ""
+        max_step = SETTLING_MAX_STEP
+    return f"""{title}, band {setting.band}, trim {setting.trim}, reference step {step} s
+{level}
 vip vip 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})
 vref ref_s 0 pwl({reference})
 rref ref_s ref_in 1k
-{controls(corner.vdd, setting.band, setting.trim)}
+{controls(corner.vdd, setting.band, setting.trim, pump_delay)}
 xmdll vip 0 {port_list()} n16 inj_en cp_en lf_preset hold pfd_rst div_rst_n clk_en
 + err_up err_dn inj_early ref_clk div_out out bc_mdll
 cload out 0 100f
 {wires("ref_in err_up err_dn inj_early ref_clk div_out")}
 .ic v(xmdll.vctrl)={start:.5f} v(xmdll.xcore.cp_out)={start:.5f}
 + v(xmdll.xcore.xcp.rep)={start:.5f} v(xmdll.xcore.xcp.dump)={start:.5f}
-+ v(xmdll.xdcc.integrator_rise)={0.47 * corner.vdd:.4f} v(xmdll.xdcc.integrator_fall)={0.47 * corner.vdd:.4f}
-+ v(xmdll.xdcc.integrator_mid)={0.47 * corner.vdd:.4f}
-* a 1 GOhm shunt on every node and a tight truncation error let the solver through at ff and -40 C,
+{presets}* a 1 GOhm shunt on every node and a tight truncation error let the solver through at ff and -40 C,
 * where it otherwise stopped on a too small step; the shunt leaks 0.35 nA from C1
 .options method=trap klu abstol=1e-11 rshunt=1e9 trtol=1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g} uic
+tran {max_step:.3g} {stop:.6g} 0 {max_step:.3g} uic
 wrdata {output}
 .endc
 .end
@@ -223,11 +282,12 @@ def natural_durations(cycles):
 
 def step_change(durations, step_index, after=AFTER_CYCLES - 2):
     """Change of N T_nat in each cycle from the first late reference edge on, against the mean of the
-    LOCK_CYCLES cycles before it, as the model reports its own."""
+    LOCK_CYCLES cycles before it less the last of them. That cycle ends on the natural edge that meets
+    the late reference edge, which already moves it (2 ps at tt) before the loop can act."""
     values = np.asarray(durations, dtype=float)
     if not LOCK_CYCLES <= step_index < values.size - 2:
         raise ValueError(f"step at cycle {step_index} of {values.size}")
-    return values[step_index:step_index + after] - np.mean(values[step_index - LOCK_CYCLES:step_index])
+    return values[step_index:step_index + after] - np.mean(values[step_index - LOCK_CYCLES:step_index - 1])
 
 
 def correction(durations, step_index, predicted, after=AFTER_CYCLES - 2):
@@ -245,31 +305,46 @@ def correction(durations, step_index, predicted, after=AFTER_CYCLES - 2):
     return int(ok), change, peak
 
 
-def analyse(corner, data, setting):
+def analyse(corner, data, twin, setting):
+    """Figures of the transistor run. twin is the same run without the reference step, identical up to
+    it, so the difference of their natural durations is the step's response alone, free of any drift
+    that the loop still has. DJ, spur and power come from the last 2 * STEADY_CYCLES cycles of the twin."""
     time = data["time"]
     cycles = cycles_of(time, data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"], corner.vdd, LAUNCH)
+    steady_cycles = cycles_of(twin["time"], twin["v(xmdll.refp)"], twin["v(xmdll.p0)"], twin["v(xmdll.nat)"], corner.vdd, LAUNCH)
     offsets = cycles.offsets_ps()
     step_index = STEP_CYCLE - 1
     step_time = LAUNCH + STEP_CYCLE * T_REF
     if cycles.reference.size <= step_index + 4 or abs(cycles.reference[step_index] - step_time - STEP_PS * 1e-12) > 50e-12:
         raise spice.SimulationError("no stepped reference edge where the step was placed")
-    steady = slice(step_index - STEADY_CYCLES, step_index)
-    start, stop = cycles.injected[steady.start], cycles.injected[step_index]
-    out = measure.crossings(time, data["v(out)"], corner.vdd / 2, "rise")
+    if steady_cycles.reference.size != cycles.reference.size or abs(steady_cycles.reference[step_index] - step_time) > 50e-12:
+        raise spice.SimulationError("the run without the step does not match the stepped run cycle for cycle")
+    durations = natural_durations(cycles)
+    response = durations - natural_durations(steady_cycles)
+    # the stepped cycle's own natural edge already feels the late reference edge, so the runs are
+    # compared up to the cycle before it
+    if np.max(np.abs(response[:step_index - 1])) > 0.05e-12:
+        raise spice.SimulationError("the runs with and without the step differ before the step")
+
+    steady = slice(steady_cycles.injected.size - 1 - 2 * STEADY_CYCLES, steady_cycles.injected.size - 1)
+    start, stop = steady_cycles.injected[steady.start], steady_cycles.injected[-1]
+    twin_time = twin["time"]
+    out = measure.crossings(twin_time, twin["v(out)"], corner.vdd / 2, "rise")
     edges = out[(out >= start) & (out < stop)]
     edges = edges[:int(len(edges) // RATIO) * RATIO + 1]
     tie = measure.tie(edges)
-    window = (time >= start) & (time < stop)
-    supply = -np.trapezoid(data["i(vip)"][window], time[window]) / (time[window][-1] - time[window][0])
+    window = (twin_time >= start) & (twin_time < stop)
+    supply = -np.trapezoid(twin["i(vip)"][window], twin_time[window]) / (twin_time[window][-1] - twin_time[window][0])
     predicted = T_REF * setting.kvco * ICP_NOMINAL * STEP_PS * 1e-12 / C1_NOMINAL
-    ok, change, peak = correction(natural_durations(cycles), step_index, predicted)
-    early = inj_early_balance(time, data["v(inj_early)"], cycles.reference[steady], corner.vdd)
+    ok, change, peak = correction(response, step_index, predicted)
+    early = inj_early_balance(twin_time, twin["v(inj_early)"], steady_cycles.reference[steady], corner.vdd)
+    twin_offsets = steady_cycles.offsets_ps()
     return {
         "offsets": offsets,
+        "twin_offsets": twin_offsets,
         "edges": edges,
         "change": change,
-        "lock_err_ps": lock_error_ps(offsets[:step_index]),
-        "count_err": measure.count_error(cycles.counts, RATIO),
+        "count_err": max(measure.count_error(cycles.counts, RATIO), measure.count_error(steady_cycles.counts, RATIO)),
         "correction_ok": ok,
         "correction_peak_ps": peak * 1e12,
         "correction_expected_ps": predicted * 1e12,
@@ -277,7 +352,8 @@ def analyse(corner, data, setting):
         "spur_dbc": measure.spur_dbc(edges, F_OUT, F_REF),
         "power_mw": supply * corner.vdd * 1e3,
         "inj_early_balance": early,
-        "vctrl_end_v": float(data["v(xmdll.vctrl)"][-1]),
+        "offset_drift_ps": float(np.polyfit(np.arange(twin_offsets.size), twin_offsets, 1)[0]),
+        "vctrl_end_v": float(twin["v(xmdll.vctrl)"][-1]),
     }
 
 
@@ -337,7 +413,7 @@ def trim_delay(corner, code, cache):
     if code not in cache:
         name = f"trim{code:02d}"
         spice.run(trim_deck(corner, code, f"{name}.txt"), corner.folder, name)
-        data = spice.read_wrdata(corner.folder / f"{name}.txt")
+        data = model.increasing(spice.read_wrdata(corner.folder / f"{name}.txt"))
         source = measure.crossings(data["time"], data["v(ref_in)"], corner.vdd / 2, "rise")
         delayed = measure.crossings(data["time"], data["v(ref_pdd)"], corner.vdd / 2, "rise")
         if len(source) != 1 or len(delayed) != 1:
@@ -346,35 +422,131 @@ def trim_delay(corner, code, cache):
     return cache[code]
 
 
-def balance_offset(corner, setting):
-    """Natural-to-injected offset at which the PFD balances, at the current trim code.
+@dataclass
+class Probe:
+    """A short run up to the first injection: the free-running ring period at the preset vctrl, and,
+    where the first injection happens, its delay and the offset at which the PFD balances."""
+    period: float
+    injection_delay: float = None
+    balance: float = None
 
-    The PFD balances ref_pdd against fbg, so the natural edge settles at ref_pdd less the delay from nat
-    to fbg. Both delays come from the first injected cycle of a short run of the whole loop.
-    """
-    probes = "probe.txt v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.xcore.ref_pdd) v(xmdll.xcore.fbg)"
-    spice.run(loop_deck(corner, setting, 1.3, probes), corner.folder, "probe")
-    data = spice.read_wrdata(corner.folder / "probe.txt")
+
+def probe(corner, setting, name, fit=None):
+    """The ring runs free from the launch to the first injection. The PFD balances ref_pdd against fbg,
+    so the natural edge settles at ref_pdd less the delay from nat to fbg."""
+    spice.run(loop_deck(corner, setting, PROBE_CYCLES, f"{name}.txt {PROBE_VECTORS}", pump_delay=None, fit=fit),
+              corner.folder, name)
+    data = model.increasing(spice.read_wrdata(corner.folder / f"{name}.txt"))
     time, level = data["time"], corner.vdd / 2
     injection = LAUNCH + T_REF
     p0 = measure.crossings(time, data["v(xmdll.p0)"], level, "rise")
-    pdd = measure.crossings(time, data["v(xmdll.xcore.ref_pdd)"], level, "rise")
-    nat = measure.crossings(time, data["v(xmdll.nat)"], level, "rise")
-    fbg = measure.crossings(time, data["v(xmdll.xcore.fbg)"], level, "rise")
+    free = p0[(p0 > LAUNCH + 1.5 / F_OUT) & (p0 < injection - 0.5 / F_OUT)]
+    if free.size < RATIO // 2:
+        raise spice.SimulationError(f"{name}: {free.size} free-running ring edges between the launch and the first injection")
+    period = float(np.polyfit(np.arange(free.size), free, 1)[0])
+    reference = measure.crossings(time, data["v(xmdll.refp)"], level, "rise")
+    reference = reference[(reference > injection - 0.2e-9) & (reference < injection + 0.2e-9)]
     injected = p0[(p0 > injection) & (p0 < injection + 0.2e-9)]
+    pdd = measure.crossings(time, data["v(xmdll.xcore.ref_pdd)"], level, "rise")
     delayed = pdd[(pdd > injection) & (pdd < injection + 0.5e-9)]
+    fbg = measure.crossings(time, data["v(xmdll.xcore.fbg)"], level, "rise")
     gated = fbg[(fbg > injection - 0.5e-9) & (fbg < injection + 0.5e-9)]
-    if len(injected) != 1 or len(delayed) != 1 or len(gated) != 1:
-        raise spice.SimulationError(f"probe run: {len(injected)} injected edges, {len(delayed)} ref_pdd edges, {len(gated)} fbg edges")
+    if len(reference) != 1 or len(injected) != 1 or len(delayed) != 1 or len(gated) != 1:
+        print(f"{name}: period {period * 1e12:.2f} ps, no injection to read: {len(reference)} reference, "
+              f"{len(injected)} injected, {len(delayed)} ref_pdd and {len(gated)} fbg edges")
+        return Probe(period)
+    nat = measure.crossings(time, data["v(xmdll.nat)"], level, "rise")
     natural = nat[np.argmin(np.abs(nat - gated[0]))]
-    return float(delayed[0] - injected[0] - (gated[0] - natural))
+    return Probe(period, float(injected[0] - reference[0]), float(delayed[0] - injected[0] - (gated[0] - natural)))
 
 
-def search_trim(corner, setting):
+def free_period(setting_start_phase=START_PHASE_PS):
+    """Ring period at vstart: N of them span a reference period and the start phase."""
+    return (T_REF + setting_start_phase * 1e-12) / RATIO
+
+
+def load_ratio(period):
+    return period / free_period()
+
+
+def secant(points, target_error):
+    """Next value from (value, error) pairs: a secant through the last two, or a step of the error
+    itself from the only one."""
+    (value, error) = points[-1]
+    if len(points) < 2 or points[-2][0] == value:
+        return value - target_error(error)
+    (previous, previous_error) = points[-2]
+    slope = (error - previous_error) / (value - previous)
+    return value - error / slope if slope != 0 else value - target_error(error)
+
+
+def fit_ring(corner, setting, transistor):
+    """Behavioural ring whose free period at vstart and injection delay match the transistor probe's,
+    within FIT_PERIOD_TOLERANCE and FIT_DELAY_TOLERANCE, in at most FIT_ROUNDS runs. The period is
+    fitted first, since a ring far off its period is not injected at all."""
+    start = setting.vstart()
+    fit = Fit(fnom=1 / transistor.period / (1 + setting.kvco * (start - setting.vlock)), vfit=setting.vlock,
+              kv1=setting.kvco)
+    frequency_points, delay_points = [], []
+    for attempt in range(FIT_ROUNDS):
+        behavioural = probe(corner, setting, f"fit{attempt}", fit)
+        period_error = behavioural.period / transistor.period - 1
+        delay_error = None if behavioural.injection_delay is None else behavioural.injection_delay - transistor.injection_delay
+        print(f"behavioural fit {attempt}: fnom {fit.fnom / 1e9:.5f} GHz, tinj {fit.tinj * 1e12:.2f} ps, period "
+              f"{period_error * 100:+.3f} %, injection delay "
+              + ("not read" if delay_error is None else f"{delay_error * 1e12:+.2f} ps"))
+        if delay_error is not None and abs(period_error) <= FIT_PERIOD_TOLERANCE and abs(delay_error) <= FIT_DELAY_TOLERANCE:
+            return fit, period_error, delay_error
+        frequency_points.append((np.log(fit.fnom), period_error))
+        fit.fnom = float(np.exp(secant(frequency_points, lambda error: -error)))
+        if delay_error is not None and abs(period_error) < 10 * FIT_PERIOD_TOLERANCE:
+            delay_points.append((fit.tinj, delay_error))
+            fit.tinj = max(float(secant(delay_points, lambda error: error / np.log(2))), 1e-12)
+    raise spice.SimulationError(f"the behavioural ring is not within {FIT_PERIOD_TOLERANCE * 100:.2g} % and "
+                                f"{FIT_DELAY_TOLERANCE * 1e12:.2g} ps of the transistor ring after {FIT_ROUNDS} runs")
+
+
+def locked_vctrl(setting, transistor, offset):
+    """vctrl at which the natural edge of the transistor ring lands offset after the injected one."""
+    target = (T_REF + offset) / RATIO
+    return setting.vstart() + (transistor.period / target - 1) / setting.kvco
+
+
+def settled_offset(offsets, ratios=np.linspace(0.8, 0.995, 196)):
+    """Offset that a first-order approach c + a r^n is heading for, fitted to the offsets of a run, and
+    the ratio r a cycle: c and a by least squares at each r of a grid, the r of least error kept."""
+    values = np.asarray(offsets, dtype=float)
+    if values.ndim != 1 or values.size < 8 or not np.all(np.isfinite(values)):
+        raise ValueError(f"need at least eight finite offsets, not {values.size}")
+    cycles = np.arange(values.size)
+    best = None
+    for ratio in ratios:
+        basis = np.column_stack([np.ones(values.size), ratio ** cycles])
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        error = float(np.sum((basis @ coefficients - values) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(coefficients[0]), float(ratio))
+    return best[1], best[2]
+
+
+def trim_run(corner, setting, fit, transistor, offset):
+    """The on-chip TRIM search runs with the loop closed, so it trims away whatever offset the loop
+    settles at, the PFD's and pump's own included. A settling run started at the predicted lock point
+    shows where the loop heads at this trim code. The behavioural ring is fitted to the transistor
+    ring's period at vstart with the same Kvco/f, so it shares the transistor ring's lock vctrl."""
+    start = locked_vctrl(setting, transistor, offset)
+    spice.run(loop_deck(corner, setting, TRIM_RUN_CYCLES, "trimrun.txt " + SETTLING_PROBES, start=start,
+                        pump_delay=0, fit=fit), corner.folder, "trimrun")
+    data = model.increasing(spice.read_wrdata(corner.folder / "trimrun.txt"))
+    offsets = cycles_of(data["time"], data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"], corner.vdd, LAUNCH).offsets_ps()
+    settled, ratio = settled_offset(offsets[TAIL_START:])
+    return offsets, settled * 1e-12, ratio
+
+
+def search_trim(corner, setting, offset_mid):
     """The TRIM search with a detector of no offset: from the MSB, keep a bit while the natural edge
     is not late."""
     cache = {}
-    offset_mid = balance_offset(corner, setting)
     reference = trim_delay(corner, setting.trim, cache)
     code = 0
     for bit in reversed(range(6)):
@@ -390,38 +562,104 @@ def report(name, value):
     print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-def main():
-    corner = model.Corner.from_environment()
-    lock = model.lock_point(corner)
-    setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
-    report("band", setting.band)
-    report("vlock_v", setting.vlock)
-    report("kvco_per_v", setting.kvco)
+def settling_run(corner, setting, fit):
+    spice.run(loop_deck(corner, setting, SETTLING_RUN_CYCLES, "settle.txt " + SETTLING_PROBES, fit=fit),
+              corner.folder, "settle")
+    return model.increasing(spice.read_wrdata(corner.folder / "settle.txt"))
 
-    setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting)
-    report("trim", setting.trim)
-    report("trim_offset_mid_ps", offset_mid * 1e12)
-    report("trim_offset_predicted_ps", predicted * 1e12)
-    report("trim_lsb_ps", lsb * 1e12)
 
-    spice.run(loop_deck(corner, setting, RUN_CYCLES, "run.txt " + PROBES, STEP_CYCLE), corner.folder, "run")
-    data = spice.read_wrdata(corner.folder / "run.txt")
-    print("edges of each reference cycle after the launch against the reference edge (ps), transistor run:")
+def detector_and_model(corner, setting, lock):
+    detector = bbpd.remainders(band=setting.band, vctrl=setting.vlock, folder=corner.folder / "bbpd")
+    params = model.parameters(model.measure_corner(corner, with_noise=False, lock=lock), corner)
+    return detector, params
+
+
+def print_run(label, data, corner):
+    print(f"edges of each reference cycle after the launch against the reference edge (ps), {label}:")
     for line in cycle_table(data["time"], data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"],
                             data["v(xmdll.sel)"], data["v(xmdll.vctrl)"], corner.vdd, LAUNCH):
         print("  " + line)
-    result = analyse(corner, data, setting)
+
+
+def main():
+    corner = model.Corner.from_environment()
+
+    # band and vctrl on the loop's loads
+    lock = model.lock_point(corner)
+    setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
+    transistor = probe(corner, setting, "probe")
+    ratio = load_ratio(transistor.period)
+    report("ring_bench_band", lock.band)
+    report("load_ratio", ratio)
+    if abs(ratio - 1) > LOAD_TOLERANCE or transistor.balance is None:
+        lock = model.lock_point(corner, F_OUT * ratio)
+        setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
+        transistor = probe(corner, setting, "probe_loaded")
+        report("load_ratio_after", load_ratio(transistor.period))
+        if transistor.balance is None:
+            raise spice.SimulationError("the loaded ring's lock point does not inject either")
+    report("band", setting.band)
+    report("vlock_v", setting.vlock)
+    report("kvco_per_v", setting.kvco)
+    report("injection_delay_ps", transistor.injection_delay * 1e12)
+
+    setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting, transistor.balance)
+    report("trim_from_delays", setting.trim)
+    report("trim_offset_mid_ps", offset_mid * 1e12)
+    report("trim_lsb_ps", lsb * 1e12)
+
+    # behavioural ring, and the trim code at which the closed loop settles on the injected edge
+    fit, period_error, delay_error = fit_ring(corner, setting, transistor)
+    report("fit_period_err_pct", period_error * 100)
+    report("fit_delay_err_ps", delay_error * 1e12)
+    offsets, settled, ratio = trim_run(corner, setting, fit, transistor, predicted)
+    print(f"natural-to-injected offset of each cycle (ps), closed loop at trim {setting.trim} from its "
+          "predicted lock point, behavioural ring: " + " ".join(f"{value:.2f}" for value in offsets))
+    report("trim_run_settled_ps", settled * 1e12)
+    report("trim_run_ratio", ratio)
+    setting.trim, _, predicted, _ = search_trim(corner, setting, settled)
+    report("trim", setting.trim)
+    report("trim_offset_predicted_ps", predicted * 1e12)
+
+    # the settling run, the transistor runs and the detector's seeds do not wait for each other
+    start = locked_vctrl(setting, transistor, predicted)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        settling = pool.submit(settling_run, corner, setting, fit)
+        locked = [pool.submit(spice.run, loop_deck(corner, setting, RUN_CYCLES, f"{name}.txt " + PROBES, step,
+                                                    start=start, pump_delay=0), corner.folder, name)
+                  for name, step in (("run", STEP_CYCLE), ("twin", None))]
+        seeds = pool.submit(detector_and_model, corner, setting, lock)
+        settle = settling.result()
+        for run in locked:
+            run.result()
+        detector, params = seeds.result()
+
+    print_run("settling run (behavioural ring and divider)", settle, corner)
+    settled = cycles_of(settle["time"], settle["v(xmdll.refp)"], settle["v(xmdll.p0)"], settle["v(xmdll.nat)"], corner.vdd, LAUNCH)
+    print("natural-to-injected offset of each cycle after the launch (ps), settling run: "
+          + " ".join(f"{value:.2f}" for value in settled.offsets_ps()))
+    print("lock_err_ps: the last eight cycles of the settling run, behavioural ring and divider")
+    report("lock_err_ps", lock_error_ps(settled.offsets_ps()))
+    report("settle_vctrl_end_v", float(settle["v(xmdll.vctrl)"][-1]))
+
+    report("locked_start_vctrl_v", start)
+    data = model.increasing(spice.read_wrdata(corner.folder / "run.txt"))
+    twin = model.increasing(spice.read_wrdata(corner.folder / "twin.txt"))
+    print_run("transistor run", data, corner)
+    result = analyse(corner, data, twin, setting)
     print("natural-to-injected offset of each cycle after the launch (ps), transistor run: "
           + " ".join(f"{value:.2f}" for value in result["offsets"]))
-    print("change of N T_nat after the reference step (ps), transistor run: "
+    print("the same without the step: " + " ".join(f"{value:.2f}" for value in result["twin_offsets"]))
+    print("change of N T_nat after the reference step against the run without it (ps), transistor runs: "
           + " ".join(f"{value * 1e12:.3f}" for value in result["change"]))
-    for name in ("lock_err_ps", "count_err", "correction_ok", "correction_peak_ps", "correction_expected_ps",
+    print("the figures below come from the transistor runs; DJ, spur and power from the last 16 cycles "
+          "of the run without the step")
+    for name in ("offset_drift_ps", "count_err", "correction_ok", "correction_peak_ps", "correction_expected_ps",
                  "power_mw", "inj_early_balance", "vctrl_end_v"):
         report(name, result[name])
     report("dj_run_pp_ps", result["dj_pp_ps"])
     report("spur_run_dbc", result["spur_dbc"])
 
-    detector = bbpd.remainders(band=setting.band, vctrl=setting.vlock, folder=corner.folder / "bbpd")
     print(f"trim detector remainders over {len(detector.seeds)} seeds at a threshold sigma of "
           f"{detector.vt_sigma * 1e3:.3g} mV (ps): " + " ".join(f"{value * 1e12:.2f}" for value in detector.values))
     report("bbpd_nominal_ps", detector.nominal * 1e12)
@@ -432,10 +670,9 @@ def main():
     report("dj_pp_ps", dj * 1e12)
     report("spur_dbc", spur)
 
-    params = model.parameters(model.measure_corner(corner, with_noise=False, lock=lock), corner)
-    predicted = response.step_change(params, STEP_PS * 1e-12, result["change"].size)
-    print("change of N T_nat after the reference step (ps), model: " + " ".join(f"{value * 1e12:.3f}" for value in predicted))
-    report("model_err_pct", response.model_error_pct(predicted, result["change"]))
+    predicted_change = response.step_change(params, STEP_PS * 1e-12, result["change"].size)
+    print("change of N T_nat after the reference step (ps), model: " + " ".join(f"{value * 1e12:.3f}" for value in predicted_change))
+    report("model_err_pct", response.model_error_pct(predicted_change, result["change"]))
     return 0
 
 

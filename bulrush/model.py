@@ -124,17 +124,18 @@ class LockPoint:
     neighbours: dict
 
 
-def lock_point(corner):
-    """Band and vctrl for 4.0 GHz, as the ring bench finds them, with Kvco/f there and the band's neighbours at vmid."""
+def lock_point(corner, target=F_OUT):
+    """Band and vctrl for 4.0 GHz, as the ring bench finds them, with Kvco/f there and the band's neighbours
+    at vmid. A target off 4.0 GHz stands for a ring that the loop loads more than the bench does."""
     environment = ring.Environment(corner.folder / "ring", corner.vdd, corner.name)
     environment.folder.mkdir(parents=True, exist_ok=True)
-    band = ring.search_band(F_OUT, environment)
+    band = ring.search_band(target, environment)
     points = np.array(ring.LOCK_POINTS) * corner.vdd
     curve = ring.frequency([band], points, environment)[0]
     try:
-        vlock, kvco = ring.lock_point(points, curve, F_OUT, corner.vdd)
+        vlock, kvco = ring.lock_point(points, curve, target, corner.vdd)
     except ValueError as error:
-        raise BenchError(f"band {band} has no 4.0 GHz lock point: {error}") from None
+        raise BenchError(f"band {band} has no lock point for {target / 1e9:.4g} GHz: {error}") from None
     codes = [code for code in (band - 1, band, band + 1) if 0 <= code < ring.CODES]
     middle = ring.frequency(codes, [corner.vdd / 2], environment)[:, 0]
     return LockPoint(band, vlock, kvco, dict(zip(codes, middle)))

@@ -42,7 +42,7 @@ def deck(corner, band, vctrl, case, output):
              "vip vip 0 pwl(0 0 0.5n {vdd})",
              f"vvctrl vctrl_s 0 {vctrl:.5f}", "rvctrl vctrl_s vctrl 1k", "cvctrl vctrl 0 {100f*cscale}",
              f"vref ref_s 0 pwl({loop.pwl(points)})", "rref ref_s ref_in 1k",
-             loop.drive(corner.vdd, static, loop.restart(corner.vdd, launch, period, pump=False)).rstrip()]
+             loop.drive(corner.vdd, static, loop.restart(corner.vdd, launch, period, pump_delay=None)).rstrip()]
     trim = " ".join(f"trim{b}" for b in range(6))
     bands = " ".join(f"band{b}" for b in range(7))
     lines += [

@@ -153,37 +153,32 @@ gated by the half-rate clock.
      - 9.4
      - 12.7
 
-PFD (bc_pfd) and trim delay (bc_trim_dly)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Reference path, PFD and trim delay (bc_refbuf, bc_pfd, bc_trim_dly)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two kit flip-flops (DFFASRHQNx1) with D tied high, each cleared by its own NOR of the delayed
-both-high signal and pfd_rst, with four kit inverters in the reset path. err_up and err_dn are kit
-flip-flops clocked by replicas of the reset path plus 20 ps. The trim line drives a node loaded by 63
-equal units of a 1-fin switch and 0.5 fF, so each step adds one unit.
+The reference buffer (32 devices) squares ref_in and drives refp and refn to the mux and the select
+generator, ref_pd to the trim line and ref_clk to the logic, each with the loop's own gate loads. The
+PFD (80 devices) is two dynamic flops with keepers, cleared by a 24 ps reset delay or by pfd_rst. Its
+error bits are sampled on the reference edge from pulse-width thresholds of about 14 to 25 ps over
+the corners, so a fast and a slow ring read on opposite sides even though dn is cleared before a
+sampling clock from the reset path could reach it. The trim line drives a node loaded by 63 equal
+units of a 1-fin switch and 0.5 fF, so each step adds one unit.
 
-.. list-table:: PFD and trim benches (signoff sim pfd, signoff sim trim, schematic)
+.. list-table:: Block benches (signoff sim BENCH at each corner, schematic; refbuf and pfd on the branch merged as f4f6a1d, trim in the sign-off run of commit 6888c89)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - wrong error bits, fbg leading and lagging by tau_win -+ 10 ps
+   * - refp 20-80 % edge at the mux, slowest of rise and fall (ps)
+     - 8.3
+     - 11.1
+     - 6.7
+   * - wrong error bits, fbg leading and lagging about the thresholds
      - 0
      - 0
      - 0
-   * - reset time, ref_pdd to dn cleared (ps)
-     - 168.4
-     - 231.6
-     - 126.1
-   * - inserted reset delay (ps)
-     - 26.3
-     - 36.7
-     - 19.4
-   * - tau_win (ps)
-     - 187.8
-     - 259.2
-     - 141.4
    * - trim step (ps)
      - 0.666
      - 1.126
@@ -192,206 +187,271 @@ equal units of a 1-fin switch and 0.5 fF, so each step adds one unit.
      - -20.3 / +21.7
      - -34.1 / +36.8
      - -12.4 / +13.0
-   * - smallest trim step (ps)
-     - 0.48
-     - 0.77
-     - 0.32
 
-The reset time is the kit flip-flop's clock-to-output and reset-to-output delays added to the inserted
-delay, so up and dn overlap for about 110 ps at lock. The trim line is a capacitance driven by a
-current and spreads 2.8 times from ss to ff, against the 1.6 times that its step and range allow
-together.
+The trim line is a capacitance driven by a current and spreads 2.8 times from ss to ff, against the
+1.6 times that its step and range allow together, so the trim rows miss at ss and ff.
 
-Select generator (bc_selgen) and trim detector (bc_bbpd)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Select generator and trim detector (bc_selgen, bc_bbpd)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The select driver is one stage of own devices on the falling n1 and the rising p2, so its opening delay
-(6 ps at tt) comes little off the half-window. q0 is a kit flip-flop on p2, q1 a kit latch open while
-n0 is high, and a flip-flop on refp with a set-reset flop carries hold through the launch. fbg is the
-window latched by nat, so once nat has risen inside the window fbg runs until nat falls. The trim
-detector is a copy of the mux core held on its reference branch, into a mutex of two NAND gates armed by
-sel, read into a kit flip-flop that holds inj_early to the next injection.
+The select generator (136 devices, static master-slave flops and latches with clocked-inverter
+keepers) opens the window on the falling n1 before the expected edge, provided the reference was low
+when n1 fell, and closes it on the rising p2 after the injection. fbg is a flop that takes the
+divider's terminal count on the rising nat, so it marks the N-th natural edge in ring time at any
+offset from the reference and in every mode; the window gates injection only. Dummy inverters load
+every ring phase alike, at about 20 gate fins each.
 
-.. list-table:: Select generator and trim detector benches (signoff sim selgen, signoff sim bbpd, schematic, stand-in phase sources for selgen)
+The trim detector (57 devices) compares the injected p0 with nat, the mux's replica of the natural
+edge, in a mutex armed by sel, and holds inj_early to the next injection. Mismatch is drawn on it and
+on the mux paths that it compares with delvtrand at a threshold sigma of 10 mV, over ten fixed seeds.
+
+.. list-table:: Select generator and trim detector (signoff sim selgen, signoff sim bbpd, schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - window open, close against the injected edge (T)
-     - -0.343, +0.342
-     - -0.336, +0.373
-     - -0.351, +0.323
-   * - reference falling edges passed
-     - 0
-     - 0
-     - 0
-   * - shortest fbg pulse, natural edge 10 ps before the close (ps)
-     - 124.6
-     - 125.4
-     - 124.2
-   * - trim detector remainder at the mux output (ps)
-     - 5.20
-     - 11.44
-     - 1.34
-   * - nat against the mux's own natural p0 (ps)
-     - -1.36
-     - -2.11
-     - -0.93
+   * - window opening before the natural edge (T)
+     - 0.352
+     - 0.333
+     - not run on the merged blocks
+   * - ring cycles between fbg edges off N, wrong error bits, runt ring pulses (all cases)
+     - 0, 0, 0
+     - 0, 0, 0
+     -
+   * - detector remainder, nominal devices (ps)
+     - 0.44 to 1.00 over the three corners
+     - 0.9965
+     - 0.444
+   * - detector remainder over ten seeds, sigma (ps)
+     - 1.04
+     - 1.56
+     - 0.68
 
-The remainder misses its 1 ps budget at tt and ss because the detector's ports (nat, refp, sel) cannot
-carry vctrl, the band code or refn, so its reference replica runs with the bands off, a divider in
-place of vctrl and a local inverter for refn. A scratch run with those nets wired flipped about 0.6 ps
-from the mux's natural edge at tt.
+The window and fbg figures come from the selgen bench run at tt and ss on the lead's working tree with
+the merged blocks before the merge of the new PFD; the ss and ff remainders from the sign-off run of
+commit c9d75d1 and from ``signoff sim bbpd --corner ff`` on the same commit; the seed sigmas from the
+detector's branch merged as a217710. The sigma misses 0.7 ps at tt and ss because the mismatch of
+the mux against its nat replica inside the ring cell dominates.
 
 Pump, filter and bias (bc_cp, bc_lf, bc_bias)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A current-steering pump of four-high stacks of 32 fins, whose down current is set by a quarter-scale
-replica and a folded rail-to-rail amplifier so that it equals the up current at any cp_out, with a
-unity-gain buffer on the dump node. The filter is C1 = 0.5 pF, R2 = 40 kOhm and C2 = 0.1 pF, with
-preset transmission gates to vmid. The bias is a beta multiplier with an 11.5 kOhm resistor and a
-start-up through eight 1-fin devices in series; vmid is a 2 x 50 kOhm divider with 20 pF.
+The pump (40 devices) steers a 20 uA source and sink; the sink is set by a replica so that it equals
+the source at any cp_out, and a follower holds the dump node at cp_out. The filter is C1 = 0.5 pF,
+R2 = 40 kOhm and C2 = 0.1 pF, with preset transmission gates to vmid. The bias is a beta multiplier with
+a resistor and a start-up branch; vmid is a 2 x 50 kOhm divider with 20 pF.
 
-.. list-table:: Pump and bias benches (signoff sim cp, signoff sim bias, schematic)
+.. list-table:: Pump and bias (signoff sim cp on the branch merged as f4f6a1d, signoff sim bias in the sign-off run of commit 6888c89, schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Icp up / down at 0.5 vdd (uA)
-     - 20.34 / 20.34
-     - 22.17 / 22.18
-     - 20.88 / 20.88
    * - worst up/down mismatch over 0.3 to 0.7 vdd (%)
-     - 0.038
-     - 0.26
-     - 0.033
-   * - leakage with cp_en low (nA)
-     - 0.013
-     - 0.16
-     - 0.022
-   * - vctrl ripple (mV)
-     - 0.032
-     - 0.066
-     - 0.027
+     - 0.12
+     - 0.61
+     - 0.11
    * - bias start from a 1 us supply ramp (ns)
      - 778
      - 802
      - 810
-   * - filter preset from 0 V (ns)
-     - 1.35
-     - 2.03
-     - 0.74
 
-The ripple pole is 48 MHz at tt, 33 MHz at ss and 75 MHz at ff, outside 30 to 60 MHz at ff. Icp/C1
-moves by -9 % at ss and +28 % at ff, because a resistor sets the bias current.
+Icp/C1 moves by -9 % at ss and +28 % at ff, because a resistor sets the bias current, and the ripple
+pole is 75 MHz at ff, outside 30 to 60 MHz. Both are in the pending list.
 
-Duty-cycle corrector (bc_dcc) and spine (bc_spine)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Duty-cycle corrector and spine (bc_dcc, bc_spine)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first-cut DCC deck runs nominal devices with 40, 50 and 60 % input duty at 3.0 and 4.0 GHz into the
-spine and its 100 fF load. In the sign-off run of commit 6888c89 the worst duty error at the spine was
-0.89 % at tt and 0.94 % at ss, both at 3.0 GHz with 40 % input, with no runt pulse from the clock gate
-at tt. At ff the deck finds no operating point. The row of the specification needs ten mismatch seeds,
-which the deck does not draw yet.
+The DCC (57 devices) takes p2, shapes it through ramp stages whose threshold a differential
+integrator of the spine's duty moves, and gates it with clk_en in a synchronous gate that passes no
+runt. The spine is two inverters into the 100 fF load. The dcc bench runs 40 % and 60 % input duty
+at 3.0 and 4.0 GHz over ten fixed mismatch seeds at 10 mV.
 
-.. list-table:: Reference buffer, spine and DCC (signoff sim refbuf, spine, dcc, schematic; the dcc column at ff comes from the deck on branch helpers-in-flight)
+.. list-table:: DCC and spine (signoff sim dcc, signoff sim spine, schematic, on the branch merged as 5b5d0dc)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - refp rise / fall, 20-80 % at the mux (ps)
-     - 6.41 / 6.43
-     - 9.09 / 8.59
-     - 4.90 / 5.14
-   * - refp against refn crossing skew (ps)
-     - 0.27
-     - 0.48
-     - 0.14
-   * - spine rise / fall into 100 fF at 4.0 GHz (ps)
-     - 13.5 / 13.8
-     - 20.4 / 19.3
-     - 9.3 / 10.0
-   * - spine power at 4.0 GHz (uW)
-     - 260
-     - 231
-     - 295
-   * - DCC worst duty error, nominal devices (%)
-     - 0.89
+   * - worst spine duty error over seeds, inputs and both ratios (%)
      - 0.94
-     - 0.97
-   * - DCC settling (ns), loop bandwidth (MHz)
-     - 11.5, 62
-     - 12.9, 78
-     - 12.4, 62
+     - 1.15
+     - 0.89
+   * - DCC loop bandwidth, least over the seeds (MHz)
+     - 233
+     - 102
+     - 421
 
-A ten-seed DC run of the DCC pump alone at 10 mV of threshold mismatch gave an up/down current imbalance
-from -15.9 to +18.4 %, which is about 2.5 % of duty error (1 sigma). The self-biased sources sit near
-threshold and each is only three device instances, so the pump must be rebuilt before the duty row can
-hold under mismatch.
+At ss, -40 C and 0.665 V and at ss with passives 0.8 times, a DCC case does not settle within its
+run; this is in the pending list.
+
+Control logic (bc_ctrl)
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The control logic runs on ref_clk. Its sequencer steps through RESET, BAND, LOCKING, TRIM and LOCKED,
+with RELOCK on a loss of lock and CAL_FAIL when a search cannot succeed. Each band step restarts the
+ring from a reference edge with the PFD cleared and is decided from the majority of 16 readings. A
+restart holds pfd_rst through the launching reference edge, releases div_rst_n on the falling edge
+before it and raises cp_en eight cycles after it. LOCKING returns to BAND after 256 cycles without
+lock, and after three returns the sequencer stops in CAL_FAIL. The logic bench closes the loops around
+the plant model in cocotb; all 18 cases pass and the reset test shows no unknown output. Yosys with
+read_slang maps it to 1,057 cells.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+   * - 0
+     - CTRL
+     - enable (0), n16 (1), band_force (2), trim_force (3), clk_force (4); reset value n16 = 1
+   * - 1
+     - BAND
+     - write: band preset (reset 64); read: band in use
+   * - 2
+     - TRIM
+     - write: trim preset (reset 32); read: trim in use
+   * - 3
+     - STATUS
+     - state (2:0), lock (3), lol (4, write one to clear), cal_fail (5), trim_fail (6)
+   * - 4
+     - LOLCNT
+     - losses of lock, saturating; a write clears it
+
+Phase-domain model
+~~~~~~~~~~~~~~~~~~
+
+The model bench measures every block that the loop's response and noise depend on at the corner
+(lock point and Kvco/f, the ring's impulse sensitivity and stage noise, pump currents, filter values
+and noise, PFD dead zone and reset) and runs the sampled phase-domain model built from them.
+
+.. list-table:: Model bench (signoff sim model at each corner, model, on the branch merged as 3079156)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - tracking bandwidth (MHz)
+     - 3.30
+     - 2.34
+     - 4.38
+   * - peaking (dB)
+     - 0
+     - 0
+     - 0
+   * - random jitter (ps rms)
+     - 0.310
+     - 0.404
+     - 0.244
+   * - relock from the preset band (us)
+     - 0.288
+     - 0.288
+     - 0.288
+
+.. figure:: phase_noise_ss.png
+
+   Phase noise at the output by source at ss (model bench, model).
+
+At the crossings the bandwidth leaves 2 to 5 MHz (1.98 MHz at ss, -40 C and 0.665 V; 5.64 MHz at ff,
+125 C and 0.665 V; 6.22 MHz at ss with passives 0.8 times; 1.55 MHz at ff with passives 1.2 times),
+because the pump current does not track C1 yet.
 
 Loop
 ----
 
-The loop bench (``make loop``) sets the band as the on-chip search would reach it on the loaded ring,
-fits the behavioural ring and divider to the transistor ring at the corner, emulates the trim search
-from the launch delays of a short whole-loop run, then runs the settling run (transistor core,
-behavioural ring and divider, 16 reference cycles from vctrl 10 mV off its lock value) and the
-transistor run (every block in transistors, 12 reference cycles from lock with a 20 ps reference step
-at cycle 6). It is not part of the sign-off run yet, because on the first cut's 1,400 devices one corner
-takes over an hour.
+The whole loop on transistors costs about 18 s of CPU per simulated ns at tt, so the single settling
+run of 80 cycles would take over 90 minutes a corner, and the loop bench stands in with the
+specification's two runs. It first takes the band and vctrl for 4.0 GHz from the ring bench, then
+reads the free-running period of the whole loop between its launch and first injection. The loop's
+loads slow the ring by 2.9 % at tt, so the band is searched again for a target scaled by that ratio,
+and a second short run checks that the loaded ring injects. The trim code comes first from the delays
+of that run, and then from a 40-cycle run of the closed loop at that code, which shows the offset that
+the loop settles at; the TRIM search on the chip trims that offset away in the same way.
 
-.. list-table:: Loop bench at tt in the sign-off run of commit 3717322, stopped before its settling run
+The settling run has the behavioural ring and divider around the transistor core (reference buffer,
+trim line, select generator, trim detector, PFD, pump, filter and bias). The behavioural ring is
+fitted to the transistor probe's period at the preset vctrl and to its injection delay. The run starts
+with vctrl and every filter node preset 20 ps of phase slow, follows the sequencer's restart into
+LOCKING (pfd_rst through the launch, cp_en eight cycles later) and runs 56 reference cycles. The
+transistor runs start from the predicted lock point with the pump on, as in LOCKED, with clk_force
+running the spine. One steps the reference by 20 ps after nine cycles and the other does not. The
+difference of their natural durations is the loop's own response to the step.
+
+.. list-table:: Loop bench at tt (signoff sim loop, before the transistor runs were lengthened to 18 cycles after the step; schematic)
    :header-rows: 1
 
    * - Figure
      - Value
-     - From
-   * - ring in the loop against the ring bench's ring, same band and vctrl
-     - 0.968
-     - whole-loop run, schematic
-   * - band for 4.0 GHz, lock vctrl, Kvco/f at the lock point
-     - 28, 0.335 V, 0.51 /V
-     - ring runs, schematic
-   * - natural-to-injected offset at trim code 32, from the launch delays
-     - -23.1 ps
-     - whole-loop run, schematic
-   * - trim code of the emulated search, offset predicted there
-     - 63, -1.3 ps
-     - whole-loop run, schematic
+     - Run
+   * - band, lock vctrl, Kvco/f; loaded ring against the bench ring
+     - 29, 0.347 V, 0.519 /V; 2.9 % slower
+     - ring bench runs and whole-loop probes
+   * - injection delay, refp to p0
+     - 31.6 ps
+     - whole-loop probe
+   * - behavioural fit: period, injection delay
+     - -0.018 %, -0.18 ps
+     - behavioural probes
+   * - trim code from the delays; settled offset there; trim code after it
+     - 47; -10.2 ps; 61
+     - closed-loop run, behavioural ring
+   * - lock: largest natural-to-injected offset over the last eight cycles
+     - 1.75 ps
+     - settling run, behavioural ring and divider
+   * - count, ring cycles between injections
+     - 16 in every cycle
+     - transistor runs
+   * - change of N T_nat after the step, peak and at 12 cycles
+     - +1.12 ps and +0.64 ps, against 1.66 ps from the nominal gain
+     - transistor runs, with and without the step
+   * - DJ and spur over the last 16 cycles, with the detector's worst seed (1.54 ps)
+     - 6.08 ps and -39.3 dBc; 7.53 ps and -35.8 dBc
+     - transistor run without the step
+   * - power at 4.0 GHz, whole loop with DCC and spine
+     - 0.98 mW
+     - transistor run without the step
+   * - trim detector remainder over ten seeds, sigma and worst
+     - 0.97 ps, 1.54 ps
+     - trim detector seeds at tt
 
-The offset at mid-code lies beyond the trim line's +21.7 ps, so the search ends at code 63. At ss the
-loaded ring cannot reach 4.0 GHz at vdd/2, and at ff the whole-loop deck does not converge at the
-launch; both are in the pending list.
+.. figure:: lock_tt.png
+
+   Natural-to-injected offset of each reference cycle in the settling run and in the stepped transistor
+   run, and vctrl in the settling run (loop bench at tt, schematic).
+
+The transistor runs hold the natural edge about 6 ps late, where the settling run puts it near 0,
+because fbg follows the behavioural nat 25.2 ps after its edge and the transistor nat 18.9 ps after
+it; this alone takes DJ over its limit. At ss the loaded ring needs 4.145 GHz of the bench ring, which
+no band reaches, and at ff the transistor runs stop on a too small time step. The model's response to
+the step rises faster in the first cycle than the transistor runs (0.55 against 0.18 ps) and decays
+faster, so the model comparison misses.
 
 Bench run times
 ---------------
 
-Run times are wall times on one core of a shared 8-core machine, so they read high.
+Wall times of one run on one core of a shared 8-core machine, most of them with six to ten runs
+sharing it.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Run time, one corner
+     - One corner
    * - ring (about 65 short ring runs)
      - about 4 min
-   * - div
-     - about 1 min
-   * - pfd
-     - 4.5 to 5.5 min
-   * - trim
-     - 6 to 7.5 min
-   * - cp, bias
-     - 4 to 5.5 min, 2 min
-   * - loop: ring search and fit
-     - about 10 min
-   * - loop: whole-loop run of 10 ns (probe)
-     - 8 to 13 min
-   * - loop: settling and transistor runs
-     - not completed in this landing
+   * - select generator (six cases, about 170 ns of ring, divider, select generator and PFD)
+     - 29 min at tt
+   * - trim detector (ten bisection runs)
+     - 5 min at ff
+   * - loop: ring search and probes, fit, closed-loop trim run
+     - about 8, 5 and 10 min
+   * - loop: settling run, two transistor runs, detector seeds and model, in parallel
+     - about 30 min; the whole bench used 98 min of CPU
+   * - loop, whole
+     - 53 min at tt

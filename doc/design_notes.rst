@@ -182,3 +182,58 @@ in the next. A 1.25 ps step ran it through at 1.7 times the CPU, and so did a tr
 1 (trtol) in place of 7, at no measurable cost at tt. The whole-loop and select generator decks now use
 KLU, the shunt and trtol = 1. The shunt leaks 0.35 nA from C1, which the loop meets with an offset of
 less than 0.1 ps.
+
+Behavioural ring locked to the time step
+----------------------------------------
+
+With a switching threshold of 10 mV in its tanh and a 5 ps maximum step, the behavioural ring ran at
+exactly 250.00 ps whatever its fitted frequency, because each sharp stage acts as a comparator sampled
+on the time grid and the period locks to a whole number of steps. At 50 mV the free ring still locked
+to 42 steps over a 0.4 % range of its frequency, and in the settling run the natural edge jumped by one
+step (5 ps) between reference cycles. At 150 mV the ring alone follows its fitted frequency smoothly,
+with 0.04 ps rms of period ripple from the grid.
+
+Behavioural ring could not inject fast enough
+---------------------------------------------
+
+The behavioural mux stage had one time constant for both inputs, about 40 ps at 4.0 GHz, so its
+injection delay could not come below 34 ps even with no reference lag, against 31.6 ps for the
+transistor mux at tt. While sel is high the mux stage now takes its own time constant (tinj), which
+the fit sets from the transistor probe's injection delay.
+
+Loaded ring not injected
+------------------------
+
+The loop bench started the whole loop at the ring bench's lock point and the ring ran 258.6 ps, 2.9 %
+slower than on the bench, so its natural edge came 170 ps after the reference and no injection
+happened. The bench now reads the free-running period between the launch and the first injection,
+searches the band again for a target scaled by that ratio, and checks that the loaded ring injects.
+
+Select generator bench over its time limit
+------------------------------------------
+
+The select generator bench simulates the ring, divider, select generator, PFD and reference path on
+transistors for about 170 ns over its six cases, 16 cycles with injection off among them. It took 29
+minutes at tt on a loaded machine against a 25-minute limit, so the sign-off run stopped it at every
+corner. Its limit is now 50 minutes.
+
+Loop settles off the balance of its delays
+------------------------------------------
+
+The loop bench first chose the trim code from the delays of a short run alone (the natural offset at
+which fbg meets ref_pdd), and predicted a lock within 0.1 ps at tt. The settling run at that code
+headed for about -10 ps instead, and the transistor run drifted the same way by 0.25 ps a cycle. A
+short run of the PFD into the pump with cp_out held shows no net charge with fbg 9.8 ps after
+ref_pdd, not at zero, so the loop holds a static offset of its own. The sign of that offset against
+the runs is not understood yet. On the chip the TRIM search runs with the loop closed and trims it
+away, so the bench now runs the closed loop for 40 cycles at the first code, fits where it is heading,
+and searches the trim code again from that offset.
+
+Natural edge steps as it passes the injected one
+------------------------------------------------
+
+In every settling run the natural offset stepped by about 3 ps within one cycle as it crossed zero,
+while vctrl moved smoothly. The step comes where inj_early changes state, so the trim detector's
+mutex pulls on nat and p0 differently in the two orders. The behavioural ring drives them through
+1 fF nodes and feels this more than the transistor ring does; the transistor runs have not crossed
+zero yet to show its size there.

@@ -1,15 +1,18 @@
 Design review findings
 ======================
 
-The plan was read by reviewers who had only the specification and the plan, and who worked concrete
-cases through it. Each finding below had its failing case recomputed before the plan was changed. The
-second table holds the cases of a second reading of the plan, each answered by the shortest simulation
-that shows it or, for a part not built yet, by a rule in that part's description and a row in the
-pending list.
+The plan was read three times by reviewers who had only the specification and the plan, and who
+worked concrete cases through it: a first review of the plan, a review of the first loop on
+transistors, and a second reading of the plan. Each entry below gives the failing case in short, what
+was changed, and what in the project now shows it. Where a part is not built or a figure not met, the
+entry names its row in the pending list.
 
-.. list-table:: First review
+First review
+------------
+
+.. list-table::
    :header-rows: 1
-   :widths: 5 9 36 30 20
+   :widths: 5 9 34 30 22
 
    * - Id
      - Severity
@@ -20,64 +23,144 @@ pending list.
      - serious
      - Both error bits sampled at ref_pdd + tau_win read a fast ring as a tie, because DN is cleared by
        the reset before it is sampled.
-     - err_up samples up at ref_pdd + tau_win and err_dn samples dn at fbg + tau_win, with tau_win a
-       replica of the reset delay plus 20 ps.
-     - Bench ``pfd``: fbg leading and lagging by tau_win - 10 ps and tau_win + 10 ps, row
-       ``pfd_sides``. The logic bench cases are not built yet.
+     - The PFD samples each error bit at the reference edge from a pulse-width threshold of its own
+       (about 14 to 25 ps over the corners), so neither bit is read after the reset clears it. This
+       departs from the planned replica of the reset delay and gives the same two-sided reading.
+     - Bench ``pfd``, row ``pfd_sides``; bench ``selgen``, row ``error_bit_sides``; the logic bench.
    * - R2
      - serious
      - A 6-bit band bank left a 98 ps residual against a 50 to 62 ps select half-window, so injection
        was never captured.
-     - band[6:0] with no step above 1.3 %, a select window of +-3/8 T (at least 0.3 T).
-     - Bench ``ring`` prints the largest band step, bench ``selgen`` measures the window. The model
-       capture cases are not built yet.
+     - band[6:0] with no step above 1.3 %, and a select window that opens at least 0.3 T before the
+       natural edge.
+     - Bench ``ring`` (largest band step), bench ``selgen``, row ``select_window``.
    * - R3
      - serious
      - Band decisions followed phase rather than frequency after a slow code, and the search ended
        2.7 % fast.
-     - Each search step restarts the ring from a reference edge with the PFD cleared.
-     - Not built yet (logic bench and model band search).
+     - Each search step restarts the ring from a reference edge with the PFD cleared, and decides from
+       the majority of its 16 readings.
+     - The logic bench (band search cases).
    * - R4
      - serious
      - RELOCK turned the pump on with the PFD in UP, a 160 mV kick, and its fallback search took
        2.6 us.
      - PFD reset port, cp_en rising 8 cycles after injection, relock with band, trim and vctrl held.
-     - Not built yet (model relock cases, logic relock sequence). The loop bench drives pfd_rst and
-       cp_en in this order.
+     - The logic bench (relock cases); the loop bench drives pfd_rst and cp_en in the sequencer's order.
    * - R5
      - serious
      - The bandwidth spread did not fit 2 to 5 MHz at the crossings.
-     - Icp tracks C1, Kvco/f at the lock point within 0.42 to 0.62 /V.
-     - Bench ``ring`` prints Kvco/f at the lock points. Icp tracking C1 and the model rows are not
-       built yet.
+     - Icp tracks C1, and Kvco/f at the lock point stays within 0.42 to 0.62 /V.
+     - Bench ``ring`` (Kvco/f), the model bench. Not met yet: pending rows ``icp_tracks_c1`` and
+       ``kvco_window``.
    * - R6
      - serious
      - The trim detector compared edges at the mux inputs and left the mux's own skew untrimmed.
-     - bc_bbpd compares the edges through replicas of the mux's two paths. trim[5:0] with an LSB of
-       0.5 to 0.8 ps and at least +-15 ps of range.
-     - Bench ``bbpd`` prints the remainder at each corner, bench ``trim`` the LSB and range. The
-       mismatch seeds are not built yet.
+     - bc_bbpd compares p0 with nat, the mux's replica of the natural edge, so the mux's own skew is
+       inside the comparison. trim[5:0] with an LSB of 0.5 to 0.8 ps and at least +-15 ps of range.
+     - Bench ``bbpd`` (remainder, ten seeds), bench ``trim``. The trim step and range miss at ss and ff
+       (pending).
    * - R7
      - serious
      - Trimming on transistors would take hours a corner, and mid-code leaves up to 12 ps.
      - The loop bench sets the trim code as the search would reach it and prints the balance of
        inj_early at that code.
-     - Bench ``loop`` prints ``trim`` and ``inj_early_balance``.
+     - Bench ``loop`` (``trim``, ``inj_early_balance``).
    * - R8
      - moderate
      - Outside LOCKED the window walks across the falling edge of refp and passes short pulses.
-     - sel opens only while refp is low. The DCC gate holds the spine low until LOCKED.
-     - Bench ``selgen`` (``falling_pass``), bench ``dcc`` (``gate_runt``).
+     - sel opens only on a rising reference edge sampled while n1 falls. The DCC gate holds the spine
+       low until LOCKED or clk_force.
+     - Bench ``selgen``, row ``select_runts``; bench ``dcc``, row ``dcc_gate_runts``.
    * - R9
      - moderate
      - The first CPU budget had no basis.
-     - Behavioural ring and divider for the settling run, 40 transistor cycles, faults on short
-       benches.
-     - Each bench's run time is in the datasheet.
+     - Every bench's run time is measured and given in the datasheet.
+     - The datasheet's bench run times.
 
-.. list-table:: Second reading of the plan
+Review of the first loop
+------------------------
+
+.. list-table::
    :header-rows: 1
-   :widths: 5 40 30 25
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - L1, L9
+     - serious
+     - fbg was nat gated by the select window, so a natural edge outside the window gave the PFD no fbg
+       edge and UP latched. In BAND with injection off a fast ring drifted out of any reference-timed
+       gate.
+     - fbg is a flop that takes the divider's terminal count on the rising nat, so it is the N-th
+       natural edge in ring time at any offset and in every mode. The window gates injection only.
+     - Bench ``selgen``: cases 20 ps outside the window on each side, at 0.71 T and in BAND 1.4 % fast
+       with injection off; rows ``feedback_count`` and ``error_bit_sides``.
+   * - L2
+     - serious
+     - The ring cycle after each injection was 11.2 ps longer than the others, because the mux's ring
+       branch was enabled after its input had already switched.
+     - The cycle after an injection within 0.5 ps of the others. The window now closes on the rising
+       p2, and the mux's ring branch is to stay live for the falling edge.
+     - Not met yet: pending row ``post_injection``.
+   * - L3
+     - serious
+     - The transistor run started 7 mV off the loop's own lock point with only vctrl and cp_out preset.
+     - Every filter node and the pump's replica and dump nodes are preset together, and the loop
+       bench finds its lock point on the loop's own loads.
+     - Bench ``loop`` (``load_ratio``, the natural offset of every cycle).
+   * - L4, L10
+     - serious
+     - The whole transistor loop cost 15 s of CPU per simulated ns, far over the 3 s/ns that a single
+       run of 80 cycles within 30 minutes needs.
+     - Every kit cell was replaced by own gates and flops, and the pump, trim line and PFD shrank: the
+       loop has about 840 own devices and no kit cell. It still costs about 18 s/ns at tt, so the
+       single run would take over 90 minutes, and the specification's two runs stand in for it.
+     - Bench ``loop``; pending row ``loop_cost``.
+   * - L5, L12
+     - serious
+     - 3.0 GHz was out of the ring's reach at ff and -40 C, and 4.0 GHz at ss and 125 C held only at
+       band code 1 on a light load.
+     - Stage drive switched with n16, and the ring bench loads every phase as the loop does.
+     - Bench ``ring``, rows ``bands_3g0`` and ``bands_4g0``.
+   * - L6
+     - moderate
+     - The loop analysis stopped on the launch cycle, whose natural edge has no injected partner.
+     - The analysis starts at the first injected cycle.
+     - Unit test with a launch cycle in its input.
+   * - L7
+     - moderate
+     - At ff the DCC deck found no start and printed a duty error of 0 from empty measures.
+     - A failed measure fails the deck, which starts from power-up at every corner.
+     - Bench ``dcc`` at ff.
+   * - L8
+     - moderate
+     - Several block benches had no rows, so the sign-off run skipped them.
+     - A row of the project's own on each bench's key figure.
+     - The sign-off run: rows ``cp_mismatch``, ``refbuf_edge``, ``select_window``, ``bbpd_remainder``,
+       ``spine_*``. The bias bench row is pending (``icp_tracks_c1``).
+   * - L11
+     - serious
+     - A ten-cycle run met its step with the pump still off and had no spine edges.
+     - The settling run raises cp_en as the sequencer does. The transistor runs, started at the
+       predicted lock point, have the pump on as in LOCKED, and clk_force runs the spine.
+     - Bench ``loop``; the logic bench's clk_force case.
+   * - L13
+     - serious
+     - The DJ budget left no room for a 2 ps post-injection term and a 1 ps detector remainder.
+     - Post-injection difference 0.5 ps and detector remainder 0.7 ps (1 sigma).
+     - Bench ``loop`` (DJ and spur with the detector's worst seed). The detector misses 0.7 ps at tt
+       and ss (pending ``bbpd_sigma``).
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 34 25
 
    * - Case
      - Failing case
@@ -86,39 +169,39 @@ pending list.
    * - 1
      - The launching reference edge sets UP with no fbg edge to pair with, so every later cycle reads
        slow and a fast ring is driven further fast.
-     - pfd_rst is held through the launch and released 1 ns later, before the first fbg edge. The
-       sequencer that owns pfd_rst is not built yet, and the rule goes into its description.
-     - Loop bench stimulus; pending row ``case_launch_pfd_rst``.
+     - Fixed. The sequencer holds pfd_rst through the launching edge and releases it on the falling
+       ref_clk after it, before the first fbg edge.
+     - The logic bench case on the launch order; the loop bench drives the same order.
    * - 2
      - A natural edge just before the window closes gives a runt fbg that the PFD can miss, and UP
        then latches for a whole cycle.
-     - The select generator holds fbg high until nat falls once it has risen. The mid-cycle PFD clear
-       and the LOCKING time-out belong to the logic, not built yet.
-     - Bench ``selgen`` (``fbg_min_pulse_ps``); pending row ``case_locking_timeout``.
+     - Fixed. fbg is a full-width flop output in ring time, independent of the window, the PFD is
+       cleared in mid-cycle while injection is on, and LOCKING has a time-out back to BAND.
+     - Bench ``selgen``; the logic bench's time-out case.
    * - 3
      - Injection removes a reference step whatever the pump does, so a run with the pump cut still
        shows lock and a correction.
-     - Correction is judged on the change of the natural duration N T_nat after the step against the
-       change that the measured Kvco/f and the nominal pump predict. The settling run starts with
-       vctrl 10 mV off its lock value. The model comparison is not built yet.
-     - Bench ``loop`` (``natural_change_ps``, ``correction_ok``).
+     - Fixed. Correction and the model comparison are judged on the change of N T_nat after the step,
+       which only the pump makes, against its own peak; the settling run starts 20 ps off.
+     - Bench ``loop`` (``correction_ok``, ``model_err_pct``); unit tests with the pump cut, the sign
+       swapped and the change held.
    * - 4
-     - Nothing draws mismatch on the trim detector, whose remainder stays in the output as
-       deterministic jitter and spur.
-     - Not built yet.
-     - Pending row ``bbpd_seeds``.
+     - Nothing drew mismatch on the trim detector, whose remainder stays in the output as deterministic
+       jitter and spur.
+     - Built. Ten fixed seeds on the detector and the mux paths it compares, at every corner; the
+       worst remainder is added to DJ and spur. The 0.7 ps (1 sigma) target is missed at tt and ss.
+     - Bench ``bbpd`` and bench ``loop``; pending row ``bbpd_sigma``.
    * - 5
      - A code 6.25 % slow can read no error bit in the last cycle of a band step, and the search can
        take the wrong half.
-     - Not built yet: the band search must decide each step from the majority of its 16 readings.
-     - Pending row ``case_band_majority``.
+     - Fixed. Each band step is decided from the majority of its 16 readings.
+     - The logic bench's 15/16-frequency case.
    * - 6
      - The DCC needs most correction at 3.0 GHz, which its bench did not run.
-     - Not built yet: the DCC bench must run 40 % and 60 % inputs at 3.0 and 4.0 GHz.
-     - Pending row ``dcc_seeds``.
+     - Fixed. The DCC bench runs 40 % and 60 % inputs at 3.0 and 4.0 GHz over ten seeds.
+     - Bench ``dcc``, row ``duty``.
    * - 7
      - The select window as planned closes 3T/8 after the injected edge, the instant at which the
-       ring's own edge reaches the mux, so the generator's delay stretches the first ring cycle after
-       every injection (27 ps in the settling run).
-     - The window closes on the rising p2, 2T/8 after the injected edge plus the generator's delay.
-     - Bench ``loop`` (run a).
+       ring's own edge reaches the mux, so the generator's delay stretches the first ring cycle.
+     - The window closes on the rising p2.
+     - Bench ``selgen``.

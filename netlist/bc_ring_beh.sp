@@ -1,10 +1,11 @@
 * behavioural ring for the settling run, fitted to the transistor ring at the corner
-* ports as bc_ring; f(v) = fnom*(1 + kv1*(v - vfit) + kv2*(v - vfit)^2), tedge sets the output edges
-* and tref the extra lag of the reference inputs, which matches the injection delay to the transistor mux
+* ports as bc_ring; f(v) = fnom*(1 + kv1*(v - vfit) + kv2*(v - vfit)^2), tedge sets the output edges,
+* tref and tinj the lag of the reference input and the mux stage while sel is high, which together
+* match the injection delay to the transistor mux
 
 .subckt bc_ring_beh vdd vss vctrl band0 band1 band2 band3 band4 band5 band6 sel refp refn
 + p0 p1 p2 p3 n0 n1 n2 n3 nat
-+ params: fnom=4e9 vfit=0.35 kv1=0.5 kv2=0 tedge=5p tref=5p vs=10m cnode=1f
++ params: fnom=4e9 vfit=0.35 kv1=0.5 kv2=0 tedge=5p tref=2p tinj=20p vs=150m cnode=1f
 
 * stage delay from the fitted frequency
 .func fring(v) {fnom*(1 + kv1*(v - vfit) + kv2*(v - vfit)*(v - vfit))}
@@ -18,7 +19,8 @@ brn vss rnd i = {cnode*(buf(v(refn)) - v(rnd))/tref}
 crnd rnd vss {cnode}
 
 * mux stage, ring or reference
-bxp0 vss xp0 i = {cnode*(inv(pick(v(sel), v(rnd), v(n3))) - v(xp0))/tstage(v(vctrl))}
+* a soft switching threshold keeps the period from locking to a whole number of time steps
+bxp0 vss xp0 i = {cnode*(inv(pick(v(sel), v(rnd), v(n3))) - v(xp0))/pick(v(sel), tinj, tstage(v(vctrl)))}
 bxnat vss xnat i = {cnode*(inv(v(n3)) - v(xnat))/tstage(v(vctrl))}
 
 * stages 2 to 4

@@ -158,6 +158,15 @@ def test_step_change_is_taken_against_the_eight_cycles_before_the_step():
         loop.step_change(values, 4)
 
 
+def test_step_change_leaves_out_the_cycle_that_meets_the_late_edge():
+    values, index = first_order(10, before=16)
+    values[index - 1] += 2e-12
+    change = loop.step_change(values, index, after=10)
+    assert change[0] == pytest.approx(1.6e-12)
+    values[index - 2] += 7e-12
+    assert loop.step_change(values, index, after=10)[0] == pytest.approx(0.6e-12)
+
+
 def ideal_edges(cycles=16, start=1e-9):
     return start + np.arange(cycles * loop.RATIO + 1) / loop.F_OUT
 
@@ -191,3 +200,57 @@ def test_jitter_with_remainder_takes_the_worse_sign_of_an_existing_sawtooth():
 def test_jitter_with_remainder_needs_edges():
     with pytest.raises(ValueError):
         loop.jitter_with_remainder([1e-9, 1.25e-9], 1e-12)
+
+
+def test_secant_lands_on_the_root_of_a_line_from_two_points():
+    line = lambda value: 0.3 * (value - 2.0)
+    points = [(1.0, line(1.0)), (1.5, line(1.5))]
+    assert loop.secant(points, lambda error: error) == pytest.approx(2.0)
+    assert loop.secant(list(reversed(points)), lambda error: error) == pytest.approx(2.0)
+
+
+def test_secant_from_one_point_takes_the_fallback_step():
+    assert loop.secant([(1.0, 0.2)], lambda error: -error) == pytest.approx(1.2)
+    assert loop.secant([(1.0, 0.2)], lambda error: error) == pytest.approx(0.8)
+
+
+def test_load_ratio_reads_a_slow_loaded_ring_above_one():
+    assert loop.free_period() == pytest.approx((loop.T_REF + 20e-12) / 16)
+    assert loop.load_ratio(258.4e-12) == pytest.approx(258.4 / 251.25, rel=1e-6)
+    assert loop.load_ratio(245e-12) < 1
+
+
+def test_locked_vctrl_moves_a_slow_ring_up_by_its_kvco():
+    setting = loop.Setting(30, 32, 0.35, 0.5)
+    start = setting.vstart()
+    on_target = loop.Probe(period=(loop.T_REF + 3e-12) / 16)
+    assert loop.locked_vctrl(setting, on_target, 3e-12) == pytest.approx(start)
+    slow = loop.Probe(period=1.01 * loop.T_REF / 16)
+    assert loop.locked_vctrl(setting, slow, 0.0) == pytest.approx(start + 0.01 / 0.5)
+    fast = loop.Probe(period=0.99 * loop.T_REF / 16)
+    assert loop.locked_vctrl(setting, fast, 0.0) == pytest.approx(start - 0.01 / 0.5)
+
+
+def test_settling_level_swaps_ring_and_divider_and_drops_the_clock_output():
+    text = loop.settling_level(loop.Fit(4.6e9, 0.35, 0.52))
+    assert "bc_ring_beh fnom=" in text and " bc_div_beh" in text
+    assert "bc_dcc" not in text and "bc_spine" not in text
+    assert " bc_ring\n" not in text and " bc_div\n" not in text
+
+
+def test_settled_offset_finds_where_a_first_order_approach_is_heading():
+    cycles = np.arange(32)
+    settled, ratio = loop.settled_offset(-12.0 + 20.0 * 0.95 ** cycles)
+    assert settled == pytest.approx(-12.0, abs=0.05)
+    assert ratio == pytest.approx(0.95, abs=0.002)
+    settled, _ = loop.settled_offset(12.0 - 20.0 * 0.9 ** cycles)
+    assert settled == pytest.approx(12.0, abs=0.05)
+
+
+def test_settled_offset_of_a_settled_run_is_its_level_and_needs_enough_cycles():
+    settled, _ = loop.settled_offset(np.full(16, 3.0) + 0.01 * np.sin(np.arange(16)))
+    assert settled == pytest.approx(3.0, abs=0.05)
+    with pytest.raises(ValueError):
+        loop.settled_offset([1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        loop.settled_offset([1.0] * 7 + [float("nan")] * 3)

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from bulrush import loop, measure, spice  # noqa: E402
+from bulrush import loop, measure, model, spice  # noqa: E402
 
 RUN = re.compile(r"ring\d+_b(\d+)_v(\d+)\.txt$")
 
@@ -27,7 +27,7 @@ def tuning(folder):
         match = RUN.search(path.name)
         if not match:
             continue
-        data = spice.read_wrdata(path)
+        data = model.increasing(spice.read_wrdata(path))
         rises = measure.crossings(data["time"], data["v(p0)"], 0.35, "rise")
         if len(rises) < 3:
             raise ValueError(f"{path}: fewer than three rising edges")
@@ -57,20 +57,30 @@ def plot_tuning(points, out):
     figure.savefig(out, dpi=110)
 
 
+def run_offsets(path, vdd):
+    data = model.increasing(spice.read_wrdata(path))
+    cycles = loop.cycles_of(data["time"], data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"], vdd, loop.LAUNCH)
+    return data, cycles.offsets_ps()
+
+
 def plot_lock(folder, out):
     vdd = 0.70
-    data = spice.read_wrdata(folder / "run.txt")
-    cycles = loop.cycles_of(data["time"], data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"], vdd, loop.LAUNCH)
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.8))
-    upper.plot(np.arange(1, len(cycles.injected) + 1), cycles.offsets_ps(), marker="o", markersize=3)
-    for bound in (5, -5):
-        upper.axhline(bound, color="grey", linewidth=0.6, linestyle="--")
-    upper.axvline(loop.STEP_CYCLE, color="grey", linewidth=0.6)
-    upper.set_xlabel("injected reference cycle after the launch")
-    upper.set_ylabel("natural - injected (ps)")
-    upper.set_title("Lock and a 20 ps reference step at tt, 4.0 GHz (schematic, loop bench)", fontsize=9)
-    lower.plot(data["time"] * 1e9, data["v(xmdll.vctrl)"] * 1e3, linewidth=0.8)
-    lower.set_xlabel("time (ns)")
+    settle, settling = run_offsets(folder / "settle.txt", vdd)
+    _, locked = run_offsets(folder / "run.txt", vdd)
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(5.5, 6.4))
+    upper.plot(np.arange(1, settling.size + 1), settling, marker="o", markersize=3)
+    upper.axvline(loop.PUMP_DELAY_CYCLES, color="grey", linewidth=0.6)
+    upper.set_title("Settling run at tt, 4.0 GHz: behavioural ring and divider, transistor core", fontsize=9)
+    middle.plot(np.arange(1, locked.size + 1), locked, marker="o", markersize=3)
+    middle.axvline(loop.STEP_CYCLE, color="grey", linewidth=0.6)
+    middle.set_title("Transistor run from the predicted lock point, 20 ps reference step", fontsize=9)
+    for axis in (upper, middle):
+        for bound in (5, -5):
+            axis.axhline(bound, color="grey", linewidth=0.6, linestyle="--")
+        axis.set_xlabel("injected reference cycle after the launch")
+        axis.set_ylabel("natural - injected (ps)")
+    lower.plot(settle["time"] * 1e9, settle["v(xmdll.vctrl)"] * 1e3, linewidth=0.8)
+    lower.set_xlabel("time (ns), settling run")
     lower.set_ylabel("vctrl (mV)")
     figure.tight_layout()
     figure.savefig(out, dpi=110)

@@ -27,44 +27,55 @@ ref_in ─► refbuf ─ refp/refn ───────────────
 
 ## Results
 
-Figures from the schematic (pre-layout) netlists, all from the sign-off run of commit 6888c89 (`.ci/run`
-on a clean clone, 28 minutes on 8 cores, of which `signoff run` took 1,683 s; the same run of commit
-52ff342 took 20 minutes, 1,166 s in `signoff run`, on a quieter machine): the ring bench at each
-corner and temperature end, and the project's own rows on the block benches. The loop, model and
-logic rows are not measured yet; `signoff/pending` says why.
+Figures from the schematic (pre-layout) netlists unless the last column says model. Every figure names
+its run: "sign-off run" is the `signoff run` of `.ci/run` on a clean clone, and "signoff sim BENCH" a
+run of one bench at one corner with `signoff sim signoff/bulrush.toml BENCH --corner C`. The loop
+figures come from the loop bench's two runs (a settling run with the behavioural ring and divider
+around the transistor core, and a run of every block in transistors started in lock), as the
+specification allows where the single transistor run would exceed 30 minutes.
 
 | figure | limit of the specification | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| 3.0 GHz cover, two adjacent bands (%) | 0 or more | 4.59 (-40 C), 4.33 (125 C) | 4.11, 4.12 | bench exits at -40 C (range 3.52 to 7.69 GHz), 4.43 at 125 C | ring bench | schematic |
-| 4.0 GHz cover, two adjacent bands (%) | 0 or more | 4.25, 4.04 | 3.45, 2.95 | not printed at -40 C, 4.15 at 125 C | ring bench | schematic |
-| largest band step (%) | 1.3 or less (plan) | 1.36, 1.26 | 1.68, 1.65 | 1.75, 1.03 | ring bench | schematic |
-| reference spur at 4.0 GHz (dBc) | -32 or less | not measured | not measured | not measured | loop bench | |
-| deterministic jitter at 4.0 GHz (ps pp) | 5 or less | not measured | not measured | not measured | loop bench | |
-| random jitter at ss (ps rms) | 4 or less | | not measured | | model | |
-| tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | not measured | not measured | not measured | model | |
-| relock from the preset band (us) | 2 or less | not measured | not measured | not measured | model | |
-| spine duty error (%), nominal devices, 40 to 60 % input at 3.0 and 4.0 GHz | 2 or less | 0.89 | 0.94 | deck fails (no operating point) | first-cut DCC deck; the row needs ten mismatch seeds | schematic |
-| power at 4.0 GHz (mW) | 9 or less | not measured | | | loop bench | |
-| lock, natural-to-injected offset (ps) | 5 or less | not measured | not measured | not measured | loop bench | |
-| PFD error bits on the wrong side | 0 | 0 | 0 | 0 | block bench pfd | schematic |
-| divider count at 8.0, 1.5 and 3.0 GHz | 16, 16, 12 | 16, 16, 12 | 16, 16, 12 | 16, 16, 12 | block bench div | schematic |
-| trim step (ps) | 0.5 to 0.8 (plan) | 0.666 | 1.126 | 0.403 | block bench trim | schematic |
+| lock: natural-to-injected offset, last 8 cycles of the settling run (ps) | 5 or less | 1.75 | bench stops: no band reaches 4.145 GHz on the loaded ring | bench stops: transistor run fails to converge | loop bench A | schematic, behavioural ring and divider |
+| ring cycles between injections, off 16 | 0 | 0 | | | loop bench A | schematic |
+| correction after a 20 ps reference step: peak change of N T_nat (ps) | right sign, at least half of 1.66 | +1.12, decaying | | | loop bench A | schematic |
+| deterministic jitter at 4.0 GHz with the detector's worst seed (ps pp) | 5 or less | 7.53 (6.08 without the seed) | | | loop bench A | schematic |
+| reference spur at 4.0 GHz with the detector's worst seed (dBc) | -32 or less | -35.8 (-39.3 without) | | | loop bench A | schematic |
+| power at 4.0 GHz, whole loop with DCC and spine (mW) | 9 or less | 0.98 | | | loop bench A | schematic |
+| random jitter (ps rms) | 4 or less at ss | 0.310 | 0.404 | 0.244 | model bench B | model |
+| tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | 3.30, 0 | 2.34, 0 | 4.38, 0 | model bench B | model |
+| relock from the preset band (us) | 2 or less | 0.288 | 0.288 | 0.288 | model bench B | model |
+| spine duty error, ten seeds, 40 and 60 % input at 3.0 and 4.0 GHz (%) | 2 or less | 0.94 | 1.15 | 0.89 | dcc bench C | schematic |
+| 3.0 GHz cover, two adjacent bands (%) | 0 or more | 4.59 (-40 C), 4.33 (125 C) | 4.11, 4.12 | bench exits at -40 C, 4.43 at 125 C | ring bench D | schematic |
+| 4.0 GHz cover, two adjacent bands (%) | 0 or more | 4.25, 4.04 | 3.45, 2.95 | not printed at -40 C, 4.15 at 125 C | ring bench D | schematic |
+| control logic: failed cases, unknown outputs after reset | 0, 0 | 0 of 18, 0 | | | logic bench E | RTL |
 
-The datasheet (`doc/datasheet.rst`) gives the figures of the block benches recorded so far and the run
-behind each. The reference buffer and spine benches are in `benches/` but have no rows and no recorded figures
-yet.
+Runs: A is `signoff sim signoff/bulrush.toml loop` at each corner on the tree of this commit before its
+last change, which lengthened the transistor runs from 14 to 18 cycles after the step (the figures at
+tt are from 14) and left the cycle that meets the late edge out of the baseline; B is the model bench
+at each corner on the branch merged as 3079156; C the dcc bench on the branch merged as 5b5d0dc; D the
+ring bench in the sign-off run of commit 6888c89; E the logic bench on the branch merged as 3079156.
+The sign-off run in CI repeats every one of these on the final tree. The loop's model comparison
+misses at tt (the model's first-cycle change is about 33 % of the peak off the transistor runs), and
+the trim detector's nominal remainder and the select generator at ff are in the pending list with the
+rest.
+
+The datasheet (`doc/datasheet.rst`) gives each block's figures and the run behind each, the design
+review (`doc/design_review.rst`) the faults found in the plan and how each is covered, and the design
+notes (`doc/design_notes.rst`) each failure met on the way, with its cause and fix.
 
 ## Commands
 
 `make` netlists every cell from its schematic, runs the ring and loop benches at the typical corner
-and draws their plots into `doc/`. `make test` is what CI runs: the unit tests, then `signoff run
-signoff/bulrush.toml` whole. `.ci/run` installs the Python packages, runs `make test` and prints
-`signoff/pending`, the list of everything that is not met or not built yet.
+and the model bench at the slow corner, and draws their plots into `doc/`. `make test` is what CI
+runs: the unit tests, then `signoff run signoff/bulrush.toml` whole. `.ci/run` installs the Python
+packages (and Icarus Verilog where it is missing), runs `make test` and prints `signoff/pending`, the
+list of everything that is not met or not built yet.
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG model (OSDI), xschem,
-GNU make, Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the sign-off command. Only a
-last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing
-item is on the pending list.
+GNU make, Icarus Verilog, Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`,
+the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF
+OPEN` means that every failing item is on the pending list.
 
 ## Layout of the project
 
@@ -73,7 +84,9 @@ item is on the pending list.
 | `cells/` | xschem leaf schematics, one block a file, and their symbols in `cells/sym/` |
 | `netlist/` | hand-written SPICE levels above the cells, and the behavioural ring and divider |
 | `benches/` | ngspice decks of the block benches |
-| `bulrush/` | bench scripts (ring, loop) and measurement code |
+| `bulrush/` | bench scripts (ring, loop, select generator, DCC, logic, model) and measurement code |
+| `rtl/` | control logic bc_ctrl in SystemVerilog |
+| `model/` | phase-domain model of the loop, its fits and noise |
 | `tools/` | the netlister and the plot script |
 | `signoff/` | sign-off configuration, the specification's limits, and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs that the project wrote itself |
