@@ -213,10 +213,14 @@ on the mux paths that it compares with delvtrand at a threshold sigma of 10 mV, 
      - ss
      - ff
    * - window opening before the natural edge (T)
-     - 0.352
+     - 0.351
      - 0.333
-     - not run on the merged blocks
-   * - ring cycles between fbg edges off N, wrong error bits, runt ring pulses (all cases)
+     - bench stops on a too small time step
+   * - window close after the rising p2 (ps)
+     - 11.9
+     - 18.6
+     -
+   * - ring cycles between fbg edges off N, wrong error bits, runt ring pulses (all six cases)
      - 0, 0, 0
      - 0, 0, 0
      -
@@ -229,8 +233,9 @@ on the mux paths that it compares with delvtrand at a threshold sigma of 10 mV, 
      - 1.56
      - 0.68
 
-The window and fbg figures come from the selgen bench run at tt and ss on the lead's working tree with
-the merged blocks before the merge of the new PFD; the ss and ff remainders from the sign-off run of
+The window and fbg figures come from ``signoff sim selgen`` at tt and ss on commit 46ab3e3 (30 minutes
+each); at ff and -40 C its BAND case stops with "timestep too small" with either integration method. The
+ss and ff remainders from the sign-off run of
 commit c9d75d1 and from ``signoff sim bbpd --corner ff`` on the same commit; the seed sigmas from the
 detector's branch merged as a217710. The sigma misses 0.7 ps at tt and ss because the mismatch of
 the mux against its nat replica inside the ring cell dominates.
@@ -446,7 +451,7 @@ sharing it.
    * - ring (about 65 short ring runs)
      - about 4 min
    * - select generator (six cases, about 170 ns of ring, divider, select generator and PFD)
-     - 29 min at tt
+     - 30 min at tt and at ss
    * - trim detector (ten bisection runs)
      - 5 min at ff
    * - loop: ring search and probes, fit, closed-loop trim run
