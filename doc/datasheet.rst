@@ -388,7 +388,7 @@ transistor runs start from the predicted lock point with the pump on, as in LOCK
 running the spine. One steps the reference by 20 ps after nine cycles and the other does not. The
 difference of their natural durations is the loop's own response to the step.
 
-.. list-table:: Loop bench at tt (signoff sim loop, before the transistor runs were lengthened to 18 cycles after the step; schematic)
+.. list-table:: Loop bench at tt in the sign-off run of commit 7ff9af5 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -412,14 +412,16 @@ difference of their natural durations is the loop's own response to the step.
    * - count, ring cycles between injections
      - 16 in every cycle
      - transistor runs
-   * - change of N T_nat after the step, peak and at 12 cycles
-     - +1.12 ps and +0.64 ps, against 1.66 ps from the nominal gain
+   * - change of N T_nat after the step, peak and at 16 cycles
+     - +1.12 ps and +0.44 ps, against 1.66 ps from the nominal gain
      - transistor runs, with and without the step
    * - DJ and spur over the last 16 cycles, with the detector's worst seed (1.54 ps)
-     - 6.08 ps and -39.3 dBc; 7.53 ps and -35.8 dBc
+     - 5.97 ps and -39.7 dBc; 7.44 ps and -36.1 dBc
      - transistor run without the step
    * - power at 4.0 GHz, whole loop with DCC and spine
      - 0.98 mW
+   * - model against the transistor runs, worst difference of the change over the peak
+     - 32.75 %
      - transistor run without the step
    * - trim detector remainder over ten seeds, sigma and worst
      - 0.97 ps, 1.54 ps
@@ -428,7 +430,7 @@ difference of their natural durations is the loop's own response to the step.
 .. figure:: lock_tt.png
 
    Natural-to-injected offset of each reference cycle in the settling run and in the stepped transistor
-   run, and vctrl in the settling run (loop bench at tt, schematic).
+   run, and vctrl in the settling run (loop bench at tt in the sign-off run of commit 7ff9af5, schematic).
 
 The transistor runs hold the natural edge about 6 ps late, where the settling run puts it near 0,
 because fbg follows the behavioural nat 25.2 ps after its edge and the transistor nat 18.9 ps after
@@ -459,4 +461,4 @@ sharing it.
    * - loop: settling run, two transistor runs, detector seeds and model, in parallel
      - about 30 min; the whole bench used 98 min of CPU
    * - loop, whole
-     - 53 min at tt
+     - 53 min at tt alone; about 60 min in the sign-off run of commit 7ff9af5
