@@ -237,3 +237,21 @@ while vctrl moved smoothly. The step comes where inj_early changes state, so the
 mutex pulls on nat and p0 differently in the two orders. The behavioural ring drives them through
 1 fF nodes and feels this more than the transistor ring does; the transistor runs have not crossed
 zero yet to show its size there.
+
+Correction read from a drifting loop
+------------------------------------
+
+The first transistor run at tt started 3 ps from where the loop settles and drifted by 0.25 ps a
+cycle, so the change of N T_nat after the step, taken against the cycles before it, grew negative and
+correction_ok read 0 from a loop that corrected with the right sign. A second run without the step now
+runs beside it, and the change is the difference of the two, which drift cannot enter. The cycle that
+ends on the natural edge meeting the late reference edge is left out of the baseline, since that edge
+already moves by 2 ps.
+
+Solver stops at ff and -40 C
+----------------------------
+
+At ff and -40 C the loop's transistor runs stop with "timestep too small" 8.2 ns in, and the select
+generator bench in its BAND case at 6.6 ns (14.5 ns with gear, 14.3 ns with vctrl held by an ideal
+source). The same options run the probes and the other corners through. No fix is found yet, and
+the rows at ff stay in the pending list.
