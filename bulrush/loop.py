@@ -1,6 +1,6 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -31,9 +31,13 @@ LOGIC_DELAY = 100e-12
 MAX_STEP = 2.5e-12
 SETTLING_MAX_STEP = 5e-12
 PROBE_CYCLES = 1.3
-TRIM_RUN_CYCLES = 40
+TRIM_RUN_CYCLES = 30
 TAIL_START = 8
 LOAD_TOLERANCE = 0.003
+# the loop's loads (selgen, detector, divider, DCC) slow the ring below the ring bench's figure by a
+# load ratio of 1.029 at tt and ff and 1.036 at ss (loop bench runs of 7ff9af5, schematic); the first
+# lock point is searched for that much above 4.0 GHz, and the probe checks it
+LOAD_GUESS = 1.03
 FIT_PERIOD_TOLERANCE = 0.002
 FIT_DELAY_TOLERANCE = 1e-12
 FIT_ROUNDS = 8
@@ -194,8 +198,11 @@ xmdll vip 0 {port_list()} n16 inj_en cp_en lf_preset hold pfd_rst div_rst_n clk_
 + err_up err_dn inj_early ref_clk div_out out bc_mdll
 cload out 0 100f
 {wires("ref_in err_up err_dn inj_early ref_clk div_out")}
+* vmid takes 0.5 us to charge its 20 pF, long settled on the chip before lock; left at 0 V, the filter's
+* off preset gates leak C1 toward it and move the loop's offset through the run
 .ic v(xmdll.vctrl)={start:.5f} v(xmdll.xcore.cp_out)={start:.5f}
 + v(xmdll.xcore.xcp.rep)={start:.5f} v(xmdll.xcore.xcp.dump)={start:.5f}
++ v(xmdll.xcore.vmid)={corner.vdd / 2:.4f}
 {presets}* a 1 GOhm shunt on every node and a tight truncation error let the solver through at ff and -40 C,
 * where it otherwise stopped on a too small step; the shunt leaks 0.35 nA from C1
 .options method=trap klu abstol=1e-11 rshunt=1e9 trtol=1
@@ -543,10 +550,9 @@ def trim_run(corner, setting, fit, transistor, offset):
     return offsets, settled * 1e-12, ratio
 
 
-def search_trim(corner, setting, offset_mid):
+def search_trim(corner, setting, offset_mid, cache):
     """The TRIM search with a detector of no offset: from the MSB, keep a bit while the natural edge
-    is not late."""
-    cache = {}
+    is not late. cache holds the delay of each code already simulated."""
     reference = trim_delay(corner, setting.trim, cache)
     code = 0
     for bit in reversed(range(6)):
@@ -585,14 +591,15 @@ def main():
     corner = model.Corner.from_environment()
 
     # band and vctrl on the loop's loads
-    lock = model.lock_point(corner)
+    lock = model.lock_point(corner, F_OUT * LOAD_GUESS)
     setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
     transistor = probe(corner, setting, "probe")
     ratio = load_ratio(transistor.period)
     report("ring_bench_band", lock.band)
-    report("load_ratio", ratio)
+    report("load_ratio_guess", LOAD_GUESS)
+    report("load_ratio_left", ratio)
     if abs(ratio - 1) > LOAD_TOLERANCE or transistor.balance is None:
-        lock = model.lock_point(corner, F_OUT * ratio)
+        lock = model.lock_point(corner, F_OUT * LOAD_GUESS * ratio)
         setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
         transistor = probe(corner, setting, "probe_loaded")
         report("load_ratio_after", load_ratio(transistor.period))
@@ -603,13 +610,17 @@ def main():
     report("kvco_per_v", setting.kvco)
     report("injection_delay_ps", transistor.injection_delay * 1e12)
 
-    setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting, transistor.balance)
+    # behavioural ring beside the trim search: its probes run with the pump off, where trim has no part
+    delays = {}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(fit_ring, corner, replace(setting), transistor)
+        setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting, transistor.balance, delays)
+        fit, period_error, delay_error = fitting.result()
     report("trim_from_delays", setting.trim)
     report("trim_offset_mid_ps", offset_mid * 1e12)
     report("trim_lsb_ps", lsb * 1e12)
 
-    # behavioural ring, and the trim code at which the closed loop settles on the injected edge
-    fit, period_error, delay_error = fit_ring(corner, setting, transistor)
+    # the trim code at which the closed loop settles on the injected edge
     report("fit_period_err_pct", period_error * 100)
     report("fit_delay_err_ps", delay_error * 1e12)
     offsets, settled, ratio = trim_run(corner, setting, fit, transistor, predicted)
@@ -617,7 +628,7 @@ def main():
           "predicted lock point, behavioural ring: " + " ".join(f"{value:.2f}" for value in offsets))
     report("trim_run_settled_ps", settled * 1e12)
     report("trim_run_ratio", ratio)
-    setting.trim, _, predicted, _ = search_trim(corner, setting, settled)
+    setting.trim, _, predicted, _ = search_trim(corner, setting, settled, delays)
     report("trim", setting.trim)
     report("trim_offset_predicted_ps", predicted * 1e12)
 
