@@ -374,70 +374,75 @@ The whole loop on transistors costs about 18 s of CPU per simulated ns at tt, so
 run of 80 cycles would take over 90 minutes a corner, and the loop bench stands in with the
 specification's two runs. It first takes the band and vctrl for 4.0 GHz from the ring bench, then
 reads the free-running period of the whole loop between its launch and first injection. The loop's
-loads slow the ring by 2.9 % at tt, so the band is searched again for a target scaled by that ratio,
-and a second short run checks that the loaded ring injects. The trim code comes first from the delays
-of that run, and then from a 40-cycle run of the closed loop at that code, which shows the offset that
-the loop settles at; the TRIM search on the chip trims that offset away in the same way.
+loads slow the ring by about 3 % (2.9 % at tt), so the band and vctrl are taken for 4.0 GHz times
+1.03, and the band is searched again only where the short run is off by more than 0.3 % or does not
+inject. The trim code comes first from the delays of that run, and then from a 30-cycle run of the
+closed loop at that code, which shows the offset that the loop settles at. The TRIM search on the chip
+trims that offset away in the same way.
 
 The settling run has the behavioural ring and divider around the transistor core (reference buffer,
 trim line, select generator, trim detector, PFD, pump, filter and bias). The behavioural ring is
-fitted to the transistor probe's period at the preset vctrl and to its injection delay. The run starts
-with vctrl and every filter node preset 20 ps of phase slow, follows the sequencer's restart into
+fitted to the transistor probe's period at the preset vctrl and to its injection delay. Its outputs
+drive 20 fF nodes, and nat has a 12 ps edge like the transistor ring's, so that fbg follows nat by the
+same 18.8 ps in both. The run starts with vctrl and every filter node preset 20 ps of phase slow (vmid
+at vdd/2), follows the sequencer's restart into
 LOCKING (pfd_rst through the launch, cp_en eight cycles later) and runs 56 reference cycles. The
 transistor runs start from the predicted lock point with the pump on, as in LOCKED, with clk_force
 running the spine. One steps the reference by 20 ps after nine cycles and the other does not. The
 difference of their natural durations is the loop's own response to the step.
 
-.. list-table:: Loop bench at tt in the sign-off run of commit 7ff9af5 (schematic)
+.. list-table:: Loop bench at tt, signoff sim on the sources of commit d3259d0 (schematic)
    :header-rows: 1
 
    * - Figure
      - Value
      - Run
-   * - band, lock vctrl, Kvco/f; loaded ring against the bench ring
-     - 29, 0.347 V, 0.519 /V; 2.9 % slower
-     - ring bench runs and whole-loop probes
+   * - band, lock vctrl, Kvco/f; loaded ring against 4.0 GHz times 1.03 on the bench ring
+     - 29, 0.349 V, 0.520 /V; 0.18 % fast
+     - ring bench runs and whole-loop probe
    * - injection delay, refp to p0
-     - 31.6 ps
+     - 31.2 ps
      - whole-loop probe
    * - behavioural fit: period, injection delay
-     - -0.018 %, -0.18 ps
+     - +0.044 %, 0.00 ps
      - behavioural probes
    * - trim code from the delays; settled offset there; trim code after it
-     - 47; -10.2 ps; 61
+     - 46; -5.24 ps; 53
      - closed-loop run, behavioural ring
    * - lock: largest natural-to-injected offset over the last eight cycles
-     - 1.75 ps
+     - 0.58 ps
      - settling run, behavioural ring and divider
    * - count, ring cycles between injections
      - 16 in every cycle
      - transistor runs
    * - change of N T_nat after the step, peak and at 16 cycles
-     - +1.12 ps and +0.44 ps, against 1.66 ps from the nominal gain
+     - +1.02 ps and +0.42 ps, against 1.66 ps from the nominal gain
      - transistor runs, with and without the step
-   * - DJ and spur over the last 16 cycles, with the detector's worst seed (1.54 ps)
-     - 5.97 ps and -39.7 dBc; 7.44 ps and -36.1 dBc
+   * - DJ and spur over the last 16 cycles, without and with the detector's worst seed (1.64 ps)
+     - 4.20 ps and -39.7 dBc; 4.87 ps and -36.0 dBc
      - transistor run without the step
    * - power at 4.0 GHz, whole loop with DCC and spine
      - 0.98 mW
-   * - model against the transistor runs, worst difference of the change over the peak
-     - 32.75 %
      - transistor run without the step
+   * - model against the transistor runs, worst difference of the change over the peak
+     - 30.49 %
+     - transistor runs and model
    * - trim detector remainder over ten seeds, sigma and worst
-     - 0.97 ps, 1.54 ps
+     - 1.01 ps, 1.64 ps
      - trim detector seeds at tt
 
 .. figure:: lock_tt.png
 
    Natural-to-injected offset of each reference cycle in the settling run and in the stepped transistor
-   run, and vctrl in the settling run (loop bench at tt in the sign-off run of commit 7ff9af5, schematic).
+   run, and vctrl in the settling run (loop bench at tt, signoff sim on the sources of commit d3259d0,
+   schematic).
 
-The transistor runs hold the natural edge about 6 ps late, where the settling run puts it near 0,
-because fbg follows the behavioural nat 25.2 ps after its edge and the transistor nat 18.9 ps after
-it; this alone takes DJ over its limit. At ss the loaded ring needs 4.145 GHz of the bench ring, which
-no band reaches, and at ff the transistor runs stop on a too small time step. The model's response to
-the step rises faster in the first cycle than the transistor runs (0.55 against 0.18 ps) and decays
-faster, so the model comparison misses.
+The settling run ends flat at 0.5 ps. The transistor runs start 2.8 ps from the injected edge, move
+out to 4.7 ps over five cycles while vctrl falls by 1 mV, and then fall back toward the settling run's
+offset (1.4 ps at the last cycle). This slow return, more than the detector's seed, sets DJ at tt. At
+ss the loaded ring needs 4.145 GHz of the bench ring, which no band reaches, and at ff the transistor
+runs stop on a too small time step. The model's response to the step rises faster in the first cycle
+than the transistor runs (0.55 against 0.24 ps) and decays faster, so the model comparison misses.
 
 Bench run times
 ---------------
@@ -456,9 +461,10 @@ sharing it.
      - 30 min at tt and at ss
    * - trim detector (ten bisection runs)
      - 5 min at ff
-   * - loop: ring search and probes, fit, closed-loop trim run
-     - about 8, 5 and 10 min
+   * - loop: ring search and probe, trim search beside the fit, closed-loop trim run
+     - about 4, 3 and 12 min
    * - loop: settling run, two transistor runs, detector seeds and model, in parallel
-     - about 30 min; the whole bench used 98 min of CPU
+     - about 33 min; the whole bench used 118 min of CPU
    * - loop, whole
-     - 53 min at tt alone; about 60 min in the sign-off run of commit 7ff9af5
+     - 53 min at tt with a second loop bench sharing the machine (signoff sim on the sources of commit
+       d3259d0)

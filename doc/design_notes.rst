@@ -226,7 +226,7 @@ headed for about -10 ps instead, and the transistor run drifted the same way by 
 short run of the PFD into the pump with cp_out held shows no net charge with fbg 9.8 ps after
 ref_pdd, not at zero, so the loop holds a static offset of its own. The sign of that offset against
 the runs is not understood yet. On the chip the TRIM search runs with the loop closed and trims it
-away, so the bench now runs the closed loop for 40 cycles at the first code, fits where it is heading,
+away, so the bench now runs the closed loop for 30 cycles at the first code, fits where it is heading,
 and searches the trim code again from that offset.
 
 Natural edge steps as it passes the injected one
@@ -235,8 +235,8 @@ Natural edge steps as it passes the injected one
 In every settling run the natural offset stepped by about 3 ps within one cycle as it crossed zero,
 while vctrl moved smoothly. The step comes where inj_early changes state, so the trim detector's
 mutex pulls on nat and p0 differently in the two orders. The behavioural ring drives them through
-1 fF nodes and feels this more than the transistor ring does; the transistor runs have not crossed
-zero yet to show its size there.
+1 fF nodes and feels this more than the transistor ring does. With the outputs on 20 fF nodes (next
+note) the closed-loop trim run at tt crossed zero without a step.
 
 Correction read from a drifting loop
 ------------------------------------
@@ -255,3 +255,25 @@ At ff and -40 C the loop's transistor runs stop with "timestep too small" 8.2 ns
 generator bench in its BAND case at 6.6 ns (14.5 ns with gear, 14.3 ns with vctrl held by an ideal
 source). The same options run the probes and the other corners through. No fix is found yet, and
 the rows at ff stay in the pending list.
+
+Behavioural natural edge too slow for the fbg flop
+--------------------------------------------------
+
+The transistor runs held the natural edge about 6 ps later than the settling run that sets the trim
+code. fbg followed the behavioural nat 25.3 ps after its edge and the transistor nat 18.8 ps after it.
+The behavioural outputs were 1 fF nodes, which the gates they drive slowed to 44 ps edges (20 to 80 %)
+against 13 ps in the transistor ring, and the select generator's flop that makes fbg is clocked by nat
+and slows on a slow clock edge. The outputs now drive 20 fF nodes, so the load no longer sets their
+edges, and nat alone has a sharp threshold and a 3 ps edge. nat to fbg is then 18.7 ps. Sharpening
+every output in the same way cost 1.7 times the CPU of the settling run.
+
+Filter leaked toward an uncharged vmid
+--------------------------------------
+
+vmid charges its 20 pF through 25 kOhm, so it takes about 0.5 us and is long settled on the chip
+before lock. The loop decks left it at 0 V, and it rose by only about 20 mV over the first 30 ns. The
+filter's preset gates are off in LOCKING, but they leak C1 toward vmid, so the loop balanced a leak that
+fell through the run and its offset drifted. The loop decks now preset vmid to vdd/2 with the other
+filter nodes, and the settling run at tt ends flat at 0.5 ps, where it was still falling by 0.1 ps a
+cycle at its end.
+
