@@ -383,8 +383,8 @@ trims that offset away in the same way.
 The settling run has the behavioural ring and divider around the transistor core (reference buffer,
 trim line, select generator, trim detector, PFD, pump, filter and bias). The behavioural ring is
 fitted to the transistor probe's period at the preset vctrl and to its injection delay. Its outputs
-drive 20 fF nodes, and nat has a 12 ps edge like the transistor ring's, so that fbg follows nat by the
-same 18.8 ps in both. The run starts with vctrl and every filter node preset 20 ps of phase slow (vmid
+drive 20 fF nodes, and nat has a 12 ps edge like the transistor ring's, so that fbg follows nat by
+18.7 ps in the behavioural ring and 18.8 ps in the transistor ring (probes at tt). The run starts with vctrl and every filter node preset 20 ps of phase slow (vmid
 at vdd/2), follows the sequencer's restart into
 LOCKING (pfd_rst through the launch, cp_en eight cycles later) and runs 56 reference cycles. The
 transistor runs start from the predicted lock point with the pump on, as in LOCKED, with clk_force
