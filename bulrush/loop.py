@@ -1,5 +1,5 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -31,8 +31,9 @@ LOGIC_DELAY = 100e-12
 MAX_STEP = 2.5e-12
 SETTLING_MAX_STEP = 5e-12
 PROBE_CYCLES = 1.3
-TRIM_RUN_CYCLES = 30
-TAIL_START = 8
+TRIM_RUN_CYCLES = 15
+TRIM_BRACKET_PS = 10.0
+TAIL_START = 6
 LOAD_TOLERANCE = 0.003
 # the loop's loads (selgen, detector, divider, DCC) slow the ring below the ring bench's figure by a
 # load ratio of 1.029 at tt and ff and 1.036 at ss (loop bench runs of 7ff9af5, schematic); the first
@@ -519,16 +520,25 @@ def locked_vctrl(setting, transistor, offset):
     return setting.vstart() + (transistor.period / target - 1) / setting.kvco
 
 
-def settled_offset(offsets, ratios=np.linspace(0.8, 0.995, 196)):
-    """Offset that a first-order approach c + a r^n is heading for, fitted to the offsets of a run, and
-    the ratio r a cycle: c and a by least squares at each r of a grid, the r of least error kept."""
-    values = np.asarray(offsets, dtype=float)
-    if values.ndim != 1 or values.size < 8 or not np.all(np.isfinite(values)):
-        raise ValueError(f"need at least eight finite offsets, not {values.size}")
-    cycles = np.arange(values.size)
+def settled_offset(runs, ratios=np.linspace(0.8, 0.995, 196)):
+    """Offset that first-order approaches c + a_k r^n of one or more runs are heading for, and the ratio
+    r a cycle. The runs share c and r and each has its own a_k: c and the a_k by least squares at each r
+    of a grid, the r of least error kept. Runs that start on either side of c bracket it, which holds the
+    fit far better than one run's tail."""
+    runs = [np.asarray(run, dtype=float) for run in runs]
+    if not runs or any(run.ndim != 1 or run.size < 4 or not np.all(np.isfinite(run)) for run in runs):
+        raise ValueError("each run needs at least four finite offsets")
+    if sum(run.size for run in runs) < 8:
+        raise ValueError(f"need at least eight offsets in all, not {sum(run.size for run in runs)}")
+    values = np.concatenate(runs)
     best = None
     for ratio in ratios:
-        basis = np.column_stack([np.ones(values.size), ratio ** cycles])
+        basis = np.zeros((values.size, 1 + len(runs)))
+        basis[:, 0] = 1
+        row = 0
+        for index, run in enumerate(runs):
+            basis[row:row + run.size, 1 + index] = ratio ** np.arange(run.size)
+            row += run.size
         coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
         error = float(np.sum((basis @ coefficients - values) ** 2))
         if best is None or error < best[0]:
@@ -536,17 +546,25 @@ def settled_offset(offsets, ratios=np.linspace(0.8, 0.995, 196)):
     return best[1], best[2]
 
 
-def trim_run(corner, setting, fit, transistor, offset):
+def trim_runs(corner, setting, fit, transistor, offset, pool):
     """The on-chip TRIM search runs with the loop closed, so it trims away whatever offset the loop
-    settles at, the PFD's and pump's own included. A settling run started at the predicted lock point
-    shows where the loop heads at this trim code. The behavioural ring is fitted to the transistor
-    ring's period at vstart with the same Kvco/f, so it shares the transistor ring's lock vctrl."""
-    start = locked_vctrl(setting, transistor, offset)
-    spice.run(loop_deck(corner, setting, TRIM_RUN_CYCLES, "trimrun.txt " + SETTLING_PROBES, start=start,
-                        pump_delay=0, fit=fit), corner.folder, "trimrun")
-    data = model.increasing(spice.read_wrdata(corner.folder / "trimrun.txt"))
-    offsets = cycles_of(data["time"], data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"], corner.vdd, LAUNCH).offsets_ps()
-    settled, ratio = settled_offset(offsets[TAIL_START:])
+    settles at, the PFD's and pump's own included. Two settling runs, one started at the predicted lock
+    point and one TRIM_BRACKET_PS earlier, show where the loop heads at this trim code. The behavioural
+    ring is fitted to the transistor ring's period at vstart with the same Kvco/f, so it shares the
+    transistor ring's lock vctrl."""
+    names = ("trimrun", "trimrun_early")
+    starts = (locked_vctrl(setting, transistor, offset),
+              locked_vctrl(setting, transistor, offset - TRIM_BRACKET_PS * 1e-12))
+    runs = [pool.submit(spice.run, loop_deck(corner, setting, TRIM_RUN_CYCLES, f"{name}.txt " + SETTLING_PROBES,
+                                             start=start, pump_delay=0, fit=fit), corner.folder, name)
+            for name, start in zip(names, starts)]
+    gather(runs)
+    offsets = []
+    for name in names:
+        data = model.increasing(spice.read_wrdata(corner.folder / f"{name}.txt"))
+        offsets.append(cycles_of(data["time"], data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"],
+                                 corner.vdd, LAUNCH).offsets_ps())
+    settled, ratio = settled_offset([run[TAIL_START:] for run in offsets])
     return offsets, settled * 1e-12, ratio
 
 
@@ -562,6 +580,17 @@ def search_trim(corner, setting, offset_mid, cache):
     predicted = offset_mid + trim_delay(corner, code, cache) - reference
     lsb = (trim_delay(corner, 63, cache) - trim_delay(corner, 0, cache)) / 63
     return code, offset_mid, predicted, lsb
+
+
+def gather(futures):
+    """Results of the futures in order. The first to fail stops every other run of the bench, since a
+    bench that has failed gains nothing from them."""
+    wait(futures, return_when=FIRST_EXCEPTION)
+    for future in futures:
+        if future.done() and future.exception() is not None:
+            spice.stop_all(f"another run of the loop bench failed: {str(future.exception()).splitlines()[0]}")
+            raise future.exception()
+    return [future.result() for future in futures]
 
 
 def report(name, value):
@@ -610,40 +639,41 @@ def main():
     report("kvco_per_v", setting.kvco)
     report("injection_delay_ps", transistor.injection_delay * 1e12)
 
-    # behavioural ring beside the trim search: its probes run with the pump off, where trim has no part
+    # detector seeds, model runs and the behavioural fit need no trim code
     delays = {}
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        fitting = pool.submit(fit_ring, corner, replace(setting), transistor)
-        setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting, transistor.balance, delays)
-        fit, period_error, delay_error = fitting.result()
-    report("trim_from_delays", setting.trim)
-    report("trim_offset_mid_ps", offset_mid * 1e12)
-    report("trim_lsb_ps", lsb * 1e12)
-
-    # the trim code at which the closed loop settles on the injected edge
-    report("fit_period_err_pct", period_error * 100)
-    report("fit_delay_err_ps", delay_error * 1e12)
-    offsets, settled, ratio = trim_run(corner, setting, fit, transistor, predicted)
-    print(f"natural-to-injected offset of each cycle (ps), closed loop at trim {setting.trim} from its "
-          "predicted lock point, behavioural ring: " + " ".join(f"{value:.2f}" for value in offsets))
-    report("trim_run_settled_ps", settled * 1e12)
-    report("trim_run_ratio", ratio)
-    setting.trim, _, predicted, _ = search_trim(corner, setting, settled, delays)
-    report("trim", setting.trim)
-    report("trim_offset_predicted_ps", predicted * 1e12)
-
-    # the settling run, the transistor runs and the detector's seeds do not wait for each other
-    start = locked_vctrl(setting, transistor, predicted)
     with ThreadPoolExecutor(max_workers=4) as pool:
-        settling = pool.submit(settling_run, corner, setting, fit)
-        locked = [pool.submit(spice.run, loop_deck(corner, setting, RUN_CYCLES, f"{name}.txt " + PROBES, step,
-                                                    start=start, pump_delay=0), corner.folder, name)
-                  for name, step in (("run", STEP_CYCLE), ("twin", None))]
-        seeds = pool.submit(detector_and_model, corner, setting, lock)
-        settle = settling.result()
-        for run in locked:
-            run.result()
-        detector, params = seeds.result()
+        try:
+            seeds = pool.submit(detector_and_model, corner, replace(setting), lock)
+            fitting = pool.submit(fit_ring, corner, replace(setting), transistor)
+            setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting, transistor.balance, delays)
+            fit, period_error, delay_error = gather([fitting])[0]
+            report("trim_from_delays", setting.trim)
+            report("trim_offset_mid_ps", offset_mid * 1e12)
+            report("trim_lsb_ps", lsb * 1e12)
+            report("fit_period_err_pct", period_error * 100)
+            report("fit_delay_err_ps", delay_error * 1e12)
+
+            # the trim code at which the closed loop settles on the injected edge
+            offsets, settled, ratio = trim_runs(corner, setting, fit, transistor, predicted, pool)
+            for label, run in zip(("the predicted lock point", f"{TRIM_BRACKET_PS:g} ps ahead of it"), offsets):
+                print(f"natural-to-injected offset of each cycle (ps), closed loop at trim {setting.trim} from "
+                      f"{label}, behavioural ring: " + " ".join(f"{value:.2f}" for value in run))
+            report("trim_run_settled_ps", settled * 1e12)
+            report("trim_run_ratio", ratio)
+            setting.trim, _, predicted, _ = search_trim(corner, setting, settled, delays)
+            report("trim", setting.trim)
+            report("trim_offset_predicted_ps", predicted * 1e12)
+
+            # settling run and transistor runs
+            start = locked_vctrl(setting, transistor, predicted)
+            settling = pool.submit(settling_run, corner, setting, fit)
+            locked = [pool.submit(spice.run, loop_deck(corner, setting, RUN_CYCLES, f"{name}.txt " + PROBES, step,
+                                                        start=start, pump_delay=0), corner.folder, name)
+                      for name, step in (("run", STEP_CYCLE), ("twin", None))]
+            settle, _, _, (detector, params) = gather([settling, *locked, seeds])
+        except BaseException as error:
+            spice.stop_all(f"the loop bench failed: {str(error).splitlines()[0] if str(error) else type(error).__name__}")
+            raise
 
     print_run("settling run (behavioural ring and divider)", settle, corner)
     settled = cycles_of(settle["time"], settle["v(xmdll.refp)"], settle["v(xmdll.p0)"], settle["v(xmdll.nat)"], corner.vdd, LAUNCH)

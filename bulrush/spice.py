@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,20 @@ FAILURE_PATTERNS = [
 ]
 
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+
+# live ngspice processes of this bench, so that one failed run can stop the others
+_live = set()
+_live_lock = threading.Lock()
+_stopped = []
+
+
+def stop_all(reason):
+    """Kill every ngspice that this process is running, and refuse new runs."""
+    with _live_lock:
+        _stopped.append(reason)
+        for process in _live:
+            process.kill()
 
 
 def header():
@@ -54,12 +69,25 @@ def run(deck_text, folder, name):
     deck.write_text(deck_text)
     if log.exists():
         log.unlink()
+    with _live_lock:
+        if _stopped:
+            raise SimulationError(f"{deck}: not started, {_stopped[0]}")
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True, errors="replace")
+        except FileNotFoundError as error:
+            raise SimulationError(f"ngspice could not be started: {error}") from error
+        _live.add(process)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                errors="replace")
-    except FileNotFoundError as error:
-        raise SimulationError(f"ngspice could not be started: {error}") from error
+        stdout, stderr = process.communicate()
+    finally:
+        with _live_lock:
+            _live.discard(process)
+            stopped = list(_stopped)
+    result = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
+    if stopped:
+        raise SimulationError(f"{deck}: stopped, {stopped[0]}")
     if not log.is_file():
         raise SimulationError(f"{deck}: ngspice wrote no log (exit code {result.returncode})\n"
                               f"{result.stderr.strip()}")

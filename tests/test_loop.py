@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -240,17 +242,46 @@ def test_settling_level_swaps_ring_and_divider_and_drops_the_clock_output():
 
 def test_settled_offset_finds_where_a_first_order_approach_is_heading():
     cycles = np.arange(32)
-    settled, ratio = loop.settled_offset(-12.0 + 20.0 * 0.95 ** cycles)
+    settled, ratio = loop.settled_offset([-12.0 + 20.0 * 0.95 ** cycles])
     assert settled == pytest.approx(-12.0, abs=0.05)
     assert ratio == pytest.approx(0.95, abs=0.002)
-    settled, _ = loop.settled_offset(12.0 - 20.0 * 0.9 ** cycles)
+    settled, _ = loop.settled_offset([12.0 - 20.0 * 0.9 ** cycles])
     assert settled == pytest.approx(12.0, abs=0.05)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_offset_of_two_runs_either_side_shares_level_and_ratio(order):
+    cycles = np.arange(9)
+    late = -4.7 + 4.0 * 0.93 ** cycles
+    early = -4.7 - 0.5 * 0.93 ** cycles
+    settled, ratio = loop.settled_offset([late, early][::order])
+    assert settled == pytest.approx(-4.7, abs=0.02)
+    assert ratio == pytest.approx(0.93, abs=0.002)
+
+
 def test_settled_offset_of_a_settled_run_is_its_level_and_needs_enough_cycles():
-    settled, _ = loop.settled_offset(np.full(16, 3.0) + 0.01 * np.sin(np.arange(16)))
+    settled, _ = loop.settled_offset([np.full(16, 3.0) + 0.01 * np.sin(np.arange(16))])
     assert settled == pytest.approx(3.0, abs=0.05)
     with pytest.raises(ValueError):
-        loop.settled_offset([1.0, 2.0, 3.0])
+        loop.settled_offset([[1.0, 2.0, 3.0, 4.0, 5.0]])
     with pytest.raises(ValueError):
-        loop.settled_offset([1.0] * 7 + [float("nan")] * 3)
+        loop.settled_offset([[1.0] * 8, [1.0, 2.0, 3.0]])
+    with pytest.raises(ValueError):
+        loop.settled_offset([[1.0] * 7 + [float("nan")] * 3])
+    with pytest.raises(ValueError):
+        loop.settled_offset([])
+
+
+def test_gather_returns_results_in_order_and_stops_the_rest_on_a_failure(monkeypatch):
+    stops = []
+    monkeypatch.setattr(loop.spice, "stop_all", stops.append)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        assert loop.gather([pool.submit(lambda: 2), pool.submit(lambda: 1)]) == [2, 1]
+        assert stops == []
+
+        def fails():
+            raise loop.spice.SimulationError("twin: timestep too small")
+
+        with pytest.raises(loop.spice.SimulationError, match="timestep too small"):
+            loop.gather([pool.submit(lambda: 1), pool.submit(fails)])
+    assert len(stops) == 1 and "timestep too small" in stops[0]

@@ -1,4 +1,6 @@
 import math
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -115,6 +117,43 @@ def test_run_error_with_exit_code_zero_raises(tmp_path, userinit):
 def test_run_without_ngspice_raises(tmp_path, userinit, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SimulationError, match="ngspice"):
+        spice.run(DIVIDER, tmp_path, "divider")
+
+
+# a deck that runs for minutes: 1 fs steps over 1 us
+ENDLESS = """endless divider
+vin in 0 pulse(0 1 1n 20p 20p 2n 5n)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 1f 1u 0 1f
+.endc
+.end
+"""
+
+
+def test_stop_all_kills_a_running_deck_and_refuses_new_ones(tmp_path, userinit, monkeypatch):
+    monkeypatch.setattr(spice, "_stopped", [])
+    errors = []
+
+    def endless():
+        try:
+            spice.run(ENDLESS, tmp_path, "endless")
+        except spice.SimulationError as error:
+            errors.append(str(error))
+
+    worker = threading.Thread(target=endless)
+    worker.start()
+    for _ in range(1000):
+        if spice._live:
+            break
+        time.sleep(0.01)
+    assert spice._live, "ngspice never started"
+    spice.stop_all("the twin run failed")
+    worker.join(60)
+    assert not worker.is_alive()
+    assert len(errors) == 1 and "stopped, the twin run failed" in errors[0]
+    with pytest.raises(spice.SimulationError, match="not started, the twin run failed"):
         spice.run(DIVIDER, tmp_path, "divider")
 
 
