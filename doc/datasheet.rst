@@ -370,15 +370,16 @@ because the pump current does not track C1 yet.
 Loop
 ----
 
-The whole loop on transistors costs about 18 s of CPU per simulated ns at tt, so the single settling
-run of 80 cycles would take over 90 minutes a corner, and the loop bench stands in with the
+The whole loop on transistors costs about 15 s of CPU per simulated ns at tt, so the single settling
+run of 80 cycles would take about 80 minutes a corner, and the loop bench stands in with the
 specification's two runs. It first takes the band and vctrl for 4.0 GHz from the ring bench, then
 reads the free-running period of the whole loop between its launch and first injection. The loop's
 loads slow the ring by about 3 % (2.9 % at tt), so the band and vctrl are taken for 4.0 GHz times
 1.03, and the band is searched again only where the short run is off by more than 0.3 % or does not
-inject. The trim code comes first from the delays of that run, and then from a 30-cycle run of the
-closed loop at that code, which shows the offset that the loop settles at. The TRIM search on the chip
-trims that offset away in the same way.
+inject. The trim code comes first from the delays of that run, and then from two 15-cycle runs of
+the closed loop at that code, one started at the predicted lock point and one 10 ps ahead of it. One
+level and one ratio a cycle are fitted to both, which gives the offset that the loop settles at. The
+TRIM search on the chip trims that offset away in the same way.
 
 The settling run has the behavioural ring and divider around the transistor core (reference buffer,
 trim line, select generator, trim detector, PFD, pump, filter and bias). The behavioural ring is
@@ -391,7 +392,7 @@ transistor runs start from the predicted lock point with the pump on, as in LOCK
 running the spine. One steps the reference by 20 ps after nine cycles and the other does not. The
 difference of their natural durations is the loop's own response to the step.
 
-.. list-table:: Loop bench at tt, signoff sim on the sources of commit d3259d0 (schematic)
+.. list-table:: Loop bench at tt, signoff sim on the sources of commit 32abcab (schematic)
    :header-rows: 1
 
    * - Figure
@@ -407,25 +408,25 @@ difference of their natural durations is the loop's own response to the step.
      - +0.044 %, 0.00 ps
      - behavioural probes
    * - trim code from the delays; settled offset there; trim code after it
-     - 46; -5.24 ps; 53
-     - closed-loop run, behavioural ring
+     - 46; -4.64 ps; 52
+     - two closed-loop runs, behavioural ring
    * - lock: largest natural-to-injected offset over the last eight cycles
-     - 0.58 ps
+     - 0.42 ps
      - settling run, behavioural ring and divider
    * - count, ring cycles between injections
      - 16 in every cycle
      - transistor runs
    * - change of N T_nat after the step, peak and at 16 cycles
-     - +1.02 ps and +0.42 ps, against 1.66 ps from the nominal gain
+     - +0.99 ps and +0.41 ps, against 1.66 ps from the nominal gain
      - transistor runs, with and without the step
    * - DJ and spur over the last 16 cycles, without and with the detector's worst seed (1.64 ps)
-     - 4.20 ps and -39.7 dBc; 4.87 ps and -36.0 dBc
+     - 4.19 ps and -38.5 dBc; 4.50 ps and -35.0 dBc
      - transistor run without the step
    * - power at 4.0 GHz, whole loop with DCC and spine
      - 0.98 mW
      - transistor run without the step
    * - model against the transistor runs, worst difference of the change over the peak
-     - 30.49 %
+     - 32.84 %
      - transistor runs and model
    * - trim detector remainder over ten seeds, sigma and worst
      - 1.01 ps, 1.64 ps
@@ -434,15 +435,15 @@ difference of their natural durations is the loop's own response to the step.
 .. figure:: lock_tt.png
 
    Natural-to-injected offset of each reference cycle in the settling run and in the stepped transistor
-   run, and vctrl in the settling run (loop bench at tt, signoff sim on the sources of commit d3259d0,
+   run, and vctrl in the settling run (loop bench at tt, signoff sim on the sources of commit 32abcab,
    schematic).
 
-The settling run ends flat at 0.5 ps. The transistor runs start 2.8 ps from the injected edge, move
-out to 4.7 ps over five cycles while vctrl falls by 1 mV, and then fall back toward the settling run's
-offset (1.4 ps at the last cycle). This slow return, more than the detector's seed, sets DJ at tt. At
+The settling run ends flat at 0.35 ps. The transistor runs start 2.7 ps from the injected edge, move
+out to 4.5 ps over five cycles while vctrl falls by 1 mV, and then fall back toward the settling run's
+offset (1.3 ps at the last cycle). This slow return, more than the detector's seed, sets DJ at tt. At
 ss the loaded ring needs 4.145 GHz of the bench ring, which no band reaches, and at ff the transistor
 runs stop on a too small time step. The model's response to the step rises faster in the first cycle
-than the transistor runs (0.55 against 0.24 ps) and decays faster, so the model comparison misses.
+than the transistor runs (0.55 against 0.22 ps) and decays faster, so the model comparison misses.
 
 Bench run times
 ---------------
@@ -461,10 +462,11 @@ sharing it.
      - 30 min at tt and at ss
    * - trim detector (ten bisection runs)
      - 5 min at ff
-   * - loop: ring search and probe, trim search beside the fit, closed-loop trim run
-     - about 4, 3 and 12 min
-   * - loop: settling run, two transistor runs, detector seeds and model, in parallel
-     - about 33 min; the whole bench used 118 min of CPU
+   * - loop: ring search and probe; trim search beside the fit, detector seeds and model; two
+       closed-loop trim runs in parallel
+     - 3, 2.5 and 6.3 min
+   * - loop: settling run and two transistor runs, in parallel
+     - 29 min; the whole bench used about 100 min of CPU
    * - loop, whole
-     - 53 min at tt with a second loop bench sharing the machine (signoff sim on the sources of commit
-       d3259d0)
+     - 40.5 min at tt with two other engineers' runs sharing the machine (signoff sim on the sources of
+       commit 32abcab)

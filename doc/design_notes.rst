@@ -229,6 +229,19 @@ the runs is not understood yet. On the chip the TRIM search runs with the loop c
 away, so the bench now runs the closed loop for 30 cycles at the first code, fits where it is heading,
 and searches the trim code again from that offset.
 
+Trim run fitted past the settled offset
+---------------------------------------
+
+The single 30-cycle trim run approached the settled offset from one side only, and the fit of
+c + a r^n to its tail put it at -5.24 ps at tt (trim 46, CI run of commit 59d9e31). Copies of that run's
+deck, run alone, settle flat at -4.70 ps over 69 cycles, and climb to -4.74 ps in 29 cycles when
+started 10 ps ahead. The approach has a fast and a slow part, and the one-sided fit ran 0.54 ps past
+the level. That error went into the trim code and left the settling run 0.58 ps off. The bench now
+runs two 15-cycle runs in parallel, from the predicted lock point and 10 ps ahead of it, and fits one
+level and one ratio to both. In the loop bench at tt on commit 32abcab they give -4.64 ps at trim 46,
+the trim code goes to 52, and the settling run ends at 0.42 ps. The trim phase of the bench fell from
+12 to 6 minutes.
+
 Natural edge steps as it passes the injected one
 ------------------------------------------------
 

@@ -117,8 +117,8 @@ Review of the first loop
      - The whole transistor loop cost 15 s of CPU per simulated ns, far over the 3 s/ns that a single
        run of 80 cycles within 30 minutes needs.
      - Every kit cell was replaced by own gates and flops, and the pump, trim line and PFD shrank: the
-       loop has about 840 own devices and no kit cell. It still costs about 18 s/ns at tt, so the
-       single run would take over 90 minutes, and the specification's two runs stand in for it.
+       loop has about 840 own devices and no kit cell. It still costs about 15 s/ns at tt, so the
+       single run would take about 80 minutes, and the specification's two runs stand in for it.
      - Bench ``loop``; pending row ``loop_cost``.
    * - L5, L12
      - serious
