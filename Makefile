@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist ring loop model plots unit test clean
+.PHONY: all netlist ring loop model flow plots unit test clean
 
 all: netlist ring loop model plots
 
@@ -19,6 +19,9 @@ loop: netlist
 
 model: netlist
 	signoff sim signoff/bulrush.toml model --corner ss
+
+flow:
+	signoff sim signoff/bulrush.toml flow
 
 plots:
 	$(PYTHON) tools/plots.py tuning $(wildcard build/signoff/bulrush.sim.ring/spec/ring/tt*)
