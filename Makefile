@@ -20,7 +20,7 @@ loop: netlist
 model: netlist
 	signoff sim signoff/bulrush.toml model --corner ss
 
-flow:
+flow: netlist
 	signoff sim signoff/bulrush.toml flow
 
 plots:

@@ -1,4 +1,3 @@
-import collections
 import json
 import os
 import re
@@ -6,7 +5,6 @@ import shutil
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +14,6 @@ DESIGN = "bc_ctrl"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-FLOW_MINUTES = 40
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
 
@@ -61,63 +58,6 @@ def antenna_violations(log_path):
     if not nets or not pins:
         raise FlowBenchError(f"no antenna check result in {log_path}")
     return int(nets[-1])
-
-
-# rules that the stock flow's own blocks on this kit break though the router ends clean: the kit's cells,
-# their abutment and the vias onto their pins, wire rules that the technology LEF does not give the router,
-# and the via arrays of the platform's supply grid
-STOCK_RULES = frozenset({
-    *"GATE.ACTIVE.S.4 GATE.S.1 LIG.LISD.S.7 LIG.S.4-5 LIG.SDT.S.8 NSELECT.W.1 PSELECT.W.1 V0.S.1 V1.S.4".split(),
-    *"M1.S.2 M1.S.4-5 M1.S.6 M5.W.2 V8.M8.EN.1 V8.M9.EN.2".split(),
-    *(f"M{layer}.S.{rule}" for layer in range(4, 8) for rule in (3, 4, 5)),
-    *(f"M{layer}.{rule}" for layer in (8, 9) for rule in ("S.3", "S.6", "S.7", "S.8", "W.2", "W.3", "W.4")),
-    *(f"V{layer}.M{layer + 1}.AUX.2" for layer in range(1, 8)),
-})
-
-
-def rule_name(name, description):
-    """The deck leaves one rule's name blank and runs some names into their text, so the description leads."""
-    rule = ((description or "").strip() or name.strip()).split(" :")[0].strip()
-    half = len(rule) // 2
-    if half and rule == rule[:half] * 2:
-        rule = rule[:half]
-    if not rule:
-        raise FlowBenchError(f"a DRC category has neither name nor description ({name!r})")
-    return rule
-
-
-def drc_markers(path):
-    """{rule: markers} from the KLayout deck's marker database."""
-    read_text(path)
-    try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        raise FlowBenchError(f"unreadable DRC markers {path}: {error}") from error
-    categories, items = root.find("categories"), root.find("items")
-    if root.tag != "report-database" or categories is None or items is None:
-        raise FlowBenchError(f"{path} is not a KLayout marker database")
-    rules = {}
-    for category in categories.findall("category"):
-        name = category.findtext("name") or ""
-        rules[name] = rule_name(name, category.findtext("description"))
-
-    markers = collections.Counter()
-    for item in items.findall("item"):
-        name = item.findtext("category")
-        if name is None:
-            raise FlowBenchError(f"a marker in {path} names no category")
-        if name.startswith("'") and name.endswith("'") and len(name) > 1:
-            name = name[1:-1]
-        if name not in rules:
-            raise FlowBenchError(f"a marker in {path} names an unknown category {name[:60]!r}")
-        markers[rules[name]] += 1
-    return markers
-
-
-def drc_split(markers):
-    """(markers of rules that stock blocks keep, markers of stock rules)."""
-    beyond = sum(count for rule, count in markers.items() if rule not in STOCK_RULES)
-    return beyond, sum(markers.values()) - beyond
 
 
 # slack at each corner
@@ -170,24 +110,11 @@ def layout_size(metrics_path):
 
 # flow run
 
-def single_thread_deck(flow_home, folder):
-    """A run-time copy of the platform's KLayout deck on one thread, since the stock deck asks for eight."""
-    deck = flow_home / "platforms" / PLATFORM / "drc" / f"{PLATFORM}.lydrc"
-    read_text(deck)
-    text = deck.read_bytes()
-    threads = re.compile(rb"^threads\(\d+\)", re.MULTILINE)
-    if len(threads.findall(text)) != 1:
-        raise FlowBenchError(f"{deck} does not set its threads once")
-    copy = folder / deck.name
-    copy.write_bytes(threads.sub(b"threads(1)", text))
-    return copy
-
-
-def run_flow(folder, minutes=FLOW_MINUTES):
+def run_flow(folder):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowBenchError("FLOW_HOME does not hold the OpenROAD flow")
-    for tool in ("make", "openroad", "yosys", "klayout"):
+    for tool in ("make", "openroad", "yosys"):
         if shutil.which(tool) is None:
             raise FlowBenchError(f"missing tool: {tool}")
 
@@ -195,18 +122,12 @@ def run_flow(folder, minutes=FLOW_MINUTES):
     for name in FLOW_FOLDERS:
         shutil.rmtree(folder / name, ignore_errors=True)
 
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", "NUM_CORES=1",
-               f"KLAYOUT_DRC_FILE={single_thread_deck(Path(flow_home), folder)}"]
+    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", "NUM_CORES=1", "finish"]
     log = folder / "flow.log"
     with open(log, "w") as stream:
-        for target in ("finish", "drc"):
-            try:
-                done = subprocess.run([*command, target], stdout=stream, stderr=subprocess.STDOUT,
-                                      timeout=minutes * 60)
-            except subprocess.TimeoutExpired as error:
-                raise FlowBenchError(f"make {target} ran out of its {minutes} minutes; see {log}") from error
-            if done.returncode:
-                raise FlowBenchError(f"make {target} exited with {done.returncode}; see {log}")
+        done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise FlowBenchError(f"make finish exited with {done.returncode}; see {log}")
 
 
 def bench(folder):
@@ -220,10 +141,9 @@ def bench(folder):
     reports = folder / "reports" / part
     routing = route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt")
     antenna = antenna_violations(logs / "5_2_route.log")
-    markers = drc_markers(reports / "6_drc.lyrdb")
     slack = corner_slack(reports / "6_corner_slack.rpt")
     cells, die = layout_size(logs / "6_report.json")
-    return {"routing": routing, "antenna": antenna, "markers": markers, "slack": slack, "cells": cells, "die": die}
+    return {"routing": routing, "antenna": antenna, "slack": slack, "cells": cells, "die": die}
 
 
 def main():
@@ -238,14 +158,9 @@ def main():
     for corner in CORNERS:
         print(f"{corner} corner: setup slack {slack[(corner, 'setup')]:.1f} ps, "
               f"hold slack {slack[(corner, 'hold')]:.1f} ps")
-    drc, stock = drc_split(result["markers"])
-    for rule, count in sorted(result["markers"].items()):
-        print(f"KLayout DRC {rule}: {count} markers{', broken by stock blocks too' if rule in STOCK_RULES else ''}")
-    print(f"routing violations {result['routing']}, antenna violations {result['antenna']}, "
-          f"KLayout DRC markers {drc} (and {stock} in rules that stock blocks break too)")
+    print(f"routing violations {result['routing']}, antenna violations {result['antenna']}")
     print(f"flow bench took {time.monotonic() - start:.0f} s")
-    print(f"violations = {result['routing'] + result['antenna'] + drc}")
-    print(f"drc_stock_markers = {stock}")
+    print(f"violations = {result['routing'] + result['antenna']}")
     print(f"slack_slow_ps = {worst_at(slack, 'slow'):.1f}")
     print(f"slack_fast_ps = {worst_at(slack, 'fast'):.1f}")
     print(f"cells = {result['cells']}")

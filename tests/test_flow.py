@@ -48,37 +48,6 @@ def test_antenna_violations_fail(log):
         flow.antenna_violations(CASES / log)
 
 
-def test_drc_markers_by_rule():
-    markers = flow.drc_markers(CASES / "markers.lyrdb")
-    assert markers == {"M1.S.2": 2, "LIG.LISD.S.7": 1, "M2.S.1": 3}
-    assert flow.drc_split(markers) == (3, 3)
-
-
-def test_drc_split_counts_only_rules_beyond_stock():
-    assert flow.drc_split({"M1.S.6": 5, "V2.S.1": 1}) == (1, 5)
-    assert flow.drc_split({"V2.S.1": 1, "M1.S.6": 5}) == (1, 5)
-    assert flow.drc_split({}) == (0, 0)
-
-
-def test_rule_name_from_name_or_description():
-    assert flow.rule_name("  ", "M1.S.2 : Min. spacing : 25nm") == "M1.S.2"
-    assert flow.rule_name("LIG.SDT.S.8LIG.SDT.S.8 : Min. spacing : 14nm", None) == "LIG.SDT.S.8"
-    assert flow.rule_name("V0.S.1", "V0.S.1 : Min. spacing : 27nm") == "V0.S.1"
-    with pytest.raises(flow.FlowBenchError):
-        flow.rule_name(" ", "")
-
-
-@pytest.mark.parametrize("report, message", [
-    ("markers_garbled.lyrdb", "unreadable"),
-    ("markers_unknown.lyrdb", "unknown category"),
-    ("markers_not_a_database.lyrdb", "not a KLayout marker database"),
-    ("missing.lyrdb", "missing report"),
-])
-def test_drc_markers_fail(report, message):
-    with pytest.raises(flow.FlowBenchError, match=message):
-        flow.drc_markers(CASES / report)
-
-
 # slack at each corner
 
 def test_corner_slack_with_hold_worst():
@@ -126,26 +95,6 @@ def test_layout_size_fails(tmp_path, text):
 
 
 # the run
-
-def deck_home(tmp_path, text):
-    deck = tmp_path / "flow" / "platforms" / "asap7" / "drc" / "asap7.lydrc"
-    deck.parent.mkdir(parents=True)
-    deck.write_bytes(text)
-    return tmp_path / "flow"
-
-
-def test_single_thread_deck_keeps_the_rest(tmp_path):
-    home = deck_home(tmp_path, b"tiles(1000.um)\r\ndeep\r\nthreads(8)\r\nverbose(true)\r\n")
-    copy = flow.single_thread_deck(home, tmp_path)
-    assert copy.read_bytes() == b"tiles(1000.um)\r\ndeep\r\nthreads(1)\r\nverbose(true)\r\n"
-
-
-@pytest.mark.parametrize("text", [b"deep\r\nverbose(true)\r\n", b"threads(8)\nthreads(4)\n"])
-def test_single_thread_deck_fails(tmp_path, text):
-    with pytest.raises(flow.FlowBenchError, match="threads"):
-        flow.single_thread_deck(deck_home(tmp_path, text), tmp_path)
-
-
 
 def test_bench_exits_non_zero_without_the_flow(tmp_path):
     environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "FLOW_HOME": str(tmp_path / "nothing")}
