@@ -328,6 +328,52 @@ read_slang maps it to 1,057 cells.
      - LOLCNT
      - losses of lock, saturating; a write clears it
 
+The logic is placed and routed by the kit's stock OpenROAD flow on the asap7 low-threshold cells,
+synthesised at the slow corner and then timed and repaired at the flow's slow (SS, 0.63 V, 100 C) and
+fast (FF, 0.77 V, 0 C) libraries together. The flow has no library at the specification's supply and
+temperature ends. The SDC has a 4000 ps ref_clk with 20 ps of uncertainty and a 5 % early and late
+derate on cell and net delays. Routing and the antenna check leave no violation. The layout's DRC
+against the kit's rule deck is not run by the project.
+
+.. list-table:: Logic through the flow (signoff sim flow on the sources of commit 82a1879, 13.5 min on one core)
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack (ps)
+     - 739.8
+     - 859.4
+   * - worst hold slack (ps)
+     - 56.0
+     - 17.9
+   * - routing and antenna violations
+     - 0
+     -
+   * - standard cells, cell area, die
+     - 1,798, 194 um2, 27.1 x 27.1 um
+     -
+
+.. list-table:: Port budgets of the logic against ref_clk
+   :header-rows: 1
+
+   * - Ports
+     - Delay (ps)
+   * - reg_we, reg_addr, reg_wdata
+     - input, max 1200, min 0
+   * - reg_rdata
+     - output, max 1200, min 0
+   * - err_up, err_dn, inj_early
+     - input, max 1000, min 0
+   * - band, trim, n16, inj_en, cp_en, lf_preset, hold, pfd_rst, div_rst_n, clk_en
+     - output, max 1000, min -20
+   * - rst_n
+     - asynchronous, max delay 4000 without clock latency, no hold check
+
+The register port is a combinational read of reg_addr, so the fabric is given 30 % of the cycle at
+each end. The output budgets (settled 1 ns before the next reference edge, held 20 ps after it) are
+assumed for the analog blocks that take the codes and controls, and are not yet checked against them.
+
 Phase-domain model
 ~~~~~~~~~~~~~~~~~~
 

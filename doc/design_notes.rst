@@ -290,3 +290,18 @@ fell through the run and its offset drifted. The loop decks now preset vmid to v
 filter nodes, and the settling run at tt ends flat at 0.5 ps, where it was still falling by 0.1 ps a
 cycle at its end.
 
+
+Register read missed setup in the flow
+--------------------------------------
+
+The first run of the control logic through the OpenROAD flow missed setup by 204 ps at the slow
+library on reg_rdata. The read port is a combinational mux on reg_addr, and the SDC had given the
+fabric half a cycle outside at each end, which left the mux no time. The fabric now gets 30 % of the
+cycle at each end, and the worst setup slack at the slow library is 739.8 ps.
+
+Routing of the logic at high density
+------------------------------------
+
+At 40 % core utilisation and a placement density of 0.60, detailed routing of the logic spent 744 s
+and 3.5 GB clearing its last violation. At 30 % and 0.45 it ends clean in about 7 minutes with 1.1 GB
+on a 27 um die.

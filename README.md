@@ -49,11 +49,13 @@ specification allows where the single transistor run would exceed 30 minutes.
 | 3.0 GHz cover, two adjacent bands (%) | 0 or more | 4.59 (-40 C), 4.33 (125 C) | 4.11, 4.12 | bench exits at -40 C, 4.43 at 125 C | ring bench D | schematic |
 | 4.0 GHz cover, two adjacent bands (%) | 0 or more | 4.25, 4.04 | 3.45, 2.95 | not printed at -40 C, 4.15 at 125 C | ring bench D | schematic |
 | control logic: failed cases, unknown outputs after reset | 0, 0 | 0 of 18, 0 | | | logic bench E | RTL |
+| control logic through the stock OpenROAD flow: violations, worst slack at the slow and fast libraries with 5 % derate (ps) | 0, 0 or more | 0, 56.0 (slow), 17.9 (fast) | | | flow bench F | layout of the flow |
 
 Runs: A is the loop bench at tt with `signoff sim` on the sources of commit 32abcab (40.5 minutes, with
 other runs sharing the machine); B is the model bench
 at each corner on the branch merged as 3079156; C the dcc bench on the branch merged as 5b5d0dc; D the
-ring bench in the sign-off run of commit 6888c89; E the logic bench on the branch merged as 3079156.
+ring bench in the sign-off run of commit 6888c89; E the logic bench on the branch merged as 3079156; F the
+flow bench with `signoff sim` on the sources of commit 82a1879.
 The sign-off run in CI repeats every one of these on the final tree. The loop's model comparison
 misses at tt (32.84 %: the model's first-cycle change is 0.55 ps where the transistor runs show 0.22), and
 the trim detector's nominal remainder and the select generator at ff are in the pending list with the
@@ -69,10 +71,12 @@ notes (`doc/design_notes.rst`) each failure met on the way, with its cause and f
 and the model bench at the slow corner, and draws their plots into `doc/`. `make test` is what CI
 runs: the unit tests, then `signoff run signoff/bulrush.toml` whole. `.ci/run` installs the Python
 packages (and Icarus Verilog where it is missing), runs `make test` and prints `signoff/pending`, the
-list of everything that is not met or not built yet.
+list of everything that is not met or not built yet. `make flow` takes the control logic through the
+stock OpenROAD flow alone.
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG model (OSDI), xschem,
-GNU make, Icarus Verilog, Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`,
+GNU make, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
+with NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`,
 the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF
 OPEN` means that every failing item is on the pending list.
 
