@@ -31,6 +31,7 @@ LOGIC_DELAY = 100e-12
 MAX_STEP = 2.5e-12
 SETTLING_MAX_STEP = 5e-12
 PROBE_CYCLES = 1.3
+LOCK_PROBE_CYCLES = 2.3
 TRIM_RUN_CYCLES = 15
 TRIM_BRACKET_PS = 10.0
 TAIL_START = 6
@@ -432,17 +433,21 @@ def trim_delay(corner, code, cache):
 
 @dataclass
 class Probe:
-    """A short run up to the first injection: the free-running ring period at the preset vctrl, and,
-    where the first injection happens, its delay and the offset at which the PFD balances."""
+    """A short run with the pump off: the free-running ring period at the preset vctrl, and, where the
+    first injection happens, its delay and the offset at which the PFD balances. A run that goes on to
+    the second injection also gives the natural-to-injected offset there, after one injected cycle."""
     period: float
     injection_delay: float = None
     balance: float = None
+    vctrl: float = None
+    offset: float = None
 
 
-def probe(corner, setting, name, fit=None):
+def probe(corner, setting, name, fit=None, start=None, cycles=PROBE_CYCLES):
     """The ring runs free from the launch to the first injection. The PFD balances ref_pdd against fbg,
     so the natural edge settles at ref_pdd less the delay from nat to fbg."""
-    spice.run(loop_deck(corner, setting, PROBE_CYCLES, f"{name}.txt {PROBE_VECTORS}", pump_delay=None, fit=fit),
+    start = setting.vstart() if start is None else start
+    spice.run(loop_deck(corner, setting, cycles, f"{name}.txt {PROBE_VECTORS}", start=start, pump_delay=None, fit=fit),
               corner.folder, name)
     data = model.increasing(spice.read_wrdata(corner.folder / f"{name}.txt"))
     time, level = data["time"], corner.vdd / 2
@@ -462,10 +467,25 @@ def probe(corner, setting, name, fit=None):
     if len(reference) != 1 or len(injected) != 1 or len(delayed) != 1 or len(gated) != 1:
         print(f"{name}: period {period * 1e12:.2f} ps, no injection to read: {len(reference)} reference, "
               f"{len(injected)} injected, {len(delayed)} ref_pdd and {len(gated)} fbg edges")
-        return Probe(period)
+        return Probe(period, vctrl=start)
     nat = measure.crossings(time, data["v(xmdll.nat)"], level, "rise")
     natural = nat[np.argmin(np.abs(nat - gated[0]))]
-    return Probe(period, float(injected[0] - reference[0]), float(delayed[0] - injected[0] - (gated[0] - natural)))
+    found = Probe(period, float(injected[0] - reference[0]), float(delayed[0] - injected[0] - (gated[0] - natural)), start)
+    if cycles >= 2:
+        second = injection + T_REF
+        injected = p0[(p0 > second) & (p0 < second + 0.2e-9)]
+        if len(injected) != 1:
+            raise spice.SimulationError(f"{name}: {len(injected)} injected edges at the second injection")
+        natural = nat[np.argmin(np.abs(nat - injected[0]))]
+        found.offset = float(measure.edge_offset([natural], injected, 0.5 / F_OUT)[0])
+    return found
+
+
+def lock_probes(corner, setting, name):
+    """Probes at vstart and at the ring bench's lock vctrl, in parallel, each to the second injection."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return gather([pool.submit(probe, corner, setting, name, None, None, LOCK_PROBE_CYCLES),
+                       pool.submit(probe, corner, setting, f"{name}_lock", None, setting.vlock, LOCK_PROBE_CYCLES)])
 
 
 def free_period(setting_start_phase=START_PHASE_PS):
@@ -488,13 +508,12 @@ def secant(points, target_error):
     return value - error / slope if slope != 0 else value - target_error(error)
 
 
-def fit_ring(corner, setting, transistor):
+def fit_ring(corner, setting, transistor, kvco):
     """Behavioural ring whose free period at vstart and injection delay match the transistor probe's,
     within FIT_PERIOD_TOLERANCE and FIT_DELAY_TOLERANCE, in at most FIT_ROUNDS runs. The period is
     fitted first, since a ring far off its period is not injected at all."""
     start = setting.vstart()
-    fit = Fit(fnom=1 / transistor.period / (1 + setting.kvco * (start - setting.vlock)), vfit=setting.vlock,
-              kv1=setting.kvco)
+    fit = Fit(fnom=1 / transistor.period / (1 + kvco * (start - setting.vlock)), vfit=setting.vlock, kv1=kvco)
     frequency_points, delay_points = [], []
     for attempt in range(FIT_ROUNDS):
         behavioural = probe(corner, setting, f"fit{attempt}", fit)
@@ -514,10 +533,31 @@ def fit_ring(corner, setting, transistor):
                                 f"{FIT_DELAY_TOLERANCE * 1e12:.2g} ps of the transistor ring after {FIT_ROUNDS} runs")
 
 
-def locked_vctrl(setting, transistor, offset):
-    """vctrl at which the natural edge of the transistor ring lands offset after the injected one."""
+def free_vctrl(probe, kvco, offset):
+    """vctrl at which N free periods of a ring, probed at probe.vctrl with Kvco/f kvco, span a
+    reference period and offset. The behavioural ring runs N free periods after each injection."""
     target = (T_REF + offset) / RATIO
-    return setting.vstart() + (transistor.period / target - 1) / setting.kvco
+    return probe.vctrl + (probe.period / target - 1) / kvco
+
+
+def free_kvco(slow, fast):
+    """Kvco/f of the free-running ring from probes at two vctrl."""
+    kvco = (slow.period / fast.period - 1) / (fast.vctrl - slow.vctrl)
+    if not 0 < kvco < 5:
+        raise spice.SimulationError(f"Kvco/f of {kvco:.3g} /V between the probes at {slow.vctrl:.4f} and {fast.vctrl:.4f} V")
+    return kvco
+
+
+def locked_vctrl(slow, fast, offset):
+    """vctrl at which the transistor ring's natural edge lands offset after the injected one, on the line
+    through the offsets of two probes after one injected cycle. The cycle after an injection is longer
+    than the free ones, by 3 to 5 ps at tt, so the free period alone misplaces the lock."""
+    if slow.offset is None or fast.offset is None or fast.vctrl == slow.vctrl:
+        raise spice.SimulationError("the lock probes give no offset after an injected cycle")
+    slope = (fast.offset - slow.offset) / (fast.vctrl - slow.vctrl)
+    if not slope < 0:
+        raise spice.SimulationError(f"the natural edge moves {slope * 1e9:.3g} ps/mV later as vctrl rises")
+    return fast.vctrl + (offset - fast.offset) / slope
 
 
 def settled_offset(runs, ratios=np.linspace(0.8, 0.995, 196)):
@@ -546,15 +586,13 @@ def settled_offset(runs, ratios=np.linspace(0.8, 0.995, 196)):
     return best[1], best[2]
 
 
-def trim_runs(corner, setting, fit, transistor, offset, pool):
+def trim_runs(corner, setting, fit, transistor, kvco, offset, pool):
     """The on-chip TRIM search runs with the loop closed, so it trims away whatever offset the loop
     settles at, the PFD's and pump's own included. Two settling runs, one started at the predicted lock
     point and one TRIM_BRACKET_PS earlier, show where the loop heads at this trim code. The behavioural
-    ring is fitted to the transistor ring's period at vstart with the same Kvco/f, so it shares the
-    transistor ring's lock vctrl."""
+    ring is fitted to the transistor ring's free period at vstart with the same Kvco/f."""
     names = ("trimrun", "trimrun_early")
-    starts = (locked_vctrl(setting, transistor, offset),
-              locked_vctrl(setting, transistor, offset - TRIM_BRACKET_PS * 1e-12))
+    starts = (free_vctrl(transistor, kvco, offset), free_vctrl(transistor, kvco, offset - TRIM_BRACKET_PS * 1e-12))
     runs = [pool.submit(spice.run, loop_deck(corner, setting, TRIM_RUN_CYCLES, f"{name}.txt " + SETTLING_PROBES,
                                              start=start, pump_delay=0, fit=fit), corner.folder, name)
             for name, start in zip(names, starts)]
@@ -622,7 +660,7 @@ def main():
     # band and vctrl on the loop's loads
     lock = model.lock_point(corner, F_OUT * LOAD_GUESS)
     setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
-    transistor = probe(corner, setting, "probe")
+    transistor, at_lock = lock_probes(corner, setting, "probe")
     ratio = load_ratio(transistor.period)
     report("ring_bench_band", lock.band)
     report("load_ratio_guess", LOAD_GUESS)
@@ -630,7 +668,7 @@ def main():
     if abs(ratio - 1) > LOAD_TOLERANCE or transistor.balance is None:
         lock = model.lock_point(corner, F_OUT * LOAD_GUESS * ratio)
         setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
-        transistor = probe(corner, setting, "probe_loaded")
+        transistor, at_lock = lock_probes(corner, setting, "probe_loaded")
         report("load_ratio_after", load_ratio(transistor.period))
         if transistor.balance is None:
             raise spice.SimulationError("the loaded ring's lock point does not inject either")
@@ -638,13 +676,19 @@ def main():
     report("vlock_v", setting.vlock)
     report("kvco_per_v", setting.kvco)
     report("injection_delay_ps", transistor.injection_delay * 1e12)
+    kvco = free_kvco(transistor, at_lock)
+    report("kvco_free_per_v", kvco)
+    for label, found in (("vstart", transistor), ("vlock", at_lock)):
+        if found.offset is not None:
+            report(f"probe_offset_{label}_ps", found.offset * 1e12)
+            report(f"injected_cycle_extra_{label}_ps", (found.offset - (RATIO * found.period - T_REF)) * 1e12)
 
     # detector seeds, model runs and the behavioural fit need no trim code
     delays = {}
     with ThreadPoolExecutor(max_workers=4) as pool:
         try:
             seeds = pool.submit(detector_and_model, corner, replace(setting), lock)
-            fitting = pool.submit(fit_ring, corner, replace(setting), transistor)
+            fitting = pool.submit(fit_ring, corner, replace(setting), transistor, kvco)
             setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting, transistor.balance, delays)
             fit, period_error, delay_error = gather([fitting])[0]
             report("trim_from_delays", setting.trim)
@@ -654,7 +698,7 @@ def main():
             report("fit_delay_err_ps", delay_error * 1e12)
 
             # the trim code at which the closed loop settles on the injected edge
-            offsets, settled, ratio = trim_runs(corner, setting, fit, transistor, predicted, pool)
+            offsets, settled, ratio = trim_runs(corner, setting, fit, transistor, kvco, predicted, pool)
             for label, run in zip(("the predicted lock point", f"{TRIM_BRACKET_PS:g} ps ahead of it"), offsets):
                 print(f"natural-to-injected offset of each cycle (ps), closed loop at trim {setting.trim} from "
                       f"{label}, behavioural ring: " + " ".join(f"{value:.2f}" for value in run))
@@ -665,7 +709,7 @@ def main():
             report("trim_offset_predicted_ps", predicted * 1e12)
 
             # settling run and transistor runs
-            start = locked_vctrl(setting, transistor, predicted)
+            start = locked_vctrl(transistor, at_lock, predicted)
             settling = pool.submit(settling_run, corner, setting, fit)
             locked = [pool.submit(spice.run, loop_deck(corner, setting, RUN_CYCLES, f"{name}.txt " + PROBES, step,
                                                         start=start, pump_delay=0), corner.folder, name)

@@ -222,15 +222,37 @@ def test_load_ratio_reads_a_slow_loaded_ring_above_one():
     assert loop.load_ratio(245e-12) < 1
 
 
-def test_locked_vctrl_moves_a_slow_ring_up_by_its_kvco():
-    setting = loop.Setting(30, 32, 0.35, 0.5)
-    start = setting.vstart()
-    on_target = loop.Probe(period=(loop.T_REF + 3e-12) / 16)
-    assert loop.locked_vctrl(setting, on_target, 3e-12) == pytest.approx(start)
-    slow = loop.Probe(period=1.01 * loop.T_REF / 16)
-    assert loop.locked_vctrl(setting, slow, 0.0) == pytest.approx(start + 0.01 / 0.5)
-    fast = loop.Probe(period=0.99 * loop.T_REF / 16)
-    assert loop.locked_vctrl(setting, fast, 0.0) == pytest.approx(start - 0.01 / 0.5)
+def test_free_vctrl_moves_a_slow_ring_up_by_its_kvco():
+    start = 0.34
+    on_target = loop.Probe(period=(loop.T_REF + 3e-12) / 16, vctrl=start)
+    assert loop.free_vctrl(on_target, 0.5, 3e-12) == pytest.approx(start)
+    slow = loop.Probe(period=1.01 * loop.T_REF / 16, vctrl=start)
+    assert loop.free_vctrl(slow, 0.5, 0.0) == pytest.approx(start + 0.01 / 0.5)
+    fast = loop.Probe(period=0.99 * loop.T_REF / 16, vctrl=start)
+    assert loop.free_vctrl(fast, 0.5, 0.0) == pytest.approx(start - 0.01 / 0.5)
+
+
+def test_free_kvco_from_two_probes_and_its_sign():
+    slow = loop.Probe(period=251e-12, vctrl=0.34)
+    fast = loop.Probe(period=249e-12, vctrl=0.35)
+    assert loop.free_kvco(slow, fast) == pytest.approx((251 / 249 - 1) / 0.01)
+    assert loop.free_kvco(fast, slow) == pytest.approx((249 / 251 - 1) / -0.01)
+    backwards = loop.Probe(period=251e-12, vctrl=0.35)
+    with pytest.raises(spice.SimulationError):
+        loop.free_kvco(loop.Probe(period=249e-12, vctrl=0.34), backwards)
+
+
+def test_locked_vctrl_on_the_line_through_two_injected_offsets():
+    # offsets after one injected cycle: +15.8 ps at 0.339 V and -3.1 ps at 0.349 V
+    slow = loop.Probe(period=250.8e-12, vctrl=0.339, offset=15.8e-12)
+    fast = loop.Probe(period=249.5e-12, vctrl=0.349, offset=-3.1e-12)
+    assert loop.locked_vctrl(slow, fast, -3.1e-12) == pytest.approx(0.349)
+    assert loop.locked_vctrl(fast, slow, 15.8e-12) == pytest.approx(0.339)
+    assert loop.locked_vctrl(slow, fast, 0.0) == pytest.approx(0.349 - 3.1 / 18.9 * 0.01)
+    with pytest.raises(spice.SimulationError):
+        loop.locked_vctrl(loop.Probe(period=250.8e-12, vctrl=0.339), fast, 0.0)
+    with pytest.raises(spice.SimulationError, match="later"):
+        loop.locked_vctrl(loop.Probe(period=250.8e-12, vctrl=0.339, offset=-5e-12), fast, 0.0)
 
 
 def test_settling_level_swaps_ring_and_divider_and_drops_the_clock_output():
