@@ -435,10 +435,13 @@ drive 20 fF nodes, and nat has a 12 ps edge like the transistor ring's, so that 
 at vdd/2), follows the sequencer's restart into
 LOCKING (pfd_rst through the launch, cp_en eight cycles later) and runs 56 reference cycles. The
 transistor runs start from the predicted lock point with the pump on, as in LOCKED, with clk_force
-running the spine. One steps the reference by 20 ps after nine cycles and the other does not. The
+running the spine. That point comes from two probes of the transistor loop with the pump off, at vstart
+and at the lock vctrl, each run on to its second injection. The cycle after an injection is longer
+than the free ones, so the offset there lies 3.0 ps (vstart) and 4.9 ps (lock vctrl) later than N free
+periods imply, and the line through the two offsets gives the start. One steps the reference by 20 ps after nine cycles and the other does not. The
 difference of their natural durations is the loop's own response to the step.
 
-.. list-table:: Loop bench at tt, signoff sim on the sources of commit 32abcab (schematic)
+.. list-table:: Loop bench at tt, signoff sim on the sources of commit 181399b (schematic)
    :header-rows: 1
 
    * - Figure
@@ -447,6 +450,10 @@ difference of their natural durations is the loop's own response to the step.
    * - band, lock vctrl, Kvco/f; loaded ring against 4.0 GHz times 1.03 on the bench ring
      - 29, 0.349 V, 0.520 /V; 0.18 % fast
      - ring bench runs and whole-loop probe
+   * - Kvco/f of the free-running loaded ring; offset after one injected cycle at vstart and at the
+       lock vctrl
+     - 0.543 /V; +15.77 ps and -3.17 ps
+     - whole-loop probes
    * - injection delay, refp to p0
      - 31.2 ps
      - whole-loop probe
@@ -454,25 +461,25 @@ difference of their natural durations is the loop's own response to the step.
      - +0.044 %, 0.00 ps
      - behavioural probes
    * - trim code from the delays; settled offset there; trim code after it
-     - 46; -4.64 ps; 52
+     - 46; -5.02 ps; 53
      - two closed-loop runs, behavioural ring
    * - lock: largest natural-to-injected offset over the last eight cycles
-     - 0.42 ps
+     - 0.55 ps
      - settling run, behavioural ring and divider
    * - count, ring cycles between injections
      - 16 in every cycle
      - transistor runs
    * - change of N T_nat after the step, peak and at 16 cycles
-     - +0.99 ps and +0.41 ps, against 1.66 ps from the nominal gain
+     - +0.99 ps and +0.43 ps, against 1.66 ps from the nominal gain
      - transistor runs, with and without the step
    * - DJ and spur over the last 16 cycles, without and with the detector's worst seed (1.64 ps)
-     - 4.19 ps and -38.5 dBc; 4.50 ps and -35.0 dBc
+     - 3.63 ps and -36.9 dBc; 3.91 ps and -33.8 dBc
      - transistor run without the step
    * - power at 4.0 GHz, whole loop with DCC and spine
      - 0.98 mW
      - transistor run without the step
    * - model against the transistor runs, worst difference of the change over the peak
-     - 32.84 %
+     - 32.62 %
      - transistor runs and model
    * - trim detector remainder over ten seeds, sigma and worst
      - 1.01 ps, 1.64 ps
@@ -481,12 +488,14 @@ difference of their natural durations is the loop's own response to the step.
 .. figure:: lock_tt.png
 
    Natural-to-injected offset of each reference cycle in the settling run and in the stepped transistor
-   run, and vctrl in the settling run (loop bench at tt, signoff sim on the sources of commit 32abcab,
+   run, and vctrl in the settling run (loop bench at tt, signoff sim on the sources of commit 181399b,
    schematic).
 
-The settling run ends flat at 0.35 ps. The transistor runs start 2.7 ps from the injected edge, move
-out to 4.5 ps over five cycles while vctrl falls by 1 mV, and then fall back toward the settling run's
-offset (1.3 ps at the last cycle). This slow return, more than the detector's seed, sets DJ at tt. At
+The settling run ends at 0.53 ps. The transistor runs start 0.26 ps from the injected edge, where fbg
+leads ref_pdd by 6.3 ps. The pump pulls vctrl down by 1.4 mV over five cycles, the offset moves out to
+2.3 ps, and it falls back to 0.9 ps by the last cycle, still falling. The start lies within 1 ps of
+the settling run's end, but the transistor loop answers it with this excursion, which sets DJ at tt
+more than the detector's seed does. At
 ss the loaded ring needs 4.145 GHz of the bench ring, which no band reaches, and at ff the transistor
 runs stop on a too small time step. The model's response to the step rises faster in the first cycle
 than the transistor runs (0.55 against 0.22 ps) and decays faster, so the model comparison misses.
@@ -508,11 +517,10 @@ sharing it.
      - 30 min at tt and at ss
    * - trim detector (ten bisection runs)
      - 5 min at ff
-   * - loop: ring search and probe; trim search beside the fit, detector seeds and model; two
+   * - loop: ring search and two probes; trim search beside the fit, detector seeds and model; two
        closed-loop trim runs in parallel
-     - 3, 2.5 and 6.3 min
+     - 4, 3 and 7 min
    * - loop: settling run and two transistor runs, in parallel
-     - 29 min; the whole bench used about 100 min of CPU
+     - 32 min; the whole bench used about 110 min of CPU
    * - loop, whole
-     - 40.5 min at tt with two other engineers' runs sharing the machine (signoff sim on the sources of
-       commit 32abcab)
+     - 46.5 min at tt with other runs sharing the machine (signoff sim on the sources of commit 181399b)

@@ -242,6 +242,17 @@ level and one ratio to both. In the loop bench at tt on commit 32abcab they give
 the trim code goes to 52, and the settling run ends at 0.42 ps. The trim phase of the bench fell from
 12 to 6 minutes.
 
+Transistor runs started off the lock
+------------------------------------
+
+The transistor runs started 2.7 ps late at tt (commit 32abcab), while the settling run at the same
+code ended at 0.35 ps. Their start vctrl came from the free period of one probe and the ring bench's
+Kvco/f, as if every cycle after an injection ran at the free period. Two probes run on to the second
+injection show that the offset after one injected cycle lies 3.0 ps (vstart) to 4.9 ps (lock vctrl)
+later than N free periods imply, the first cycle after the injection being about 3 ps long. The runs
+now start on the line through those two offsets, and start 0.26 ps from the injected edge
+(commit 181399b). The pump still pulls them out to 2.3 ps in the first five cycles, which stays listed.
+
 Natural edge steps as it passes the injected one
 ------------------------------------------------
 

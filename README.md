@@ -36,11 +36,11 @@ specification allows where the single transistor run would exceed 30 minutes.
 
 | figure | limit of the specification | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| lock: natural-to-injected offset, last 8 cycles of the settling run (ps) | 5 or less | 0.42 | bench stops: no band reaches 4.145 GHz on the loaded ring | bench stops: transistor run fails to converge | loop bench A | schematic, behavioural ring and divider |
+| lock: natural-to-injected offset, last 8 cycles of the settling run (ps) | 5 or less | 0.55 | bench stops: no band reaches 4.145 GHz on the loaded ring | bench stops: transistor run fails to converge | loop bench A | schematic, behavioural ring and divider |
 | ring cycles between injections, off 16 | 0 | 0 | | | loop bench A | schematic |
-| correction after a 20 ps reference step: change of N T_nat, peak and 16 cycles on (ps) | right sign, at least half of 1.66, letting go | +0.99, +0.41 | | | loop bench A | schematic |
-| deterministic jitter at 4.0 GHz with the detector's worst seed (ps pp) | 5 or less | 4.50 (4.19 without the seed) | | | loop bench A | schematic |
-| reference spur at 4.0 GHz with the detector's worst seed (dBc) | -32 or less | -35.0 (-38.5 without) | | | loop bench A | schematic |
+| correction after a 20 ps reference step: change of N T_nat, peak and 16 cycles on (ps) | right sign, at least half of 1.66, letting go | +0.99, +0.43 | | | loop bench A | schematic |
+| deterministic jitter at 4.0 GHz with the detector's worst seed (ps pp) | 5 or less | 3.91 (3.63 without the seed) | | | loop bench A | schematic |
+| reference spur at 4.0 GHz with the detector's worst seed (dBc) | -32 or less | -33.8 (-36.9 without) | | | loop bench A | schematic |
 | power at 4.0 GHz, whole loop with DCC and spine (mW) | 9 or less | 0.98 | | | loop bench A | schematic |
 | random jitter (ps rms) | 4 or less at ss | 0.310 | 0.404 | 0.244 | model bench B | model |
 | tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | 3.30, 0 | 2.34, 0 | 4.38, 0 | model bench B | model |
@@ -51,13 +51,13 @@ specification allows where the single transistor run would exceed 30 minutes.
 | control logic: failed cases, unknown outputs after reset | 0, 0 | 0 of 18, 0 | | | logic bench E | RTL |
 | control logic through the stock OpenROAD flow: violations, worst slack at the slow and fast libraries with 5 % derate (ps) | 0, 0 or more | 0, 56.0 (slow), 17.9 (fast) | | | flow bench F | layout of the flow |
 
-Runs: A is the loop bench at tt with `signoff sim` on the sources of commit 32abcab (40.5 minutes, with
+Runs: A is the loop bench at tt with `signoff sim` on the sources of commit 181399b (46.5 minutes, with
 other runs sharing the machine); B is the model bench
 at each corner on the branch merged as 3079156; C the dcc bench on the branch merged as 5b5d0dc; D the
 ring bench in the sign-off run of commit 6888c89; E the logic bench on the branch merged as 3079156; F the
 flow bench with `signoff sim` on the sources of commit 82a1879.
 The sign-off run in CI repeats every one of these on the final tree. The loop's model comparison
-misses at tt (32.84 %: the model's first-cycle change is 0.55 ps where the transistor runs show 0.22), and
+misses at tt (32.62 %: the model's first-cycle change is 0.55 ps where the transistor runs show 0.22), and
 the trim detector's nominal remainder and the select generator at ff are in the pending list with the
 rest.
 
