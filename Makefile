@@ -11,22 +11,30 @@ netlist: $(NETLISTS)
 build/cells/%.spice: cells/%.sch tools/netlist.py xschemrc $(wildcard cells/sym/*.sym)
 	$(PYTHON) tools/netlist.py $*
 
+# a missed row is printed and the build goes on to the plots; a row with no figure stops it
+SIM = build/signoff/bulrush.sim
+MISSED = echo "signoff sim: rows missed, see above"
+
 ring: netlist
-	signoff sim signoff/bulrush.toml ring --corner tt --at temp=25
+	signoff sim signoff/bulrush.toml ring --corner tt --at temp=25 || $(MISSED)
+	$(PYTHON) tools/rows.py $(SIM).ring
 
 loop: netlist
-	signoff sim signoff/bulrush.toml loop --corner tt
+	signoff sim signoff/bulrush.toml loop --corner tt || $(MISSED)
+	$(PYTHON) tools/rows.py $(SIM).loop
 
 model: netlist
-	signoff sim signoff/bulrush.toml model --corner ss
+	signoff sim signoff/bulrush.toml model --corner ss || $(MISSED)
+	$(PYTHON) tools/rows.py $(SIM).model
 
 flow: netlist
 	signoff sim signoff/bulrush.toml flow
 
+# the run folders are named when the benches have run, so the shell finds them, not make
 plots:
-	$(PYTHON) tools/plots.py tuning $(wildcard build/signoff/bulrush.sim.ring/spec/ring/tt*)
-	$(PYTHON) tools/plots.py lock $(wildcard build/signoff/bulrush.sim.loop/spec/loop/tt*)
-	$(PYTHON) -m model.plot build/signoff/bulrush.sim.model/spec/model/ss/model.json doc/phase_noise_ss.png
+	$(PYTHON) tools/plots.py tuning $$(ls -d $(SIM).ring/spec/ring/tt*)
+	$(PYTHON) tools/plots.py lock $$(ls -d $(SIM).loop/spec/loop/tt*)
+	$(PYTHON) -m model.plot $(SIM).model/spec/model/ss/model.json doc/phase_noise_ss.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -29,6 +29,12 @@ TRIM_MID = 32
 SUPPLY_RAMP = 0.5e-9
 LOGIC_DELAY = 100e-12
 MAX_STEP = 2.5e-12
+# largest step of the transistor decks by corner: at ff one Newton iterate of the compiled BSIM-CMG model
+# runs away at 2.5 ps with nothing to limit it, and 1.25 ps runs the loop through
+TRANSISTOR_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
+# simultaneous ngspice runs by corner, so that the three corners' loop benches share 8 cores; ff's
+# transistor runs cost twice the others at their shorter step
+RUN_SLOTS = {"tt": 2, "ss": 3, "ff": 3}
 SETTLING_MAX_STEP = 5e-12
 PROBE_CYCLES = 1.3
 LOCK_PROBE_CYCLES = 2.3
@@ -170,6 +176,16 @@ def settling_level(fit):
     return text
 
 
+def by_corner(table, corner, what):
+    if corner.name not in table:
+        raise spice.SimulationError(f"no {what} for corner {corner.name}; the loop bench knows {', '.join(table)}")
+    return table[corner.name]
+
+
+def transistor_step(corner):
+    return by_corner(TRANSISTOR_STEPS, corner, "transistor time step")
+
+
 def loop_deck(corner, setting, cycles, output, step_cycle=None, start=None, pump_delay=PUMP_DELAY_CYCLES,
               fit=None):
     """The whole loop from power-up, launched at LAUNCH, with vctrl and C1 preset to start (by default
@@ -184,7 +200,7 @@ def loop_deck(corner, setting, cycles, output, step_cycle=None, start=None, pump
         level = includes("bc_core.sp", "bc_ring.sp", "bc_div.sp", "bc_mdll.sp")
         presets = (f"+ v(xmdll.xdcc.integrator_rise)={0.47 * corner.vdd:.4f} v(xmdll.xdcc.integrator_fall)={0.47 * corner.vdd:.4f}\n"
                    f"+ v(xmdll.xdcc.integrator_mid)={0.47 * corner.vdd:.4f}\n")
-        max_step = MAX_STEP
+        max_step = transistor_step(corner)
     else:
         title = "settling run, behavioural ring and divider"
         level = includes("bc_core.sp", "bc_ring_beh.sp", "bc_div_beh.sp") + settling_level(fit)
@@ -656,6 +672,9 @@ def print_run(label, data, corner):
 
 def main():
     corner = model.Corner.from_environment()
+    spice.limit_runs(by_corner(RUN_SLOTS, corner, "run count"))
+    report("transistor_step_ps", transistor_step(corner) * 1e12)
+    report("simultaneous_runs", by_corner(RUN_SLOTS, corner, "run count"))
 
     # band and vctrl on the loop's loads
     lock = model.lock_point(corner, F_OUT * LOAD_GUESS)

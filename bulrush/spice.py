@@ -34,6 +34,17 @@ _live = set()
 _live_lock = threading.Lock()
 _stopped = []
 
+# ngspice processes of this bench at once; a bench sharing the machine with others sets it lower
+_slots = threading.BoundedSemaphore(64)
+
+
+def limit_runs(count):
+    """Run at most count ngspice processes of this bench at once; the others wait for a slot."""
+    global _slots
+    if int(count) != count or count < 1:
+        raise ValueError(f"at least one simultaneous run, not {count}")
+    _slots = threading.BoundedSemaphore(int(count))
+
 
 def stop_all(reason):
     """Kill every ngspice that this process is running, and refuse new runs."""
@@ -69,6 +80,11 @@ def run(deck_text, folder, name):
     deck.write_text(deck_text)
     if log.exists():
         log.unlink()
+    with _slots:
+        return _run_in_slot(deck, log, folder)
+
+
+def _run_in_slot(deck, log, folder):
     with _live_lock:
         if _stopped:
             raise SimulationError(f"{deck}: not started, {_stopped[0]}")

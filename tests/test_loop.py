@@ -307,3 +307,15 @@ def test_gather_returns_results_in_order_and_stops_the_rest_on_a_failure(monkeyp
         with pytest.raises(loop.spice.SimulationError, match="timestep too small"):
             loop.gather([pool.submit(lambda: 1), pool.submit(fails)])
     assert len(stops) == 1 and "timestep too small" in stops[0]
+
+
+def test_transistor_deck_takes_its_corner_step_and_an_unknown_corner_fails():
+    from types import SimpleNamespace
+    assert loop.transistor_step(SimpleNamespace(name="ff")) == 1.25e-12
+    assert loop.transistor_step(SimpleNamespace(name="tt")) == 2.5e-12
+    with pytest.raises(spice.SimulationError):
+        loop.transistor_step(SimpleNamespace(name="nocorner"))
+
+
+def test_three_corners_share_eight_cores():
+    assert sum(loop.RUN_SLOTS[name] for name in ("tt", "ss", "ff")) <= 8

@@ -244,3 +244,41 @@ def test_measures_conflicting_repeats_raise():
         spice.measures("delay_ps = 1.0\ndelay_ps = 2.0\n", ["delay_ps"])
     with pytest.raises(spice.SimulationError, match="failed"):
         spice.measures("delay_ps = 1.0\ndelay_ps = failed\n", ["delay_ps"])
+
+
+def concurrency_under(limit, runs, monkeypatch, tmp_path):
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    spice.limit_runs(limit)
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0}
+
+    def held(deck, log, folder):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.05)
+        with lock:
+            state["now"] -= 1
+        return log
+
+    monkeypatch.setattr(spice, "_run_in_slot", held)
+    with ThreadPoolExecutor(max_workers=runs) as pool:
+        list(pool.map(lambda k: spice.run("* deck\n", tmp_path, f"deck{k}"), range(runs)))
+    return state["most"]
+
+
+def test_limit_runs_caps_simultaneous_runs(monkeypatch, tmp_path):
+    try:
+        assert concurrency_under(2, 6, monkeypatch, tmp_path) == 2
+        assert concurrency_under(3, 6, monkeypatch, tmp_path) == 3
+    finally:
+        spice.limit_runs(64)
+
+
+def test_limit_runs_needs_a_whole_positive_count():
+    for count in (0, -1, 1.5):
+        with pytest.raises(ValueError):
+            spice.limit_runs(count)
