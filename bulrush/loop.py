@@ -769,6 +769,20 @@ def main():
     report("bbpd_nominal_ps", detector.nominal * 1e12)
     report("bbpd_sigma_ps", detector.sigma * 1e12)
     report("bbpd_worst_ps", detector.worst * 1e12)
+
+    # where the on-chip TRIM search would end, from the level that the transistor loop itself settles at
+    settled_run, settled_ratio = settled_offset([result["twin_offsets"][TAIL_START:]])
+    balance = detector.nominal * 1e12
+    search_end, _, end_offset, _ = search_trim(corner, setting, (settled_run - balance) * 1e-12, delays)
+    print("trim_search_end: the code whose settled offset lies at or just before the detector's balance, "
+          "from the settled level of the transistor run without the step and the trim line's delays")
+    report("transistor_settled_ps", settled_run)
+    report("transistor_settle_ratio", settled_ratio)
+    report("bbpd_balance_ps", balance)
+    report("trim_search_end", search_end)
+    report("trim_end_from_balance_ps", end_offset * 1e12)
+    report("trim_run", setting.trim)
+
     dj, spur = jitter_with_remainder(result["edges"], detector.worst)
     print("dj_pp_ps and spur_dbc: the transistor run with the worst seed's remainder added as a sawtooth")
     report("dj_pp_ps", dj * 1e12)

@@ -319,3 +319,22 @@ def test_transistor_deck_takes_its_corner_step_and_an_unknown_corner_fails():
 
 def test_three_corners_share_eight_cores():
     assert sum(loop.RUN_SLOTS[name] for name in ("tt", "ss", "ff")) <= 8
+
+
+@pytest.mark.parametrize("offset_ps, expected", [(3.0, 27), (-3.0, 37), (0.3, 31)])
+def test_trim_search_ends_on_the_last_code_not_late(offset_ps, expected):
+    from types import SimpleNamespace
+    lsb = 0.6e-12
+    delays = {code: 100e-12 + code * lsb for code in range(64)}
+    setting = SimpleNamespace(trim=32)
+    code, _, predicted, found_lsb = loop.search_trim(None, setting, offset_ps * 1e-12, delays)
+    assert code == expected
+    assert -lsb < predicted <= 1e-18
+    assert found_lsb == pytest.approx(lsb)
+
+
+def test_trim_search_stops_at_the_ends_of_the_range():
+    from types import SimpleNamespace
+    delays = {code: code * 0.6e-12 for code in range(64)}
+    assert loop.search_trim(None, SimpleNamespace(trim=32), 30e-12, delays)[0] == 0
+    assert loop.search_trim(None, SimpleNamespace(trim=32), -30e-12, delays)[0] == 63
