@@ -17,6 +17,10 @@ CASE_NAMES = ("lock_x16", "lock_x12", "lock_preset_x16", "lock_preset_x12", "tri
               "band_fifteen_sixteen", "band_at_the_ends", "launch_pfd_reset", "locking_time_out", "lost_fbg_edges",
               "clk_force", "lol_fast_side", "n16_in_reset")
 T_REF = 4e-9
+# relock ends when lock is asserted and the natural offset stays within the lock row's 5 ps
+LOCK_BOUND = 5e-12
+SETTLED_CYCLES = 32
+FREQUENCY_STEP = 0.03
 
 
 class LogicBenchError(RuntimeError):
@@ -118,12 +122,14 @@ def bench(folder):
     return failures, reset["unknown_outputs"], printed
 
 
-def relock_us(params, ratio=16, band=None, trim=None, after=None, max_cycles=2000, folder=None):
-    """Relock time in microseconds from the preset band: bc_ctrl in Icarus around the plant with params,
-    band and trim preset (by default where the searches end), vctrl at vmid, from enable to STATUS lock.
-    With after, lock is reached first, the plant then takes the parameters after, and the time runs from
-    that step to the next lock through RELOCK. Returns math.inf when lock is not reached within max_cycles,
-    and raises LogicBenchError when Icarus or cocotb fails."""
+def relock_us(params, ratio=16, band=None, trim=None, after=None, max_cycles=2000, folder=None,
+              within=LOCK_BOUND, hold=SETTLED_CYCLES):
+    """Relock time in microseconds: bc_ctrl in Icarus around the plant with params, band and trim preset
+    (by default where the searches end), vctrl at vmid, from enable until lock is asserted and the natural
+    offset stays within the bound for hold cycles; the time ends at the first of those cycles. With after,
+    the plant takes the parameters after once that holds, and the time runs from that step through RELOCK
+    to the same condition. Returns math.inf when it is not reached within max_cycles, and raises
+    LogicBenchError when Icarus or cocotb fails."""
     if ratio not in (12, 16):
         raise ValueError(f"ratio must be 12 or 16, not {ratio!r}")
     folder = Path(folder or ROOT / "build" / "logic" / "relock").resolve()
@@ -134,7 +140,7 @@ def relock_us(params, ratio=16, band=None, trim=None, after=None, max_cycles=200
     job.write_text(json.dumps({
         "params": dataclasses.asdict(params), "ratio": ratio, "band": band, "trim": trim,
         "after": None if after is None else dataclasses.asdict(after), "max_cycles": max_cycles,
-        "result": str(result)}))
+        "within": within, "hold": hold, "result": str(result)}))
     outcome = simulate(folder, ["relock_time"], {"BULRUSH_LOGIC_JOB": str(job)})
     if not result.is_file():
         raise LogicBenchError(f"the relock run wrote no result; see {folder / 'sim.log'}")
@@ -144,6 +150,26 @@ def relock_us(params, ratio=16, band=None, trim=None, after=None, max_cycles=200
     if answer["cycles"] is None:
         return math.inf
     return answer["cycles"] * params.t_ref * 1e6
+
+
+def relock_starts(params, ratio=16):
+    """The worst starts that the preset band leaves: one band step slow and one fast at vmid, and a
+    frequency step of FREQUENCY_STEP either way once locked, each as (name, band, after)."""
+    band = params.ideal_band(ratio)
+    if band is None:
+        raise ValueError(f"no band reaches x{ratio} with these parameters")
+    starts = [("band_slow", min(band + 1, 127), None), ("band_fast", max(band - 1, 0), None)]
+    for name, factor in (("step_slow", 1 - FREQUENCY_STEP), ("step_fast", 1 + FREQUENCY_STEP)):
+        starts.append((name, None, dataclasses.replace(params, f_fast=params.f_fast * factor)))
+    return starts
+
+
+def worst_relock_us(params, ratio=16, folder=None, max_cycles=2000):
+    """Relock from every start of relock_starts: the worst time, and each start's time by name."""
+    folder = Path(folder or ROOT / "build" / "logic" / "relock")
+    times = {name: relock_us(params, ratio=ratio, band=band, after=after, max_cycles=max_cycles, folder=folder / name)
+             for name, band, after in relock_starts(params, ratio)}
+    return max(times.values()), times
 
 
 def main():

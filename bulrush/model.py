@@ -626,7 +626,11 @@ def model_figures(params, noise_sources, ring_part, folder):
     if logic is None:
         print(f"relock_us is not printed: the logic bench's relock run cannot be imported ({LOGIC_MISSING})", flush=True)
     else:
-        figures["relock_us"] = logic.relock_us(params, ratio=RATIO, folder=Path(folder) / "relock")
+        worst, starts = logic.worst_relock_us(params, ratio=RATIO, folder=Path(folder) / "relock")
+        print("relock_us: the worst start until lock is asserted and the natural offset stays within 5 ps for "
+              f"{logic.SETTLED_CYCLES} cycles: " + ", ".join(f"{name} {value:.3f} us" for name, value in starts.items()),
+              flush=True)
+        figures["relock_us"] = worst
     return figures, curves
 
 

@@ -590,29 +590,50 @@ async def relock_time(dut):
     ratio = job["ratio"]
     band = job["band"] if job["band"] is not None else params.ideal_band(ratio)
     trim = job["trim"] if job["trim"] is not None else params.ideal_trim()
+    within, hold = job["within"], job["hold"]
     bench = Bench(dut, params)
     await bench.start()
     bench.write(BAND, band)
     bench.write(TRIM, trim)
     bench.write(CTRL, control_word(ratio, BAND_FORCE | TRIM_FORCE))
     await bench.run(3)
+
+    # relocked: lock asserted and the natural offset within the lock row's bound, held for hold cycles
+    def settled_from(b, first):
+        run = 0
+        for index in range(first, len(b.records)):
+            record = b.records[index]
+            good = record.lock == 1 and record.offset is not None and abs(record.offset) <= within
+            run = run + 1 if good else 0
+            if run == hold:
+                return index - hold + 1
+        return None
+
+    first = len(bench.records)
     start = bench.cycle
-    cycles = await bench.run(job["max_cycles"], until=lambda b: b.last.lock == 1)
+    cycles = await bench.run(job["max_cycles"], until=lambda b: settled_from(b, first) is not None)
+    if cycles is not None:
+        cycles = bench.records[settled_from(bench, first)].cycle - start
     if cycles is not None and job["after"] is not None:
         fields = job["after"]
         fields["band_weights"] = tuple(fields["band_weights"])
-        await bench.run(64)
+        # the band is free once locked, as after the searches, so that RELOCK may step it
+        bench.write(CTRL, control_word(ratio, TRIM_FORCE))
+        await bench.run(4)
         step = len(bench.records)
         bench.plant.params = Parameters(**fields)
         start = bench.cycle
 
         def relocked(b):
-            return any(record.state == RELOCK for record in b.records[step:]) and b.last.lock == 1
+            entry = next((index for index in range(step, len(b.records)) if b.records[index].state == RELOCK), None)
+            return entry is not None and settled_from(b, entry) is not None
 
         cycles = await bench.run(job["max_cycles"], until=relocked)
+        if cycles is not None:
+            entry = next(index for index in range(step, len(bench.records)) if bench.records[index].state == RELOCK)
+            cycles = bench.records[settled_from(bench, entry)].cycle - start
     bench.finish()
-    result = {"cycles": None if cycles is None else bench.cycle - start, "band": band, "trim": trim,
-              "failures": bench.failures}
+    result = {"cycles": cycles, "band": band, "trim": trim, "failures": bench.failures}
     with open(job["result"], "w") as out:
         out.write(json.dumps(result))
 

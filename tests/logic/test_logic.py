@@ -77,3 +77,41 @@ def test_relock_out_of_reach_is_infinite(tmp_path):
 def test_relock_rejects_a_ratio():
     with pytest.raises(ValueError):
         logic.relock_us(NOMINAL, ratio=14)
+
+
+def twelve_ps_off(params):
+    """The same plant with f_fast set so that the preset band at vmid leaves the natural edge 12 ps early:
+    inside the 20 ps error window, beyond the lock row's 5 ps."""
+    band = params.ideal_band(16)
+    load = sum(weight for bit, weight in enumerate(params.band_weights) if band >> bit & 1)
+    shifted = replace(params, f_fast=(1 + params.band_step * load) * 16 / (params.t_ref - 12e-12))
+    assert shifted.ideal_band(16) == band
+    assert 16 * shifted.band_period(band) - shifted.t_ref == pytest.approx(-12e-12, abs=1e-15)
+    return shifted
+
+
+def test_relock_with_the_pump_cut_never_ends_from_twelve_ps_off(tmp_path):
+    start = twelve_ps_off(NOMINAL)
+    assert logic.relock_us(start, folder=tmp_path / "nominal") < 2.0
+    cut = replace(start, icp=start.icp / 1000)
+    assert math.isinf(logic.relock_us(cut, max_cycles=600, folder=tmp_path / "cut"))
+
+
+def test_relock_at_half_the_pump_current_takes_longer_from_the_worst_start(tmp_path):
+    nominal, _ = logic.worst_relock_us(NOMINAL, folder=tmp_path / "nominal")
+    half, _ = logic.worst_relock_us(replace(NOMINAL, icp=NOMINAL.icp / 2), folder=tmp_path / "half")
+    assert nominal < half
+
+
+def test_relock_starts_are_a_band_step_either_side_and_a_frequency_step_either_way():
+    starts = {name: (band, after) for name, band, after in logic.relock_starts(NOMINAL)}
+    ideal = NOMINAL.ideal_band(16)
+    assert starts["band_slow"] == (ideal + 1, None)
+    assert starts["band_fast"] == (ideal - 1, None)
+    assert starts["step_slow"][1].f_fast == pytest.approx(NOMINAL.f_fast * 0.97)
+    assert starts["step_fast"][1].f_fast == pytest.approx(NOMINAL.f_fast * 1.03)
+
+
+def test_relock_starts_need_a_band_that_reaches_the_target():
+    with pytest.raises(ValueError):
+        logic.relock_starts(replace(NOMINAL, f_fast=1e9))
