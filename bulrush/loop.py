@@ -137,7 +137,7 @@ def port_list():
 
 
 PROBES = ("v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.vctrl) v(xmdll.sel) v(xmdll.xcore.fbg) "
-          "v(xmdll.xcore.ref_pdd) v(out) v(inj_early) v(err_up) v(err_dn) i(vip)")
+          "v(xmdll.xcore.ref_pdd) v(xmdll.xcore.cp_out) v(out) v(inj_early) v(err_up) v(err_dn) i(vip)")
 SETTLING_PROBES = ("v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.vctrl) v(xmdll.sel) v(xmdll.xcore.fbg) "
                    "v(xmdll.xcore.ref_pdd)")
 PROBE_VECTORS = "v(xmdll.refp) v(xmdll.p0) v(xmdll.nat) v(xmdll.xcore.ref_pdd) v(xmdll.xcore.fbg)"
@@ -363,6 +363,8 @@ def analyse(corner, data, twin, setting):
     predicted = T_REF * setting.kvco * ICP_NOMINAL * STEP_PS * 1e-12 / C1_NOMINAL
     ok, change, peak = correction(response, step_index, predicted)
     early = inj_early_balance(twin_time, twin["v(inj_early)"], steady_cycles.reference[steady], corner.vdd)
+    filter_change = {net: node_change(data, twin, f"v(xmdll.{net})", cycles.reference[step_index:])
+                     for net in ("xcore.cp_out", "vctrl")}
     twin_offsets = steady_cycles.offsets_ps()
     return {
         "offsets": offsets,
@@ -379,7 +381,17 @@ def analyse(corner, data, twin, setting):
         "inj_early_balance": early,
         "offset_drift_ps": float(np.polyfit(np.arange(twin_offsets.size), twin_offsets, 1)[0]),
         "vctrl_end_v": float(twin["v(xmdll.vctrl)"][-1]),
+        "cp_out_change": filter_change["xcore.cp_out"],
+        "vctrl_change": filter_change["vctrl"],
     }
+
+
+def node_change(data, twin, column, times):
+    """A node of the stepped run less the same node of the run without the step, at each of the times."""
+    for run in (data, twin):
+        if column not in run:
+            raise spice.SimulationError(f"the transistor runs wrote no {column}")
+    return np.interp(times, data["time"], data[column]) - np.interp(times, twin["time"], twin[column])
 
 
 def with_remainder(edges, remainder):
@@ -756,6 +768,9 @@ def main():
     print("the same without the step: " + " ".join(f"{value:.2f}" for value in result["twin_offsets"]))
     print("change of N T_nat after the reference step against the run without it (ps), transistor runs: "
           + " ".join(f"{value * 1e12:.3f}" for value in result["change"]))
+    for net in ("cp_out", "vctrl"):
+        print(f"change of {net} at each reference edge from the step on, against the run without it (mV): "
+              + " ".join(f"{value * 1e3:.3f}" for value in result[f"{net}_change"]))
     print("the figures below come from the transistor runs; DJ, spur and power from the last 16 cycles "
           "of the run without the step")
     for name in ("offset_drift_ps", "count_err", "correction_ok", "correction_peak_ps", "correction_expected_ps",

@@ -338,3 +338,14 @@ def test_trim_search_stops_at_the_ends_of_the_range():
     delays = {code: code * 0.6e-12 for code in range(64)}
     assert loop.search_trim(None, SimpleNamespace(trim=32), 30e-12, delays)[0] == 0
     assert loop.search_trim(None, SimpleNamespace(trim=32), -30e-12, delays)[0] == 63
+
+
+def test_node_change_is_the_stepped_run_less_the_other_at_each_time():
+    time = np.linspace(0, 10e-9, 101)
+    stepped = {"time": time, "v(x)": 0.3 + 1e6 * time}
+    twin = {"time": time, "v(x)": np.full_like(time, 0.3)}
+    change = loop.node_change(stepped, twin, "v(x)", [2e-9, 5e-9])
+    assert change == pytest.approx([2e-3, 5e-3])
+    assert loop.node_change(twin, stepped, "v(x)", [2e-9])[0] == pytest.approx(-2e-3)
+    with pytest.raises(spice.SimulationError):
+        loop.node_change(stepped, {"time": time}, "v(x)", [2e-9])
