@@ -43,10 +43,15 @@ PUMP_SWITCH = 150e-9
 PUMP_STOP = 200e-9
 PUMP_WINDOW = 20e-9
 
+# zero comes first and last, so that what the events in between leave behind shows
 PFD_START = 1.5e-9
-PFD_EVENT = 0.6e-9
-PFD_OFFSETS = (0.0, 0.5e-12, -0.5e-12, 1e-12, -1e-12, 10e-12, -10e-12)
+PFD_EVENT = 2e-9
+PFD_OFFSETS = tuple(value * 1e-12 for value in (0, 0.5, -0.5, 1, -1, 2, -2, 5, -5, 10, -10, 20, -20, 30, -30, 0))
 PFD_STEP = 2e-12
+PFD_QUIET = (PFD_START - 0.3e-9, PFD_START - 0.1e-9)
+CHARGE_RESIDUAL = 1e-18
+CHARGE_REPEAT = 0.5e-12
+CHARGE_SLOPE = 0.15
 
 
 class BenchError(RuntimeError):
@@ -443,10 +448,12 @@ def pfd_deck(corner, lock, data_file):
 
     nets = {name: name for name in pfd.ports}
     nets["vss"] = "0"
+    # the run starts from an operating point with pfd_rst high, because from a supply ramp the pump's
+    # dump node takes some 30 ns to reach cp_out and shifts every event's charge meanwhile
     return "\n".join([
-        "pfd dead zone: bc_pfd into bc_cp, fbg against ref_pdd at offsets about zero",
+        "pfd and pump charge: bc_pfd into bc_cp, fbg against ref_pdd at offsets of both signs and zero",
         spice.header().rstrip(),
-        "vdd vdd 0 pwl(0 0 0.5n {vdd})",
+        "vdd vdd 0 {vdd}",
         *pump_lines(corner, lock),
         netlist.instance("xpfd", pfd, nets),
         f"vref ref_pdd_s 0 pwl({pwl(reference)})",
@@ -457,19 +464,34 @@ def pfd_deck(corner, lock, data_file):
         "rrst pfd_rst_s pfd_rst 1k",
         *wires([net for net in pfd.ports if net not in ("vdd", "vss")]),
         ".options method=trap rshunt=1e10",
-        *control(f"tran {PFD_STEP:.3g} {stop:.6g} 0 {PFD_STEP:.3g} uic", f"wrdata {data_file} v(up) v(dn) v(ref_pdd) v(fbg)"),
+        *control(f"tran {PFD_STEP:.3g} {stop:.6g} 0 {PFD_STEP:.3g}",
+                 f"wrdata {data_file} v(up) v(dn) v(ref_pdd) v(fbg) i(vhold)"),
     ]) + "\n"
 
 
+@dataclass
+class PfdEvents:
+    offsets: np.ndarray
+    up_widths: np.ndarray
+    down_widths: np.ndarray
+    charges: np.ndarray
+    leakage: float
+
+
 def pfd_widths(corner, lock):
+    """Pulse widths and the net charge into the held cp_out of every pfd event, with the leakage current
+    between events."""
     data = simulate(pfd_deck(corner, lock, "pfd.txt"), corner.folder, "pfd", "pfd.txt")
     time_axis, level = data["time"], corner.vdd / 2
+    stop = PFD_START + len(PFD_OFFSETS) * PFD_EVENT
+    if time_axis[-1] < stop * 0.999:
+        raise BenchError(f"pfd run stopped at {time_axis[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
     edges = {(name, edge): measure.crossings(time_axis, data[f"v({name})"], level, edge)
              for name in ("up", "dn", "ref_pdd", "fbg") for edge in ("rise", "fall")}
-    offsets, up_widths, down_widths = [], [], []
+    offsets, up_widths, down_widths, windows = [], [], [], []
     for index in range(len(PFD_OFFSETS)):
         start = PFD_START + index * PFD_EVENT - 0.1e-9
-        stop = start + 0.9 * PFD_EVENT
+        stop = start + 0.45 * PFD_EVENT
 
         def one(name, edge):
             found = edges[(name, edge)]
@@ -481,7 +503,37 @@ def pfd_widths(corner, lock):
         offsets.append(one("fbg", "rise") - one("ref_pdd", "rise"))
         up_widths.append(one("up", "fall") - one("up", "rise"))
         down_widths.append(one("dn", "fall") - one("dn", "rise"))
-    return np.array(offsets), np.array(up_widths), np.array(down_widths)
+        windows.append((start, start + PFD_EVENT))
+    # ngspice counts the current that the pump pushes into cp_out as positive in vhold
+    charges, leakage = fit.event_charges(time_axis, data["i(vhold)"], windows, PFD_QUIET, residual=CHARGE_RESIDUAL)
+    return PfdEvents(np.array(offsets), np.array(up_widths), np.array(down_widths), charges, leakage)
+
+
+def charge_table(events, icp_up, icp_down):
+    """Net pump charge per reference cycle against the input time difference, from the pfd events: each
+    event's charge and the leakage over the rest of the cycle. The offsets are the measured ones at the
+    pfd's inputs, and the repeated zero offset is read once."""
+    offsets, charges = events.offsets, events.charges + events.leakage / F_REF
+    if offsets.size != len(PFD_OFFSETS) or charges.size != offsets.size:
+        raise BenchError(f"{offsets.size} pfd offsets and {charges.size} charges for {len(PFD_OFFSETS)} events")
+    zeros = np.flatnonzero(np.array(PFD_OFFSETS) == 0)
+    drift = charges[zeros[-1]] - charges[zeros[0]]
+    if abs(drift) > CHARGE_REPEAT * icp_up:
+        raise BenchError(f"the charge at zero offset moved by {drift * 1e18:.2f} aC over the pfd run, more than "
+                         f"{CHARGE_REPEAT * 1e12:g} ps of Icp")
+    keep = np.arange(offsets.size) != zeros[-1]
+    order = np.argsort(offsets[keep])
+    table = tuple(zip(offsets[keep][order].tolist(), charges[keep][order].tolist()))
+    plant.checked_table(table)
+
+    # far from balance the table must run at the pump's own currents
+    low, high = table[:2], table[-2:]
+    for label, (first, second), current in (("down", low, icp_down), ("up", high, icp_up)):
+        slope = (second[1] - first[1]) / (second[0] - first[0])
+        if abs(slope / current - 1) > CHARGE_SLOPE:
+            raise BenchError(f"the charge table's {label} end rises at {slope * 1e6:.3f} uA, against "
+                             f"{current * 1e6:.3f} uA from the pump run")
+    return table, drift, keep
 
 
 # every block at the corner
@@ -500,6 +552,9 @@ class Measured:
     c2: float
     dead_zone: float
     pfd_reset: float
+    charge_table: tuple
+    charge_drift: float
+    leakage: float
     stages: int
     seconds: dict = field(default_factory=dict)
 
@@ -525,10 +580,13 @@ def measure_corner(corner, with_noise=True, lock=None):
         frequencies, density = timed("filter", filter_noise, corner, lock)
     icp_up, icp_down = timed("pump", pump_current, corner, lock)
     c1, r2, c2 = filter_values(corner)
-    offsets, up_widths, down_widths = timed("pfd", pfd_widths, corner, lock)
-    dead_zone, reset = fit.dead_zone(offsets, up_widths - down_widths, up_widths, down_widths)
+    events = timed("pfd", pfd_widths, corner, lock)
+    table, drift, once = charge_table(events, icp_up, icp_down)
+    up_widths, down_widths = events.up_widths[once], events.down_widths[once]
+    dead_zone, reset = fit.dead_zone(events.offsets[once], up_widths - down_widths, up_widths, down_widths)
     stages = sum(1 for words in ring_level().elements if words[0][0].lower() == "x")
-    return Measured(lock, isf, stage, frequencies, density, icp_up, icp_down, c1, r2, c2, dead_zone, reset, stages, seconds)
+    return Measured(lock, isf, stage, frequencies, density, icp_up, icp_down, c1, r2, c2, dead_zone, reset, table, drift,
+                    events.leakage, stages, seconds)
 
 
 # model
@@ -538,6 +596,8 @@ RJ_SEGMENT = 1 << 19
 SOURCE_CYCLES = 1 << 15
 SOURCE_SEGMENT = 1 << 18
 PN_OFFSET = 1e6
+STEP = 20e-12
+STEP_CYCLES = 24
 SOURCES = {"ring_white": ("white",), "ring_flicker": ("flicker",), "filter": ("filter",)}
 
 
@@ -556,7 +616,7 @@ def parameters(measured, corner):
     return replace(
         nominal, vdd=corner.vdd, f_fast=(1 + step * lock.band) / band_period, band_step=step, kvco_f=lock.kvco,
         icp=measured.icp_up, dn_mismatch=measured.icp_down / measured.icp_up - 1, c1=measured.c1, r2=measured.r2,
-        c2=measured.c2, pfd_reset=measured.pfd_reset,
+        c2=measured.c2, pfd_reset=measured.pfd_reset, charge_table=measured.charge_table,
         # the error bits keep their nominal margin of tau_win over the reset
         tau_win=measured.pfd_reset + nominal.tau_win - nominal.pfd_reset)
 
@@ -609,6 +669,10 @@ def model_figures(params, noise_sources, ring_part, folder):
     figures["peaking_db"] = tones.peaking()
     figures["bw_first_order_mhz"] = params.icp * params.kvco_f / (2 * math.pi * params.c1) / 1e6
     curves["response"] = {"frequencies": tones.frequencies.tolist(), "gain_db": tones.magnitude_db.tolist()}
+    change = response.step_change(params, STEP, STEP_CYCLES)
+    print(f"change of N T_nat after a {STEP * 1e12:g} ps reference step (ps), model: "
+          + " ".join(f"{value * 1e12:.3f}" for value in change), flush=True)
+    curves["step_change"] = change.tolist()
 
     frequencies, density, rj = response.output_jitter(params, noise_sources, RJ_CYCLES, ("white", "flicker", "filter"),
                                                       RJ_SEGMENT)
@@ -657,8 +721,16 @@ def main():
     report("c2_pf", measured.c2 * 1e12)
     report("dead_zone_ps", measured.dead_zone * 1e12)
     report("pfd_reset_ps", measured.pfd_reset * 1e12)
+    print(f"net pump charge per reference cycle at cp_out = {lock.vlock:.4f} V, pfd and pump together, "
+          "against fbg less ref_pdd:")
+    print("  offset (ps)  charge (aC)  Icp e (aC)")
+    for offset, charge in measured.charge_table:
+        print(f"  {offset * 1e12:+10.2f}  {charge * 1e18:+11.2f}  {measured.icp_up * offset * 1e18:+10.2f}")
+    report("pump_leakage_na", measured.leakage * 1e9)
+    report("charge_zero_drift_ac", measured.charge_drift * 1e18)
 
     params = parameters(measured, corner)
+    report("charge_balance_ps", params.charge_balance() * 1e12)
     noise_sources, ring_part = sources(measured, params)
     report("pn_white_1mhz_dbc", 10 * math.log10(ring_part.pn_white))
     report("sigma_t_fs", noise_sources.sigma * 1e15)

@@ -88,3 +88,39 @@ def dead_zone(offsets, net_widths, up_widths, down_widths, least_gain=0.5):
     short = np.abs(offsets[others])[gain < least_gain]
     reset = (up_widths[centre] + down_widths[centre]) / 2
     return (float(short.max()) if short.size else 0.0), float(reset)
+
+
+def event_charges(time, current, windows, quiet, tail=0.25, residual=1e-18):
+    """Charge of each event window (start, stop) less the leakage, and the leakage itself, the mean current
+    over the quiet window before the events.
+
+    An event has settled when the current over the last tail of its window, less the leakage, would
+    carry less than residual charge over the whole window.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise FitError("charge needs increasing time points with one current each")
+    if not np.all(np.isfinite(current)):
+        raise FitError("the current holds NaN or infinity")
+
+    def integral(start, stop, values):
+        if not time[0] <= start < stop <= time[-1]:
+            raise FitError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+        inside = (time > start) & (time < stop)
+        if np.count_nonzero(inside) < 4:
+            raise FitError(f"window {start:.4g} to {stop:.4g} s holds fewer than four time points")
+        grid = np.concatenate([[start], time[inside], [stop]])
+        return float(np.trapezoid(np.interp(grid, time, values), grid))
+
+    leakage = integral(*quiet, current) / (quiet[1] - quiet[0])
+    charges = []
+    for index, (start, stop) in enumerate(windows):
+        net = current - leakage
+        late = stop - tail * (stop - start)
+        left = integral(late, stop, net) / (stop - late) * (stop - start)
+        if abs(left) > residual:
+            raise FitError(f"event {index}: the current has not settled to its leakage by the window's end "
+                           f"({left * 1e18:.2f} aC at the late rate)")
+        charges.append(integral(start, stop, net))
+    return np.array(charges), leakage

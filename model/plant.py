@@ -3,6 +3,8 @@ import math
 from dataclasses import dataclass
 from typing import Callable, Optional
 
+import numpy as np
+
 TRIM_MID = 32
 BAND_CODES = 128
 TRIM_CODES = 64
@@ -35,6 +37,10 @@ class Parameters:
     r2: float = 40e3
     c2: float = 0.1e-12
 
+    # net pump charge into C1 per reference cycle against fbg less ref_pdd, rows (s, C); empty keeps
+    # the currents alone, which give Icp e less the down mismatch over the reset
+    charge_table: tuple = ()
+
     # trim detector
     bbpd_offset: float = 0.0
     bbpd_delay: float = 100e-12
@@ -57,6 +63,8 @@ class Parameters:
             raise ValueError(f"band_weights needs seven positive weights, not {self.band_weights!r}")
         if self.logic_delay >= 0.5 / self.f_ref:
             raise ValueError("logic_delay must be shorter than half a reference period")
+        # a table read back from json comes as lists
+        object.__setattr__(self, "charge_table", checked_table(self.charge_table))
 
     @property
     def t_ref(self):
@@ -87,13 +95,60 @@ class Parameters:
         return max(fast_enough) if fast_enough else None
 
     def balance_offset(self, trim):
-        """Natural-to-injected offset at which the PFD balances."""
-        return self.pdd_delay + self.trim_lsb * (trim - TRIM_MID) - self.fbg_delay
+        """Natural-to-injected offset at which the PFD balances: the delays, and with a charge table the
+        input time difference at which the pump leaves no net charge."""
+        pump = self.charge_balance() if self.charge_table else 0.0
+        return self.pdd_delay + self.trim_lsb * (trim - TRIM_MID) - self.fbg_delay + pump
+
+    def pump_charge(self, offset):
+        """Net charge of one pfd event whose fbg edge comes offset after ref_pdd: the table, with the
+        slope of its end rows beyond them."""
+        offsets, charges = np.array(self.charge_table).T
+        if offsets[0] <= offset <= offsets[-1]:
+            return float(np.interp(offset, offsets, charges))
+        inner, outer = (1, 0) if offset < offsets[0] else (-2, -1)
+        slope = (charges[outer] - charges[inner]) / (offsets[outer] - offsets[inner])
+        return float(charges[outer] + slope * (offset - offsets[outer]))
+
+    def charge_balance(self):
+        """Input time difference at which a pfd event leaves no net charge."""
+        offsets, charges = np.array(self.charge_table).T
+        rising = np.flatnonzero(charges > 0)
+        if rising.size == 0:
+            index = offsets.size - 1
+        else:
+            index = min(max(rising[0], 1), offsets.size - 1)
+        below, above = index - 1, index
+        slope = (charges[above] - charges[below]) / (offsets[above] - offsets[below])
+        return float(offsets[above] - charges[above] / slope)
 
     def ideal_trim(self):
         """The code that the trim search ends at: the largest code whose offset is not above zero."""
         fitting = [trim for trim in range(TRIM_CODES) if self.balance_offset(trim) + self.bbpd_offset <= 0]
         return max(fitting) if fitting else 0
+
+
+def checked_table(table):
+    try:
+        rows = tuple((float(offset), float(charge)) for offset, charge in table)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"charge_table needs rows of an offset and a charge: {error}") from None
+    if not rows:
+        return rows
+    if len(rows) < 3:
+        raise ValueError(f"charge_table needs three rows or more, not {len(rows)}")
+    offsets, charges = np.array(rows).T
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(charges)):
+        raise ValueError("charge_table holds NaN or infinity")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("charge_table offsets must increase")
+    if not offsets[0] < 0 < offsets[-1]:
+        raise ValueError("charge_table must reach both sides of zero")
+    # a charge that falls anywhere gives the loop more than one balance
+    steps = np.diff(charges)
+    if np.any(steps < 0) or steps[0] <= 0 or steps[-1] <= 0:
+        raise ValueError("charge_table charges must rise with the offset, and strictly at both ends")
+    return rows
 
 
 @dataclass(frozen=True)
@@ -160,6 +215,7 @@ class Plant:
         self.period = self.params.natural_period(self.controls.band, self.v2)
 
         self.up = self.dn = 0
+        self.up_since = self.dn_since = None
         self.pfd_token = 0
         self.err_up = self.err_dn = self.inj_early = 0
         self.fbg_to_drop = 0
@@ -363,6 +419,8 @@ class Plant:
 
     def set_pfd(self, up, dn):
         self.up, self.dn = up, dn
+        self.up_since = self.time if up else None
+        self.dn_since = self.time if dn else None
         self.pfd_token += 1
 
     def reference_pdd(self, time):
@@ -372,7 +430,7 @@ class Plant:
         if self.last_fbg is not None and time - self.last_fbg < self.params.t_ref / 2:
             self.phase_error = self.last_fbg - time
         if not self.controls.pfd_rst and not self.up:
-            self.up = 1
+            self.up, self.up_since = 1, time
             if self.dn:
                 self.schedule(time + self.params.pfd_reset, self.clear_pfd, self.pfd_token)
         self.schedule(time + self.params.tau_win, self.sample_up)
@@ -391,14 +449,26 @@ class Plant:
         if self.last_pdd is not None and time - self.last_pdd < self.params.t_ref / 2:
             self.phase_error = time - self.last_pdd
         if not self.controls.pfd_rst and not self.dn:
-            self.dn = 1
+            self.dn, self.dn_since = 1, time
             if self.up:
                 self.schedule(time + self.params.pfd_reset, self.clear_pfd, self.pfd_token)
         self.schedule(time + self.params.tau_win, self.sample_dn)
 
     def clear_pfd(self, time, token):
         if token == self.pfd_token:
+            self.complete_charge(time)
             self.set_pfd(0, 0)
+
+    def complete_charge(self, time):
+        """The currents run while up or dn is set, as a latched pfd needs. At the reset the event's charge
+        is made up to the measured net charge of the pfd and pump for its input time difference."""
+        p = self.params
+        c = self.controls
+        if not p.charge_table or not c.cp_en or c.lf_preset:
+            return
+        given = p.icp * ((time - self.up_since) - (1 + p.dn_mismatch) * (time - self.dn_since))
+        measured = p.pump_charge(self.dn_since - self.up_since)
+        self.v1 = min(max(self.v1 + (measured - given) / p.c1, 0.0), p.vdd)
 
     def sample_up(self, time):
         self.err_up = self.up

@@ -83,8 +83,9 @@ def measured(kvco=0.55, vlock=0.33):
                              {key: np.full(16, 1e-18) for key in ("outp", "outn", "corep", "coren")})
     frequencies = np.geomspace(1e4, 1e10, 61)
     density = 4e-16 / (1 + (frequencies / 40e6) ** 2)
+    table = ((-20e-12, -0.4e-15), (0.0, 0.1e-15), (20e-12, 0.5e-15))
     return bench.Measured(lock, isf, stage, frequencies, density, 20.4e-6, 20.2e-6, 0.6e-12, 48e3, 0.12e-12, 0.0,
-                          110e-12, 4)
+                          110e-12, table, 0.0, -0.3e-9, 4)
 
 
 def test_parameters_put_the_lock_point_where_the_ring_bench_found_it():
@@ -133,3 +134,64 @@ def test_parameters_need_no_noise_runs():
     values = measured()
     values.isf = values.noise = values.filter_frequencies = values.filter_density = None
     assert bench.parameters(values, corner()).ideal_band(16) == 40
+
+
+# charge table from the pfd events
+
+ICP = 20.3e-6
+
+
+def pfd_events(offset_charge=130e-18, drift=0.0, up_scale=1.0, down_scale=1.0, leakage=-0.35e-9):
+    # the pins see fbg a little early, as the pfd's input loads differ
+    offsets = np.array(bench.PFD_OFFSETS) - 0.35e-12
+    charges = ICP * offsets * np.where(offsets > 0, up_scale, down_scale) + offset_charge
+    charges[-1] += drift
+    widths = 48e-12 + np.maximum(offsets, 0)
+    return bench.PfdEvents(offsets, widths, widths - offsets, charges, leakage)
+
+
+def test_charge_table_is_sorted_read_once_at_zero_and_takes_the_leakage_of_a_cycle():
+    table, drift, once = bench.charge_table(pfd_events(), ICP, ICP)
+    offsets = [row[0] for row in table]
+    assert offsets == sorted(offsets)
+    assert offsets.count(-0.35e-12) == 1
+    assert len(table) == len(bench.PFD_OFFSETS) - 1
+    assert not once[-1] and once[:-1].all()
+    per_cycle = -0.35e-9 / bench.F_REF
+    charges = dict(table)
+    assert charges[-0.35e-12] == pytest.approx(ICP * -0.35e-12 + 130e-18 + per_cycle, rel=1e-9)
+    assert charges[29.65e-12] == pytest.approx(ICP * 29.65e-12 + 130e-18 + per_cycle, rel=1e-9)
+    assert charges[-30.35e-12] == pytest.approx(ICP * -30.35e-12 + 130e-18 + per_cycle, rel=1e-9)
+    assert drift == 0
+
+
+@pytest.mark.parametrize("drift", [15e-18, -15e-18])
+def test_charge_table_whose_zero_moves_over_the_run_fails(drift):
+    with pytest.raises(bench.BenchError, match="zero offset"):
+        bench.charge_table(pfd_events(drift=drift), ICP, ICP)
+
+
+@pytest.mark.parametrize("scales, label", [((0.5, 1.0), "up"), ((1.5, 1.0), "up"), ((1.0, 0.5), "down"),
+                                           ((1.0, 1.5), "down")])
+def test_charge_table_off_the_pump_current_fails(scales, label):
+    with pytest.raises(bench.BenchError, match=label):
+        bench.charge_table(pfd_events(up_scale=scales[0], down_scale=scales[1]), ICP, ICP)
+
+
+def test_charge_table_with_an_event_missing_fails():
+    events = pfd_events()
+    events.charges = events.charges[:-1]
+    with pytest.raises(bench.BenchError):
+        bench.charge_table(events, ICP, ICP)
+
+
+def test_charge_table_with_a_swapped_pump_fails():
+    events = pfd_events()
+    events.charges = -events.charges
+    with pytest.raises(ValueError):
+        bench.charge_table(events, ICP, ICP)
+
+
+def test_parameters_take_the_charge_table():
+    values = measured()
+    assert bench.parameters(values, corner()).charge_table == values.charge_table

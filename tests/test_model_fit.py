@@ -100,3 +100,63 @@ def test_dead_zone_needs_both_sides():
     offsets = np.array([0, 1, 2]) * 1e-12
     with pytest.raises(fit.FitError):
         fit.dead_zone(offsets, offsets, offsets, offsets)
+
+
+# net charge of pfd events
+
+STEP = 2e-12
+LEAK = -0.3e-9
+
+
+def pulses(events, tail=None, stop=8e-9):
+    """A current of rectangular pulses (start, width, current) on a leakage, with an optional slow tail
+    (amplitude, time constant) after the first pulse."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    current = np.full(time.size, LEAK)
+    for start, width, level in events:
+        current[(time >= start) & (time < start + width)] += level
+    if tail is not None:
+        amplitude, constant = tail
+        start = events[0][0] + events[0][1]
+        late = time >= start
+        current[late] += amplitude * np.exp(-(time[late] - start) / constant)
+    return time, current
+
+
+# starts half a step off the grid, so the trapezoids see exact widths
+EVENTS = [(1.201e-9, 40e-12, 20e-6), (3.201e-9, 10e-12, -20e-6), (5.201e-9, 170e-12, 5e-6)]
+WINDOWS = [(1.1e-9, 3.1e-9), (3.1e-9, 5.1e-9), (5.1e-9, 7.1e-9)]
+
+
+def test_event_charges_of_known_pulses_less_the_leakage():
+    time, current = pulses(EVENTS)
+    charges, leakage = fit.event_charges(time, current, WINDOWS, (0.7e-9, 1.0e-9))
+    assert leakage == pytest.approx(LEAK, rel=1e-9)
+    assert charges == pytest.approx([0.8e-15, -0.2e-15, 0.85e-15], abs=1e-20)
+
+
+def test_event_charges_in_the_other_order():
+    time, current = pulses([(start, width, level) for (_, width, level), (start, _, _) in zip(EVENTS[::-1], EVENTS)])
+    charges, _ = fit.event_charges(time, current, WINDOWS, (0.7e-9, 1.0e-9))
+    assert charges == pytest.approx([0.85e-15, -0.2e-15, 0.8e-15], abs=1e-20)
+
+
+def test_event_that_has_not_settled_fails():
+    time, current = pulses(EVENTS, tail=(200e-9, 1e-9))
+    with pytest.raises(fit.FitError, match="event 0"):
+        fit.event_charges(time, current, WINDOWS, (0.7e-9, 1.0e-9))
+
+
+@pytest.mark.parametrize("garble", ["nan", "short run", "shapes", "backwards"])
+def test_garbled_current_fails(garble):
+    time, current = pulses(EVENTS)
+    if garble == "nan":
+        current[2000] = np.nan
+    elif garble == "short run":
+        time, current = time[:3000], current[:3000]
+    elif garble == "shapes":
+        current = current[:-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(fit.FitError):
+        fit.event_charges(time, current, WINDOWS, (0.7e-9, 1.0e-9))

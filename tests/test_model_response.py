@@ -113,6 +113,25 @@ def test_plant_step_changes_the_natural_period_with_the_loop_gain():
     assert early == pytest.approx(-change, abs=0.02e-12)
 
 
+def test_linear_charge_table_gives_the_same_step_and_tones():
+    params = plant.Parameters()
+    table = tuple((value * 1e-12, params.icp * value * 1e-12) for value in (-30, -10, -2, 0, 2, 10, 30))
+    tabled = replace(params, charge_table=table)
+    assert response.step_change(tabled, 20e-12, 12) == pytest.approx(response.step_change(params, 20e-12, 12), abs=1e-18)
+    plain = response.frequency_response(response.plant_runner(params), F_REF, cycles=1 << 11, count=8)
+    same = response.frequency_response(response.plant_runner(tabled), F_REF, cycles=1 << 11, count=8)
+    assert same.gain == pytest.approx(plain.gain, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_charge_table_slope_scales_the_first_step_cycle(scale):
+    params = plant.Parameters()
+    table = tuple((value * 1e-12, scale * params.icp * value * 1e-12) for value in (-30, -10, 0, 10, 30))
+    change = response.step_change(replace(params, charge_table=table), 20e-12, 4)
+    reference = response.step_change(replace(params, icp=scale * params.icp), 20e-12, 4)
+    assert change[0] == pytest.approx(reference[0], rel=0.05)
+
+
 def test_plant_response_is_low_pass_near_the_first_order_bandwidth():
     params = plant.Parameters()
     result = response.frequency_response(response.plant_runner(params), F_REF, cycles=1 << 12, count=20)

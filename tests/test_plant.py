@@ -247,3 +247,91 @@ def test_garbled_controls_fail(changes):
 def test_garbled_parameters_fail(changes):
     with pytest.raises(ValueError):
         replace(NOMINAL, **changes)
+
+
+# pump charge from the pfd and pump measured together
+
+def linear_table(icp=NOMINAL.icp, offset_charge=0.0, offsets=(-30, -20, -10, -5, -2, 0, 2, 5, 10, 20, 30)):
+    return tuple((value * 1e-12, icp * value * 1e-12 + offset_charge) for value in offsets)
+
+
+def locked_phase_error(params, cycles=200):
+    plant, band = plant_off_by(1.0, **params)
+    controls = restart(plant, Controls(band=band, inj_en=1, lf_preset=0))
+    run(plant, controls, cycles, cp_delay=0)
+    return plant
+
+
+def test_linear_table_reproduces_the_currents_exactly():
+    plain, band = plant_off_by(1.01)
+    tabled, _ = plant_off_by(1.01, charge_table=linear_table())
+    errors = [natural_errors(plant, restart(plant, Controls(band=band, inj_en=1, lf_preset=0)), 60)
+              for plant in (plain, tabled)]
+    assert errors[1] == pytest.approx(errors[0], abs=1e-18)
+    assert tabled.vctrl == pytest.approx(plain.vctrl, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset_charge", [0.13e-15, -0.05e-15])
+def test_offset_charge_moves_the_balance_by_its_time(offset_charge):
+    plant = locked_phase_error({"charge_table": linear_table(offset_charge=offset_charge)})
+    assert plant.phase_error == pytest.approx(-offset_charge / NOMINAL.icp, abs=0.05e-12)
+    assert plant.params.charge_balance() == pytest.approx(-offset_charge / NOMINAL.icp, rel=1e-9)
+    plain = locked_phase_error({})
+    assert abs(plain.phase_error) < 0.05e-12
+
+
+def test_table_slope_sets_the_loop_gain():
+    plant, band = plant_off_by(1.01, c2=1e-16, charge_table=linear_table(icp=2 * NOMINAL.icp))
+    controls = restart(plant, Controls(band=band, inj_en=1, lf_preset=0))
+    errors = natural_errors(plant, controls, 40)
+    ratio = errors[11] / errors[10]
+    assert 1 - ratio == pytest.approx(2 * NOMINAL.t_ref * NOMINAL.icp * NOMINAL.kvco_f / NOMINAL.c1, rel=0.05)
+
+
+def test_pump_charge_interpolates_and_runs_on_at_the_end_slopes():
+    table = ((-10e-12, -300e-18), (0.0, 100e-18), (5e-12, 150e-18), (10e-12, 350e-18))
+    params = replace(NOMINAL, charge_table=table)
+    assert params.pump_charge(-5e-12) == pytest.approx(-100e-18)
+    assert params.pump_charge(2e-12) == pytest.approx(120e-18)
+    assert params.pump_charge(-20e-12) == pytest.approx(-700e-18)
+    assert params.pump_charge(20e-12) == pytest.approx(750e-18)
+    assert params.charge_balance() == pytest.approx(-2.5e-12)
+    high = replace(NOMINAL, charge_table=((-10e-12, 50e-18), (0.0, 60e-18), (10e-12, 260e-18)))
+    assert high.charge_balance() == pytest.approx(-60e-12)
+    low = replace(NOMINAL, charge_table=((-10e-12, -500e-18), (0.0, -300e-18), (10e-12, -100e-18)))
+    assert low.charge_balance() == pytest.approx(15e-12)
+
+
+def test_table_read_back_from_json_becomes_tuples():
+    rows = [[-10e-12, -0.2e-15], [0.0, 0.0], [10e-12, 0.2e-15]]
+    params = replace(NOMINAL, charge_table=rows)
+    assert params.charge_table == ((-10e-12, -0.2e-15), (0.0, 0.0), (10e-12, 0.2e-15))
+    assert hash(params)
+
+
+@pytest.mark.parametrize("table", [
+    ((-10e-12, 0.1e-15), (0.0, -0.1e-15), (10e-12, 0.2e-15)),
+    ((-10e-12, -0.2e-15), (0.0, 0.1e-15), (10e-12, 0.0)),
+    ((-10e-12, -0.2e-15), (0.0, 0.1e-15), (10e-12, float("nan"))),
+    ((-10e-12, -0.2e-15), (10e-12, 0.2e-15)),
+    ((0.0, 0.0), (5e-12, 0.1e-15), (10e-12, 0.2e-15)),
+    ((-10e-12, -0.2e-15), (10e-12, 0.2e-15), (0.0, 0.0)),
+    ((-10e-12, -0.2e-15), (0.0, "none"), (10e-12, 0.2e-15)),
+    ((-10e-12, -0.2e-15, 1), (0.0, 0.0, 1), (10e-12, 0.2e-15, 1)),
+    ((-10e-12, -0.2e-15), (-5e-12, -0.2e-15), (0.0, 0.0), (10e-12, 0.2e-15)),
+])
+def test_garbled_or_falling_tables_fail(table):
+    with pytest.raises(ValueError):
+        replace(NOMINAL, charge_table=table)
+
+
+@pytest.mark.parametrize("offset_charge, codes", [(0.12e-15, 9), (-0.05e-15, -4)])
+def test_ideal_trim_takes_up_the_charge_balance(offset_charge, codes):
+    params = replace(NOMINAL, charge_table=linear_table(offset_charge=offset_charge))
+    trim = params.ideal_trim()
+    assert trim - NOMINAL.ideal_trim() == codes
+    plant, band = plant_off_by(1.0, charge_table=params.charge_table)
+    controls = restart(plant, Controls(band=band, trim=trim, inj_en=1, lf_preset=0))
+    run(plant, controls, 200, cp_delay=0)
+    assert plant.offset == pytest.approx(params.balance_offset(trim), abs=0.05e-12)
+    assert -NOMINAL.trim_lsb < plant.offset <= 0
