@@ -43,10 +43,11 @@ PUMP_SWITCH = 150e-9
 PUMP_STOP = 200e-9
 PUMP_WINDOW = 20e-9
 
-# zero comes first and last, so that what the events in between leave behind shows
+# the first event only wakes the pfd from its reset, since at ff and -40 C it reads 8 aC low; zero
+# comes again after it and last, so that what the events in between leave behind shows
 PFD_START = 1.5e-9
 PFD_EVENT = 2e-9
-PFD_OFFSETS = tuple(value * 1e-12 for value in (0, 0.5, -0.5, 1, -1, 2, -2, 5, -5, 10, -10, 20, -20, 30, -30, 0))
+PFD_OFFSETS = tuple(value * 1e-12 for value in (0, 0, 0.5, -0.5, 1, -1, 2, -2, 5, -5, 10, -10, 20, -20, 30, -30, 0))
 PFD_STEP = 2e-12
 PFD_QUIET = (PFD_START - 0.3e-9, PFD_START - 0.1e-9)
 CHARGE_RESIDUAL = 1e-18
@@ -512,16 +513,17 @@ def pfd_widths(corner, lock):
 def charge_table(events, icp_up, icp_down):
     """Net pump charge per reference cycle against the input time difference, from the pfd events: each
     event's charge and the leakage over the rest of the cycle. The offsets are the measured ones at the
-    pfd's inputs, and the repeated zero offset is read once."""
+    pfd's inputs. The waking event and the repeated zero are left out, and the mask of the events kept
+    is returned with the table."""
     offsets, charges = events.offsets, events.charges + events.leakage / F_REF
     if offsets.size != len(PFD_OFFSETS) or charges.size != offsets.size:
         raise BenchError(f"{offsets.size} pfd offsets and {charges.size} charges for {len(PFD_OFFSETS)} events")
-    zeros = np.flatnonzero(np.array(PFD_OFFSETS) == 0)
-    drift = charges[zeros[-1]] - charges[zeros[0]]
+    waking, first, *_, last = np.flatnonzero(np.array(PFD_OFFSETS) == 0)
+    drift = charges[last] - charges[first]
     if abs(drift) > CHARGE_REPEAT * icp_up:
         raise BenchError(f"the charge at zero offset moved by {drift * 1e18:.2f} aC over the pfd run, more than "
                          f"{CHARGE_REPEAT * 1e12:g} ps of Icp")
-    keep = np.arange(offsets.size) != zeros[-1]
+    keep = ~np.isin(np.arange(offsets.size), [waking, last])
     order = np.argsort(offsets[keep])
     table = tuple(zip(offsets[keep][order].tolist(), charges[keep][order].tolist()))
     plant.checked_table(table)

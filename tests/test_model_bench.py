@@ -145,6 +145,7 @@ def pfd_events(offset_charge=130e-18, drift=0.0, up_scale=1.0, down_scale=1.0, l
     # the pins see fbg a little early, as the pfd's input loads differ
     offsets = np.array(bench.PFD_OFFSETS) - 0.35e-12
     charges = ICP * offsets * np.where(offsets > 0, up_scale, down_scale) + offset_charge
+    charges[0] -= 8e-18
     charges[-1] += drift
     widths = 48e-12 + np.maximum(offsets, 0)
     return bench.PfdEvents(offsets, widths, widths - offsets, charges, leakage)
@@ -155,8 +156,8 @@ def test_charge_table_is_sorted_read_once_at_zero_and_takes_the_leakage_of_a_cyc
     offsets = [row[0] for row in table]
     assert offsets == sorted(offsets)
     assert offsets.count(-0.35e-12) == 1
-    assert len(table) == len(bench.PFD_OFFSETS) - 1
-    assert not once[-1] and once[:-1].all()
+    assert len(table) == len(bench.PFD_OFFSETS) - 2
+    assert not once[0] and not once[-1] and once[1:-1].all()
     per_cycle = -0.35e-9 / bench.F_REF
     charges = dict(table)
     assert charges[-0.35e-12] == pytest.approx(ICP * -0.35e-12 + 130e-18 + per_cycle, rel=1e-9)
