@@ -379,9 +379,10 @@ Phase-domain model
 
 The model bench measures every block that the loop's response and noise depend on at the corner
 (lock point and Kvco/f, the ring's impulse sensitivity and stage noise, pump currents, filter values
-and noise, PFD dead zone and reset) and runs the sampled phase-domain model built from them.
+and noise, PFD dead zone and reset, and the net charge of the PFD and pump together) and runs the
+sampled phase-domain model built from them.
 
-.. list-table:: Model bench (signoff sim model at each corner, model, on the branch merged as 3079156)
+.. list-table:: Model bench (signoff sim model at each corner on commit 4a8a0d0, model)
    :header-rows: 1
 
    * - Figure
@@ -389,29 +390,85 @@ and noise, PFD dead zone and reset) and runs the sampled phase-domain model buil
      - ss
      - ff
    * - tracking bandwidth (MHz)
-     - 3.30
-     - 2.34
-     - 4.38
+     - 3.47
+     - 2.37
+     - 4.62
    * - peaking (dB)
+     - 0.05
      - 0
-     - 0
-     - 0
+     - 0.09
    * - random jitter (ps rms)
      - 0.310
      - 0.404
-     - 0.244
-   * - relock from the preset band (us)
-     - 0.288
-     - 0.288
-     - 0.288
+     - 0.245
+   * - relock from the worst start (us)
+     - 0.492
+     - not reached after the 3 % slow step
+     - 0.440
+   * - change of N T_nat in the first three cycles after a 20 ps reference step (ps)
+     - 0.586, 1.210, 1.347
+     - 0.318, 0.734, 0.899
+     - 1.035, 1.808, 1.797
+
+At ss the 4.0 GHz lock point lies in band 1. After the 3 % slow step the model's band 0 at vmid is
+still 1.3 % slow, and that relock case does not end within its 2000 cycles, with or without the
+pump's charge table.
+
+The pump enters the model as its net charge per reference cycle, measured with the PFD. bc_pfd drives
+bc_cp with cp_out held at the lock point's vctrl through 10 Ohm, from an operating point with pfd_rst
+high. After one event that only wakes the PFD, fbg is set from -30 to +30 ps against ref_pdd in
+events 2 ns apart, and the current into the hold source is integrated over each event less the
+leakage before the first. The table holds each event's charge, with the leakage of a whole reference
+cycle added, against the input time difference at the PFD's pins. The bench fails when an event's
+current has not returned to the leakage by the end of its 2 ns, when the two events at zero differ by
+more than the charge of 0.5 ps of Icp, when the charge falls anywhere along the table, or when either
+end rises more than 15 % off the pump's current. The plant runs the pump currents while up or dn is
+set, so that a latched PFD still integrates, and at each reset makes the event's charge up to the
+table's value for its input difference, continued beyond the ends at their slopes.
+
+.. list-table:: Net pump charge per reference cycle (signoff sim model at each corner on commit 4a8a0d0, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cp_out held at (V)
+     - 0.3413
+     - 0.3285
+     - 0.3655
+   * - charge at zero input difference (aC)
+     - 138
+     - 173
+     - 95
+   * - rise from -30 to +30 ps (aC/ps), against the pump's up current (uA)
+     - 20.4, 20.3
+     - 22.0, 21.9
+     - 21.0, 20.9
+   * - balance: fbg ahead of ref_pdd (ps)
+     - 6.61
+     - 7.63
+     - 4.40
+   * - leakage into cp_out between events (nA)
+     - -0.35
+     - -0.28
+     - -0.37
+   * - last event at zero less the second (aC)
+     - 1.3
+     - -0.6
+     - 3.4
+
+The charge follows the input difference at the pump's current and carries an offset of 4.4 to 7.6 ps
+of it, which the trim code takes up. The gain near balance is 2 to 5 % above Icp at tt, so the
+bandwidth at tt is 3.47 MHz where Icp times the difference gave 3.28 MHz (commit 27fd000).
 
 .. figure:: phase_noise_ss.png
 
    Phase noise at the output by source at ss (model bench, model).
 
-At the crossings the bandwidth leaves 2 to 5 MHz (1.98 MHz at ss, -40 C and 0.665 V; 5.64 MHz at ff,
-125 C and 0.665 V; 6.22 MHz at ss with passives 0.8 times; 1.55 MHz at ff with passives 1.2 times),
-because the pump current does not track C1 yet.
+At the crossings, in model bench runs made before the charge table, the bandwidth leaves 2 to 5 MHz
+(1.98 MHz at ss, -40 C and 0.665 V; 5.64 MHz at ff, 125 C and 0.665 V; 6.22 MHz at ss with passives
+0.8 times; 1.55 MHz at ff with passives 1.2 times), because the pump current does not track C1 yet.
 
 Loop
 ----

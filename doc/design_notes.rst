@@ -320,20 +320,22 @@ on a 27 um die.
 Pump charge near balance
 ------------------------
 
-The model's change of N T_nat after a 20 ps reference step missed the transistor runs by 32.6 % at
-tt, with 0.546, 1.130 and 1.264 ps in the first three cycles against 0.222, 0.913 and 0.980 ps. The
-model had taken the pump's charge as Icp times the PFD's input time difference. Near balance the PFD
-gives UP for the reset time plus the difference and DN for the reset time, so the switches' edges and
-the reset pulse may set the net charge instead. The model bench now drives bc_pfd into bc_cp with
-cp_out held at the lock point, integrates the current into the hold source over each event, and the
-plant takes its net charge per reference cycle from that table.
+The model's change of N T_nat after a 20 ps reference step missed the transistor runs by 32.6 % at tt,
+with 0.546, 1.130 and 1.264 ps in the first three cycles against 0.222, 0.913 and 0.980 ps (loop bench
+at tt on commit 181399b). The model had taken the pump's charge as Icp times the PFD's input time
+difference. Near balance the PFD gives UP for the reset time plus the difference and DN for the reset
+time, so the switches' edges and the reset pulse may set the net charge instead. The model bench now
+drives bc_pfd into bc_cp with cp_out held at the lock point, integrates the current into the hold
+source over each event, and the plant takes its net charge per reference cycle from that table.
 
-At tt the charge rises by 20.4 aC/ps from -30 to +30 ps, and by 19.0 to 21.3 aC/ps over any step of
-3 ps or more, against an Icp of 20.3 uA. At zero difference it is 130 aC. The loop therefore balances with fbg 6.6 ps ahead of ref_pdd, as in
-the transistor runs (6.3 ps), and not 9.8 ps behind it as the earlier short run read (see "Loop settles
-off the balance of its delays"). The trim code takes the offset up. The gain near balance is 2 to 5 %
-above Icp, and the model's bandwidth rises from 3.28 to 3.47 MHz. The change after the step moves by
-less than 2 %:
+At tt the charge rises by 20.4 aC/ps from -30 to +30 ps, and by 19.0 to 21.3 aC/ps over any step of 3
+ps or more, against an Icp of 20.3 uA. At zero difference it is 138 aC. The loop therefore balances
+with fbg 6.6 ps ahead of ref_pdd, as in the transistor runs (6.3 ps), and not 9.8 ps behind it as the
+earlier short run read (see "Loop settles off the balance of its delays"). The trim code takes the
+offset up. The gain near balance is 2 to 5 % above Icp, and the model's bandwidth rises from 3.28 to
+3.47 MHz. The change after the step moves by less than 2 %. The model bench builds the model at its own
+lock point, which gives a slightly larger change than the loop bench's model (0.576 against 0.546 ps in
+the first cycle):
 
 .. list-table:: Change of N T_nat after a 20 ps reference step at tt (ps)
    :header-rows: 1
@@ -350,7 +352,7 @@ less than 2 %:
      - 1.329
      - 1.305
      - 1.230
-   * - model, measured charge table (model bench, commit 86b4f0a)
+   * - model, measured charge table (model bench, commit 4a8a0d0)
      - 0.586
      - 1.210
      - 1.347
@@ -363,20 +365,20 @@ less than 2 %:
      -
      -
 
-The pump's charge is therefore not where the model and the transistors part. The transistor runs
-reach 0.38 of the model's change with the table in the first cycle and 0.73 to 0.75 of it in the
-second and third, and both then decay over about 14 cycles. The same model parameters (commit 27fd000)
-with C2 raised to 0.3 pF, as a stand-in for the ring's and the detector's load on vctrl, give 0.231,
-0.592 and 0.794 ps, so extra load on vctrl alone does not give that shape either. The next step is the comparison of the transistor runs' cp_out and vctrl
-with the model's v1 and v2, which tells the filter apart from the ring's response to vctrl. It has
-not been run.
+The pump's charge is therefore not where the model and the transistors part. The transistor runs reach
+0.38 of the model's change with the table in the first cycle and 0.73 to 0.75 of it in the second and
+third, and both then decay over about 14 cycles. The same model parameters (commit 27fd000) with C2
+raised to 0.3 pF, as a stand-in for the ring's and the detector's load on vctrl, give 0.231, 0.592 and
+0.794 ps, so extra load on vctrl alone does not give that shape either. The comparison of the
+transistor runs' cp_out and vctrl with the model's v1 and v2, which tells the filter apart from the
+ring's response to vctrl, comes next and has not been run.
 
 The dead-zone deck started from a 0.5 ns supply ramp. From that ramp the pump's dump node charges its
 200 fF from the buffer for about 30 ns, and in a trial of the charge deck so started the first event
 read -365 aC at zero difference. The deck now starts from an operating point with pfd_rst high. At ff
-the first event after the reset still read 8 aC below the same event later in the run, so a first
-event at zero only wakes the PFD and is left out. The event after it and the last one are both at
-zero, and the bench fails when they differ by more than the charge of 0.5 ps of Icp. Each event of 20
-to 30 ps moves the dump node by about 2 to 3 mV, which recovers over several ns, and in a trial at ff
-the charge moved by about 4.5 aC per mV of the dump node. The events are 2 ns apart, so the largest
-ones leave up to about 4 aC on the event after them.
+the first event after the reset still read 8 aC below the same event later in the run, so a first event
+at zero only wakes the PFD and is left out. The event after it and the last one are both at zero, and
+the bench fails when they differ by more than the charge of 0.5 ps of Icp. Each event of 20 to 30 ps
+moves the dump node by about 2 to 3 mV, which recovers over several ns, and in a trial at ff the charge
+moved by about 4.5 aC per mV of the dump node. The events are 2 ns apart, so the largest ones leave up
+to about 4 aC on the event after them.
