@@ -35,9 +35,9 @@ npp2 p2 p2_gate vdd vdd pmos_lvt nfin=10 l=20n asej=9.18e-15 adej=9.18e-15 psej=
 nnp2 p2 p2_gate 0 0 nmos_lvt nfin=10 l=20n asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07
 npn2 n2 n2_gate vdd vdd pmos_lvt nfin=10 l=20n asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07
 nnn2 n2 n2_gate 0 0 nmos_lvt nfin=10 l=20n asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07
-xstage4 vdd 0 vctrl band0 band1 band2 band3 band4 band5 band6 p2 n2 p3 n3 bc_ring_stage
-xmux vdd 0 vctrl band0 band1 band2 band3 band4 band5 band6 sel refp refn n3 p3 p0 n0 nat bc_ring_inj
-xstage2 vdd 0 vctrl band0 band1 band2 band3 band4 band5 band6 p0 n0 p1 n1 bc_ring_stage
+xstage4 vdd 0 vctrl band0 band1 band2 band3 band4 band5 band6 vdd p2 n2 p3 n3 bc_ring_stage
+xmux vdd 0 vctrl band0 band1 band2 band3 band4 band5 band6 vdd sel refp refn n3 p3 p0 n0 nat bc_ring_inj
+xstage2 vdd 0 vctrl band0 band1 band2 band3 band4 band5 band6 vdd p0 n0 p1 n1 bc_ring_stage
 
 * reference at 250 MHz through the reference buffer, a warm-up edge at cycle 2 injected 8 ps late
 * and the measured edge at cycle 18 injected target early of the natural edge

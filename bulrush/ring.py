@@ -11,15 +11,16 @@ from bulrush import measure, spice
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 7
 CODES = 1 << BITS
-TARGETS = {"3g0": 3.0e9, "4g0": 4.0e9}
+# each target runs at its own n16, as the loop does
+TARGETS = {"3g0": (3.0e9, 0), "4g0": (4.0e9, 1)}
 FINE = (0.3, 0.7)
 # the lock point lies within a band step below vdd/2, and vctrl's gain bends within 0.1 vdd,
 # so the points straddle it closely
 LOCK_POINTS = (0.42, 0.46, 0.5)
 PHASES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "nat")
 
-# band 0 frequency and period increase per code at tt, for the time step and the first run's length
-GUESS_BAND0_HZ = 5.7e9
+# band 0 frequency for each n16 and period increase per code at tt, for the first run's length
+GUESS_BAND0_HZ = {0: 4.6e9, 1: 5.9e9}
 GUESS_UNIT = 0.0127
 
 HOLD = 60e-12
@@ -30,7 +31,22 @@ MEASURED_PERIODS = 2
 # T/50 at band 0; slower bands keep it, since their buffer edges stay as fast and a
 # step of T/50 there leaves the period wobbling by 1 %
 MAX_STEP = 3.5e-12
-LOAD_FINS = 4
+
+# gate fins that the loop's blocks hang on each phase (select generator, divider's first stage on n0,
+# DCC on p2, trim detector on p0 and nat): pmos and nmos of inverters and transmission gates, whose
+# far side moves, then gate-only pmos at vdd, nmos at vss and nmos at vdd for stacked devices and the
+# trim detector's precharged input pair, whose channels stay at one level
+LOOP_LOADS = {"p0": (7, 7, 5, 3, 8), "p1": (9, 9, 1, 1, 0), "p2": (4, 4, 10, 11, 0),
+              "p3": (10, 10, 0, 0, 0), "n0": (8, 8, 3, 3, 0), "n1": (3, 3, 9, 5, 0),
+              "n2": (8, 8, 2, 2, 0), "n3": (10, 10, 0, 0, 0), "nat": (8, 8, 4, 2, 8)}
+BLOCK_NETS = ("tc", "sel_gen", "fbg", "div_out", "out", "spine_in", "inj_early")
+
+# free cycles before the injection and after it in the injection runs
+FREE_CYCLES = 5
+AFTER_CYCLES = 3
+WINDOW_OPEN = 3 / 8
+# sel falls through two series devices on n1 and p2 in the select generator
+SEL_CLOSE_DELAY = 8e-12
 
 
 def project_junctions():
@@ -56,8 +72,13 @@ class Environment:
     folder: Path
     vdd: float
     corner: str = ""
-    cache: dict = field(default_factory=dict)
+    n16: int = 1
+    caches: dict = field(default_factory=lambda: {0: {}, 1: {}})
     runs: int = 0
+
+    @property
+    def cache(self):
+        return self.caches[self.n16]
 
     @classmethod
     def from_signoff(cls, folder=None):
@@ -79,6 +100,9 @@ class Environment:
         nearest = min(self.cache, key=lambda key: (abs(key[1] - vctrl), abs(key[0] - code)))
         return guess_period(code) / guess_period(nearest[0]) / self.cache[nearest], abs(nearest[1] - vctrl) < 1e-6
 
+    def max_step(self):
+        return float(os.environ.get("RING_MAX_STEP", MAX_STEP))
+
 
 def code_bits(code):
     if int(code) != code or not 0 <= int(code) < CODES:
@@ -86,56 +110,97 @@ def code_bits(code):
     return [(int(code) >> bit) & 1 for bit in range(BITS)]
 
 
-def guess_period(code):
-    return (1 + GUESS_UNIT * code) / GUESS_BAND0_HZ
+def guess_period(code, n16=1):
+    return (1 + GUESS_UNIT * code) / GUESS_BAND0_HZ[n16]
 
 
 # ring runs
 
 def load_lines():
-    """Every phase drives a 4-fin inverter, the size of the flops and gates that take the phases."""
-    areas = junctions(LOAD_FINS)
+    """Each phase drives an open inverter and gate-only devices with the fins that the loop's blocks put on it."""
     lines = []
-    for phase in PHASES:
-        lines.append(f"nlp_{phase} l_{phase} {phase} vl vl pmos_lvt nfin={LOAD_FINS} l=20n {areas}")
-        lines.append(f"nln_{phase} l_{phase} {phase} 0 0 nmos_lvt nfin={LOAD_FINS} l=20n {areas}")
+    for phase, (pfins, nfins, p_high, n_low, n_high) in LOOP_LOADS.items():
+        lines.append(f"nlp_{phase} l_{phase} {phase} vl vl pmos_lvt nfin={pfins} l=20n {junctions(pfins)}")
+        lines.append(f"nln_{phase} l_{phase} {phase} 0 0 nmos_lvt nfin={nfins} l=20n {junctions(nfins)}")
+        for name, model, rail, fins in (("gp", "pmos_lvt", "vl", p_high), ("gn", "nmos_lvt", "0", n_low),
+                                        ("gh", "nmos_lvt", "vl", n_high)):
+            if fins:
+                bulk = "vl" if model == "pmos_lvt" else "0"
+                lines.append(f"nl{name}_{phase} {rail} {phase} {rail} {bulk} {model} nfin={fins} l=20n {junctions(fins)}")
     return lines
 
 
-def ring_deck(code, vctrl, vdd, data_file, period, step):
+def block_lines():
+    """The loop's own blocks on the phases, with their other ports as in the locked loop."""
+    lines = [
+        f'.include "{ROOT / "netlist" / "bc_div.sp"}"',
+        "xsel vl 0 tc p0 p1 p2 p3 n0 n1 n2 n3 nat refp vl 0 sel_gen fbg bc_selgen",
+        "xdiv vl 0 n0 n16 vl tc div_out bc_div",
+        "xdcc vl 0 p2 vl out spine_in bc_dcc",
+        "xspine vl 0 spine_in out bc_spine",
+        "cspine out 0 100f",
+        "xbbpd vl 0 p0 nat sel inj_early bc_bbpd",
+    ]
+    return lines
+
+
+def pwl(start, edges):
+    """A source that starts at start and ramps to each (time, level) over EDGE, centred on the time."""
+    points = [(0.0, start)]
+    for time, level in sorted(edges):
+        points += [(time - EDGE / 2, points[-1][1]), (time + EDGE / 2, level)]
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+
+@dataclass
+class Stimulus:
+    """refp edges after the launch, and sel pulses after the release, as (time, level) pairs."""
+    stop: float
+    refp: list = field(default_factory=list)
+    sel: list = field(default_factory=list)
+
+
+def ring_deck(code, vctrl, vdd, data_file, stimulus, step, n16=1, blocks=False):
     """The ring held with sel high on a low refp, launched by a rising refp, then running free."""
     launch = HOLD
-    release = launch + SEL_AFTER_LAUNCH
-    stop = launch + (SETTLE_PERIODS + MEASURED_PERIODS + 0.3) * period
-    nets = ["vr", "vl", "vctrl", "sel", "sel_s", "refp", "refp_s", "refn", "refn_s", *PHASES,
-            *(f"band{bit}" for bit in range(BITS)), *(f"band{bit}_s" for bit in range(BITS)),
-            *(f"l_{phase}" for phase in PHASES)]
+    release = launch + SEL_AFTER_LAUNCH + EDGE / 2
+    loads = block_lines() if blocks else load_lines()
+    load_nets = BLOCK_NETS if blocks else [f"l_{phase}" for phase in LOOP_LOADS]
+    nets = ["vr", "vl", "vctrl", "n16", "n16_s", "sel", "sel_s", "refp", "refp_s", "refn", "refn_s", *PHASES,
+            *(f"band{bit}" for bit in range(BITS)), *(f"band{bit}_s" for bit in range(BITS)), *load_nets]
+    refp = [(launch, vdd), *stimulus.refp]
+    sel = [(release, 0.0), *stimulus.sel]
     lines = [
-        f"ring bench: band {code}, vctrl {vctrl:.4f} V",
+        f"ring bench: band {code}, vctrl {vctrl:.4f} V, n16 {n16}",
         spice.header().rstrip(),
         f'.include "{ROOT / "netlist" / "bc_ring.sp"}"',
         "vring vr 0 {vdd}",
         "vload vl 0 {vdd}",
         f"vvctrl vctrl 0 {vctrl:.6g}",
+        f"vn16 n16_s 0 {n16 * vdd:.6g}",
+        "rn16 n16_s n16 1k",
     ]
     for bit, level in enumerate(code_bits(code)):
         lines += [f"vband{bit} band{bit}_s 0 {level * vdd:.6g}", f"rband{bit} band{bit}_s band{bit} 1k"]
     lines += [
-        f"vsel sel_s 0 pwl(0 {vdd:.6g} {release:.6g} {vdd:.6g} {release + EDGE:.6g} 0)",
+        f"vsel sel_s 0 {pwl(vdd, sel)}",
         "rsel sel_s sel 1k",
-        f"vrefp refp_s 0 pwl(0 0 {launch - EDGE / 2:.6g} 0 {launch + EDGE / 2:.6g} {vdd:.6g})",
+        f"vrefp refp_s 0 {pwl(0.0, refp)}",
         "rrefp refp_s refp 1k",
-        f"vrefn refn_s 0 pwl(0 {vdd:.6g} {launch - EDGE / 2:.6g} {vdd:.6g} {launch + EDGE / 2:.6g} 0)",
+        f"vrefn refn_s 0 {pwl(vdd, [(time, vdd - level) for time, level in refp])}",
         "rrefn refn_s refn 1k",
-        "xring vr 0 vctrl " + " ".join(f"band{bit}" for bit in range(BITS)) + " sel refp refn " + " ".join(PHASES) + " bc_ring",
-        *load_lines(),
+        "xring vr 0 vctrl " + " ".join(f"band{bit}" for bit in range(BITS)) + " n16 sel refp refn "
+        + " ".join(PHASES) + " bc_ring",
+        *loads,
         *(f"cw_{net} {net} 0 {{cwire}}" for net in nets),
-        ".options method=trap noopiter",
+        # stack nodes between two off devices leave the operating point singular at ss and -40 C
+        ".options method=trap noopiter rshunt=1e10",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        f"wrdata {data_file} v(p0) v(n3) i(vring)",
+        f"tran {step:.4g} {stimulus.stop:.6g} 0 {step:.4g}",
+        f"wrdata {data_file} v(p0) v(n3) v(p2) v(refp) v(sel) i(vring)",
         ".endc",
         ".end",
     ]
@@ -164,26 +229,42 @@ def period_of(time, p0, n3, vdd, launch):
     return float(np.mean(periods)), (counted[0], counted[-1])
 
 
-def run_once(code, vctrl, env, period, step):
-    name = env.deck_name(f"b{code:03d}_v{round(vctrl * 1000):03d}")
+def injection_delay(time, refp, p0, vdd):
+    """From the launching refp edge to the first rising p0, both at vdd/2."""
+    launches = measure.crossings(time, refp, vdd / 2, "rise")
+    if launches.size == 0:
+        raise BenchError("no rising refp edge")
+    later = measure.crossings(time, p0, vdd / 2, "rise")
+    later = later[later > launches[0]]
+    if later.size == 0:
+        raise BenchError("no rising p0 after the launching refp edge")
+    return float(later[0] - launches[0])
+
+
+def run_once(code, vctrl, env, stimulus, step, blocks=False):
+    name = env.deck_name(f"n{env.n16}_b{code:03d}_v{round(vctrl * 1000):03d}" + ("_blocks" if blocks else ""))
     data_file = f"{name}.txt"
-    deck, launch = ring_deck(code, vctrl, env.vdd, data_file, period, step)
+    deck, launch = ring_deck(code, vctrl, env.vdd, data_file, stimulus, step, env.n16, blocks)
     spice.run(deck, env.folder, name)
     data = spice.read_wrdata(env.folder / data_file)
-    for column in ("time", "v(p0)", "v(n3)", "i(vring)"):
+    for column in ("time", "v(p0)", "v(n3)", "v(p2)", "v(refp)", "v(sel)", "i(vring)"):
         if column not in data:
             raise BenchError(f"{data_file}: no column {column}")
     return data, launch
 
 
-def simulate(code, vctrl, env, power=False):
-    """Frequency in Hz of one code at one vctrl, and the ring's supply power in W when asked."""
+def free_stop(period):
+    return HOLD + (SETTLE_PERIODS + MEASURED_PERIODS + 0.3) * period
+
+
+def simulate(code, vctrl, env, power=False, blocks=False):
+    """Frequency in Hz of one code at one vctrl, the injection delay, and the ring's supply power in W when asked."""
     expected, same_vctrl = env.expected_period(code, vctrl)
-    period = expected * (1.05 if same_vctrl else 1.2) if expected else guess_period(code) * 1.6
-    step = MAX_STEP
+    period = expected * (1.05 if same_vctrl else 1.2) if expected else guess_period(code, env.n16) * 1.6
+    step = env.max_step()
     for attempt in range(3):
         try:
-            data, launch = run_once(code, vctrl, env, period, step)
+            data, launch = run_once(code, vctrl, env, Stimulus(free_stop(period)), step, blocks)
             measured, (start, stop) = period_of(data["time"], data["v(p0)"], data["v(n3)"], env.vdd, launch)
             break
         except TooShort:
@@ -195,13 +276,15 @@ def simulate(code, vctrl, env, power=False):
             if attempt == 2 or "Timestep too small" not in str(error):
                 raise
             step /= 2
-    env.cache.setdefault((int(code), round(float(vctrl), 6)), 1 / measured)
+    delay = injection_delay(data["time"], data["v(refp)"], data["v(p0)"], env.vdd)
+    if not blocks:
+        env.cache.setdefault((int(code), round(float(vctrl), 6)), 1 / measured)
     if not power:
-        return 1 / measured, None
+        return 1 / measured, delay, None
     time = data["time"]
     window = (time >= start) & (time <= stop)
     current = -np.trapezoid(data["i(vring)"][window], time[window]) / (time[window][-1] - time[window][0])
-    return 1 / measured, current * env.vdd
+    return 1 / measured, delay, current * env.vdd
 
 
 def frequency(codes, vctrl_values, env):
@@ -335,6 +418,66 @@ def lock_point(vctrl_values, frequencies, target, vdd):
     return lock, float(slope / target)
 
 
+# injection and reference edges
+
+def period_step(free_rises, other_rises, after):
+    """Largest change of a p0 period that ends after the given time, against the free run: (ps, signed s)."""
+    free = measure.as_times(free_rises, "free rises", minimum=2)
+    other = measure.as_times(other_rises, "other rises", minimum=2)
+    count = min(free.size, other.size)
+    ends = free[1:count]
+    later = np.flatnonzero(ends > after)
+    if later.size == 0:
+        raise BenchError(f"no period ends after {after * 1e12:.1f} ps in both runs")
+    change = np.diff(other[:count])[later] - np.diff(free[:count])[later]
+    worst = int(np.argmax(np.abs(change)))
+    return float(change[worst])
+
+
+def post_injection(rises, injected, free_period):
+    """The ring cycle that starts at the injected edge, less the free period (s)."""
+    edges = measure.as_times(rises, "rises", minimum=2)
+    if not free_period > 0:
+        raise ValueError(f"free period {free_period} is not positive")
+    nearest = int(np.argmin(np.abs(edges - injected)))
+    if abs(edges[nearest] - injected) > 0.25 * free_period:
+        raise BenchError(f"no p0 edge within a quarter period of the injection at {injected * 1e12:.1f} ps")
+    if nearest + 1 >= edges.size:
+        raise TooShort("no p0 edge after the injected one")
+    return float(edges[nearest + 1] - edges[nearest] - free_period)
+
+
+def rises_of(data, vdd, name="v(p0)"):
+    return measure.crossings(data["time"], data[name], vdd / 2, "rise")
+
+
+def injection_figures(code, vctrl, env, period, delay):
+    """Period step at a falling refp while sel is low, and the cycle after an injection, at one lock point."""
+    cycles = FREE_CYCLES + AFTER_CYCLES
+    stop = HOLD + delay + (cycles + 0.6) * period
+    step = env.max_step()
+    free, _ = run_once(code, vctrl, env, Stimulus(stop), step)
+    free_rises = rises_of(free, env.vdd)
+    if free_rises.size < cycles + 1:
+        raise TooShort(f"{free_rises.size} rising p0 edges in the free run, {cycles + 1} needed")
+    free_period = float(np.mean(np.diff(free_rises[SETTLE_PERIODS:])))
+
+    # refp falls just ahead of a p0 edge, while xb moves
+    fall = free_rises[3] - 10e-12
+    falling, _ = run_once(code, vctrl, env, Stimulus(stop, refp=[(fall, 0.0)]), step)
+    fall_step = period_step(free_rises, rises_of(falling, env.vdd), fall)
+
+    # a select pulse as the select generator makes it: open 3/8 T ahead of the natural edge, closed on the rising p2
+    edge = free_rises[FREE_CYCLES]
+    p2_rises = rises_of(free, env.vdd, "v(p2)")
+    close = p2_rises[p2_rises > edge][0] + SEL_CLOSE_DELAY
+    stimulus = Stimulus(stop, refp=[(free_rises[2] + period / 4, 0.0), (edge - delay, env.vdd)],
+                        sel=[(edge - WINDOW_OPEN * period, env.vdd), (close, 0.0)])
+    injected, _ = run_once(code, vctrl, env, stimulus, step)
+    after = post_injection(rises_of(injected, env.vdd), edge, free_period)
+    return fall_step, after
+
+
 # bench
 
 def report(name, value, digits=4):
@@ -346,21 +489,25 @@ def main():
     vdd = env.vdd
     fine = [level * vdd for level in FINE]
     middle = vdd / 2
-
     codes = fit_codes()
-    measured = frequency(codes, [middle, fine[0], fine[1]], env)
-    fits = {}
-    for column, name in enumerate(("middle", "low", "high")):
-        fits[name] = fitted(*fit_bands(codes, measured[:, column]))
-    step, below = step_max_pct(fits["middle"])
+    print(f"maximum time step {env.max_step() * 1e12:.3g} ps", flush=True)
     print("the largest band step comes from the fit at vdd/2 through code 0, each single bit and all ones", flush=True)
-    report("band_step_max_pct", step)
-    report("band_step_max_code", below)
-    report("fmax_ghz", measured[0, 0] / 1e9)
-    report("fmin_ghz", measured[-1, 0] / 1e9)
 
     worst_fit = 0.0
-    for tag, target in TARGETS.items():
+    steps, fall_steps, afters = [], [], []
+    for tag, (target, n16) in TARGETS.items():
+        env.n16 = n16
+        measured = frequency(codes, [middle, fine[0], fine[1]], env)
+        fits = {}
+        for column, name in enumerate(("middle", "low", "high")):
+            fits[name] = fitted(*fit_bands(codes, measured[:, column]))
+        step, below = step_max_pct(fits["middle"])
+        steps.append(step)
+        report(f"band_step_{tag}_pct", step)
+        report(f"band_step_{tag}_code", below)
+        report(f"fmax_{tag}_ghz", measured[0, 0] / 1e9)
+        report(f"fmin_{tag}_ghz", measured[-1, 0] / 1e9)
+
         pair = cover_pct(target, {code: (fits["low"][code], fits["high"][code]) for code in range(CODES)})[1]
         around = [code for code in range(pair[0] - 2, pair[1] + 3) if 0 <= code < CODES]
         table = frequency(around, fine, env)
@@ -370,6 +517,7 @@ def main():
         cover, held_by = cover_pct(target, edges)
         report(f"cover_{tag}_pct", cover)
         report(f"cover_{tag}_pair", held_by[0])
+        report(f"spare_{tag}_codes", min(held_by[0], CODES - 1 - held_by[1]))
 
         band = search_band(target, env)
         report(f"band_{tag}", band)
@@ -385,10 +533,24 @@ def main():
         report(f"kvco_{tag}_per_v", kvco)
         fine_range = frequency([band], fine, env)[0]
         report(f"fine_steps_{tag}", (fine_range[1] - fine_range[0]) / band_step)
+
+        locked, delay, power = simulate(band, vlock, env, power=True)
+        report(f"f_lock_{tag}_ghz", locked / 1e9)
+        report(f"inj_delay_{tag}_ps", delay * 1e12)
         if tag == "4g0":
-            locked, power = simulate(band, vlock, env, power=True)
-            report("f_lock_4g0_ghz", locked / 1e9)
             report("power_4g0_mw", power * 1e3)
+            if os.environ.get("RING_LOAD_CHECK"):
+                with_blocks = simulate(band, vlock, env, blocks=True)[0]
+                report("load_match_pct", (locked / with_blocks - 1) * 100)
+        fall_step, after = injection_figures(band, vlock, env, 1 / locked, delay)
+        report(f"ref_fall_step_{tag}_ps", fall_step * 1e12)
+        report(f"post_injection_{tag}_ps", after * 1e12)
+        fall_steps.append(abs(fall_step))
+        afters.append(abs(after))
+
+    report("band_step_max_pct", max(steps))
+    report("ref_fall_step_ps", max(fall_steps) * 1e12)
+    report("post_injection_ps", max(afters) * 1e12)
     report("fit_error_pct", worst_fit)
     return 0
 

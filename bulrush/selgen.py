@@ -50,7 +50,7 @@ def deck(corner, band, vctrl, case, output):
         f"xtrim vip 0 ref_pd {trim} ref_pdd bc_trim_dly",
         "xsel vip 0 tc p0 p1 p2 p3 n0 n1 n2 n3 nat refp inj_en hold sel fbg bc_selgen",
         "xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd",
-        f"xring vip 0 vctrl {bands} sel refp refn p0 p1 p2 p3 n0 n1 n2 n3 nat bc_ring",
+        f"xring vip 0 vctrl {bands} n16 sel refp refn p0 p1 p2 p3 n0 n1 n2 n3 nat bc_ring",
         "xdiv vip 0 n0 n16 div_rst_n tc div_out bc_div",
         loop.wires("ref_in refp refn ref_pd ref_clk ref_pdd tc p0 p1 p2 p3 n0 n1 n2 n3 nat sel fbg up upb dn dnb "
                    "err_up err_dn div_out vctrl"),

@@ -14,92 +14,93 @@ C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=band3}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=band4}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=band5}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=band6}
+C {devices/ipin.sym} -400 380 0 0 {name=p30 lab=n16}
 C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=inp}
 C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=inn}
 C {devices/opin.sym} -400 480 0 0 {name=p13 lab=outp}
 C {devices/opin.sym} -400 520 0 0 {name=p14 lab=outn}
 T {the second tristate of each side is a disabled copy of the mux's reference branch, so every stage delays as the mux stage} 0 -160 0 0 0.15 0.15 {}
-C {sym/pfet.sym} 0 0 0 0 {name=NRAPE model=pmos_lvt nfin=20}
+C {sym/pfet.sym} 0 0 0 0 {name=NRAPE model=pmos_lvt nfin=15}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l15 lab=ra_pe}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l18 lab=vdd}
-C {sym/pfet.sym} 0 100 0 0 {name=NRAPD model=pmos_lvt nfin=20}
+C {sym/pfet.sym} 0 100 0 0 {name=NRAPD model=pmos_lvt nfin=15}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l19 lab=xa}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l20 lab=inp}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l21 lab=ra_pe}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l22 lab=vdd}
-C {sym/nfet.sym} 0 200 0 0 {name=NRAND model=nmos_lvt nfin=20}
+C {sym/nfet.sym} 0 200 0 0 {name=NRAND model=nmos_lvt nfin=15}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l23 lab=xa}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l24 lab=inp}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l25 lab=ra_ne}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l26 lab=vss}
-C {sym/nfet.sym} 0 300 0 0 {name=NRANE model=nmos_lvt nfin=20}
+C {sym/nfet.sym} 0 300 0 0 {name=NRANE model=nmos_lvt nfin=15}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l27 lab=ra_ne}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l29 lab=foot}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l30 lab=vss}
-C {sym/pfet.sym} 150 0 0 0 {name=NQAPE model=pmos_lvt nfin=20}
+C {sym/pfet.sym} 150 0 0 0 {name=NQAPD model=pmos_lvt nfin=20}
 C {devices/lab_pin.sym} 170 -30 0 0 {name=l31 lab=qa_pe}
 C {devices/lab_pin.sym} 130 0 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 170 30 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 170 0 0 0 {name=l34 lab=vdd}
-C {sym/pfet.sym} 150 100 0 0 {name=NQAPD model=pmos_lvt nfin=20}
+C {sym/pfet.sym} 150 100 0 0 {name=NQAPE model=pmos_lvt nfin=20}
 C {devices/lab_pin.sym} 170 70 0 0 {name=l35 lab=xa}
 C {devices/lab_pin.sym} 130 100 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 170 130 0 0 {name=l37 lab=qa_pe}
 C {devices/lab_pin.sym} 170 100 0 0 {name=l38 lab=vdd}
-C {sym/nfet.sym} 150 200 0 0 {name=NQAND model=nmos_lvt nfin=20}
+C {sym/nfet.sym} 150 200 0 0 {name=NQANE model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 170 170 0 0 {name=l39 lab=xa}
-C {devices/lab_pin.sym} 130 200 0 0 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 130 200 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 170 230 0 0 {name=l41 lab=qa_ne}
 C {devices/lab_pin.sym} 170 200 0 0 {name=l42 lab=vss}
-C {sym/nfet.sym} 150 300 0 0 {name=NQANE model=nmos_lvt nfin=20}
+C {sym/nfet.sym} 150 300 0 0 {name=NQAND model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 170 270 0 0 {name=l43 lab=qa_ne}
-C {devices/lab_pin.sym} 130 300 0 0 {name=l44 lab=vss}
-C {devices/lab_pin.sym} 170 330 0 0 {name=l45 lab=foot}
+C {devices/lab_pin.sym} 130 300 0 0 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 170 330 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 170 300 0 0 {name=l46 lab=vss}
-C {sym/pfet.sym} 300 0 0 0 {name=NRBPE model=pmos_lvt nfin=20}
+C {sym/pfet.sym} 300 0 0 0 {name=NRBPE model=pmos_lvt nfin=15}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l47 lab=rb_pe}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l50 lab=vdd}
-C {sym/pfet.sym} 300 100 0 0 {name=NRBPD model=pmos_lvt nfin=20}
+C {sym/pfet.sym} 300 100 0 0 {name=NRBPD model=pmos_lvt nfin=15}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l51 lab=xb}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l52 lab=inn}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l53 lab=rb_pe}
 C {devices/lab_pin.sym} 320 100 0 0 {name=l54 lab=vdd}
-C {sym/nfet.sym} 300 200 0 0 {name=NRBND model=nmos_lvt nfin=20}
+C {sym/nfet.sym} 300 200 0 0 {name=NRBND model=nmos_lvt nfin=15}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l55 lab=xb}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l56 lab=inn}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l57 lab=rb_ne}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l58 lab=vss}
-C {sym/nfet.sym} 300 300 0 0 {name=NRBNE model=nmos_lvt nfin=20}
+C {sym/nfet.sym} 300 300 0 0 {name=NRBNE model=nmos_lvt nfin=15}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l59 lab=rb_ne}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l61 lab=foot}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l62 lab=vss}
-C {sym/pfet.sym} 450 0 0 0 {name=NQBPE model=pmos_lvt nfin=20}
+C {sym/pfet.sym} 450 0 0 0 {name=NQBPD model=pmos_lvt nfin=20}
 C {devices/lab_pin.sym} 470 -30 0 0 {name=l63 lab=qb_pe}
-C {devices/lab_pin.sym} 430 0 0 0 {name=l64 lab=vdd}
+C {devices/lab_pin.sym} 430 0 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 470 30 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 470 0 0 0 {name=l66 lab=vdd}
-C {sym/pfet.sym} 450 100 0 0 {name=NQBPD model=pmos_lvt nfin=20}
+C {sym/pfet.sym} 450 100 0 0 {name=NQBPE model=pmos_lvt nfin=20}
 C {devices/lab_pin.sym} 470 70 0 0 {name=l67 lab=xb}
-C {devices/lab_pin.sym} 430 100 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 430 100 0 0 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 470 130 0 0 {name=l69 lab=qb_pe}
 C {devices/lab_pin.sym} 470 100 0 0 {name=l70 lab=vdd}
-C {sym/nfet.sym} 450 200 0 0 {name=NQBND model=nmos_lvt nfin=20}
+C {sym/nfet.sym} 450 200 0 0 {name=NQBNE model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 470 170 0 0 {name=l71 lab=xb}
 C {devices/lab_pin.sym} 430 200 0 0 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 470 230 0 0 {name=l73 lab=qb_ne}
 C {devices/lab_pin.sym} 470 200 0 0 {name=l74 lab=vss}
-C {sym/nfet.sym} 450 300 0 0 {name=NQBNE model=nmos_lvt nfin=20}
+C {sym/nfet.sym} 450 300 0 0 {name=NQBND model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 470 270 0 0 {name=l75 lab=qb_ne}
 C {devices/lab_pin.sym} 430 300 0 0 {name=l76 lab=vss}
-C {devices/lab_pin.sym} 470 330 0 0 {name=l77 lab=foot}
+C {devices/lab_pin.sym} 470 330 0 0 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 470 300 0 0 {name=l78 lab=vss}
-T {20 fins each: enable over data, about 22 ps a stage at band 0} 0 -80 0 0 0.15 0.15 {}
+T {ring branch 15 fins, enable over data; the reference branch and its disabled copies 20 fins} 0 -80 0 0 0.15 0.15 {}
 T {disabled branch gates held as the mux's are while refp is low} 0 -60 0 0 0.15 0.15 {}
 C {sym/nfet.sym} 650 400 0 0 {name=NFF model=nmos_lvt nfin=15}
 C {devices/lab_pin.sym} 670 370 0 0 {name=l79 lab=foot}
@@ -276,3 +277,63 @@ C {devices/lab_pin.sym} 740 930 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 740 900 0 0 {name=l206 lab=vss}
 T {bands: unit 1.28 % of the band 0 period; the low bits are raised for their switch node's wire and junction} 0 540 0 0 0.15 0.15 {}
 T {switch fins follow the capacitor, so every bit has the same time constant} 0 560 0 0 0.15 0.15 {}
+C {sym/pfet.sym} 1600 -300 0 0 {name=NN16P model=pmos_lvt nfin=1}
+C {devices/lab_pin.sym} 1620 -330 0 0 {name=l207 lab=n16b}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l208 lab=n16}
+C {devices/lab_pin.sym} 1620 -270 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 1620 -300 0 0 {name=l210 lab=vdd}
+C {sym/nfet.sym} 1600 -200 0 0 {name=NN16N model=nmos_lvt nfin=1}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=l211 lab=n16b}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l212 lab=n16}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l214 lab=vss}
+C {sym/pfet.sym} 1600 0 0 0 {name=NFAPD model=pmos_lvt nfin=7}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l215 lab=fa_p}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l216 lab=inp}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l217 lab=vdd}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l218 lab=vdd}
+C {sym/pfet.sym} 1600 100 0 0 {name=NFAPE model=pmos_lvt nfin=7}
+C {devices/lab_pin.sym} 1620 70 0 0 {name=l219 lab=xa}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=l220 lab=n16b}
+C {devices/lab_pin.sym} 1620 130 0 0 {name=l221 lab=fa_p}
+C {devices/lab_pin.sym} 1620 100 0 0 {name=l222 lab=vdd}
+C {sym/nfet.sym} 1600 200 0 0 {name=NFANE model=nmos_lvt nfin=7}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l223 lab=xa}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l224 lab=n16}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l225 lab=fa_n}
+C {devices/lab_pin.sym} 1620 200 0 0 {name=l226 lab=vss}
+C {sym/nfet.sym} 1600 300 0 0 {name=NFAND model=nmos_lvt nfin=7}
+C {devices/lab_pin.sym} 1620 270 0 0 {name=l227 lab=fa_n}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l228 lab=inp}
+C {devices/lab_pin.sym} 1620 330 0 0 {name=l229 lab=foot}
+C {devices/lab_pin.sym} 1620 300 0 0 {name=l230 lab=vss}
+C {sym/pfet.sym} 1750 0 0 0 {name=NFBPD model=pmos_lvt nfin=7}
+C {devices/lab_pin.sym} 1770 -30 0 0 {name=l231 lab=fb_p}
+C {devices/lab_pin.sym} 1730 0 0 0 {name=l232 lab=inn}
+C {devices/lab_pin.sym} 1770 30 0 0 {name=l233 lab=vdd}
+C {devices/lab_pin.sym} 1770 0 0 0 {name=l234 lab=vdd}
+C {sym/pfet.sym} 1750 100 0 0 {name=NFBPE model=pmos_lvt nfin=7}
+C {devices/lab_pin.sym} 1770 70 0 0 {name=l235 lab=xb}
+C {devices/lab_pin.sym} 1730 100 0 0 {name=l236 lab=n16b}
+C {devices/lab_pin.sym} 1770 130 0 0 {name=l237 lab=fb_p}
+C {devices/lab_pin.sym} 1770 100 0 0 {name=l238 lab=vdd}
+C {sym/nfet.sym} 1750 200 0 0 {name=NFBNE model=nmos_lvt nfin=7}
+C {devices/lab_pin.sym} 1770 170 0 0 {name=l239 lab=xb}
+C {devices/lab_pin.sym} 1730 200 0 0 {name=l240 lab=n16}
+C {devices/lab_pin.sym} 1770 230 0 0 {name=l241 lab=fb_n}
+C {devices/lab_pin.sym} 1770 200 0 0 {name=l242 lab=vss}
+C {sym/nfet.sym} 1750 300 0 0 {name=NFBND model=nmos_lvt nfin=7}
+C {devices/lab_pin.sym} 1770 270 0 0 {name=l243 lab=fb_n}
+C {devices/lab_pin.sym} 1730 300 0 0 {name=l244 lab=inn}
+C {devices/lab_pin.sym} 1770 330 0 0 {name=l245 lab=foot}
+C {devices/lab_pin.sym} 1770 300 0 0 {name=l246 lab=vss}
+C {sym/nfet.sym} 1900 300 0 0 {name=NF16 model=nmos_lvt nfin=4}
+C {devices/lab_pin.sym} 1920 270 0 0 {name=l247 lab=foot}
+C {devices/lab_pin.sym} 1880 300 0 0 {name=l248 lab=n16}
+C {devices/lab_pin.sym} 1920 330 0 0 {name=l249 lab=vss}
+C {devices/lab_pin.sym} 1920 300 0 0 {name=l250 lab=vss}
+T {n16 branch 7 fins beside the 15-fin ring branch, and 4 more footer fins: x16 runs about 1.3 times faster at every code} 1600 -160 0 0 0.15 0.15 {}
+T {enables next to xa and xb, so the branch adds only their drains while n16 is low} 1600 -140 0 0 0.15 0.15 {}
+T {n16 inverter 1 fin: a static level} 1600 -340 0 0 0.15 0.15 {}
+T {reference branch: data at the rails, enables at xa and xb, so reference edges stay off the ring nodes while sel is low} 0 -120 0 0 0.15 0.15 {}
+T {its pull-down goes straight to vss, so the injected edge does not wait on the vctrl footer} 0 -100 0 0 0.15 0.15 {}

@@ -8,7 +8,7 @@ xcore vdd vss ref_in band0 band1 band2 band3 band4 band5 band6
 + trim0 trim1 trim2 trim3 trim4 trim5 inj_en cp_en lf_preset hold pfd_rst
 + p0 p1 p2 p3 n0 n1 n2 n3 nat tc sel refp refn vctrl
 + err_up err_dn inj_early ref_clk bc_core
-xring vdd vss vctrl band0 band1 band2 band3 band4 band5 band6 sel refp refn
+xring vdd vss vctrl band0 band1 band2 band3 band4 band5 band6 n16 sel refp refn
 + p0 p1 p2 p3 n0 n1 n2 n3 nat bc_ring
 xdiv vdd vss n0 n16 div_rst_n tc div_out bc_div
 xdcc vdd vss p2 clk_en out spine_in bc_dcc

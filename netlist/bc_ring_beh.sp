@@ -1,9 +1,10 @@
 * behavioural ring for the settling run, fitted to the transistor ring at the corner
-* ports as bc_ring; f(v) = fnom*(1 + kv1*(v - vfit) + kv2*(v - vfit)^2), tedge sets the output edges,
+* ports as bc_ring, with n16 unused because the loop runs at 4.0 GHz
+* f(v) = fnom*(1 + kv1*(v - vfit) + kv2*(v - vfit)^2), tedge sets the output edges,
 * tref and tinj the lag of the reference input and the mux stage while sel is high, which together
 * match the injection delay to the transistor mux
 
-.subckt bc_ring_beh vdd vss vctrl band0 band1 band2 band3 band4 band5 band6 sel refp refn
+.subckt bc_ring_beh vdd vss vctrl band0 band1 band2 band3 band4 band5 band6 n16 sel refp refn
 + p0 p1 p2 p3 n0 n1 n2 n3 nat
 + params: fnom=4e9 vfit=0.35 kv1=0.5 kv2=0 tedge=5p tref=2p tinj=20p vs=150m cnode=1f
 + cout=20f tnat=3p vso=40m

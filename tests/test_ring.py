@@ -258,3 +258,79 @@ def test_expected_period_scales_from_the_nearest_run(tmp_path):
     assert expected == pytest.approx(0.2e-9 * ring.guess_period(40) / ring.guess_period(0))
     assert same
     assert not env.expected_period(40, 0.3)[1]
+
+
+# injection figures
+
+def test_period_step_finds_the_changed_period():
+    free = 60e-12 + 250e-12 * np.arange(8)
+    other = free.copy()
+    other[4:] += 0.8e-12
+    assert ring.period_step(free, other, 800e-12) == pytest.approx(0.8e-12, abs=1e-16)
+    assert ring.period_step(free, free - np.where(np.arange(8) >= 5, 0.3e-12, 0), 800e-12) == pytest.approx(-0.3e-12, abs=1e-16)
+
+
+def test_period_step_ignores_periods_before_the_edge():
+    free = 60e-12 + 250e-12 * np.arange(8)
+    other = free.copy()
+    other[1:] += 2e-12
+    other[6:] += 0.5e-12
+    assert ring.period_step(free, other, 1000e-12) == pytest.approx(0.5e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("early, late", [(0.4e-12, -0.9e-12), (-0.9e-12, 0.4e-12)])
+def test_period_step_takes_the_larger_change_in_either_order(early, late):
+    free = 60e-12 + 250e-12 * np.arange(8)
+    other = free.copy()
+    other[5:] += early
+    other[6:] += late
+    assert ring.period_step(free, other, 700e-12) == pytest.approx(-0.9e-12, abs=1e-16)
+
+
+def test_period_step_rejects_garbled_input():
+    free = 60e-12 + 250e-12 * np.arange(8)
+    with pytest.raises(ring.BenchError):
+        ring.period_step(free, free, 5e-9)
+    with pytest.raises(ValueError):
+        ring.period_step(free, free[::-1], 100e-12)
+    with pytest.raises(ValueError):
+        ring.period_step([60e-12, math.nan, 310e-12], free, 100e-12)
+
+
+def test_post_injection_of_a_long_cycle():
+    rises = 60e-12 + 250e-12 * np.arange(9)
+    rises[6:] += 1.2e-12
+    assert ring.post_injection(rises, rises[5] + 3e-12, 250e-12) == pytest.approx(1.2e-12, abs=1e-16)
+    rises[6:] -= 2.4e-12
+    assert ring.post_injection(rises, rises[5], 250e-12) == pytest.approx(-1.2e-12, abs=1e-16)
+
+
+def test_post_injection_needs_the_injected_edge_and_the_next():
+    rises = 60e-12 + 250e-12 * np.arange(6)
+    with pytest.raises(ring.BenchError):
+        ring.post_injection(rises, rises[3] + 125e-12, 250e-12)
+    with pytest.raises(ring.TooShort):
+        ring.post_injection(rises, rises[-1], 250e-12)
+    with pytest.raises(ValueError):
+        ring.post_injection(rises, rises[2], 0.0)
+    with pytest.raises(ValueError):
+        ring.post_injection(rises[::-1], rises[2], 250e-12)
+
+
+def test_injection_delay_from_the_launch():
+    time = np.arange(0, 400e-12, 0.5e-12)
+    refp = np.where(time >= 60e-12, 0.7, 0.0)
+    p0 = np.where((time >= 91e-12) & (time < 216e-12), 0.7, 0.0)
+    assert ring.injection_delay(time, refp, p0, 0.7) == pytest.approx(31e-12, abs=0.6e-12)
+    with pytest.raises(ring.BenchError):
+        ring.injection_delay(time, np.zeros_like(time), p0, 0.7)
+    with pytest.raises(ring.BenchError):
+        ring.injection_delay(time, refp, np.where(time < 50e-12, 0.7, 0.0), 0.7)
+
+
+def test_pwl_centres_each_edge():
+    text = ring.pwl(0.0, [(100e-12, 0.7), (50e-12, 0.35)])
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([0, 42.5e-12, 57.5e-12, 92.5e-12, 107.5e-12])
+    assert levels == pytest.approx([0, 0, 0.35, 0.35, 0.7])
