@@ -471,11 +471,24 @@ def injection_figures(code, vctrl, env, period, delay):
     edge = free_rises[FREE_CYCLES]
     p2_rises = rises_of(free, env.vdd, "v(p2)")
     close = p2_rises[p2_rises > edge][0] + SEL_CLOSE_DELAY
-    stimulus = Stimulus(stop, refp=[(free_rises[2] + period / 4, 0.0), (edge - delay, env.vdd)],
-                        sel=[(edge - WINDOW_OPEN * period, env.vdd), (close, 0.0)])
-    injected, _ = run_once(code, vctrl, env, stimulus, step)
-    after = post_injection(rises_of(injected, env.vdd), edge, free_period)
-    return fall_step, after
+
+    # the running ring passes the reference faster than the held one at launch, and later the closer the
+    # reference comes to the ring's own edge, so the lead is found by the secant through two trial runs,
+    # which lands the injected edge on the natural one as the trimmed loop does
+    trials = []
+    for attempt in range(3):
+        if attempt == 2:
+            (first, early), (second, late) = trials
+            delay = second - late * (second - first) / (late - early) if late != early else second
+        stimulus = Stimulus(stop, refp=[(free_rises[2] + period / 4, 0.0), (edge - delay, env.vdd)],
+                            sel=[(edge - WINDOW_OPEN * period, env.vdd), (close, 0.0)])
+        injected, _ = run_once(code, vctrl, env, stimulus, step)
+        rises = rises_of(injected, env.vdd)
+        offset = float(rises[np.argmin(np.abs(rises - edge))] - edge)
+        trials.append((delay, offset))
+        delay = delay + offset
+    after = post_injection(rises, edge, free_period)
+    return fall_step, after, offset, float(trials[-1][0] + offset)
 
 
 # bench
@@ -542,8 +555,10 @@ def main():
             if os.environ.get("RING_LOAD_CHECK"):
                 with_blocks = simulate(band, vlock, env, blocks=True)[0]
                 report("load_match_pct", (locked / with_blocks - 1) * 100)
-        fall_step, after = injection_figures(band, vlock, env, 1 / locked, delay)
+        fall_step, after, offset, running_delay = injection_figures(band, vlock, env, 1 / locked, delay)
         report(f"ref_fall_step_{tag}_ps", fall_step * 1e12)
+        report(f"running_inj_delay_{tag}_ps", running_delay * 1e12)
+        report(f"inj_offset_{tag}_ps", offset * 1e12)
         report(f"post_injection_{tag}_ps", after * 1e12)
         fall_steps.append(abs(fall_step))
         afters.append(abs(after))

@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 170 200 0 0 {name=l62 lab=vss}
 C {sym/nfet.sym} 150 300 0 0 {name=NQAND model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 170 270 0 0 {name=l63 lab=qa_ne}
 C {devices/lab_pin.sym} 130 300 0 0 {name=l64 lab=refn}
-C {devices/lab_pin.sym} 170 330 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 170 330 0 0 {name=l65 lab=foot}
 C {devices/lab_pin.sym} 170 300 0 0 {name=l66 lab=vss}
 C {sym/pfet.sym} 300 0 0 0 {name=NRBPE model=pmos_lvt nfin=15}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l67 lab=rb_pe}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 470 200 0 0 {name=l94 lab=vss}
 C {sym/nfet.sym} 450 300 0 0 {name=NQBND model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 470 270 0 0 {name=l95 lab=qb_ne}
 C {devices/lab_pin.sym} 430 300 0 0 {name=l96 lab=refp}
-C {devices/lab_pin.sym} 470 330 0 0 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 470 330 0 0 {name=l97 lab=foot}
 C {devices/lab_pin.sym} 470 300 0 0 {name=l98 lab=vss}
 T {ring branch 15 fins, enable over data; the reference branch and its disabled copies 20 fins} 0 -80 0 0 0.15 0.15 {}
 T {ring branch on while sel is low, reference branch while sel is high} 0 -60 0 0 0.15 0.15 {}
@@ -341,7 +341,7 @@ C {devices/lab_pin.sym} 170 1400 0 0 {name=l254 lab=vss}
 C {sym/nfet.sym} 150 1500 0 0 {name=NRQAND model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 170 1470 0 0 {name=l255 lab=rqa_ne}
 C {devices/lab_pin.sym} 130 1500 0 0 {name=l256 lab=refn}
-C {devices/lab_pin.sym} 170 1530 0 0 {name=l257 lab=vss}
+C {devices/lab_pin.sym} 170 1530 0 0 {name=l257 lab=rfoot}
 C {devices/lab_pin.sym} 170 1500 0 0 {name=l258 lab=vss}
 C {sym/pfet.sym} 300 1200 0 0 {name=NRRBPE model=pmos_lvt nfin=15}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l259 lab=rrb_pe}
@@ -381,7 +381,7 @@ C {devices/lab_pin.sym} 470 1400 0 0 {name=l286 lab=vss}
 C {sym/nfet.sym} 450 1500 0 0 {name=NRQBND model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 470 1470 0 0 {name=l287 lab=rqb_ne}
 C {devices/lab_pin.sym} 430 1500 0 0 {name=l288 lab=refp}
-C {devices/lab_pin.sym} 470 1530 0 0 {name=l289 lab=vss}
+C {devices/lab_pin.sym} 470 1530 0 0 {name=l289 lab=rfoot}
 C {devices/lab_pin.sym} 470 1500 0 0 {name=l290 lab=vss}
 C {sym/nfet.sym} 650 1600 0 0 {name=NRFF model=nmos_lvt nfin=15}
 C {devices/lab_pin.sym} 670 1570 0 0 {name=l291 lab=rfoot}
@@ -762,10 +762,10 @@ C {devices/lab_pin.sym} 2170 2270 0 0 {name=l583 lab=lb2_n}
 C {devices/lab_pin.sym} 2130 2300 0 0 {name=l584 lab=nat}
 C {devices/lab_pin.sym} 2170 2330 0 0 {name=l585 lab=vss}
 C {devices/lab_pin.sym} 2170 2300 0 0 {name=l586 lab=vss}
-T {n16 branch 7 fins beside the 15-fin ring branch, and 4 more footer fins: x16 runs about 1.3 times faster at every code} 1600 -160 0 0 0.15 0.15 {}
+T {n16 branch 7 fins beside the 15-fin ring branch, and 4 more footer fins: x16 runs 1.26 to 1.39 times faster from band 0 to band 127} 1600 -160 0 0 0.15 0.15 {}
 T {enables next to xa and xb, so the branch adds only their drains while n16 is low} 1600 -140 0 0 0.15 0.15 {}
 T {n16 inverter 1 fin: a static level} 1600 -340 0 0 0.15 0.15 {}
 T {reference branch: data at the rails, enables at xa and xb, so reference edges stay off the ring nodes while sel is low} 0 -120 0 0 0.15 0.15 {}
-T {its pull-down goes straight to vss, so the injected edge does not wait on the vctrl footer} 0 -100 0 0 0.15 0.15 {}
+T {its pull-down shares the vctrl footer with the ring branch, so the stages after an injected edge see a ring edge} 0 -100 0 0 0.15 0.15 {}
 T {fen is n16 and not sel, timed as selb and seld: 4 and 2 fins for the nor, 4 for its inverter} 2000 -760 0 0 0.15 0.15 {}
 T {nat replica: its own n16 branch on n16 directly, and the n16 branch's data gates on the dummy next stage} 2000 1140 0 0 0.15 0.15 {}

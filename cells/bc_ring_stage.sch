@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 170 200 0 0 {name=l42 lab=vss}
 C {sym/nfet.sym} 150 300 0 0 {name=NQAND model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 170 270 0 0 {name=l43 lab=qa_ne}
 C {devices/lab_pin.sym} 130 300 0 0 {name=l44 lab=vdd}
-C {devices/lab_pin.sym} 170 330 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 170 330 0 0 {name=l45 lab=foot}
 C {devices/lab_pin.sym} 170 300 0 0 {name=l46 lab=vss}
 C {sym/pfet.sym} 300 0 0 0 {name=NRBPE model=pmos_lvt nfin=15}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l47 lab=rb_pe}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 470 200 0 0 {name=l74 lab=vss}
 C {sym/nfet.sym} 450 300 0 0 {name=NQBND model=nmos_lvt nfin=20}
 C {devices/lab_pin.sym} 470 270 0 0 {name=l75 lab=qb_ne}
 C {devices/lab_pin.sym} 430 300 0 0 {name=l76 lab=vss}
-C {devices/lab_pin.sym} 470 330 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 470 330 0 0 {name=l77 lab=foot}
 C {devices/lab_pin.sym} 470 300 0 0 {name=l78 lab=vss}
 T {ring branch 15 fins, enable over data; the reference branch and its disabled copies 20 fins} 0 -80 0 0 0.15 0.15 {}
 T {disabled branch gates held as the mux's are while refp is low} 0 -60 0 0 0.15 0.15 {}
@@ -332,8 +332,8 @@ C {devices/lab_pin.sym} 1920 270 0 0 {name=l247 lab=foot}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l248 lab=n16}
 C {devices/lab_pin.sym} 1920 330 0 0 {name=l249 lab=vss}
 C {devices/lab_pin.sym} 1920 300 0 0 {name=l250 lab=vss}
-T {n16 branch 7 fins beside the 15-fin ring branch, and 4 more footer fins: x16 runs about 1.3 times faster at every code} 1600 -160 0 0 0.15 0.15 {}
+T {n16 branch 7 fins beside the 15-fin ring branch, and 4 more footer fins: x16 runs 1.26 to 1.39 times faster from band 0 to band 127} 1600 -160 0 0 0.15 0.15 {}
 T {enables next to xa and xb, so the branch adds only their drains while n16 is low} 1600 -140 0 0 0.15 0.15 {}
 T {n16 inverter 1 fin: a static level} 1600 -340 0 0 0.15 0.15 {}
 T {reference branch: data at the rails, enables at xa and xb, so reference edges stay off the ring nodes while sel is low} 0 -120 0 0 0.15 0.15 {}
-T {its pull-down goes straight to vss, so the injected edge does not wait on the vctrl footer} 0 -100 0 0 0.15 0.15 {}
+T {its pull-down shares the vctrl footer with the ring branch, so the stages after an injected edge see a ring edge} 0 -100 0 0 0.15 0.15 {}
