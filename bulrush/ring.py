@@ -28,9 +28,9 @@ EDGE = 15e-12
 SEL_AFTER_LAUNCH = 45e-12
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 2
-# T/50 at band 0; slower bands keep it, since their buffer edges stay as fast and a
-# step of T/50 there leaves the period wobbling by 1 %
-MAX_STEP = 3.5e-12
+# the largest step at which the figures stop moving, for each process corner; at ff the 3.5 ps step
+# read band 0 up to 0.9 % slow against 1.75 ps, and half-step retries put band 1 above band 0
+MAX_STEP = {"tt": 3.5e-12, "ss": 3.5e-12, "ff": 1.75e-12}
 
 # gate fins that the loop's blocks hang on each phase (select generator, divider's first stage on n0,
 # DCC on p2, trim detector on p0 and nat): pmos and nmos of inverters and transmission gates, whose
@@ -75,6 +75,7 @@ class Environment:
     n16: int = 1
     caches: dict = field(default_factory=lambda: {0: {}, 1: {}})
     runs: int = 0
+    retries: int = 0
 
     @property
     def cache(self):
@@ -101,7 +102,7 @@ class Environment:
         return guess_period(code) / guess_period(nearest[0]) / self.cache[nearest], abs(nearest[1] - vctrl) < 1e-6
 
     def max_step(self):
-        return float(os.environ.get("RING_MAX_STEP", MAX_STEP))
+        return float(os.environ.get("RING_MAX_STEP", MAX_STEP.get(os.environ.get("SIGNOFF_PROCESS", ""), 1.75e-12)))
 
 
 def code_bits(code):
@@ -242,11 +243,13 @@ def injection_delay(time, refp, p0, vdd):
 
 
 def run_once(code, vctrl, env, stimulus, step, blocks=False):
-    name = env.deck_name(f"n{env.n16}_b{code:03d}_v{round(vctrl * 1000):03d}" + ("_blocks" if blocks else ""))
+    # x12 runs go to a folder of their own, so that the x16 ones keep the names the tuning plot reads
+    folder = env.folder if env.n16 else env.folder / "x12"
+    name = env.deck_name(f"b{code:03d}_v{round(vctrl * 1000):03d}" + ("_blocks" if blocks else ""))
     data_file = f"{name}.txt"
     deck, launch = ring_deck(code, vctrl, env.vdd, data_file, stimulus, step, env.n16, blocks)
-    spice.run(deck, env.folder, name)
-    data = spice.read_wrdata(env.folder / data_file)
+    spice.run(deck, folder, name)
+    data = spice.read_wrdata(folder / data_file)
     for column in ("time", "v(p0)", "v(n3)", "v(p2)", "v(refp)", "v(sel)", "i(vring)"):
         if column not in data:
             raise BenchError(f"{data_file}: no column {column}")
@@ -276,6 +279,7 @@ def simulate(code, vctrl, env, power=False, blocks=False):
             if attempt == 2 or "Timestep too small" not in str(error):
                 raise
             step /= 2
+            env.retries += 1
     delay = injection_delay(data["time"], data["v(refp)"], data["v(p0)"], env.vdd)
     if not blocks:
         env.cache.setdefault((int(code), round(float(vctrl), 6)), 1 / measured)
@@ -567,6 +571,7 @@ def main():
     report("ref_fall_step_ps", max(fall_steps) * 1e12)
     report("post_injection_ps", max(afters) * 1e12)
     report("fit_error_pct", worst_fit)
+    report("step_retries", env.retries)
     return 0
 
 

@@ -316,3 +316,65 @@ Routing of the logic at high density
 At 40 % core utilisation and a placement density of 0.60, detailed routing of the logic spent 744 s
 and 3.5 GB clearing its last violation. At 30 % and 0.45 it ends clean in about 7 minutes with 1.1 GB
 on a 27 um die.
+
+Ring bench lighter than the loop
+--------------------------------
+
+The ring bench loaded each phase with one 4-fin inverter, while the loop's blocks hang 10 to 30 gate
+fins on each phase, so the loop ran its ring 2.9 % slower than the bench at tt and 3.6 % at ss. Each
+phase now drives the input devices that the select generator, the divider's first stage, the DCC and
+the trim detector put on it: an open inverter for gates whose far side moves, and gate-only devices
+for stacked inputs and the trim detector's precharged pair, whose channels stay at one level. A single
+inverter of the summed fins was 0.6 % too heavy, because it counted the stacked and precharged inputs
+with their Miller charge. On the cells of e9ae5d2, at the bench's earlier 4.0 GHz lock points, the
+loaded ring runs 2.88 % slower at tt and -40 C, 3.12 % at tt and 125 C and 3.50 % at ss and 125 C
+(band 1 at vdd/2). The real blocks in place of the equivalent load give 2.92 % and 3.29 % at tt and ss
+and 125 C, so the equivalent is 0.20 to 0.22 % heavier than the blocks. The blocks themselves cost ten
+times the CPU of the ring and find no operating point at -40 C, so the bench carries the equivalent and
+runs the blocks only on request (RING_LOAD_CHECK).
+
+Ring: one drive for both ratios
+-------------------------------
+
+With the loop's loads the first cut's ring reached 3.38 GHz at best at ff and -40 C (band 127, vdd/2)
+and 3.93 GHz at ss and 125 C (band 0), against 2.91 and 4.12 GHz that 3.0 and 4.0 GHz with two spare
+band steps need. Each half-stage now has a 15-fin ring branch and a 7-fin branch enabled by n16, with
+4 more footer fins on n16, so x16 runs 1.26 to 1.39 times faster than x12. A 10-fin branch beside the
+first cut's 20-fin one left x12 as slow as before. A 16-fin branch beside a 14-fin one sped x16 up by
+1.55 at band 0 (ss, 125 C) but 1.84 at band 127 (ff, -40 C), because the intrinsic delay of the buffers and keepers does not
+scale with the drive, so the x16 range shrank to 4.54 to 4.70 GHz between ff and -40 C at band 127 and
+ss and 125 C at band 0, and 4.0 GHz fell out of it. In the mux the n16 branch is enabled by the nor of
+sel and not n16, timed like the ring branch's own enables, and the nat replica carries the same branch.
+
+Ring: reference edges coupled into the mux
+------------------------------------------
+
+The mux's reference branch had its data devices (gates refp and refn) on xa and xb and its enables at
+the rails, so each reference edge coupled through their gate-drain charge into the ring while sel was
+low. With the loop's loads a falling refp just ahead of a p0 edge made that period 1.63 ps short at tt
+and 125 C. The enables now sit at xa and xb and the data devices at the rails, in the mux, its nat
+replica and the disabled copies in the plain stages, and the same case moves the period by 0.08 ps.
+
+Ring: cycle after an injection
+------------------------------
+
+The ring cycle after an injected edge came out 1.0 to 2.6 ps longer than the free cycles (ring bench,
+ss and 125 C, with the reference pull-down straight to vss). The injected edge pulled xb down without
+the vctrl footer, so xb fell ahead of xa, p0 rose ahead of n0, and the next stage, which switches on
+the pair, answered late: p2 rose 1.6 ps later after the injected p0 edge than after a free one at tt
+and 125 C. A first bench run also injected 6.5 ps ahead of the natural edge, because the running ring
+passes the reference faster than the held ring at launch, and read 2.6 ps for that reason. The bench
+now finds the reference's lead by two trial runs and a third at their secant. With the reference
+pull-down back on the vctrl footer, as in the first cut, the injected edge leaves the mux as a ring edge
+does and the cycle after it differs by 0.02 ps at ss and 125 C (band 4 at 0.306 V, n16 high), where it
+was 1.35 ps with the pull-down at vss, both with the injected edge 2.5 to 3 ps after the natural one
+(two trial runs before the secant was added). The injection delay from refp to p0 on the held ring
+rises from 39.3 to 48.2 ps there.
+
+Ring: no operating point at ss and -40 C
+----------------------------------------
+
+With n16 low, the n16 branch's inner nodes sit between two off devices whenever the stage input holds
+the data device off, and the reference branch's do the same while sel is low. At ss and -40 C the
+ring bench found no operating point (NaN in the first iterate). The ring bench decks carry a 1e10 Ohm
+shunt on every node, as the other block benches do.
