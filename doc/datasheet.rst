@@ -58,65 +58,210 @@ Blocks
 Ring (bc_ring_inj, bc_ring_stage)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Four pseudo-differential stages of tristate inverters with 6-fin keepers, a vctrl footer of 24 fins
-in parallel with 15 fins at vdd, and seven binary capacitor bands switched by 1 to 64-fin devices.
-Stage 1 is the injection mux, and nat is a full copy of the mux core with sel tied low. The largest
-step comes from a fit of the period over code 0, each single bit and all ones, checked against the
-codes that the bench simulates around each target.
+Four pseudo-differential stages of tristate inverters with 6-fin keepers and seven binary capacitor
+bands switched by 1 to 64-fin devices. Each half-stage drives its storage node through a 15-fin ring
+branch and a 7-fin branch that n16 enables, so the ring runs 1.26 to 1.39 times faster with n16 high
+(4.0 GHz) than with n16 low (3.0 GHz), and each ratio has its own range over the 128 codes. The footer
+has 15 fins at vdd, 24 on vctrl and 4 on n16. Stage 1 is the injection mux. Its 20-fin reference
+branch has the data devices on refp and refn at the rails and the enables at the storage nodes, so
+reference edges stay off the ring while sel is low, and it pulls down through the vctrl footer as the
+ring branch does, so the stages after an injected edge see a ring edge. The mux's n16 branch is enabled
+by the nor of sel and not n16. nat comes from a full copy of the mux core with sel tied low and its own
+n16 branch. The plain stages carry disabled copies of the reference branch, so every stage delays as
+the mux does.
 
-.. list-table:: Ring bench (signoff sim ring, schematic)
+The ring bench loads each phase as the loop's blocks do: the select generator on every phase, the
+divider's first stage on n0, the DCC on p2 and the trim detector on p0 and nat. The load is an
+equivalent of open inverters and gate-only devices with the same fins, which runs 0.20 to 0.22 %
+slower than the blocks themselves at tt and ss and 125 C (ring bench decks with ``RING_LOAD_CHECK=1``
+at the 4.0 GHz lock point, on the first cut's cells and on this ring with its reference pull-down at
+vss). The blocks cost ten times the CPU of the ring and find no operating point at -40 C. Each target
+runs at its own n16. The largest step comes from a fit of the period over code 0, each single bit and all ones,
+checked against the codes that the bench simulates around each target. At each lock point the bench
+injects one reference edge with a select pulse as the select generator makes it (open 3/8 T ahead of
+the natural edge, closed 8 ps after the rising p2). Two trial runs and a third at their secant land the
+injected edge within 0.04 ps of the natural one, as the trim does in the loop, and the bench reads the
+ring cycle after it against the free cycles. Another run lets refp fall 10 ps ahead of a p0 edge while
+sel is low, and the bench reads the largest change of a period against a run without the fall. The
+injection delay is given from the launching refp edge with the ring held, and from the injected edge of
+the running ring. Every deck shunts each node with 1e10 Ohm, because n16's and the reference branch's
+inner nodes sit between two off devices and leave no operating point at ss and -40 C.
+
+.. list-table:: Ring bench at 3.0 GHz (n16 low) and 4.0 GHz (n16 high), schematic
    :header-rows: 1
 
    * - Corner, temperature
      - cover 3.0 / 4.0 GHz (%)
      - band 3.0 / 4.0 GHz
-     - Kvco/f 3.0 / 4.0 GHz (/V)
-     - largest step (%)
+     - spare codes
+     - Kvco/f (/V)
+     - fine range (band steps)
+     - largest step x12 / x16 (%)
+     - injection delay, held ring (ps)
+     - injection delay, running ring (ps)
+     - cycle after an injection (ps)
+     - period step at a falling refp (ps)
+     - power at 4.0 GHz (mW)
    * - tt, -40 C
-     - 4.59 / 4.25
-     - 80 / 40
-     - 0.68 / 0.61
-     - 1.36
-   * - tt, 25 C
-     - 4.68 / 4.11
-     - 69 / 32
-     - 0.58 / 0.55
-     - 1.295
+     - 3.85 / 3.31
+     - 47 / 49
+     - 47 / 49
+     - 0.55 / 0.44
+     - 11.1 / 10.5
+     - 1.47 / 1.37
+     - 41.9 / 40.5
+     - 41.1 / 40.6
+     - -0.80 / 0.01
+     - 0.14 / 0.11
+     - 0.66
    * - tt, 125 C
-     - 4.33 / 4.04
-     - 59 / 24
-     - 0.45 / 0.41
-     - 1.26
+     - 3.50 / 3.00
+     - 32 / 32
+     - 31 / 31
+     - 0.37 / 0.31
+     - 8.1 / 8.4
+     - 1.45 / 1.18
+     - 45.0 / 43.1
+     - 41.2 / 40.0
+     - -0.71 / -0.07
+     - 0.08 / 0.08
+     - 0.64
    * - ss, -40 C
-     - 4.11 / 3.45
-     - 33 / 10
-     - 0.63 / 0.64
-     - 1.68
+     - 2.84 / 2.60
+     - 15 / 14
+     - 16 / 15
+     - 0.53 / 0.40
+     - 7.3 / 5.4
+     - 1.93 / 1.57
+     - 46.3 / 43.9
+     - 41.8 / 40.2
+     - -0.80 / -0.16
+     - 0.05 / 0.12
+     - 0.43
    * - ss, 125 C
-     - 4.12 / 2.95
-     - 22 / 1
-     - 0.50 / 0.43
-     - 1.65
-   * - ff, 125 C
-     - 4.43 / 4.15
-     - 127 / 68
-     - 0.41 / 0.36
-     - 1.03
+     - 2.55 / 2.21
+     - 7 / 4
+     - 7 / 4
+     - 0.38 / 0.33
+     - 5.5 / 4.6
+     - 1.88 / 1.50
+     - 51.2 / 48.5
+     - 41.5 / 39.6
+     - -0.57 / 0.09
+     - 0.10 / 0.11
+     - 0.41
    * - ff, -40 C
-     - bench exits: range 3.52 to 7.69 GHz
-     -
-     -
-     - 1.75
+     - 4.11 / 3.55
+     - 107 / 114
+     - 22 / 13
+     - 0.48 / 0.43
+     - 17.8 / 19.2
+     - 1.09 / 0.95
+     - 38.1 / 37.9
+     - 41.1 / 41.6
+     - -0.56 / 0.32
+     - -0.05 / -0.05
+     - 1.01
+   * - ff, 125 C
+     - 3.65 / 3.15
+     - 80 / 83
+     - 49 / 45
+     - 0.29 / 0.28
+     - 14.6 / 12.7
+     - 1.08 / 0.96
+     - 39.3 / 38.8
+     - 41.0 / 41.1
+     - -0.55 / 0.15
+     - -0.03 / -0.02
+     - 0.97
 
 .. figure:: tuning_tt.png
 
-   Ring frequency against vctrl for the bands that the ring bench simulated at tt and 25 C
-   (``signoff sim`` of the ring bench, schematic).
+   Ring frequency against vctrl for the bands that the ring bench simulated with n16 high at tt
+   (``make plots`` from the ring bench at tt, schematic).
 
-At tt and 25 C the range at vctrl = vdd/2 is 2.18 to 5.69 GHz, the fine range of the 4.0 GHz band
-covers 10.6 band steps, and the ring with its nat replica draws 0.59 mW at 4.0 GHz. The band
-capacitors follow cscale and dominate the load at high codes, so the bottom of the range moves by 0.62
-to 1.62 times over the corners; 3.0 GHz is out of reach at ff and -40 C.
+3.0 and 4.0 GHz each lie inside two adjacent bands with at least four codes to spare at every corner
+and both temperature ends, and every fine range covers at least 4.6 band steps. The largest band step
+is at code 0 with n16 low and exceeds 1.3 % at tt and ss: the weaker drive leaves the band capacitors a
+larger share of the load than in the first cut. Kvco/f falls by 1.4 to 1.7 times from -40 to 125 C and
+leaves 0.42 to 0.62 /V at 125 C, lower still with n16 high, whose 4 footer fins dilute vctrl's share.
+With n16 high the cycle after an injection lies within 0.5 ps of the free cycles. With n16 low it is
+0.55 to 0.80 ps short, because the 20-fin reference branch matches the 22 fins of ring and
+n16 branch but outdrives the 15-fin ring branch alone. A falling refp moves no period by more than 0.15
+ps. The power in the table is that of the ring with its nat replica.
+
+The maximum time step is the largest at which the figures stop moving: 3.5 ps at tt and ss and
+1.75 ps at ff. At ff and -40 C the 3.5 ps step read band 0 0.6 % slow and, where a run fell back to half
+the step after a too small time step, put band 1 above band 0 at n16 high, so the band fit failed
+there. The bench runs with ``RING_MAX_STEP`` for such comparisons.
+
+.. list-table:: Ring bench at two maximum time steps (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - step (ps)
+     - f at band 0, x12 / x16 (GHz)
+     - band 3.0 / 4.0 GHz
+     - cover 3.0 / 4.0 GHz (%)
+     - Kvco/f (/V)
+     - largest step x12 / x16 (%)
+     - cycle after an injection (ps)
+   * - tt, 125 C
+     - 3.5
+     - 4.396 / 5.512
+     - 32 / 32
+     - 3.50 / 3.00
+     - 0.373 / 0.306
+     - 1.45 / 1.18
+     - -0.71 / -0.07
+   * - tt, 125 C
+     - 1.75
+     - not finished
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - ss, 125 C
+     - 3.5
+     - 3.413 / 4.298
+     - 7 / 4
+     - 2.55 / 2.21
+     - 0.384 / 0.327
+     - 1.88 / 1.50
+     - -0.57 / 0.09
+   * - ss, 125 C
+     - 1.75
+     - not finished
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - ff, -40 C
+     - 3.5
+     - 6.352 / -
+     - 106 / -
+     - 4.11 / -
+     - 0.504 / -
+     - 1.16 / -
+     - -0.61 / -
+   * - ff, -40 C
+     - 1.75
+     - 6.388 / 8.021
+     - 107 / 114
+     - 4.11 / 3.55
+     - 0.482 / 0.428
+     - 1.09 / 0.95
+     - -0.56 / 0.32
+
+
+Runs: the ring bench with ``signoff sim`` at each corner and temperature, on commit 56bf121 at ss and on
+commit 6c69c92 at tt and ff, whose cells are the same and whose bench differs only in the step at ff
+and the folder of the x12 runs. At ff and -40 C the sign-off run stopped at its time limit after the
+4.0 GHz lock point, and the figures of the injection runs there come from the bench's own injection
+code on commit 6c69c92, run by hand with the same corner. The half-step runs are the same bench with
+``RING_MAX_STEP=1.75e-12``; the 3.5 ps run at ff and -40 C is an earlier run of commit 56bf121.
 
 Divider (bc_div2_tspc, bc_div_mod)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -511,8 +656,8 @@ sharing it.
 
    * - Bench
      - One corner
-   * - ring (about 65 short ring runs)
-     - about 4 min
+   * - ring (about 110 short ring runs)
+     - 15 to 18 min at tt and ss, about 30 min at ff with its 1.75 ps step
    * - select generator (six cases, about 170 ns of ring, divider, select generator and PFD)
      - 30 min at tt and at ss
    * - trim detector (ten bisection runs)

@@ -353,7 +353,8 @@ The mux's reference branch had its data devices (gates refp and refn) on xa and 
 the rails, so each reference edge coupled through their gate-drain charge into the ring while sel was
 low. With the loop's loads a falling refp just ahead of a p0 edge made that period 1.63 ps short at tt
 and 125 C. The enables now sit at xa and xb and the data devices at the rails, in the mux, its nat
-replica and the disabled copies in the plain stages, and the same case moves the period by 0.08 ps.
+replica and the disabled copies in the plain stages, and the same case moves a period by 0.15 ps or
+less at every corner.
 
 Ring: cycle after an injection
 ------------------------------
@@ -378,3 +379,12 @@ With n16 low, the n16 branch's inner nodes sit between two off devices whenever 
 the data device off, and the reference branch's do the same while sel is low. At ss and -40 C the
 ring bench found no operating point (NaN in the first iterate). The ring bench decks carry a 1e10 Ohm
 shunt on every node, as the other block benches do.
+
+Ring bench: step at ff
+----------------------
+
+At ff and -40 C the ring bench's 3.5 ps step read band 0 0.6 % slower than a 1.75 ps step, and runs
+that had fallen back to half the step after a too small time step read faster than their neighbours,
+so band 1 came out above band 0 with n16 high and the band fit stopped. The bench takes 1.75 ps at ff
+and 3.5 ps at tt and ss, and prints how many runs fell back to half the step. At 1.75 ps a run at ff
+takes about 30 minutes on a shared machine, so the bench's time limit is 60 minutes.
