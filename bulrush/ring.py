@@ -28,9 +28,9 @@ EDGE = 15e-12
 SEL_AFTER_LAUNCH = 45e-12
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 2
-# the largest step at which the figures stop moving, for each process corner; at ff the 3.5 ps step
-# read band 0 up to 0.9 % slow against 1.75 ps, and half-step retries put band 1 above band 0
-MAX_STEP = {"tt": 3.5e-12, "ss": 3.5e-12, "ff": 1.75e-12}
+# at 3.5 ps band 0 read 0.3 to 0.6 % slow against 1.75 ps at tt and ff and the cycle after an
+# injection moved by 0.14 ps, and at ff half-step retries put band 1 above band 0
+MAX_STEP = {"tt": 1.75e-12, "ss": 1.75e-12, "ff": 1.75e-12}
 
 # gate fins that the loop's blocks hang on each phase (select generator, divider's first stage on n0,
 # DCC on p2, trim detector on p0 and nat): pmos and nmos of inverters and transmission gates, whose

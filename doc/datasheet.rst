@@ -187,13 +187,17 @@ larger share of the load than in the first cut. Kvco/f falls by 1.4 to 1.7 times
 leaves 0.42 to 0.62 /V at 125 C, lower still with n16 high, whose 4 footer fins dilute vctrl's share.
 With n16 high the cycle after an injection lies within 0.5 ps of the free cycles. With n16 low it is
 0.55 to 0.80 ps short, because the 20-fin reference branch matches the 22 fins of ring and
-n16 branch but outdrives the 15-fin ring branch alone. A falling refp moves no period by more than 0.15
+n16 branch but outdrives the 15-fin ring branch alone. A 15-fin reference branch gives +0.17 ps with
+n16 low at tt and 125 C (the bench's injection code run by hand), so a reference branch that n16
+switches as it switches the ring branch is the fix in view. A falling refp moves no period by more than 0.15
 ps. The power in the table is that of the ring with its nat replica.
 
-The maximum time step is the largest at which the figures stop moving: 3.5 ps at tt and ss and
-1.75 ps at ff. At ff and -40 C the 3.5 ps step read band 0 0.6 % slow and, where a run fell back to half
-the step after a too small time step, put band 1 above band 0 at n16 high, so the band fit failed
-there. The bench runs with ``RING_MAX_STEP`` for such comparisons.
+The bench's maximum time step is 1.75 ps at every corner. At 3.5 ps band 0 read 0.3 to 0.6 % slow
+against 1.75 ps at tt and ff, a band choice moved by one code and the cycle after an injection by 0.10
+to 0.14 ps (tt and ss, 125 C). At ff and -40 C runs that fell back to half the step after a too small
+time step put band 1 above band 0 with n16 high, so the band fit failed there at 3.5 ps. The six-end
+table above was run at 3.5 ps at tt and ss; the rows at 1.75 ps below stand for those corners where they
+were run. The bench takes ``RING_MAX_STEP`` for such comparisons.
 
 .. list-table:: Ring bench at two maximum time steps (schematic)
    :header-rows: 1
@@ -216,12 +220,12 @@ there. The bench runs with ``RING_MAX_STEP`` for such comparisons.
      - -0.71 / -0.07
    * - tt, 125 C
      - 1.75
-     - not finished
-     - -
-     - -
-     - -
-     - -
-     - -
+     - 4.409 / 5.543
+     - 33 / 32
+     - 3.38 / 3.01
+     - 0.332 / 0.317
+     - 1.44 / 1.20
+     - -0.57 / 0.04
    * - ss, 125 C
      - 3.5
      - 3.413 / 4.298
@@ -257,8 +261,8 @@ there. The bench runs with ``RING_MAX_STEP`` for such comparisons.
 
 
 Runs: the ring bench with ``signoff sim`` at each corner and temperature, on commit 56bf121 at ss and on
-commit 6c69c92 at tt and ff, whose cells are the same and whose bench differs only in the step at ff
-and the folder of the x12 runs. At ff and -40 C the sign-off run stopped at its time limit after the
+commit 6c69c92 at tt and ff. Their cells are those of this commit, and their bench differs from it only
+in the step (3.5 ps at tt and ss, 1.75 ps at ff in 6c69c92) and the folder of the x12 runs. At ff and -40 C the sign-off run stopped at its time limit after the
 4.0 GHz lock point, and the figures of the injection runs there come from the bench's own injection
 code on commit 6c69c92, run by hand with the same corner. The half-step runs are the same bench with
 ``RING_MAX_STEP=1.75e-12``; the 3.5 ps run at ff and -40 C is an earlier run of commit 56bf121.

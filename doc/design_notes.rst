@@ -370,7 +370,10 @@ pull-down back on the vctrl footer, as in the first cut, the injected edge leave
 does and the cycle after it differs by 0.02 ps at ss and 125 C (band 4 at 0.306 V, n16 high), where it
 was 1.35 ps with the pull-down at vss, both with the injected edge 2.5 to 3 ps after the natural one
 (two trial runs before the secant was added). The injection delay from refp to p0 on the held ring
-rises from 39.3 to 48.2 ps there.
+rises from 39.3 to 48.2 ps there. The 20-fin reference branch then matches the 22 fins of ring and n16
+branch, but with n16 low it outdrives the 15-fin ring branch alone, and the cycle after an injection is
+0.55 to 0.80 ps short at every corner. A 15-fin reference branch gives +0.17 ps there at tt and 125 C,
+with the injection delay of the held ring at 54.8 ps against 45.0 ps.
 
 Ring: no operating point at ss and -40 C
 ----------------------------------------
@@ -380,11 +383,13 @@ the data device off, and the reference branch's do the same while sel is low. At
 ring bench found no operating point (NaN in the first iterate). The ring bench decks carry a 1e10 Ohm
 shunt on every node, as the other block benches do.
 
-Ring bench: step at ff
-----------------------
+Ring bench: time step
+---------------------
 
 At ff and -40 C the ring bench's 3.5 ps step read band 0 0.6 % slower than a 1.75 ps step, and runs
 that had fallen back to half the step after a too small time step read faster than their neighbours,
-so band 1 came out above band 0 with n16 high and the band fit stopped. The bench takes 1.75 ps at ff
-and 3.5 ps at tt and ss, and prints how many runs fell back to half the step. At 1.75 ps a run at ff
-takes about 30 minutes on a shared machine, so the bench's time limit is 60 minutes.
+so band 1 came out above band 0 with n16 high and the band fit stopped. At tt and 125 C the 3.5 ps step
+still read band 0 0.3 to 0.6 % slow, moved the 3.0 GHz band by one code and the cycle after an
+injection by 0.14 ps. The bench now takes 1.75 ps at every corner and prints how many runs fell back to
+half the step. A run then takes about 30 minutes on a shared machine, so the bench's time limit is 60
+minutes.
