@@ -192,8 +192,8 @@ n16 low at tt and 125 C (the bench's injection code run by hand), so a reference
 switches as it switches the ring branch is the fix in view. A falling refp moves no period by more than 0.15
 ps. The power in the table is that of the ring with its nat replica.
 
-The bench's maximum time step is 1.75 ps at every corner. At 3.5 ps band 0 read 0.3 to 0.6 % slow
-against 1.75 ps at tt and ff, a band choice moved by one code and the cycle after an injection by 0.10
+The bench's maximum time step is 1.75 ps at every corner. At 3.5 ps band 0 read 0.2 to 0.6 % slow
+against 1.75 ps at every corner, a band choice moved by one code and the cycle after an injection by 0.10
 to 0.14 ps (tt and ss, 125 C). At ff and -40 C runs that fell back to half the step after a too small
 time step put band 1 above band 0 with n16 high, so the band fit failed there at 3.5 ps. The six-end
 table above was run at 3.5 ps at tt and ss; the rows at 1.75 ps below stand for those corners where they
@@ -236,12 +236,12 @@ were run. The bench takes ``RING_MAX_STEP`` for such comparisons.
      - -0.57 / 0.09
    * - ss, 125 C
      - 1.75
-     - not finished
-     - -
-     - -
-     - -
-     - -
-     - -
+     - 3.419 / 4.312
+     - 7 / 5
+     - 2.70 / 1.95
+     - 0.389 / 0.325
+     - 1.89 / 1.52
+     - -0.47 / 0.14
    * - ff, -40 C
      - 3.5
      - 6.352 / -
