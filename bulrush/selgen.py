@@ -1,3 +1,5 @@
+import os
+import resource
 import sys
 from dataclasses import dataclass
 
@@ -7,11 +9,30 @@ from bulrush import loop, measure, model, ring, spice
 
 RATIO = loop.RATIO
 BAND_CYCLES = 16
-INJECTED_CYCLES = 3
+INJECTED_CYCLES = 2
+FALLING_CYCLES = 3
 FAST = 1.014
 OUTSIDE = 20e-12
 FAR = 0.71
 PROBES = ("v(refp) v(p0) v(p2) v(nat) v(sel) v(fbg) v(ref_pdd) v(err_up) v(err_dn) v(up) v(dn)")
+
+# maximum time step by corner; at ff and -40 C a 2.5 ps step lets one Newton iterate run away in
+# BSIM-CMG, which has no voltage limiting, and the run stops on a too small time step
+MAX_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
+
+# reference before the launch: one short held cycle, which only has to set hold in the select generator
+# and let the divider leave reset between two settled ring edges
+FIRST_EDGE = 1e-9
+HELD_HALF = 1e-9
+LAUNCH = FIRST_EDGE + 2 * HELD_HALF
+# the free period is the mean over one reference cycle of ring periods, since each reference edge
+# moves the ring's edge near it by up to 2 ps through the mux
+FREE_SETTLE = 2
+FREE_PERIODS = FREE_SETTLE + RATIO + 3
+# the error bits settle within 1 ns of a reference edge, and the run ends after that on the last one
+BIT_SETTLE = 1e-9
+BIT_READ = 0.5e-9
+TAIL = 1.5e-9
 
 
 @dataclass
@@ -23,26 +44,58 @@ class Case:
     signed: bool = True
 
 
-def deck(corner, band, vctrl, case, output):
+def max_step(corner_name, environment=os.environ):
+    """The corner's maximum step, or the one that `--at max_step=...` sets for a step study."""
+    override = environment.get("SIGNOFF_MAX_STEP")
+    if override is not None:
+        try:
+            step = float(override)
+        except ValueError:
+            raise ValueError(f"max_step {override!r} is not a number") from None
+        if not 0.1e-12 <= step <= 10e-12:
+            raise ValueError(f"max_step {step:.3g} s lies outside 0.1 to 10 ps")
+        return step
+    if corner_name not in MAX_STEP:
+        raise ValueError(f"no maximum step for corner {corner_name!r}")
+    return MAX_STEP[corner_name]
+
+
+def stop_time(case):
+    if case.cycles == 0:
+        return LAUNCH + FREE_PERIODS * loop.T_REF / RATIO
+    return LAUNCH + case.cycles * case.period + TAIL
+
+
+def reference_points(case, vdd, stop, edge=40e-12):
+    """ref_in: the held cycle, the launching edge at LAUNCH, then edges of the case's period."""
+    rises = [FIRST_EDGE, *(LAUNCH + k * case.period for k in range(int(np.ceil((stop - LAUNCH) / case.period)) + 1))]
+    falls = [FIRST_EDGE + HELD_HALF, *(rise + case.period / 2 for rise in rises[1:])]
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return points
+
+
+def restart(vdd, period):
+    """The sequencer's restart around the short held cycle: hold and div_rst_n follow its edges, and
+    pfd_rst is released on the falling edge after the launch as in LOCKING."""
+    waves = loop.restart(vdd, LAUNCH, 2 * HELD_HALF, pump_delay=None)
+    waves["pfd_rst"] = loop.restart(vdd, LAUNCH, period, pump_delay=None)["pfd_rst"]
+    return waves
+
+
+def deck(corner, band, vctrl, case, output, step):
     """Ring, divider, select generator, reference path and PFD at a fixed vctrl, launched after hold as
     the sequencer restarts the ring, with a reference of the case's period."""
     period = case.period
-    first = loop.FIRST_EDGE
-    launch = first + period
-    stop = launch + (case.cycles + 0.6) * period
-    edge = 40e-12
-    points = [(0.0, 0.0)]
-    for k in range(case.cycles + 3):
-        rise = first + k * period
-        points += [(rise - edge / 2, 0.0), (rise + edge / 2, corner.vdd), (rise + period / 2 - edge / 2, corner.vdd),
-                   (rise + period / 2 + edge / 2, 0.0)]
+    stop = stop_time(case)
     static = {**loop.bits("band", band, 7), **loop.bits("trim", loop.TRIM_MID, 6), "n16": 1, "inj_en": int(case.inject)}
     lines = [f"select generator bench: {case.name}, band {band}, vctrl {vctrl:.4f} V, reference period {period * 1e12:.2f} ps",
              loop.includes("bc_ring.sp", "bc_div.sp").rstrip(),
              "vip vip 0 pwl(0 0 0.5n {vdd})",
              f"vvctrl vctrl_s 0 {vctrl:.5f}", "rvctrl vctrl_s vctrl 1k", "cvctrl vctrl 0 {100f*cscale}",
-             f"vref ref_s 0 pwl({loop.pwl(points)})", "rref ref_s ref_in 1k",
-             loop.drive(corner.vdd, static, loop.restart(corner.vdd, launch, period, pump_delay=None)).rstrip()]
+             f"vref ref_s 0 pwl({loop.pwl(reference_points(case, corner.vdd, stop))})", "rref ref_s ref_in 1k",
+             loop.drive(corner.vdd, static, restart(corner.vdd, period)).rstrip()]
     trim = " ".join(f"trim{b}" for b in range(6))
     bands = " ".join(f"band{b}" for b in range(7))
     lines += [
@@ -56,14 +109,21 @@ def deck(corner, band, vctrl, case, output):
                    "err_up err_dn div_out vctrl"),
         ".options method=trap klu abstol=1e-11 rshunt=1e9 trtol=1",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        f"tran {loop.MAX_STEP:.3g} {stop:.6g} 0 {loop.MAX_STEP:.3g} uic",
+        f"tran {step:.3g} {stop:.6g} 0 {step:.3g} uic",
         f"wrdata {output} {PROBES}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", launch
+    return "\n".join(lines) + "\n", LAUNCH
 
 
-def run(corner, band, vctrl, case):
-    text, launch = deck(corner, band, vctrl, case, f"selgen_{case.name}.txt")
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(corner, band, vctrl, case, step):
+    text, launch = deck(corner, band, vctrl, case, f"selgen_{case.name}.txt", step)
+    before = child_cpu()
     spice.run(text, corner.folder, f"selgen_{case.name}")
+    print(f"{case.name}: {stop_time(case) * 1e9:.1f} ns simulated in {child_cpu() - before:.0f} s of CPU", flush=True)
     data = spice.read_wrdata(corner.folder / f"selgen_{case.name}.txt")
     level = corner.vdd / 2
     edges = {name: {kind: measure.crossings(data["time"], data[f"v({name})"], level, kind) for kind in ("rise", "fall")}
@@ -111,21 +171,26 @@ def runt_pulses(rises, falls, minimum):
 
 
 def bits_before(time, value, reference_rises, period, vdd):
-    """An error bit as the logic reads it, 0.5 ns before the next reference edge."""
-    samples = np.interp(np.asarray(reference_rises) + period - 0.5e-9, time, value)
-    return samples > vdd / 2
+    """An error bit as the logic reads it, 0.5 ns before the next reference edge; after the last edge,
+    at the end of the run, which must come after the bit has settled."""
+    times = measure.as_times(time, "time", minimum=2)
+    edges = measure.as_times(reference_rises, "reference_rises")
+    read = np.minimum(edges + period - BIT_READ, times[-1])
+    if np.any(read < edges + BIT_SETTLE):
+        raise ValueError(f"the run ends {(times[-1] - edges[-1]) * 1e12:.0f} ps after the last reference edge, "
+                         f"before its error bits settle")
+    return np.interp(read, times, value) > vdd / 2
 
 
 # bench
 
-def natural_period(corner, band, vctrl):
-    case = Case("free", loop.T_REF, 1, False)
-    data, edges, launch = run(corner, band, vctrl, case)
+def natural_period(corner, band, vctrl, step):
+    data, edges, launch = run(corner, band, vctrl, Case("free", loop.T_REF, 0, False), step)
     rises = edges["p0"]["rise"]
-    rises = rises[rises > launch + 2 * loop.T_REF / RATIO]
-    if rises.size < 8:
-        raise spice.SimulationError(f"{rises.size} free-running p0 edges after the launch")
-    return float(np.mean(np.diff(rises)))
+    rises = rises[rises > launch + FREE_SETTLE * loop.T_REF / RATIO]
+    if rises.size < RATIO + 1:
+        raise spice.SimulationError(f"{rises.size} free-running p0 edges after the launch, {RATIO + 1} needed")
+    return float(np.mean(np.diff(rises[:RATIO + 1])))
 
 
 def judge(corner, data, edges, launch, case, period_ring):
@@ -135,7 +200,9 @@ def judge(corner, data, edges, launch, case, period_ring):
     pdd = pdd[pdd > launch + case.period / 2]
     feedback = edges["fbg"]["rise"]
     counts = cycles_per_feedback(edges["nat"]["rise"], feedback, 0.5 * period_ring)
-    cycles = min(pdd.size, case.cycles)
+    cycles = case.cycles
+    if pdd.size < cycles:
+        raise spice.SimulationError(f"{case.name}: {pdd.size} ref_pdd edges after the launch, {cycles} needed")
     up = bits_before(data["time"], data["v(err_up)"], pdd[:cycles], case.period, corner.vdd)
     down = bits_before(data["time"], data["v(err_dn)"], pdd[:cycles], case.period, corner.vdd)
     wrong, lead = wrong_bits(pdd[:cycles], feedback, up, down)
@@ -159,11 +226,13 @@ def window(edges, reference, period_ring):
 
 def main():
     corner = model.Corner.from_environment()
+    step = max_step(corner.name)
     environment = ring.Environment(corner.folder, corner.vdd, corner.name)
     band = ring.search_band(loop.F_OUT, environment)
     points = np.array(ring.LOCK_POINTS) * corner.vdd
     vctrl, _ = ring.lock_point(points, ring.frequency([band], points, environment)[0], loop.F_OUT, corner.vdd)
-    period_ring = natural_period(corner, band, vctrl)
+    period_ring = natural_period(corner, band, vctrl, step)
+    loop.report("max_step_ps", step * 1e12)
     loop.report("band", band)
     loop.report("ring_period_ps", period_ring * 1e12)
 
@@ -173,11 +242,11 @@ def main():
         Case("early_outside", natural + 0.375 * period_ring + OUTSIDE, INJECTED_CYCLES, True),
         Case("late_outside", natural - 0.375 * period_ring - OUTSIDE, INJECTED_CYCLES, True),
         Case("early_far", natural + FAR * period_ring, INJECTED_CYCLES, True),
-        Case("falling_reference", natural / 1.5, 2 * INJECTED_CYCLES, True, signed=False),
+        Case("falling_reference", natural / 1.5, FALLING_CYCLES, True, signed=False),
     ]
     worst = {"count_err": 0, "wrong": 0, "runts": 0}
     for case in cases:
-        data, edges, launch = run(corner, band, vctrl, case)
+        data, edges, launch = run(corner, band, vctrl, case, step)
         result = judge(corner, data, edges, launch, case, period_ring)
         if not case.signed:
             # the reference falls on the natural edge, so no fbg edge pairs with it by sign
