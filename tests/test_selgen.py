@@ -76,3 +76,71 @@ def test_bits_are_read_half_a_nanosecond_before_the_next_reference():
     assert list(bits) == [True, True]
     bits = selgen.bits_before(time, value, [2e-9, 6e-9], 4.5e-9, 0.7)
     assert list(bits) == [True, False]
+
+
+def test_bits_after_the_last_edge_are_read_at_the_end_of_the_run():
+    time = np.arange(0, 7.6e-9, 10e-12)
+    value = np.where(time > 6.3e-9, 0.7, 0.0)
+    assert list(selgen.bits_before(time, value, [2e-9, 6e-9], 4e-9, 0.7)) == [False, True]
+
+
+def test_bits_read_before_they_settle_fail():
+    time = np.arange(0, 6.8e-9, 10e-12)
+    with pytest.raises(ValueError):
+        selgen.bits_before(time, np.zeros(time.size), [2e-9, 6e-9], 4e-9, 0.7)
+    with pytest.raises(ValueError):
+        selgen.bits_before(time[::-1], np.zeros(time.size), [2e-9], 4e-9, 0.7)
+    with pytest.raises(ValueError):
+        selgen.bits_before(time, np.zeros(time.size), [], 4e-9, 0.7)
+
+
+def test_maximum_step_by_corner_and_by_study():
+    assert selgen.max_step("tt", {}) == 2.5e-12
+    assert selgen.max_step("ff", {}) == 1.25e-12
+    assert selgen.max_step("ff", {"SIGNOFF_MAX_STEP": "6.25e-13"}) == 0.625e-12
+
+
+def test_maximum_step_unknown_or_garbled_fails():
+    with pytest.raises(ValueError):
+        selgen.max_step("nokit", {})
+    with pytest.raises(ValueError):
+        selgen.max_step("tt", {"SIGNOFF_MAX_STEP": "1.25 ps"})
+    with pytest.raises(ValueError):
+        selgen.max_step("tt", {"SIGNOFF_MAX_STEP": "2.5"})
+
+
+def edges_of(points, vdd):
+    time, value = np.array(points).T
+    return (time[1:][(value[1:] > vdd / 2) & (value[:-1] < vdd / 2)],
+            time[1:][(value[1:] < vdd / 2) & (value[:-1] > vdd / 2)])
+
+
+def test_reference_holds_one_short_cycle_then_runs_at_the_case_period():
+    case = selgen.Case("early_outside", 4.1e-9, 2, True)
+    stop = selgen.stop_time(case)
+    rises, falls = edges_of(selgen.reference_points(case, 0.7, stop), 0.7)
+    assert rises[0] == pytest.approx(selgen.FIRST_EDGE + 20e-12)
+    assert rises[1] == pytest.approx(selgen.LAUNCH + 20e-12)
+    assert np.diff(rises[1:]) == pytest.approx([case.period] * (rises.size - 2))
+    assert falls[0] < selgen.LAUNCH < falls[1]
+    assert rises[-1] >= stop
+    assert stop == pytest.approx(selgen.LAUNCH + 2 * case.period + selgen.TAIL)
+
+
+def test_restart_releases_hold_divider_and_pfd_in_order():
+    period = 4.1e-9
+    waves = selgen.restart(0.7, period)
+    hold = waves["hold"][1][0]
+    divider = waves["div_rst_n"][1][0]
+    pfd = waves["pfd_rst"][1][0]
+    assert selgen.FIRST_EDGE < hold < selgen.FIRST_EDGE + selgen.HELD_HALF < divider < selgen.LAUNCH
+    assert pfd == pytest.approx(selgen.LAUNCH + period / 2 + 100e-12)
+    assert waves["hold"][-1][1] == 0 and waves["div_rst_n"][-1][1] == 0.7 and waves["pfd_rst"][-1][1] == 0
+    assert "cp_en" not in waves
+
+
+def test_free_run_covers_one_reference_cycle_of_a_slow_ring():
+    free = selgen.Case("free", 4e-9, 0, False)
+    ring_period = 1.05 * 4e-9 / selgen.RATIO
+    needed = selgen.LAUNCH + (selgen.FREE_SETTLE + selgen.RATIO + 0.5) * ring_period
+    assert selgen.stop_time(free) > needed
