@@ -224,6 +224,17 @@ def window(edges, reference, period_ring):
     return (natural - opening[-1]) / period_ring, closing[0] - p2[0]
 
 
+def cases(period_ring):
+    natural = RATIO * period_ring
+    return [
+        Case("band_fast", natural * FAST, BAND_CYCLES, False),
+        Case("early_outside", natural + 0.375 * period_ring + OUTSIDE, INJECTED_CYCLES, True),
+        Case("late_outside", natural - 0.375 * period_ring - OUTSIDE, INJECTED_CYCLES, True),
+        Case("early_far", natural + FAR * period_ring, INJECTED_CYCLES, True),
+        Case("falling_reference", natural / 1.5, FALLING_CYCLES, True, signed=False),
+    ]
+
+
 def main():
     corner = model.Corner.from_environment()
     step = max_step(corner.name)
@@ -236,16 +247,8 @@ def main():
     loop.report("band", band)
     loop.report("ring_period_ps", period_ring * 1e12)
 
-    natural = RATIO * period_ring
-    cases = [
-        Case("band_fast", natural * FAST, BAND_CYCLES, False),
-        Case("early_outside", natural + 0.375 * period_ring + OUTSIDE, INJECTED_CYCLES, True),
-        Case("late_outside", natural - 0.375 * period_ring - OUTSIDE, INJECTED_CYCLES, True),
-        Case("early_far", natural + FAR * period_ring, INJECTED_CYCLES, True),
-        Case("falling_reference", natural / 1.5, FALLING_CYCLES, True, signed=False),
-    ]
     worst = {"count_err": 0, "wrong": 0, "runts": 0}
-    for case in cases:
+    for case in cases(period_ring):
         data, edges, launch = run(corner, band, vctrl, case, step)
         result = judge(corner, data, edges, launch, case, period_ring)
         if not case.signed:

@@ -144,3 +144,18 @@ def test_free_run_covers_one_reference_cycle_of_a_slow_ring():
     ring_period = 1.05 * 4e-9 / selgen.RATIO
     needed = selgen.LAUNCH + (selgen.FREE_SETTLE + selgen.RATIO + 0.5) * ring_period
     assert selgen.stop_time(free) > needed
+
+
+def test_cases_set_the_natural_edge_against_the_window():
+    ring_period = 256e-12
+    natural = selgen.RATIO * ring_period
+    by_name = {case.name: case for case in selgen.cases(ring_period)}
+    band = by_name["band_fast"]
+    assert (band.cycles, band.inject, band.period / natural) == (16, False, pytest.approx(1.014))
+    assert by_name["early_outside"].period - natural == pytest.approx(0.375 * ring_period + 20e-12)
+    assert natural - by_name["late_outside"].period == pytest.approx(0.375 * ring_period + 20e-12)
+    assert by_name["early_far"].period - natural == pytest.approx(0.71 * ring_period)
+    assert by_name["falling_reference"].period == pytest.approx(natural / 1.5)
+    assert not by_name["falling_reference"].signed
+    for name in ("early_outside", "late_outside", "early_far", "falling_reference"):
+        assert by_name[name].inject and by_name[name].cycles >= 2
