@@ -215,15 +215,15 @@ on the mux paths that it compares with delvtrand at a threshold sigma of 10 mV, 
    * - window opening before the natural edge (T)
      - 0.351
      - 0.333
-     - bench stops on a too small time step
+     - 0.364
    * - window close after the rising p2 (ps)
      - 11.9
      - 18.6
-     -
-   * - ring cycles between fbg edges off N, wrong error bits, runt ring pulses (all six cases)
+     - 8.8
+   * - ring cycles between fbg edges off N, wrong error bits, runt ring pulses (all five cases)
      - 0, 0, 0
      - 0, 0, 0
-     -
+     - 0, 0, 0
    * - detector remainder, nominal devices (ps)
      - 0.44 to 1.00 over the three corners
      - 0.9965
@@ -233,12 +233,160 @@ on the mux paths that it compares with delvtrand at a threshold sigma of 10 mV, 
      - 1.56
      - 0.68
 
-The window and fbg figures come from ``signoff sim selgen`` at tt and ss on commit 46ab3e3 (30 minutes
-each); at ff and -40 C its BAND case stops with "timestep too small" with either integration method. The
+The window and fbg figures come from ``signoff sim selgen`` at each corner on commit 026718a. The
 ss and ff remainders from the sign-off run of
 commit c9d75d1 and from ``signoff sim bbpd --corner ff`` on the same commit; the seed sigmas from the
 detector's branch merged as a217710. The sigma misses 0.7 ps at tt and ss because the mismatch of
 the mux against its nat replica inside the ring cell dominates.
+
+The select generator bench holds vctrl at the lock point of the band that the search picks for
+4.0 GHz, with the ring, divider, select generator, reference buffer, trim line and PFD on
+transistors. A free run gives the loaded ring's period T as the mean over one reference cycle of ring
+periods. Each case is then launched by the sequencer's restart after one held reference cycle, with a
+reference period set against N T:
+
+.. list-table:: Select generator bench cases
+   :header-rows: 1
+
+   * - Case
+     - Reference period
+     - Cycles
+     - Injection
+   * - band_fast (BAND with the ring 1.4 % fast)
+     - 1.014 N T
+     - 16
+     - off
+   * - early_outside (natural edge 20 ps outside the window, early)
+     - N T + 3/8 T + 20 ps
+     - 2
+     - on
+   * - late_outside (natural edge 20 ps outside the window, late)
+     - N T - 3/8 T - 20 ps
+     - 2
+     - on
+   * - early_far (natural edge 0.71 T early)
+     - N T + 0.71 T
+     - 2
+     - on
+   * - falling_reference (reference falling on the natural edge)
+     - N T / 1.5
+     - 3
+     - on
+
+Every case must show one fbg edge for every N ring cycles and error bits of the right sign, read
+0.5 ns before the next reference edge and, after the last one, at the end of the run, which comes
+1.5 ns after it. The window figures come from the first cycle of early_outside.
+
+The bench takes its maximum time step from the corner: 2.5 ps at tt and ss, and 1.25 ps at ff, where
+a 2.5 ps step stops the BAND case with "timestep too small" 6.6 ns in. The step is set where halving
+it no longer moves the figures:
+
+.. list-table:: Select generator bench at two maximum steps (signoff sim selgen on commit 026718a, schematic; ``--at max_step=`` for the smaller step)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 2.5 ps
+     - ss, 2.5 ps
+     - ff, 1.25 ps
+     - ff, 0.625 ps
+   * - ring period (ps)
+     - 256.0
+     - 257.2
+     - 255.7
+     - 255.6
+   * - fbg lead in BAND, first and 16th cycle (ps)
+     - -45, -884
+     - -54, -835
+     - -38, -894
+     - -38, -894
+   * - window opening before the natural edge (T)
+     - 0.351
+     - 0.333
+     - 0.364
+     - 0.364
+   * - window close after the rising p2 (ps)
+     - 11.9
+     - 18.6
+     - 8.8
+     - 8.7
+   * - ring cycles between fbg edges off N, wrong error bits, runt ring pulses
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0 (BAND and early_outside)
+   * - CPU of the six runs (min)
+     - 20.3
+     - 19.2
+     - 30.6
+     - stopped at the bench's time limit (then 60 minutes) after BAND
+
+At ff, halving the step from 1.25 to 0.625 ps moves the ring period by 0.04 % (255.74 to 255.65 ps),
+the BAND leads by 1 ps or less, the window opening by less than 0.001 T and its close by 0.06 ps. The run at
+0.625 ps reached the bench's time limit after the BAND case, so its early_outside deck was run on its
+own with the same ngspice and judged by the bench's code, and late_outside, early_far and
+falling_reference were not run at 0.625 ps. The bench was not run at 1.25 ps at tt or ss, which keep
+the 2.5 ps step of the earlier bench. On the whole-loop deck at tt, halving the step from 2.5 to
+1.25 ps moved the ring period by 0.14 %.
+
+The cases read only what their figures need. The held cycle before the launch is 2 ns long after a
+1 ns start, the injected cases run two cycles and the falling case three (its pattern repeats every
+three cycles), and every run ends 1.5 ns after its last reference edge. Against the bench of commit
+e9ae5d2 at tt (2.5 ps), which ran three injected cycles, six falling cycles, a full held cycle after a
+2 ns start and 6.4 ns of free running, every figure is unchanged: the window opens 0.3508 T before the
+natural edge and closes 11.93 ps after the rising p2 in both, the BAND leads per cycle agree within
+1 ps, and the ring period is 255.99 ps in both.
+
+.. list-table:: Select generator bench at tt, 2.5 ps: simulated time and CPU of each run (signoff sim selgen on commits e9ae5d2 and 026718a)
+   :header-rows: 1
+
+   * - Run
+     - e9ae5d2 (ns)
+     - e9ae5d2 (s of CPU)
+     - 026718a (ns)
+     - 026718a (s of CPU)
+   * - free
+     - 12.4
+     - 93
+     - 8.3
+     - 46
+   * - band_fast
+     - 75.1
+     - 584
+     - 70.9
+     - 693
+   * - early_outside
+     - 21.4
+     - 147
+     - 12.9
+     - 109
+   * - late_outside
+     - 20.3
+     - 166
+     - 12.5
+     - 131
+   * - early_far
+     - 21.7
+     - 158
+     - 13.1
+     - 121
+   * - falling_reference
+     - 22.8
+     - 175
+     - 12.7
+     - 115
+   * - all six runs
+     - 173.6
+     - 1323
+     - 130.4
+     - 1215
+
+The cut removes a quarter of the simulated time at tt, from 173.6 to 130.4 ns. One simulated ns
+cost 7.6 s of CPU in the first run (load average 3 to 9 on the 8 cores) and 9.3 s in the second (12 to
+14), so the CPU column mixes the cut with the machine's load. The BAND case's 16 cycles with injection
+off are 54 % of what remains, and its 70.9 ns alone exceed a third of the first run's 173.6 ns, so no
+cut of the other runs brings the bench to a third of its CPU at the same step. At ff the 1.25 ps step
+costs 1.5 times the CPU of tt for each simulated ns, and the bench took 30.6 minutes of CPU and 47
+minutes of wall time on the loaded machine (commit 026718a).
 
 Pump, filter and bias (bc_cp, bc_lf, bc_bias)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

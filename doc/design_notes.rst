@@ -316,3 +316,24 @@ Routing of the logic at high density
 At 40 % core utilisation and a placement density of 0.60, detailed routing of the logic spent 744 s
 and 3.5 GB clearing its last violation. At 30 % and 0.45 it ends clean in about 7 minutes with 1.1 GB
 on a 27 um die.
+
+Select generator bench: step at ff and CPU
+------------------------------------------
+
+At ff and -40 C the bench's BAND case stopped with "timestep too small" 6.6 ns in, on the 2.5 ps
+maximum step that it took from the loop bench. A Newton iterate runs away and BSIM-CMG has no voltage
+limiting, so the step is a convergence question at each corner. The bench now keeps its own maximum
+step for each corner (2.5 ps at tt and ss, 1.25 ps at ff), and ``--at max_step=...`` runs it at another
+step for a study.
+
+The bench also cost about 22 minutes of CPU a corner at tt, part of it in time that no figure reads.
+Each case held the ring through a whole reference cycle after a 2 ns start, the injected cases ran
+three cycles where one cycle at the stated offset and a second fbg edge carry the figures, the case
+with the falling reference repeated its three-cycle pattern twice, and the free run went on for 6.4 ns
+after the launch. The held cycle is now 2 ns after a 1 ns start, the injected cases run two cycles and the
+falling case three, the free period is the mean over exactly one reference cycle of ring periods
+(each reference edge moves the nearest ring edge by up to 2 ps through the mux), and each run ends
+1.5 ns after its last reference edge, once the error bits have settled. At tt the simulated time
+fell from 173.6 to 130.4 ns with every figure unchanged. The BAND case keeps its 16 cycles with
+injection off, which are 70.9 ns of the 130.4, so the bench stays above a third of its former CPU at
+the same step. At ff the bench now runs to its end at 1.25 ps, in 30.6 minutes of CPU.
