@@ -28,7 +28,6 @@ LOCK_CYCLES = 8
 TRIM_MID = 32
 SUPPLY_RAMP = 0.5e-9
 LOGIC_DELAY = 100e-12
-MAX_STEP = 2.5e-12
 # largest step of the transistor decks by corner: at ff one Newton iterate of the compiled BSIM-CMG model
 # runs away at 2.5 ps with nothing to limit it, and 1.25 ps runs the loop through
 TRANSISTOR_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
@@ -42,10 +41,9 @@ TRIM_RUN_CYCLES = 15
 TRIM_BRACKET_PS = 10.0
 TAIL_START = 6
 LOAD_TOLERANCE = 0.003
-# the loop's loads (selgen, detector, divider, DCC) slow the ring below the ring bench's figure by a
-# load ratio of 1.029 at tt and ff and 1.036 at ss (loop bench runs of 7ff9af5, schematic); the first
-# lock point is searched for that much above 4.0 GHz, and the probe checks it
-LOAD_GUESS = 1.03
+# the ring bench carries an equivalent of the loop's loads, 0.2 % heavier than the blocks themselves,
+# so its lock point is taken as it is and the probe checks it
+LOAD_GUESS = 1.0
 FIT_PERIOD_TOLERANCE = 0.002
 FIT_DELAY_TOLERANCE = 1e-12
 FIT_ROUNDS = 8
