@@ -213,9 +213,9 @@ vref ref_s 0 pwl({reference})
 rref ref_s ref_in 1k
 {controls(corner.vdd, setting.band, setting.trim, pump_delay)}
 xmdll vip 0 {port_list()} n16 inj_en cp_en lf_preset hold pfd_rst div_rst_n clk_en
-+ err_up err_dn inj_early ref_clk div_out out bc_mdll
++ err_up err_dn inj_early vctrl_high vctrl_low ref_clk div_out out bc_mdll
 cload out 0 100f
-{wires("ref_in err_up err_dn inj_early ref_clk div_out")}
+{wires("ref_in err_up err_dn inj_early vctrl_high vctrl_low ref_clk div_out")}
 * vmid takes 0.5 us to charge its 20 pF, long settled on the chip before lock; left at 0 V, the filter's
 * off preset gates leak C1 toward it and move the loop's offset through the run
 .ic v(xmdll.vctrl)={start:.5f} v(xmdll.xcore.cp_out)={start:.5f}

@@ -23,6 +23,11 @@ class Parameters:
     kvco_f: float = 0.5
     window_open: float = 0.375
 
+    # vctrl tunes the ring over vmid +- fine_span and the period holds beyond it. The range flag is raised
+    # above flag_high * vdd and below (1 - flag_high) * vdd
+    fine_span: float = 0.14
+    flag_high: float = 2 / 3
+
     # pfd and trim delay
     pdd_delay: float = 60e-12
     fbg_delay: float = 60e-12
@@ -49,7 +54,7 @@ class Parameters:
     logic_delay: float = 40e-12
 
     def __post_init__(self):
-        positive = ("f_ref", "vdd", "f_fast", "band_step", "kvco_f", "window_open", "trim_lsb", "pfd_reset",
+        positive = ("f_ref", "vdd", "f_fast", "band_step", "kvco_f", "window_open", "fine_span", "trim_lsb", "pfd_reset",
                     "tau_win", "icp", "c1", "r2", "c2", "logic_delay")
         for name in positive:
             value = getattr(self, name)
@@ -61,6 +66,8 @@ class Parameters:
                 raise ValueError(f"{name} must be a finite number, not {value!r}")
         if len(self.band_weights) != 7 or any(not weight > 0 for weight in self.band_weights):
             raise ValueError(f"band_weights needs seven positive weights, not {self.band_weights!r}")
+        if not 0.5 < self.flag_high < 1:
+            raise ValueError(f"flag_high must lie between 0.5 and 1, not {self.flag_high!r}")
         if self.logic_delay >= 0.5 / self.f_ref:
             raise ValueError("logic_delay must be shorter than half a reference period")
         # a table read back from json comes as lists
@@ -86,7 +93,12 @@ class Parameters:
         return (1 + self.band_step * load) / self.f_fast
 
     def natural_period(self, band, vctrl):
-        return self.band_period(band) * math.exp(-self.kvco_f * (vctrl - self.vmid))
+        tuned = min(max(vctrl - self.vmid, -self.fine_span), self.fine_span)
+        return self.band_period(band) * math.exp(-self.kvco_f * tuned)
+
+    def range_flags(self, vctrl):
+        """The vctrl comparators' outputs (high, low)."""
+        return int(vctrl > self.flag_high * self.vdd), int(vctrl < (1 - self.flag_high) * self.vdd)
 
     def ideal_band(self, ratio):
         """The code that a search on sign decisions ends at: the slowest band not slower than the target."""
@@ -183,6 +195,8 @@ class Readings:
     err_up: int
     err_dn: int
     inj_early: int
+    vctrl_high: int = 0
+    vctrl_low: int = 0
 
 
 @dataclass
@@ -250,7 +264,7 @@ class Plant:
         self.schedule(start + p.t_ref, self.reference_edge)
 
         self.run_until(start + p.t_ref)
-        readings = Readings(self.err_up, self.err_dn, self.inj_early)
+        readings = Readings(self.err_up, self.err_dn, self.inj_early, *self.params.range_flags(self.v2))
         self.run_until(start + p.t_ref + p.logic_delay)
         self.cycle += 1
         return readings

@@ -3,7 +3,7 @@
 .subckt bc_core vdd vss ref_in band0 band1 band2 band3 band4 band5 band6
 + trim0 trim1 trim2 trim3 trim4 trim5 inj_en cp_en lf_preset hold pfd_rst
 + p0 p1 p2 p3 n0 n1 n2 n3 nat tc sel refp refn vctrl
-+ err_up err_dn inj_early ref_clk
++ err_up err_dn inj_early vctrl_high vctrl_low ref_clk
 
 * reference path
 xref vdd vss ref_in refp refn ref_pd ref_clk bc_refbuf
@@ -18,6 +18,7 @@ xpfd vdd vss ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
 xcp vdd vss up upb dn dnb icp cp_en cp_out bc_cp
 xlf vdd vss cp_out vctrl vmid lf_preset bc_lf
 xbias vdd vss icp ibias vmid bc_bias
+xrange vdd vss vctrl vctrl_high vctrl_low bc_vrange
 
 cw1 ref_pd vss {cwire}
 cw2 ref_pdd vss {cwire}

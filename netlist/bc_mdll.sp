@@ -2,12 +2,12 @@
 
 .subckt bc_mdll vdd vss ref_in band0 band1 band2 band3 band4 band5 band6
 + trim0 trim1 trim2 trim3 trim4 trim5 n16 inj_en cp_en lf_preset hold pfd_rst div_rst_n clk_en
-+ err_up err_dn inj_early ref_clk div_out out
++ err_up err_dn inj_early vctrl_high vctrl_low ref_clk div_out out
 
 xcore vdd vss ref_in band0 band1 band2 band3 band4 band5 band6
 + trim0 trim1 trim2 trim3 trim4 trim5 inj_en cp_en lf_preset hold pfd_rst
 + p0 p1 p2 p3 n0 n1 n2 n3 nat tc sel refp refn vctrl
-+ err_up err_dn inj_early ref_clk bc_core
++ err_up err_dn inj_early vctrl_high vctrl_low ref_clk bc_core
 xring vdd vss vctrl band0 band1 band2 band3 band4 band5 band6 sel refp refn
 + p0 p1 p2 p3 n0 n1 n2 n3 nat bc_ring
 xdiv vdd vss n0 n16 div_rst_n tc div_out bc_div

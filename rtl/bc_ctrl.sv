@@ -10,6 +10,8 @@ module bc_ctrl (
     input  logic       err_up,
     input  logic       err_dn,
     input  logic       inj_early,
+    input  logic       vctrl_high,
+    input  logic       vctrl_low,
 
     output logic [6:0] band,
     output logic [5:0] trim,
@@ -27,6 +29,8 @@ module bc_ctrl (
     logic       up;
     logic       dn;
     logic       early;
+    logic       high;
+    logic       low;
 
     logic       enable;
     logic       n16_select;
@@ -54,6 +58,8 @@ module bc_ctrl (
     logic       lost;
     logic       slow;
     logic       fast;
+    logic       range_high;
+    logic       range_low;
     logic       pfd_clear;
 
     logic [2:0] state;
@@ -68,11 +74,11 @@ module bc_ctrl (
         .rst_n    (rst_sync_n)
     );
 
-    bc_sync #(.WIDTH(3)) error_sync (
+    bc_sync #(.WIDTH(5)) error_sync (
         .clk   (ref_clk),
         .rst_n (rst_sync_n),
-        .d     ({err_up, err_dn, inj_early}),
-        .q     ({up, dn, early})
+        .d     ({err_up, err_dn, inj_early, vctrl_high, vctrl_low}),
+        .q     ({up, dn, early, high, low})
     );
 
     bc_regs regs (
@@ -129,10 +135,14 @@ module bc_ctrl (
         .sign_enable (sign_enable),
         .err_up      (up),
         .err_dn      (dn),
+        .vctrl_high  (high),
+        .vctrl_low   (low),
         .lock        (lock),
         .lost        (lost),
         .slow        (slow),
         .fast        (fast),
+        .range_high  (range_high),
+        .range_low   (range_low),
         .pfd_clear   (pfd_clear)
     );
 
@@ -162,6 +172,8 @@ module bc_ctrl (
         .lost        (lost),
         .slow        (slow),
         .fast        (fast),
+        .range_high  (range_high),
+        .range_low   (range_low),
         .pfd_clear   (pfd_clear),
         .state       (state),
         .locked      (locked),

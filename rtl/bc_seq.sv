@@ -28,6 +28,8 @@ module bc_seq (
     input  logic       lost,
     input  logic       slow,
     input  logic       fast,
+    input  logic       range_high,
+    input  logic       range_low,
     input  logic       pfd_clear,
 
     output logic [2:0] state,
@@ -196,6 +198,17 @@ module bc_seq (
                         preset_next  = 1'b0;
                         offset_value = '0;
                         lol_value    = 1'b1;
+
+                        // vctrl stays where it was, so the step leaves the ring one band step off, well
+                        // inside the select window, where a preset to vmid would leave up to the whole
+                        // fine range
+                        if (range_high && !band_force && band != 7'd0) begin
+                            band_value   = band - 7'd1;
+                            offset_value = -3'sd1;
+                        end else if (range_low && !band_force && band != 7'd127) begin
+                            band_value   = band + 7'd1;
+                            offset_value = 3'sd1;
+                        end
                     end
                 end
 

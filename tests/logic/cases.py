@@ -236,12 +236,14 @@ async def relock_band_steps(dut, benches):
         return ""
     band = before.outputs["band"]
     relocking = [record.outputs["band"] for record in bench.records[step:] if record.state == RELOCK]
-    bench.check(sorted(set(relocking)) == [band - 2, band - 1, band], f"bands in RELOCK {sorted(set(relocking))}")
+    # vctrl reaches its upper flag before the error bits drop lock, so RELOCK starts one code faster
+    bench.check(sorted(set(relocking)) == [band - 2, band - 1], f"bands in RELOCK {sorted(set(relocking))}")
     path = [STATE_NAMES[state] for state in visits(bench, step)]
     bench.check(path[:4] == ["LOCKED", "RELOCK", "BAND", "LOCKING"], f"states after the step {path}")
     ideal = bench.plant.params.ideal_band(16)
     bench.check(bench.last.outputs["band"] == ideal, f"band {bench.last.outputs['band']}, expected {ideal}")
-    return f"band {band} in RELOCK to {band - 2}, then a search to band {bench.last.outputs['band']} and lock"
+    return (f"band {band} stepped to {band - 1} on the range flag and to {band - 2} in RELOCK, then a search "
+            f"to band {bench.last.outputs['band']} and lock")
 
 
 @cocotb.test()
@@ -526,6 +528,71 @@ async def n16_reset_only(dut, benches):
 @cocotb.test()
 async def n16_in_reset(dut):
     await run_case("n16_in_reset", n16_reset_only, dut)
+
+
+# temperature ramp through the end of the fine range
+
+RAMP_CYCLES = 50000
+RAMP_SPAN = 0.16
+
+
+async def ramp_through_range(dut, benches):
+    details = []
+    for name, direction in (("cold to hot", 1), ("hot to cold", -1)):
+        def frequency(elapsed):
+            period = 1 + RAMP_SPAN * elapsed if direction > 0 else (1 + RAMP_SPAN * (1 - elapsed))
+            return TRIMMED.f_fast / period
+
+        params = replace(TRIMMED, f_fast=frequency(0))
+        bench = await new_bench(dut, benches, params)
+        cycles = await calibrate(bench, 16, params.ideal_band(16))
+        if not bench.check(cycles is not None, f"{name}: LOCKED not reached from the preset band"):
+            continue
+
+        # the band is free once locked, so that the range flag may step it
+        bench.write(CTRL, control_word(16))
+        await bench.run(100)
+        start = len(bench.records)
+        band = bench.last.outputs["band"]
+        origin = bench.cycle
+
+        def drift(bench, outputs):
+            elapsed = min(bench.cycle - origin, RAMP_CYCLES) / RAMP_CYCLES
+            bench.plant.params = replace(params, f_fast=frequency(elapsed))
+
+        bench.before_step.append(drift)
+        await bench.run(RAMP_CYCLES + 500)
+
+        after = bench.records[start:]
+        locked = [record for record in after if record.lock and record.offset is not None]
+        worst = max((abs(record.offset) for record in locked), default=None)
+        bench.check(worst is not None and worst <= 5e-12,
+                    f"{name}: natural offset {None if worst is None else round(worst * 1e12, 2)} ps with lock asserted")
+        path = visits(bench, start)
+        entries = sum(state == RELOCK for state in path)
+        bench.check(entries >= 4, f"{name}: {entries} relocks over a ramp of {RAMP_SPAN * 100:.0f} %")
+        bench.check(SEARCH not in path, f"{name}: the band search ran during the ramp")
+        flags = [record for record in after if (record.vctrl_high if direction > 0 else record.vctrl_low)]
+        bench.check(flags, f"{name}: the range flag never rose")
+
+        longest = run_length = 0
+        for record in after:
+            run_length = run_length + 1 if record.state == RELOCK else 0
+            longest = max(longest, run_length)
+        final = bench.last
+        bench.check(final.state == LOCKED and final.lock == 1, f"{name}: not locked at the end of the ramp")
+        bench.check(final.offset is not None and abs(final.offset) <= 5e-12, f"{name}: plant not in lock at the end")
+        moved = final.outputs["band"] - band
+        bench.check(moved * direction < 0, f"{name}: band moved from {band} by {moved}")
+        details.append(f"{name}: {entries} relocks, band {band} to {final.outputs['band']}, longest RELOCK "
+                       f"{longest} cycles, worst offset with lock asserted {worst * 1e12:.2f} ps")
+    return (f"ring period moved {RAMP_SPAN * 100:.0f} % over {RAMP_CYCLES * T_REF_PS * 1e-6:.0f} us; "
+            + "; ".join(details))
+
+
+@cocotb.test()
+async def temperature_ramp(dut):
+    await run_case("temperature_ramp", ramp_through_range, dut)
 
 
 # reset at random points

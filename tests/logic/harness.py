@@ -33,6 +33,8 @@ class Record:
     phase_error: float
     offset: float
     fresh: bool
+    vctrl_high: int = 0
+    vctrl_low: int = 0
 
 
 def value_of(handle):
@@ -85,6 +87,8 @@ class Bench:
         dut.err_up.value = 0
         dut.err_dn.value = 0
         dut.inj_early.value = 0
+        dut.vctrl_high.value = 0
+        dut.vctrl_low.value = 0
         dut.reg_we.value = 0
         dut.reg_addr.value = STATUS
         dut.reg_wdata.value = 0
@@ -152,6 +156,8 @@ class Bench:
         dut.err_up.value = readings.err_up
         dut.err_dn.value = readings.err_dn
         dut.inj_early.value = readings.inj_early
+        dut.vctrl_high.value = readings.vctrl_high
+        dut.vctrl_low.value = readings.vctrl_low
         if self.bus:
             address, data = self.bus.popleft()
             dut.reg_addr.value = address
@@ -166,7 +172,8 @@ class Bench:
         self.records.append(Record(
             self.cycle, early, late["pfd_rst"], readings.err_up, readings.err_dn, readings.inj_early,
             self.sequencer_state, self.status >> 3 & 1, self.status >> 4 & 1, self.status >> 5 & 1,
-            self.status >> 6 & 1, plant.vctrl, plant.phase_error, plant.offset, self.fresh))
+            self.status >> 6 & 1, plant.vctrl, plant.phase_error, plant.offset, self.fresh, readings.vctrl_high,
+            readings.vctrl_low))
         if self.fresh and self.status & 7 != self.sequencer_state:
             self.check(False, f"STATUS reads state {self.status & 7} in state {self.sequencer_state} at cycle {self.cycle}")
         for watcher in self.watchers:

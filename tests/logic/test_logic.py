@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from bulrush import logic
-from model.plant import Parameters
+from model.plant import Controls, Parameters, Plant
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
 NOMINAL = Parameters()
@@ -115,3 +115,45 @@ def test_relock_starts_are_a_band_step_either_side_and_a_frequency_step_either_w
 def test_relock_starts_need_a_band_that_reaches_the_target():
     with pytest.raises(ValueError):
         logic.relock_starts(replace(NOMINAL, f_fast=1e9))
+
+
+# range flags and the end of the fine range
+
+def test_range_flags_switch_at_two_thirds_and_one_third_of_vdd():
+    assert NOMINAL.range_flags(0.47) == (1, 0)
+    assert NOMINAL.range_flags(0.46) == (0, 0)
+    assert NOMINAL.range_flags(0.35) == (0, 0)
+    assert NOMINAL.range_flags(0.24) == (0, 0)
+    assert NOMINAL.range_flags(0.23) == (0, 1)
+
+
+def test_range_flags_follow_the_supply():
+    low_supply = replace(NOMINAL, vdd=0.665)
+    assert low_supply.range_flags(0.45) == (1, 0)
+    assert NOMINAL.range_flags(0.45) == (0, 0)
+
+
+def test_ring_period_holds_beyond_the_fine_range():
+    band, vmid = 33, NOMINAL.vmid
+    end = NOMINAL.natural_period(band, vmid + 0.14)
+    assert NOMINAL.natural_period(band, vmid + 0.30) == end
+    assert NOMINAL.natural_period(band, vmid - 0.30) == NOMINAL.natural_period(band, vmid - 0.14)
+    assert NOMINAL.natural_period(band, vmid + 0.10) / NOMINAL.band_period(band) == pytest.approx(math.exp(-0.05))
+    assert end / NOMINAL.band_period(band) == pytest.approx(math.exp(-0.07))
+
+
+@pytest.mark.parametrize("fields", [{"flag_high": 0.4}, {"flag_high": 1.2}, {"fine_span": 0.0}, {"fine_span": -0.1}])
+def test_bad_range_parameters_fail(fields):
+    with pytest.raises(ValueError):
+        replace(NOMINAL, **fields)
+
+
+def test_plant_readings_carry_the_flags():
+    plant = Plant(NOMINAL)
+    plant.step(Controls(lf_preset=0))
+    plant.v1 = plant.v2 = 0.50
+    readings = plant.step(Controls(lf_preset=0))
+    assert (readings.vctrl_high, readings.vctrl_low) == (1, 0)
+    plant.v1 = plant.v2 = 0.20
+    readings = plant.step(Controls(lf_preset=0))
+    assert (readings.vctrl_high, readings.vctrl_low) == (0, 1)
