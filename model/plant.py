@@ -23,10 +23,11 @@ class Parameters:
     kvco_f: float = 0.5
     window_open: float = 0.375
 
-    # vctrl tunes the ring over vmid +- fine_span and the period holds beyond it. The range flag is raised
-    # above flag_high * vdd and below (1 - flag_high) * vdd
+    # vctrl tunes the ring over vmid +- fine_span and the period holds beyond it. The range flags rise
+    # above flag_high * vdd and below flag_low * vdd, as the comparators trip at tt
     fine_span: float = 0.14
-    flag_high: float = 2 / 3
+    flag_high: float = 0.66
+    flag_low: float = 0.35
 
     # pfd and trim delay
     pdd_delay: float = 60e-12
@@ -66,8 +67,8 @@ class Parameters:
                 raise ValueError(f"{name} must be a finite number, not {value!r}")
         if len(self.band_weights) != 7 or any(not weight > 0 for weight in self.band_weights):
             raise ValueError(f"band_weights needs seven positive weights, not {self.band_weights!r}")
-        if not 0.5 < self.flag_high < 1:
-            raise ValueError(f"flag_high must lie between 0.5 and 1, not {self.flag_high!r}")
+        if not 0 < self.flag_low < 0.5 < self.flag_high < 1:
+            raise ValueError(f"flag_low {self.flag_low!r} and flag_high {self.flag_high!r} must lie below and above 0.5 vdd")
         if self.logic_delay >= 0.5 / self.f_ref:
             raise ValueError("logic_delay must be shorter than half a reference period")
         # a table read back from json comes as lists
@@ -98,7 +99,7 @@ class Parameters:
 
     def range_flags(self, vctrl):
         """The vctrl comparators' outputs (high, low)."""
-        return int(vctrl > self.flag_high * self.vdd), int(vctrl < (1 - self.flag_high) * self.vdd)
+        return int(vctrl > self.flag_high * self.vdd), int(vctrl < self.flag_low * self.vdd)
 
     def ideal_band(self, ratio):
         """The code that a search on sign decisions ends at: the slowest band not slower than the target."""

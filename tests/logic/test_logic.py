@@ -119,18 +119,20 @@ def test_relock_starts_need_a_band_that_reaches_the_target():
 
 # range flags and the end of the fine range
 
-def test_range_flags_switch_at_two_thirds_and_one_third_of_vdd():
+def test_range_flags_switch_at_their_fractions_of_vdd():
     assert NOMINAL.range_flags(0.47) == (1, 0)
-    assert NOMINAL.range_flags(0.46) == (0, 0)
+    assert NOMINAL.range_flags(0.455) == (0, 0)
     assert NOMINAL.range_flags(0.35) == (0, 0)
-    assert NOMINAL.range_flags(0.24) == (0, 0)
-    assert NOMINAL.range_flags(0.23) == (0, 1)
+    assert NOMINAL.range_flags(0.25) == (0, 0)
+    assert NOMINAL.range_flags(0.24) == (0, 1)
 
 
 def test_range_flags_follow_the_supply():
     low_supply = replace(NOMINAL, vdd=0.665)
-    assert low_supply.range_flags(0.45) == (1, 0)
-    assert NOMINAL.range_flags(0.45) == (0, 0)
+    assert low_supply.range_flags(0.445) == (1, 0)
+    assert NOMINAL.range_flags(0.445) == (0, 0)
+    assert low_supply.range_flags(0.235) == (0, 0)
+    assert NOMINAL.range_flags(0.235) == (0, 1)
 
 
 def test_ring_period_holds_beyond_the_fine_range():
@@ -142,7 +144,8 @@ def test_ring_period_holds_beyond_the_fine_range():
     assert end / NOMINAL.band_period(band) == pytest.approx(math.exp(-0.07))
 
 
-@pytest.mark.parametrize("fields", [{"flag_high": 0.4}, {"flag_high": 1.2}, {"fine_span": 0.0}, {"fine_span": -0.1}])
+@pytest.mark.parametrize("fields", [{"flag_high": 0.4}, {"flag_high": 1.2}, {"flag_low": 0.6}, {"flag_low": 0.0},
+                                    {"fine_span": 0.0}, {"fine_span": -0.1}])
 def test_bad_range_parameters_fail(fields):
     with pytest.raises(ValueError):
         replace(NOMINAL, **fields)
