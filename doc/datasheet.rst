@@ -45,6 +45,9 @@ Ports
    * - err_up, err_dn, inj_early
      - out
      - error bits of the PFD and the trim detector, held for a reference cycle
+   * - vctrl_high, vctrl_low
+     - out
+     - range flags, vctrl above or below the range comparators' thresholds
    * - ref_clk, div_out
      - out
      - buffered reference for the logic, divided ring clock
@@ -302,9 +305,58 @@ with RELOCK on a loss of lock and CAL_FAIL when a search cannot succeed. Each ba
 ring from a reference edge with the PFD cleared and is decided from the majority of 16 readings. A
 restart holds pfd_rst through the launching reference edge, releases div_rst_n on the falling edge
 before it and raises cp_en eight cycles after it. LOCKING returns to BAND after 256 cycles without
-lock, and after three returns the sequencer stops in CAL_FAIL. The logic bench closes the loops around
-the plant model in cocotb; all 18 cases pass and the reset test shows no unknown output. Yosys with
-read_slang maps it to 1,057 cells.
+lock, and after three returns the sequencer stops in CAL_FAIL.
+
+Lock is asserted after 64 readings without an error bit or a range flag, and is lost after eight
+consecutive readings with an error bit or four with the same range flag. The error bits sample the PFD
+20 ps past its reset delay, four times the lock row's 5 ps. The tracking loop keeps the natural offset
+well below 1 ps for as long as vctrl stays inside its fine range, so the offset grows only once vctrl
+reaches an end of that range, which a temperature ramp in LOCKED can cause (the ring moves by about 16 %
+from -40 to 125 C against about +-7 % of fine range). The range flags of bc_vrange therefore drop lock
+while vctrl is still inside the pump's matched range. A loss of lock on a flag restarts into RELOCK with
+the band one code toward the flag's side (vctrl_high steps to the faster code) and with vctrl held, so
+the ring starts one band step (1.3 %) off, inside the select window. BAND and RELOCK keep reading the
+error bits alone. The flags pass through the same two synchronising flops as the error bits, and STATUS
+and LOLCNT count these losses of lock like any other.
+
+bc_vrange compares vctrl with taps of one resistor divider of vdd (0.667 and 0.36 vdd), an n-channel pair
+for the upper threshold and a p-channel pair for the lower one, each followed by two inverters. Its
+thresholds follow vdd, as vmid does.
+
+.. list-table:: Range flags (signoff sim vrange, schematic, commit 63c79fb; vctrl swept up and down through 40 kOhm)
+   :header-rows: 1
+
+   * - Corner
+     - vctrl_high rises (vdd)
+     - vctrl_low rises (vdd)
+     - Load on vctrl (fF)
+     - Power (uW)
+   * - tt, -40 / 25 / 125 C
+     - 0.661 / 0.658 / 0.645
+     - 0.353 / 0.351 / 0.338
+     - 0.23 / 0.23 / 0.24
+     - 2.7 / 3.1 / 4.5
+   * - ss, -40 / 125 C
+     - 0.663 / 0.650
+     - 0.355 / 0.340
+     - 0.23 / 0.23
+     - 1.9 / 2.9
+   * - ff, -40 / 125 C
+     - 0.659 / 0.642
+     - 0.352 / 0.336
+     - 0.23 / 0.24
+     - 4.0 / 7.1
+
+The flags fall within 2 mV of where they rise. Both flags are low at vmid and at their rails at 0.15
+and 0.85 vdd in every run. The plant model raises the flags at 0.66 and 0.35 vdd and holds the ring's
+period beyond vmid +- 0.14 V.
+
+The logic bench closes the loops around the plant model in cocotb. All 19 cases pass and the reset test
+shows no unknown output (python3 -m bulrush.logic on commit 48e095b). In the temperature ramp case the ring's
+period moves by 16 % over 200 us (50,000 reference cycles) in LOCKED, once from cold to hot and once back.
+Each way the range flag gives 10 or 11 losses of lock, each followed by RELOCK with a band step and lock
+again within 89 cycles, without a band search. The natural offset never exceeds 0.69 ps while lock is
+asserted.
 
 .. list-table:: Registers
    :header-rows: 1
@@ -335,23 +387,23 @@ temperature ends. The SDC has a 4000 ps ref_clk with 20 ps of uncertainty and a 
 derate on cell and net delays. Routing and the antenna check leave no violation. The layout's DRC
 against the kit's rule deck is not run by the project.
 
-.. list-table:: Logic through the flow (signoff sim flow on the sources of commit 82a1879, 13.5 min on one core)
+.. list-table:: Logic through the flow (signoff sim flow on the sources of commit 63c79fb, 18.3 min on one core)
    :header-rows: 1
 
    * - Figure
      - Slow
      - Fast
    * - worst setup slack (ps)
-     - 739.8
-     - 859.4
+     - 737.1
+     - 854.1
    * - worst hold slack (ps)
-     - 56.0
-     - 17.9
+     - 55.1
+     - 17.3
    * - routing and antenna violations
      - 0
      -
    * - standard cells, cell area, die
-     - 1,798, 194 um2, 27.1 x 27.1 um
+     - 1,927, 207 um2, 783.7 um2
      -
 
 .. list-table:: Port budgets of the logic against ref_clk
@@ -369,6 +421,8 @@ against the kit's rule deck is not run by the project.
      - output, max 1000, min -20
    * - rst_n
      - asynchronous, max delay 4000 without clock latency, no hold check
+   * - vctrl_high, vctrl_low
+     - none, so the flow does not time them
 
 The register port is a combinational read of reg_addr, so the fabric is given 30 % of the cycle at
 each end. The output budgets (settled 1 ns before the next reference edge, held 20 ps after it) are

@@ -382,3 +382,23 @@ the bench fails when they differ by more than the charge of 0.5 ps of Icp. Each 
 moves the dump node by about 2 to 3 mV, which recovers over several ns, and in a trial at ff the charge
 moved by about 4.5 aC per mV of the dump node. The events are 2 ns apart, so the largest ones leave up
 to about 4 aC on the event after them.
+
+Lock judged by the 20 ps error window
+-------------------------------------
+
+Lock and loss of lock read the PFD's error bits, which sample 20 ps past the reset delay, four times
+the lock row's 5 ps. In LOCKED a temperature ramp moves the ring by about 16 % against a fine range of
+about +-7 %, so vctrl reaches the end of its range and the natural offset then grows to 20 ps with lock
+asserted and the spine running, before the error bits drop lock. The bc_vrange cell now raises
+vctrl_high or vctrl_low while vctrl is still inside the pump's matched range, and four consecutive
+readings of a flag drop lock and restart into RELOCK with the band one code toward the flag and vctrl
+held. A preset to vmid with that step would leave the ring up to the whole fine range off, far outside
+the select window. The flags also keep lock from being asserted.
+
+The first divider tapped vdd at 2/3 and 1/3. The p-channel pair of the lower comparator trips 0.01 to
+0.03 vdd below its reference, most at 125 C, and its threshold fell to 0.307 vdd at tt and 125 C
+(signoff sim vrange, schematic, before commit 63c79fb), at the edge of the pump's matched range. The
+lower tap now sits at 0.36 vdd, which puts the threshold between 0.336 and 0.355 vdd at every corner and
+temperature end. In the logic bench the case that steps the ring 20 % slow in LOCKED now loses lock on
+the flag, one code faster, and steps once more in RELOCK before the band search, where it used to start
+RELOCK at the band it was locked in.
