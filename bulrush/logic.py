@@ -15,7 +15,8 @@ TOP = "bc_ctrl"
 CASE_NAMES = ("lock_x16", "lock_x12", "lock_preset_x16", "lock_preset_x12", "trim_beyond_range", "cal_fail_slow",
               "cal_fail_fast", "relock_after_step", "relock_beyond_two_codes", "band_random_start",
               "band_fifteen_sixteen", "band_at_the_ends", "launch_pfd_reset", "locking_time_out", "lost_fbg_edges",
-              "clk_force", "lol_fast_side", "n16_in_reset", "temperature_ramp")
+              "clk_force", "lol_fast_side", "n16_in_reset", "temperature_ramp",
+              "flag_in_trim")
 T_REF = 4e-9
 # relock ends when lock is asserted and the natural offset stays within the lock row's 5 ps
 LOCK_BOUND = 5e-12

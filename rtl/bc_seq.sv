@@ -192,7 +192,8 @@ module bc_seq (
 
                 LOCKED: begin
                     timeouts_value = '0;
-                    if (lost) begin
+                    // a loss of lock during TRIM arrives here with lock already low and no second pulse
+                    if (lost || !lock) begin
                         state_next   = RELOCK;
                         restart      = 1'b1;
                         preset_next  = 1'b0;

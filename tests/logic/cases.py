@@ -595,6 +595,43 @@ async def temperature_ramp(dut):
     await run_case("temperature_ramp", ramp_through_range, dut)
 
 
+async def flag_during_trim(dut, benches):
+    bench = await new_bench(dut, benches, TRIMMED)
+    bench.write(BAND, TRIMMED.ideal_band(16))
+    bench.write(CTRL, control_word(16, BAND_FORCE))
+    cycles = await bench.run(1500, until=lambda b: b.state == TRIMMING)
+    if not bench.check(cycles is not None, "TRIM not reached"):
+        return ""
+
+    # the upper flag is forced at the logic's input from TRIM until the sequencer has left it, so that
+    # lock is lost in TRIM and cannot return before LOCKED
+    start = len(bench.records)
+
+    def force_flag(b):
+        if b.state == TRIMMING or all(record.state == TRIMMING for record in b.records[-3:]):
+            b.dut.vctrl_high.value = 1
+
+    bench.watchers.append(force_flag)
+    await bench.run(12)
+    bench.check(bench.last.state == TRIMMING and not bench.last.lock, "lock not dropped by the flag in TRIM")
+
+    relocked = await bench.run(2000, until=lambda b: RELOCK in visits(b, start) and b.state == LOCKED and b.last.lock)
+    bench.check(relocked is not None, "not locked again within 2000 cycles of the flag")
+    path = [STATE_NAMES[state] for state in visits(bench, start)]
+    bench.check(path == ["TRIM", "LOCKED", "RELOCK", "LOCKED"], f"states after the flag {path}")
+    unlocked = [record for record in bench.records[start:] if record.state == LOCKED and not record.lock]
+    bench.check(len(unlocked) <= 4, f"{len(unlocked)} cycles in LOCKED without lock")
+    count = await bench.read(LOLCNT)
+    bench.check(count == 1, f"LOLCNT {count}, expected 1")
+    return (f"flag through TRIM dropped lock, {len(unlocked)} cycles in LOCKED without lock, then RELOCK and "
+            f"lock again {relocked} cycles after the flag rose")
+
+
+@cocotb.test()
+async def flag_in_trim(dut):
+    await run_case("flag_in_trim", flag_during_trim, dut)
+
+
 # reset at random points
 
 @cocotb.test()
