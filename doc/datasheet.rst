@@ -315,8 +315,8 @@ reaches an end of that range, which a temperature ramp in LOCKED can cause (the 
 from -40 to 125 C against about +-7 % of fine range). The range flags of bc_vrange therefore drop lock
 while vctrl is still inside the pump's matched range. A loss of lock on a flag restarts into RELOCK with
 the band one code toward the flag's side (vctrl_high steps to the faster code) and with vctrl held, so
-the ring starts one band step (1.3 %) off, inside the select window. BAND and RELOCK keep reading the
-error bits alone. The flags pass through the same two synchronising flops as the error bits, and STATUS
+the ring starts one band step (1.3 %) off, inside the select window. LOCKED entered with lock low, after
+a loss of lock in TRIM, goes to RELOCK at once. BAND and RELOCK keep reading the error bits alone. The flags pass through the same two synchronising flops as the error bits, and STATUS
 and LOLCNT count these losses of lock like any other.
 
 bc_vrange compares vctrl with taps of one resistor divider of vdd (0.667 and 0.36 vdd), an n-channel pair
@@ -351,8 +351,8 @@ The flags fall within 2 mV of where they rise. Both flags are low at vmid and at
 and 0.85 vdd in every run. The plant model raises the flags at 0.66 and 0.35 vdd and holds the ring's
 period beyond vmid +- 0.14 V.
 
-The logic bench closes the loops around the plant model in cocotb. All 19 cases pass and the reset test
-shows no unknown output (python3 -m bulrush.logic on commit 48e095b). In the temperature ramp case the ring's
+The logic bench closes the loops around the plant model in cocotb. All 20 cases pass and the reset test
+shows no unknown output (python3 -m bulrush.logic on commit 8d33ce6). In the temperature ramp case the ring's
 period moves by 16 % over 200 us (50,000 reference cycles) in LOCKED, once from cold to hot and once back.
 Each way the range flag gives 10 or 11 losses of lock, each followed by RELOCK with a band step and lock
 again within 89 cycles, without a band search. The natural offset never exceeds 0.69 ps while lock is

@@ -402,3 +402,12 @@ lower tap now sits at 0.36 vdd, which puts the threshold between 0.336 and 0.355
 temperature end. In the logic bench the case that steps the ring 20 % slow in LOCKED now loses lock on
 the flag, one code faster, and steps once more in RELOCK before the band search, where it used to start
 RELOCK at the band it was locked in.
+
+Loss of lock during TRIM
+------------------------
+
+The lock detector reports a loss once, and only LOCKED acts on it. A range flag held through TRIM
+dropped lock there, the sequencer entered LOCKED with lock low and stayed in it with the spine running
+for 66 cycles, until the flag cleared and 64 clean readings asserted lock again (logic bench case
+flag_in_trim, with LOCKED leaving only on a loss). LOCKED now goes to RELOCK whenever lock is low, and
+the same case passes through RELOCK with one cycle in LOCKED without lock.
