@@ -387,23 +387,23 @@ temperature ends. The SDC has a 4000 ps ref_clk with 20 ps of uncertainty and a 
 derate on cell and net delays. Routing and the antenna check leave no violation. The layout's DRC
 against the kit's rule deck is not run by the project.
 
-.. list-table:: Logic through the flow (signoff sim flow on the sources of commit 63c79fb, 18.3 min on one core)
+.. list-table:: Logic through the flow (signoff sim flow on the sources of commit 8d33ce6, 11.8 min on one core)
    :header-rows: 1
 
    * - Figure
      - Slow
      - Fast
    * - worst setup slack (ps)
-     - 737.1
-     - 854.1
+     - 736.5
+     - 853.5
    * - worst hold slack (ps)
-     - 55.1
-     - 17.3
+     - 55.5
+     - 17.5
    * - routing and antenna violations
      - 0
      -
    * - standard cells, cell area, die
-     - 1,927, 207 um2, 783.7 um2
+     - 1,957, 212 um2, 800 um2
      -
 
 .. list-table:: Port budgets of the logic against ref_clk
