@@ -480,3 +480,32 @@ falling case three, the free period is the mean over exactly one reference cycle
 fell from 173.6 to 130.4 ns with every figure unchanged. The BAND case keeps its 16 cycles with
 injection off, which are 70.9 ns of the 130.4, so the bench stays above a third of its former CPU at
 the same step. At ff the bench now runs to its end at 1.25 ps, in 30.6 minutes of CPU.
+
+Lock judged by the 20 ps error window
+-------------------------------------
+
+Lock and loss of lock read the PFD's error bits, which sample 20 ps past the reset delay, four times
+the lock row's 5 ps. In LOCKED a temperature ramp moves the ring by about 16 % against a fine range of
+about +-7 %, so vctrl reaches the end of its range and the natural offset then grows to 20 ps with lock
+asserted and the spine running, before the error bits drop lock. The bc_vrange cell now raises
+vctrl_high or vctrl_low while vctrl is still inside the pump's matched range, and four consecutive
+readings of a flag drop lock and restart into RELOCK with the band one code toward the flag and vctrl
+held. A preset to vmid with that step would leave the ring up to the whole fine range off, far outside
+the select window. The flags also keep lock from being asserted.
+
+The first divider tapped vdd at 2/3 and 1/3. The p-channel pair of the lower comparator trips 0.01 to
+0.03 vdd below its reference, most at 125 C, and its threshold fell to 0.307 vdd at tt and 125 C
+(signoff sim vrange, schematic, before commit 63c79fb), at the edge of the pump's matched range. The
+lower tap now sits at 0.36 vdd, which puts the threshold between 0.336 and 0.355 vdd at every corner and
+temperature end. In the logic bench the case that steps the ring 20 % slow in LOCKED now loses lock on
+the flag, one code faster, and steps once more in RELOCK before the band search, where it used to start
+RELOCK at the band it was locked in.
+
+Loss of lock during TRIM
+------------------------
+
+The lock detector reports a loss once, and only LOCKED acts on it. A range flag held through TRIM
+dropped lock there, the sequencer entered LOCKED with lock low and stayed in it with the spine running
+for 66 cycles, until the flag cleared and 64 clean readings asserted lock again (logic bench case
+flag_in_trim, with LOCKED leaving only on a loss). LOCKED now goes to RELOCK whenever lock is low, and
+the same case passes through RELOCK with one cycle in LOCKED without lock.

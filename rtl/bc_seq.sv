@@ -28,6 +28,8 @@ module bc_seq (
     input  logic       lost,
     input  logic       slow,
     input  logic       fast,
+    input  logic       range_high,
+    input  logic       range_low,
     input  logic       pfd_clear,
 
     output logic [2:0] state,
@@ -190,12 +192,24 @@ module bc_seq (
 
                 LOCKED: begin
                     timeouts_value = '0;
-                    if (lost) begin
+                    // a loss of lock during TRIM arrives here with lock already low and no second pulse
+                    if (lost || !lock) begin
                         state_next   = RELOCK;
                         restart      = 1'b1;
                         preset_next  = 1'b0;
                         offset_value = '0;
                         lol_value    = 1'b1;
+
+                        // vctrl stays where it was, so the step leaves the ring one band step off, well
+                        // inside the select window, where a preset to vmid would leave up to the whole
+                        // fine range
+                        if (range_high && !band_force && band != 7'd0) begin
+                            band_value   = band - 7'd1;
+                            offset_value = -3'sd1;
+                        end else if (range_low && !band_force && band != 7'd127) begin
+                            band_value   = band + 7'd1;
+                            offset_value = 3'sd1;
+                        end
                     end
                 end
 
