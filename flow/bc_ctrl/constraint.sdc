@@ -20,8 +20,9 @@ set_input_delay -min 0 -clock ref_clk $bus_inputs
 set_output_delay -max 1200 -clock ref_clk [get_ports {reg_rdata[*]}]
 set_output_delay -min 0 -clock ref_clk [get_ports {reg_rdata[*]}]
 
-# error bits settle within 1 ns of a reference edge and hold until the next
-set error_inputs [get_ports {err_up err_dn inj_early}]
+# error bits settle within 1 ns of a reference edge and hold until the next; the vctrl range flags
+# move slowly and enter through the same two flops
+set error_inputs [get_ports {err_up err_dn inj_early vctrl_high vctrl_low}]
 set_input_delay -max 1000 -clock ref_clk $error_inputs
 set_input_delay -min 0 -clock ref_clk $error_inputs
 
