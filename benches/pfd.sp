@@ -105,7 +105,7 @@ cw_cp_load cp_load 0 {cwire}
 
 .control
 set num_threads=1
-tran 1p 86n 0 2p uic
+tran 0.25p 86n 0 0.5p uic
 let stop_time = time[length(time) - 1]
 if stop_time < 85.9e-9
   echo "Error: the run stopped at $&stop_time s"

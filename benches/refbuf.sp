@@ -44,7 +44,7 @@ cw_lt lt 0 {cwire}
 cw_lc lc 0 {cwire}
 
 .options method=trap
-.tran 0.5p 12.2n 0 1p
+.tran 0.125p 12.2n 0 0.25p
 
 * edges and skew in the third reference cycle
 .meas tran in_rise_s trig v(ref_in) val={0.2*vdd} rise=3 targ v(ref_in) val={0.8*vdd} rise=3

@@ -17,7 +17,7 @@ cw_in in 0 {cwire}
 cw_out out 0 {cwire}
 
 .options method=trap
-.tran 0.5p 5n
+.tran 0.25p 5n
 
 * edges and duty over the last cycles
 .meas tran rise_s trig v(out) val={0.2*vdd} rise=15 targ v(out) val={0.8*vdd} rise=15

@@ -10,7 +10,7 @@ from bulrush import measure, spice
 
 CELLS = ("bc_dcc", "bc_spine")
 SEEDS = tuple(range(1, 11))
-STEP = 2.5e-12
+STEP = 1.25e-12
 EDGE = 15e-12
 SUPPLY_RAMP = 0.5e-9
 FIRST_EDGE = 0.6e-9

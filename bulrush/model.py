@@ -34,7 +34,7 @@ KICK_SPACING = 2.5
 KICK_SETTLE = 1.2
 KICK_SHARPNESS = 25000
 ISF_LEAD = 6
-ISF_STEP = 1.5e-12
+ISF_STEP = 0.75e-12
 BIAS_POINTS = 16
 NOISE_SPAN = (1e3, 1e10)
 WHITE_BELOW = 1e9
@@ -46,7 +46,7 @@ PUMP_WINDOW = 20e-9
 PFD_START = 1.5e-9
 PFD_EVENT = 0.6e-9
 PFD_OFFSETS = (0.0, 0.5e-12, -0.5e-12, 1e-12, -1e-12, 10e-12, -10e-12)
-PFD_STEP = 2e-12
+PFD_STEP = 1e-12
 
 
 class BenchError(RuntimeError):
@@ -393,7 +393,7 @@ def pump_deck(corner, lock, data_file):
         *switched("up", vdd, 0), *switched("upb", 0, vdd), *switched("dn", 0, vdd), *switched("dnb", vdd, 0),
         *wires(["up", "upb", "dn", "dnb"]),
         ".options method=trap",
-        *control(f"tran 20p {PUMP_STOP:.6g} 0 50p uic", f"wrdata {data_file} i(vhold)"),
+        *control(f"tran 10p {PUMP_STOP:.6g} 0 25p uic", f"wrdata {data_file} i(vhold)"),
     ]) + "\n"
 
 

@@ -524,3 +524,703 @@ sharing it.
      - 32 min; the whole bench used about 110 min of CPU
    * - loop, whole
      - 46.5 min at tt with other runs sharing the machine (signoff sim on the sources of commit 181399b)
+
+Time steps
+----------
+
+Every block bench integrates with the trapezoidal rule under a fixed maximum step, set for each bench
+at every corner as the step at which its figures stop moving. Halving the step must change a figure
+that has a row by less than a tenth of its margin to the limit, and a count or a bit not at all. Any
+other figure must move by less than 1 % of its value. The PFD bench's error-bit levels and glitch
+maxima are residues of a few microvolts at a rail, so they are judged by the bits that they give
+against vdd/2. The CPU and seconds figures that some benches print are not judged. Each bench was run
+as it stood and with every maximum step halved, together with the print step where that bounds the
+step. Where a figure moved more, the smaller step was kept and, for the short benches, halved once more
+to show that it had stopped.
+
+The figures are from the schematic, by ``signoff sim BENCH --corner C`` on the sources of commit
+fc3025a with only the step changed. The CPU time is that of the whole run (ngspice and scripts) on one
+core of a shared machine. No bench stopped or missed a row at any step.
+
+.. list-table:: Maximum step of each bench
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - Used
+     - Reason
+   * - div
+     - 1, 3, 1.25 and 1.25 ps in the 8, 1.5, 4.0 and 3.0 GHz cases
+     - unchanged
+     - Every count is the same at half the step, and the tc delay and power move by 0.15 % or less.
+   * - refbuf
+     - 1 ps
+     - 0.25 ps (print step 0.125 ps)
+     - The complement skew moved by 16 % at ff from 1 to 0.5 ps and by 1.9 % from 0.5 to 0.25 ps. From
+       0.25 to 0.125 ps it moved by 0.6 % or less.
+   * - spine
+     - 0.5 ps (the print step)
+     - 0.25 ps
+     - The duty error moved by 2.6 % at ss from 0.5 to 0.25 ps, and by 0.7 % from 0.25 to 0.125 ps.
+   * - pfd
+     - 2 ps
+     - 0.5 ps (print step 0.25 ps)
+     - The up edge moved by 5.9 % at ff from 2 to 1 ps and by 1.7 % from 1 to 0.5 ps. It was run at 0.5 ps
+       only at ff, and not at 0.25 ps.
+   * - dcc
+     - 2.5 ps
+     - 1.25 ps
+     - The duty errors of single cases moved by up to 11 % at ff, 2.9 % at tt and 2.8 % at ss, while the
+       rows' figures stayed within a tenth of their margins. The bench was not run at 0.625 ps.
+   * - model
+     - ISF 1.5 ps, PFD 2 ps, pump 50 ps
+     - ISF 0.75 ps, PFD 1 ps, pump 25 ps
+     - The ring's period jitter moved by 3.2 % at tt, 5.8 % at ss and 4.7 % at ff, and its flicker
+       corner by 17 %, 4.0 % and 8.6 %, through the impulse sensitivity. The bandwidth, peaking, relock
+       and the rows' RJ stayed within a tenth of their margins. The bench was not run at a quarter of
+       its steps.
+   * - bbpd
+     - 2.5 ps
+     - unchanged
+     - Not yet run at either step.
+
+The divider's high counts read 1 in every case at both steps. The dcc bench's overshoot (0.03 to 1.1 %
+of its input step) moved by 8 to 42 % between the two steps, so it may still move at 1.25 ps. The
+model bench's lock point (band, vctrl and Kvco/f) comes from the ring bench's own search at its own
+step and is the same at both steps, as are the pump currents, filter values, dead zone, vctrl noise
+and filter jitter.
+
+.. list-table:: Divider (signoff sim div)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - count, 8 GHz
+     - count, 1.5 GHz
+     - count, 4 GHz
+     - count, 3 GHz
+     - first tc, n16 high
+     - first tc, n16 low
+     - tc delay, 4 GHz (ps)
+     - tc delay, 3 GHz (ps)
+     - power, 4 GHz (uW)
+     - CPU (s)
+   * - tt
+     - as is
+     - 16
+     - 16
+     - 16
+     - 12
+     - 14
+     - 10
+     - 50.694
+     - 50.738
+     - 10.686
+     - 51
+   * - tt
+     - halved
+     - 16
+     - 16
+     - 16
+     - 12
+     - 14
+     - 10
+     - 50.620
+     - 50.667
+     - 10.681
+     - 79
+   * - ss
+     - as is
+     - 16
+     - 16
+     - 16
+     - 12
+     - 14
+     - 10
+     - 68.852
+     - 68.935
+     - 9.401
+     - 51
+   * - ss
+     - halved
+     - 16
+     - 16
+     - 16
+     - 12
+     - 14
+     - 10
+     - 68.818
+     - 68.898
+     - 9.397
+     - 98
+   * - ff
+     - as is
+     - 16
+     - 16
+     - 16
+     - 12
+     - 14
+     - 10
+     - 38.822
+     - 38.848
+     - 12.667
+     - 57
+   * - ff
+     - halved
+     - 16
+     - 16
+     - 16
+     - 12
+     - 14
+     - 10
+     - 38.787
+     - 38.811
+     - 12.655
+     - 99
+
+.. list-table:: Reference buffer (signoff sim refbuf)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - refp rise (ps)
+     - refp fall (ps)
+     - refn rise (ps)
+     - refn fall (ps)
+     - skew (ps)
+     - slowest edge (ps)
+     - power (uW)
+     - CPU (s)
+   * - tt
+     - 1 ps
+     - 7.955
+     - 8.311
+     - 7.171
+     - 7.429
+     - 0.666
+     - 8.311
+     - 4.775
+     - 13
+   * - tt
+     - 0.5 ps
+     - 7.911
+     - 8.263
+     - 7.154
+     - 7.371
+     - 0.618
+     - 8.263
+     - 4.772
+     - 20
+   * - tt
+     - 0.25 ps
+     - 7.897
+     - 8.255
+     - 7.143
+     - 7.365
+     - 0.610
+     - 8.255
+     - 4.770
+     - 32
+   * - tt
+     - 0.125 ps
+     - 7.895
+     - 8.247
+     - 7.139
+     - 7.363
+     - 0.608
+     - 8.247
+     - 4.770
+     - 80
+   * - ss
+     - 1 ps
+     - 11.115
+     - 10.936
+     - 10.007
+     - 9.754
+     - 0.785
+     - 11.115
+     - 4.285
+     - 12
+   * - ss
+     - 0.5 ps
+     - 11.077
+     - 10.893
+     - 9.992
+     - 9.728
+     - 0.791
+     - 11.077
+     - 4.284
+     - 20
+   * - ss
+     - 0.25 ps
+     - 11.067
+     - 10.882
+     - 9.981
+     - 9.722
+     - 0.785
+     - 11.067
+     - 4.283
+     - 32
+   * - ss
+     - 0.125 ps
+     - 11.064
+     - 10.870
+     - 9.977
+     - 9.718
+     - 0.784
+     - 11.064
+     - 4.283
+     - 75
+   * - ff
+     - 1 ps
+     - 6.132
+     - 6.724
+     - 5.572
+     - 6.054
+     - 0.507
+     - 6.724
+     - 5.961
+     - 12
+   * - ff
+     - 0.5 ps
+     - 6.107
+     - 6.694
+     - 5.529
+     - 5.949
+     - 0.428
+     - 6.694
+     - 5.953
+     - 19
+   * - ff
+     - 0.25 ps
+     - 6.094
+     - 6.681
+     - 5.517
+     - 5.949
+     - 0.420
+     - 6.681
+     - 5.952
+     - 40
+   * - ff
+     - 0.125 ps
+     - 6.088
+     - 6.676
+     - 5.513
+     - 5.944
+     - 0.418
+     - 6.676
+     - 5.949
+     - 81
+
+.. list-table:: Spine (signoff sim spine)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - rise (ps)
+     - fall (ps)
+     - duty error (%)
+     - power (uW)
+     - CPU (s)
+   * - tt
+     - 0.5 ps
+     - 13.509
+     - 13.768
+     - 0.1444
+     - 259.80
+     - 4
+   * - tt
+     - 0.25 ps
+     - 13.506
+     - 13.766
+     - 0.1442
+     - 259.79
+     - 6
+   * - tt
+     - 0.125 ps
+     - 13.505
+     - 13.765
+     - 0.1440
+     - 259.78
+     - 7
+   * - ss
+     - 0.5 ps
+     - 20.402
+     - 19.308
+     - -0.0517
+     - 230.96
+     - 4
+   * - ss
+     - 0.25 ps
+     - 20.400
+     - 19.307
+     - -0.0531
+     - 230.95
+     - 6
+   * - ss
+     - 0.125 ps
+     - 20.400
+     - 19.307
+     - -0.0534
+     - 230.94
+     - 7
+   * - ff
+     - 0.5 ps
+     - 9.293
+     - 10.038
+     - 0.1980
+     - 295.29
+     - 4
+   * - ff
+     - 0.25 ps
+     - 9.290
+     - 10.033
+     - 0.1975
+     - 295.26
+     - 6
+   * - ff
+     - 0.125 ps
+     - 9.289
+     - 10.032
+     - 0.1974
+     - 295.25
+     - 8
+
+.. list-table:: PFD (signoff sim pfd)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - wrong error bits
+     - pfd_rst glitches
+     - reset (ps)
+     - reset delay (ps)
+     - clock to up (ps)
+     - least pulse (ps)
+     - up/upb skew (ps)
+     - up edge (ps)
+     - power (uW)
+     - CPU (s)
+   * - tt
+     - 2 ps
+     - 0
+     - 0
+     - 65.81
+     - 24.12
+     - 17.32
+     - 46.29
+     - 5.29
+     - 6.24
+     - 2.009
+     - 109
+   * - tt
+     - 1 ps
+     - 0
+     - 0
+     - 65.61
+     - 23.98
+     - 17.31
+     - 46.06
+     - 5.22
+     - 6.15
+     - 2.005
+     - 150
+   * - ss
+     - 2 ps
+     - 0
+     - 0
+     - 89.60
+     - 32.78
+     - 22.85
+     - 63.77
+     - 7.22
+     - 9.16
+     - 1.976
+     - 93
+   * - ss
+     - 1 ps
+     - 0
+     - 0
+     - 89.45
+     - 32.70
+     - 22.85
+     - 63.63
+     - 7.20
+     - 9.04
+     - 1.973
+     - 163
+   * - ff
+     - 2 ps
+     - 0
+     - 0
+     - 50.05
+     - 18.26
+     - 13.65
+     - 34.89
+     - 4.02
+     - 4.86
+     - 2.340
+     - 85
+   * - ff
+     - 1 ps
+     - 0
+     - 0
+     - 49.70
+     - 18.08
+     - 13.58
+     - 34.55
+     - 3.95
+     - 4.57
+     - 2.333
+     - 148
+   * - ff
+     - 0.5 ps
+     - 0
+     - 0
+     - 49.62
+     - 18.02
+     - 13.58
+     - 34.46
+     - 3.94
+     - 4.49
+     - 2.332
+     - 410
+
+.. list-table:: Duty-cycle corrector (signoff sim dcc)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - worst duty error (%)
+     - 4 GHz, 40 % in (%)
+     - 3 GHz, 40 % in (%)
+     - 3 GHz, 60 % in (%)
+     - 4 GHz, 60 % in (%)
+     - settling (%)
+     - bandwidth (MHz)
+     - overshoot (%)
+     - runts
+     - pulses while off
+     - re-enable error (%)
+     - DCC power (uW)
+     - spine power (uW)
+     - CPU (s)
+   * - tt
+     - 2.5 ps
+     - 0.9397
+     - 0.9397
+     - 0.7927
+     - 0.7358
+     - 0.6789
+     - 0.04761
+     - 232.6
+     - 0.1848
+     - 0
+     - 0
+     - 0.7083
+     - 37.61
+     - 259.6
+     - 338
+   * - tt
+     - 1.25 ps
+     - 0.9122
+     - 0.9122
+     - 0.7976
+     - 0.7553
+     - 0.6769
+     - 0.0422
+     - 240.9
+     - 0.1542
+     - 0
+     - 0
+     - 0.7109
+     - 37.55
+     - 260.6
+     - 559
+   * - ss
+     - 2.5 ps
+     - 1.154
+     - 1.154
+     - 0.9652
+     - 0.7281
+     - 0.6267
+     - 0.0874
+     - 101.8
+     - 0.02811
+     - 0
+     - 0
+     - 0.8795
+     - 30.96
+     - 231.5
+     - 346
+   * - ss
+     - 1.25 ps
+     - 1.163
+     - 1.163
+     - 0.9609
+     - 0.7391
+     - 0.6445
+     - 0.08822
+     - 101
+     - 0.02594
+     - 0
+     - 0
+     - 0.8757
+     - 30.93
+     - 232.1
+     - 754
+   * - ff
+     - 2.5 ps
+     - 0.8861
+     - 0.7843
+     - 0.8671
+     - 0.8861
+     - 0.7752
+     - 0.004983
+     - 421.4
+     - 0.7949
+     - 0
+     - 0
+     - 0.7787
+     - 48.36
+     - 294.2
+     - 319
+   * - ff
+     - 1.25 ps
+     - 0.8843
+     - 0.8724
+     - 0.8007
+     - 0.8843
+     - 0.8396
+     - 0.004837
+     - 423.5
+     - 1.126
+     - 0
+     - 0
+     - 0.7144
+     - 48.25
+     - 295.8
+     - 622
+
+.. list-table:: Model bench (signoff sim model, model from schematic blocks; ISF, PFD and pump steps 1.5, 2 and 50 ps as is)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - period (ps)
+     - injection delay (ps)
+     - Icp up (uA)
+     - dead zone (ps)
+     - PFD reset (ps)
+     - white PN at 1 MHz (dBc/Hz)
+     - period jitter (fs)
+     - flicker corner (kHz)
+     - RJ (ps)
+     - RJ, ring white (ps)
+     - RJ, ring flicker (ps)
+     - bandwidth (MHz)
+     - peaking (dB)
+     - relock (us)
+     - CPU (s)
+   * - tt
+     - as is
+     - 249.3
+     - 36.87
+     - 20.3
+     - 0
+     - 47.74
+     - -88.8
+     - 142.9
+     - 286.6
+     - 0.3096
+     - 0.2717
+     - 0.002335
+     - 3.282
+     - 0
+     - 0.288
+     - 233
+   * - tt
+     - halved
+     - 249.2
+     - 36.87
+     - 20.3
+     - 0
+     - 47.53
+     - -88.52
+     - 147.5
+     - 237.6
+     - 0.3174
+     - 0.2805
+     - 0.002001
+     - 3.282
+     - 0
+     - 0.288
+     - 296
+   * - ss
+     - as is
+     - 249.5
+     - 42.02
+     - 21.87
+     - 0
+     - 65.6
+     - -85.85
+     - 200.9
+     - 150.3
+     - 0.4034
+     - 0.3798
+     - 0.002051
+     - 2.302
+     - 0
+     - 0.288
+     - 196
+   * - ss
+     - halved
+     - 249.4
+     - 42.03
+     - 21.87
+     - 0
+     - 65.46
+     - -85.35
+     - 212.6
+     - 144.3
+     - 0.4246
+     - 0.402
+     - 0.002083
+     - 2.302
+     - 0
+     - 0.288
+     - 272
+   * - ff
+     - as is
+     - 249.9
+     - 34.32
+     - 20.89
+     - 0
+     - 36.07
+     - -91.37
+     - 106.7
+     - 445.5
+     - 0.2443
+     - 0.2041
+     - 0.00234
+     - 4.375
+     - 0
+     - 0.288
+     - 293
+   * - ff
+     - halved
+     - 249.8
+     - 34.34
+     - 20.89
+     - 0
+     - 35.78
+     - -90.96
+     - 111.7
+     - 407.3
+     - 0.2524
+     - 0.2137
+     - 0.002241
+     - 4.375
+     - 0
+     - 0.288
+     - 429

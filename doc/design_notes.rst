@@ -316,3 +316,20 @@ Routing of the logic at high density
 At 40 % core utilisation and a placement density of 0.60, detailed routing of the logic spent 744 s
 and 3.5 GB clearing its last violation. At 30 % and 0.45 it ends clean in about 7 minutes with 1.1 GB
 on a 27 um die.
+
+Block figures moved with the time step
+--------------------------------------
+
+Halving each block bench's step moved the figures of fast edges by more than the benches can allow.
+From 2 to 1 ps the PFD's up edge went from 4.86 to 4.57 ps at ff, from 1 to 0.5 ps the reference
+buffer's complement skew went from 0.51 to 0.43 ps at ff, and from 2.5 to 1.25 ps the DCC's duty
+error in its 4.0 GHz case with 40 % input went from 0.78 to 0.87 % at ff. These edges last 4 to 10 ps
+and span only a few steps, and the measures interpolate linearly between time points, so a coarse step
+reads an edge and its crossings off by a fraction of a step. The divider's counts and delays did not
+move. The PFD now runs at 0.5 ps, the reference buffer at 0.25 ps, the spine at a 0.25 ps print step
+and the DCC at 1.25 ps, at every corner. The datasheet's section on time steps gives the figures at
+each step.
+
+The model bench's impulse-sensitivity run at 1.5 ps read the ring's period jitter 3 to 5 % low and its
+flicker corner 9 to 17 % high against 0.75 ps, at tt and at ff. The model bench now runs its
+impulse-sensitivity, PFD and pump decks at half their former steps.
