@@ -34,7 +34,7 @@ KICK_SPACING = 2.5
 KICK_SETTLE = 1.2
 KICK_SHARPNESS = 25000
 ISF_LEAD = 6
-ISF_STEP = 1.5e-12
+ISF_STEP = 0.75e-12
 BIAS_POINTS = 16
 NOISE_SPAN = (1e3, 1e10)
 WHITE_BELOW = 1e9
@@ -48,7 +48,7 @@ PUMP_WINDOW = 20e-9
 PFD_START = 1.5e-9
 PFD_EVENT = 2e-9
 PFD_OFFSETS = tuple(value * 1e-12 for value in (0, 0, 0.5, -0.5, 1, -1, 2, -2, 5, -5, 10, -10, 20, -20, 30, -30, 0))
-PFD_STEP = 2e-12
+PFD_STEP = 1e-12
 PFD_QUIET = (PFD_START - 0.3e-9, PFD_START - 0.1e-9)
 CHARGE_RESIDUAL = 1e-18
 CHARGE_REPEAT = 0.5e-12
@@ -399,7 +399,7 @@ def pump_deck(corner, lock, data_file):
         *switched("up", vdd, 0), *switched("upb", 0, vdd), *switched("dn", 0, vdd), *switched("dnb", vdd, 0),
         *wires(["up", "upb", "dn", "dnb"]),
         ".options method=trap",
-        *control(f"tran 20p {PUMP_STOP:.6g} 0 50p uic", f"wrdata {data_file} i(vhold)"),
+        *control(f"tran 10p {PUMP_STOP:.6g} 0 25p uic", f"wrdata {data_file} i(vhold)"),
     ]) + "\n"
 
 
