@@ -17,7 +17,7 @@ xbbpd vdd vss p0 nat sel inj_early bc_bbpd
 xpfd vdd vss ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
 xcp vdd vss up upb dn dnb icp cp_en cp_out bc_cp
 xlf vdd vss cp_out vctrl vmid lf_preset bc_lf
-xbias vdd vss icp ibias vmid bc_bias
+xbias vdd vss ref_clk icp ibias vmid bc_bias
 
 cw1 ref_pd vss {cwire}
 cw2 ref_pdd vss {cwire}
