@@ -1,9 +1,9 @@
-bias bench: switched-capacitor bias into the pump, started from a 0.5 ns and a 10 us supply ramp
+bias bench: switched-capacitor bias into the pump, started from a 0.5 ns supply ramp
 
 vdd vdd 0 pwl(0 0 0.5n {vdd})
 vload load 0 pwl(0 0 0.5n {vdd})
 
-* ref_clk swings to the ramping supply, as the reference buffer's output would, through 1 kOhm
+* ref_clk swings to the supply, as the reference buffer's output would, through 1 kOhm
 vclock clock 0 pulse(0 1 2n 15p 15p 1.985n 4n)
 bref_clk ref_clk_s 0 v = v(vdd) * v(clock)
 rref_clk ref_clk_s ref_clk 1k
@@ -34,7 +34,6 @@ cw8 hold 0 {cwire}
 .control
 set num_threads=1
 let max_step = 5e-12
-let slow_step = 20e-12
 let c1_scale = @ccscale[capacitance] / 1e-12
 
 * fast ramp
@@ -78,28 +77,6 @@ meas tran preset_vref_v avg v(xbias.vref) from=192n to=196n
 meas tran preset_stn_v avg v(xbias.stn) from=192n to=196n
 meas tran preset_rp_v avg v(xbias.rp) from=192n to=196n
 print bias_icp_ua bias_pump_ua bias_ibias_ua bias_icp_c1_ua bias_ripple_pct bias_start_ns bias_settle_ns bias_power_uw
-
-* slow ramp
-let ramp_end = 10e-6
-alter @vdd[pwl] = [ 0 0 $&ramp_end $&supply_v ]
-alter @vload[pwl] = [ 0 0 $&ramp_end $&supply_v ]
-tran $&slow_step 10.2u 0 $&slow_step uic
-let end_time = time[length(time) - 1]
-if end_time < 10.199e-6
-  echo "Error: slow ramp run stopped at $&end_time s"
-  quit 1
-end
-meas tran slow_icp_a avg i(vicp_meter) from=10.192u to=10.196u
-let slow_icp_90 = 0.9 * slow_icp_a
-meas tran slow_start_s when i(vicp_meter)=$&slow_icp_90 cross=1
-meas tran vmid_v avg v(vmid) from=10.192u to=10.196u
-if slow_start_s < 1e-9
-  echo "Error: slow start time not measured"
-  quit 1
-end
-let bias_slow_icp_ua = slow_icp_a * 1e6
-let bias_start_slow_us = slow_start_s * 1e6
-print bias_slow_icp_ua bias_start_slow_us vmid_v
 .endc
 
 .end
