@@ -18,8 +18,10 @@ vhold hold 0 {vdd/2}
 vibias_meter ibias_load ibias 0
 nload ibias_load ibias_load load load pmos_lvt nfin=8 l=20n
 
-* reads cscale, so that the bench can print icp against the scale of C1
+* read cscale, so that the bench can print icp against the scale of C1, and rscale, which the
+* crossings set and the bias's resistors follow
 ccscale vdd 0 {1p*cscale}
+rrscale vdd 0 {1g*rscale}
 
 cw1 ref_clk 0 {cwire}
 cw2 icp 0 {cwire}
@@ -35,6 +37,8 @@ cw8 hold 0 {cwire}
 set num_threads=1
 let max_step = 5e-12
 let c1_scale = @ccscale[capacitance] / 1e-12
+let r_scale = @rrscale[resistance] / 1e9
+print c1_scale r_scale
 
 * fast ramp
 tran $&max_step 200n 0 $&max_step uic
