@@ -338,3 +338,12 @@ the preset never released, x sat at 0.46 V against vref = 0.37 V and icp was 41 
 compares currents that scale together: a 1/16 copy of the replica against a quarter of the output
 diode, with 2 MOhm to lift it at power-up. Once it releases, the replica turns off and only the
 2 MOhm remains against the full detector, so it stays released at every corner.
+
+Slow supply ramp stopped the bias bench
+---------------------------------------
+
+A 10 us supply ramp with ref_clk switching throughout stopped with a too small time step on ref_clk
+when vdd had reached 0.29 to 0.55 V, at maximum steps of 200, 50 and 20 ps, with gear and with a
+1 GOhm shunt, and with ref_clk fixed at 0.7 V, driven by an inverter on the ramp or scaled with the
+supply. At 20 ps it took about 15 minutes of CPU to get there, and a failed analysis voids the whole
+deck. The bias bench now runs the 0.5 ns ramp alone, and the slow ramp stands in the pending list.
