@@ -256,7 +256,8 @@ follows cscale as C1 does, with the supply's 5 % on top. The amplifier's pair is
 and its output settles where pg does. Two phases that never overlap come from ref_clk in own gates.
 At power-up a 2 MOhm resistor lifts the start-up node stn, which presets pg from a resistor-fed
 replica of preg until the output diode nd carries a quarter of the replica's current; the replica then
-turns off. Without ref_clk the bias carries no current. vmid is a 2 x 50 kOhm divider with 20 pF.
+turns off. The bias needs ref_clk running; it was not simulated with the clock stopped. vmid is a
+2 x 50 kOhm divider with 20 pF.
 
 .. list-table:: Ports of bc_bias
    :header-rows: 1
