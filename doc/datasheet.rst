@@ -485,14 +485,42 @@ The ss and ff columns of this comparison were not run.
      - 736
      - 123 held and 38 pulsed, 161 in all (22 %)
 
-On the switched-capacitor bias the held deck runs 100 ns, since the bias settles in up to 56 ns at ss.
-At tt it gives icp_up_ua 20.329, icp_dn_ua 20.322, cp_mismatch_pct 0.113 and cp_off_leak_na 0.099 in
-545 s of CPU (``signoff sim cp`` on the sources of commit 50768f3); the 15 switched biases and the
-longer run cost 4.4 times the held copies on the resistor bias. The pulsed copy, with its preset
-released at 80 ns, gives cp_ripple_mv 0.0039, cp_drift_mv -0.0039, cp_power_uw 33.14 and
-bias_power_uw 31.88 in 129 s (``signoff sim cp_pulse`` on the same sources). A single deck on the
-switched-capacitor bias at 2 ps was not run, so the CPU of the two decks is compared above on the
-resistor bias only.
+On the switched-capacitor bias the held deck runs 100 ns, since the bias settles in up to 56 ns at
+ss, and the pulsed copy's preset is released at 80 ns. The 15 switched biases and the longer run cost
+4.4 times the held copies on the resistor bias at tt. A single deck on the switched-capacitor bias at
+2 ps was not run, so the CPU of the two decks is compared above on the resistor bias only.
+
+.. list-table:: Pump bench on the switched-capacitor bias (signoff sim cp and cp_pulse on the sources of commit 50768f3, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - icp_up_ua, icp_dn_ua
+     - 20.329, 20.322
+     - 22.262, 22.230
+     - 17.940, 17.930
+   * - cp_mismatch_pct
+     - 0.113
+     - 0.611
+     - 0.097
+   * - cp_off_leak_na
+     - 0.099
+     - 0.726
+     - 0.050
+   * - cp_ripple_mv, cp_drift_mv
+     - 0.0039, -0.0039
+     - 0.003, -0.003
+     - 0.0159, -0.0159
+   * - cp_power_uw, bias_power_uw
+     - 33.14, 31.88
+     - 34.82, 31.53
+     - 30.43, 32.19
+   * - CPU of the held and the pulsed deck (s)
+     - 545, 129
+     - 508, 100
+     - 448, 93
 
 Duty-cycle corrector and spine (bc_dcc, bc_spine)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
