@@ -392,20 +392,25 @@ def inj_early_balance(time, value, reference_edges, vdd):
 # codes as the searches reach them
 
 def trim_deck(corner, code, data_file):
-    """Reference buffer and trim delay line into the PFD, ref_in to ref_pdd at one code."""
-    stop = 1.2e-9
+    """Reference buffer and trim delay line into the PFD, ref_in to ref_pdd at one code, with ibias from
+    the bias cell. The edge waits for the bias to start from the supply ramp."""
+    edge = 5e-9
+    stop = edge + 0.7e-9
     codes = "".join(f"v{net} {net} 0 {level * corner.vdd:.4g}\n" for net, level in bits("trim", code, 6).items())
     return f"""trim delay at code {code}
 {spice.header()}
-vip vip 0 {{vdd}}
-vref ref_s 0 pwl(0 0 0.5n 0 0.54n {{vdd}})
+vip vip 0 pwl(0 0 0.5n {{vdd}})
+vref ref_s 0 pwl(0 0 {edge:.4g} 0 {edge + 40e-12:.4g} {{vdd}})
 rref ref_s ref_in 1k
 {codes}vrst pfd_rst 0 {{vdd}}
 vfbg fbg 0 0
+vcp_en cp_en 0 0
 xref vip 0 ref_in refp refn ref_pd ref_clk bc_refbuf
-xtrim vip 0 ref_pd {" ".join(f"trim{b}" for b in range(6))} ref_pdd bc_trim_dly
+xbias vip 0 icp ibias vmid bc_bias
+xtrim vip 0 ref_pd ibias {" ".join(f"trim{b}" for b in range(6))} ref_pdd bc_trim_dly
 xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
-{wires("ref_in refp refn ref_pd ref_clk ref_pdd up upb dn dnb err_up err_dn")}
+xcp vip 0 up upb dn dnb icp cp_en cp_out bc_cp
+{wires("ref_in refp refn ref_pd ref_clk ref_pdd up upb dn dnb err_up err_dn icp ibias vmid cp_out")}
 .options method=trap klu abstol=1e-11 rshunt=1e9
 .control
 set num_threads=1

@@ -47,7 +47,7 @@ def deck(corner, band, vctrl, case, output):
     bands = " ".join(f"band{b}" for b in range(7))
     lines += [
         "xref vip 0 ref_in refp refn ref_pd ref_clk bc_refbuf",
-        f"xtrim vip 0 ref_pd {trim} ref_pdd bc_trim_dly",
+        f"xtrim vip 0 ref_pd 0 {trim} ref_pdd bc_trim_dly",
         "xsel vip 0 tc p0 p1 p2 p3 n0 n1 n2 n3 nat refp inj_en hold sel fbg bc_selgen",
         "xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd",
         f"xring vip 0 vctrl {bands} sel refp refn p0 p1 p2 p3 n0 n1 n2 n3 nat bc_ring",

@@ -7,7 +7,7 @@
 
 * reference path
 xref vdd vss ref_in refp refn ref_pd ref_clk bc_refbuf
-xtrim vdd vss ref_pd trim0 trim1 trim2 trim3 trim4 trim5 ref_pdd bc_trim_dly
+xtrim vdd vss ref_pd ibias trim0 trim1 trim2 trim3 trim4 trim5 ref_pdd bc_trim_dly
 
 * injection and trim detection
 xsel vdd vss tc p0 p1 p2 p3 n0 n1 n2 n3 nat refp inj_en hold sel fbg bc_selgen
