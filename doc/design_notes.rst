@@ -316,3 +316,22 @@ Routing of the logic at high density
 At 40 % core utilisation and a placement density of 0.60, detailed routing of the logic spent 744 s
 and 3.5 GB clearing its last violation. At 30 % and 0.45 it ends clean in about 7 minutes with 1.1 GB
 on a 27 um die.
+
+Trim step followed the corner
+-----------------------------
+
+The capacitive trim line was a 12-fin inverter driving 63 switched units of 0.5 fF. Its step is the
+unit's charge over the inverter's current, and that current follows the process while the unit follows
+cscale, so the step was 1.13 ps at ss and 0.40 ps at ff against 0.5 to 0.8 ps, and the range at ff
+was -12.4 / +13.0 ps. The line is now a ramp: a PMOS source mirrored from the bias cell's ibias
+charges the node through a 24-fin switch, and each unit adds its charge at that current.
+
+With a 1-fin diode and a 36-fin source the step still spread from 0.50 ps at ff to 0.80 ps at ss,
+because the mirror's gain moved with the corner. The source's mean current up to the switching point
+fell to 0.79 of its tt value at ss and rose to 1.24 at ff, while ibias moved by only +8 % and +3 %. A
+4-fin diode keeps the mirror near weak inversion, where its ratio holds better, and a unit of 0.2 fF
+beside each plate's 0.15 fF of wire leaves only about half of each unit's charge following cscale.
+
+The fixed delay was first sized without the loop's own offset, and the loop on main settled at code 53
+at tt. The fixed ramp capacitor (9.4 fF) now puts code 32 where the old line had code 53, 89.1 ps from
+ref_in to ref_pdd in the trim bench at tt.
