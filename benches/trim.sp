@@ -1,8 +1,9 @@
 bc_trim_dly: delay of the rising reference edge over the trim codes, on ibias from bc_bias
 
-* The reference runs at 1 GHz so that the 66 codes fit in one short run. Nothing in bc_bias is clocked,
-* so the period does not reach the line; a bias clocked by the reference needs the 4 ns period here.
-.param period=1n first=2n settle=6 max_step=2p
+* The trim edges run at 1 GHz so that the 66 codes fit in one short run, while bc_bias takes its
+* switched-capacitor clock from a 250 MHz reference of its own through a second buffer. The first edges
+* wait 150 ns for the bias to settle from the supply ramp.
+.param period=1n first=2n settle=150 max_step=2p
 .csparam period={period}
 .csparam first={first}
 .csparam settle={settle}
@@ -14,10 +15,13 @@ vdd vdd 0 pwl(0 0 0.5n {vdd})
 * reference through the buffer, as in the loop
 vref ref_s 0 pulse(0 {vdd} {first-20p} 40p 40p {period/2-40p} {period})
 rref ref_s ref_in 1k
-xref vdd 0 ref_in refp refn ref_pd ref_clk bc_refbuf
+xref vdd 0 ref_in refp refn ref_pd ref_clk_trim bc_refbuf
 
-* bias with the pump on icp and the line on ibias
-xbias vdd 0 icp ibias_bias vmid bc_bias
+* bias on the 250 MHz reference, with the pump on icp and the line on ibias
+vclk clk_s 0 pulse(0 {vdd} {first-20p} 40p 40p {2n-40p} 4n)
+rclk clk_s clk_in 1k
+xclk vdd 0 clk_in clkp clkn clk_pd ref_clk bc_refbuf
+xbias vdd 0 ref_clk icp ibias_bias vmid bc_bias
 vibias_meter ibias ibias_bias 0
 xcp vdd 0 up upb dn dnb icp cp_en cp_out bc_cp
 rcp_en cp_en 0 1k
@@ -51,6 +55,11 @@ cw_refp refp 0 {cwire}
 cw_refn refn 0 {cwire}
 cw_ref_pd ref_pd 0 {cwire}
 cw_ref_clk ref_clk 0 {cwire}
+cw_ref_clk_trim ref_clk_trim 0 {cwire}
+cw_clk_in clk_in 0 {cwire}
+cw_clkp clkp 0 {cwire}
+cw_clkn clkn 0 {cwire}
+cw_clk_pd clk_pd 0 {cwire}
 cw_icp icp 0 {cwire}
 cw_ibias ibias 0 {cwire}
 cw_ibias_bias ibias_bias 0 {cwire}

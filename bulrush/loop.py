@@ -392,31 +392,36 @@ def inj_early_balance(time, value, reference_edges, vdd):
 # codes as the searches reach them
 
 def trim_deck(corner, code, data_file):
-    """Reference buffer and trim delay line into the PFD, ref_in to ref_pdd at one code, with ibias from
-    the bias cell. The edge waits for the bias to start from the supply ramp."""
-    edge = 5e-9
+    """Reference buffer and trim delay line into the PFD, ref_in to ref_pdd at one code. The bias runs
+    on a 250 MHz clock through a buffer of its own, and the edge waits 150 ns for it to settle. The
+    2 ps step moves the trim bench's delays by less than 0.15 ps against 1 ps."""
+    edge = 150e-9
     stop = edge + 0.7e-9
     codes = "".join(f"v{net} {net} 0 {level * corner.vdd:.4g}\n" for net, level in bits("trim", code, 6).items())
     return f"""trim delay at code {code}
 {spice.header()}
 vip vip 0 pwl(0 0 0.5n {{vdd}})
-vref ref_s 0 pwl(0 0 {edge:.4g} 0 {edge + 40e-12:.4g} {{vdd}})
+vref ref_s 0 pwl(0 0 {edge:.6g} 0 {edge + 40e-12:.6g} {{vdd}})
 rref ref_s ref_in 1k
+vclk clk_s 0 pulse(0 {{vdd}} 2n 40p 40p {0.5 / F_REF - 40e-12:.4g} {1 / F_REF:.4g})
+rclk clk_s clk_in 1k
 {codes}vrst pfd_rst 0 {{vdd}}
 vfbg fbg 0 0
 vcp_en cp_en 0 0
-xref vip 0 ref_in refp refn ref_pd ref_clk bc_refbuf
-xbias vip 0 icp ibias vmid bc_bias
+xref vip 0 ref_in refp refn ref_pd ref_clk_trim bc_refbuf
+xclk vip 0 clk_in clkp clkn clk_pd ref_clk bc_refbuf
+xbias vip 0 ref_clk icp ibias vmid bc_bias
 xtrim vip 0 ref_pd ibias {" ".join(f"trim{b}" for b in range(6))} ref_pdd bc_trim_dly
 xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
 xcp vip 0 up upb dn dnb icp cp_en cp_out bc_cp
-{wires("ref_in refp refn ref_pd ref_clk ref_pdd up upb dn dnb err_up err_dn icp ibias vmid cp_out")}
+{wires("ref_in refp refn ref_pd ref_clk_trim ref_pdd up upb dn dnb err_up err_dn icp ibias vmid cp_out "
+       "clk_in clkp clkn clk_pd ref_clk")}
 .options method=trap klu abstol=1e-11 rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop:.3g} 0 0.5p uic
+tran 2p {stop:.6g} 0 2p uic
 wrdata {data_file} v(ref_in) v(ref_pdd)
 .endc
 .end
