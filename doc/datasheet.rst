@@ -153,18 +153,17 @@ gated by the half-rate clock.
      - 9.4
      - 12.7
 
-Reference path, PFD and trim delay (bc_refbuf, bc_pfd, bc_trim_dly)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Reference path and PFD (bc_refbuf, bc_pfd)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The reference buffer (32 devices) squares ref_in and drives refp and refn to the mux and the select
 generator, ref_pd to the trim line and ref_clk to the logic, each with the loop's own gate loads. The
 PFD (80 devices) is two dynamic flops with keepers, cleared by a 24 ps reset delay or by pfd_rst. Its
 error bits are sampled on the reference edge from pulse-width thresholds of about 14 to 25 ps over
 the corners, so a fast and a slow ring read on opposite sides even though dn is cleared before a
-sampling clock from the reset path could reach it. The trim line drives a node loaded by 63 equal
-units of a 1-fin switch and 0.5 fF, so each step adds one unit.
+sampling clock from the reset path could reach it.
 
-.. list-table:: Block benches (signoff sim BENCH at each corner, schematic; refbuf and pfd on the branch merged as f4f6a1d, trim in the sign-off run of commit 6888c89)
+.. list-table:: Block benches (signoff sim BENCH at each corner, schematic; refbuf and pfd on the branch merged as f4f6a1d)
    :header-rows: 1
 
    * - Figure
@@ -179,17 +178,156 @@ units of a 1-fin switch and 0.5 fF, so each step adds one unit.
      - 0
      - 0
      - 0
-   * - trim step (ps)
-     - 0.666
-     - 1.126
-     - 0.403
-   * - trim delay at code 0 and 63 against code 32 (ps)
-     - -20.3 / +21.7
-     - -34.1 / +36.8
-     - -12.4 / +13.0
 
-The trim line is a capacitance driven by a current and spreads 2.8 times from ss to ff, against the
-1.6 times that its step and range allow together, so the trim rows miss at ss and ff.
+Trim delay (bc_trim_dly)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim line (97 devices) delays the rising reference edge into the PFD with a current ramp. While
+ref_pd is low a 4-fin pull-down holds the ramp node at vss. A rising ref_pd opens a 24-fin PMOS switch,
+and an 80-fin PMOS source charges the node at about twenty times ibias, the 10 uA that bc_bias sinks
+from a 4-fin diode in the line. The node carries 9.4 fF and 63 equal units of a 1-fin switch and
+0.2 fF, 2^k of them for bit k, so each code adds one unit at the same current. A 2-fin inverter senses
+the ramp and a 10-fin inverter drives the PFD's clock inputs. The step is a unit's charge over the
+mirrored current, so it follows C over ibias, and the switched-capacitor bias makes ibias follow
+cscale and the reference frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref_pd
+     - in
+     - reference edge from bc_refbuf
+   * - ibias
+     - bias
+     - the line's mirror diode, from which bc_bias sinks 10 uA
+   * - trim[5:0]
+     - in
+     - trim code, binary
+   * - ref_pdd
+     - out
+     - delayed reference edge to bc_pfd
+
+Code 32 is placed where the tracking loop settles at tt. The loop on the capacitive line that this one
+replaces settled at code 53 at tt, and that line gave 89.1 ps from ref_in to ref_pdd at code 53 in
+the trim bench (1 ps step, main's bias). This line gives 89.0 ps at code 32 there.
+
+The trim bench drives ref_in through 1 kOhm with 40 ps edges into bc_refbuf, and ref_pdd clocks bc_pfd
+with fbg low. bc_bias, clocked by a 250 MHz reference of its own through a second bc_refbuf, feeds
+ibias, and bc_cp loads icp. The trim edges come at 1 GHz so that all 66 codes fit into one run. The code counts up by one each cycle after 150 ns of settling, and codes 0 and 1 come again at the
+end to show that an edge does not depend on the code before it. The step is the delay from code 0 to
+63 over 63, and the range is the delay at codes 0 and 63 against code 32.
+
+.. list-table:: Trim bench with the switched-capacitor bias (signoff sim trim at each corner, 2 ps step, schematic, on the sources of commit 1bc65a9)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - step, codes 0 to 63 over 63 (ps)
+     - 0.684
+     - 0.714
+     - 0.683
+   * - delay at codes 0 and 63 against code 32 (ps)
+     - -20.3 / +22.8
+     - -22.3 / +22.7
+     - -19.7 / +23.4
+   * - smallest and largest code step (ps)
+     - 0.552 / 0.780
+     - 0.633 / 0.820
+     - 0.500 / 0.814
+   * - ref_in to ref_pdd at code 32 (ps)
+     - 89.0
+     - 111.7
+     - 74.1
+   * - ref_pdd 20-80 % edge, slowest code (ps)
+     - 5.92
+     - 8.03
+     - 4.95
+   * - repeat of codes 0 and 1, largest change (ps)
+     - 0.001
+     - 0.005
+     - 0.001
+   * - ibias before the first code (uA), drift to the last (%)
+     - 10.29, 0.13
+     - 11.34, 0.27
+     - 8.89, 0.10
+
+Every trim row holds at the three corners. The largest single code step is 0.82 ps at ss and 0.81 ps
+at ff, above the step row's 0.8 ps, which judges the mean step.
+
+The maximum step is 2 ps. Halving it moves the step and the range by 0.03 ps or less, the smallest
+code step by 0.008 ps and the delay at code 32 by 0.15 ps, while the 20-80 % edge, which spans about
+three steps, reads up to 0.3 ps slow. ff at 1 ps was not run.
+The comparison was run with bc_bias as it was before the switched-capacitor bias, whose ibias is set by
+a resistor and moves by +10 % at ss and +2 % at ff. The same figures hold the trim rows with it.
+
+.. list-table:: Trim bench at two steps with the constant-gm bias (signoff sim trim at each corner on the sources of commit a21ed99 at 2 ps, the same deck at 1 ps, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt 2 ps
+     - tt 1 ps
+     - ss 2 ps
+     - ss 1 ps
+     - ff 2 ps
+     - ff 1 ps
+   * - step, codes 0 to 63 over 63 (ps)
+     - 0.691
+     - 0.691
+     - 0.720
+     - 0.721
+     - 0.604
+     - not run
+   * - delay at codes 0 and 63 against code 32 (ps)
+     - -20.5 / +23.0
+     - -20.5 / +23.0
+     - -22.5 / +22.9
+     - -22.5 / +22.9
+     - -17.5 / +20.5
+     - not run
+   * - smallest and largest code step (ps)
+     - 0.559 / 0.784
+     - 0.567 / 0.771
+     - 0.639 / 0.829
+     - 0.646 / 0.816
+     - 0.437 / 0.709
+     - not run
+   * - ref_in to ref_pdd at code 32 (ps)
+     - 89.3
+     - 89.2
+     - 112.0
+     - 111.9
+     - 70.6
+     - not run
+   * - ref_pdd 20-80 % edge, slowest code (ps)
+     - 5.96
+     - 5.66
+     - 8.02
+     - 7.86
+     - 4.71
+     - not run
+   * - repeat of codes 0 and 1, largest change (ps)
+     - 0.001
+     - 0.001
+     - 0.013
+     - 0.013
+     - 0.000
+     - not run
+   * - ibias before the first code (uA), drift to the last (%)
+     - 10.21, 0.12
+     - 10.21, 0.12
+     - 11.21, 0.25
+     - 11.21, 0.25
+     - 10.45, 0.05
+     - not run
+
+Neither bias has been run at the other temperature end of each corner (tt at -40 and 125 C, ss at
+-40 C, ff at 125 C); this is in the pending list. One run of the trim bench takes about 15
+minutes at 2 ps on a shared machine.
 
 Select generator and trim detector (bc_selgen, bc_bbpd)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -357,3 +357,12 @@ beside each plate's 0.15 fF of wire leaves only about half of each unit's charge
 The fixed delay was first sized without the loop's own offset, and the loop on main settled at code 53
 at tt. The fixed ramp capacitor (9.4 fF) now puts code 32 where the old line had code 53, 89.1 ps from
 ref_in to ref_pdd in the trim bench at tt.
+
+Trim bench without an operating point
+-------------------------------------
+
+The trim bench ran each code from a DC operating point, which ngspice did not find at ff with the bias
+cell in the deck, nor at some codes at tt. The bench now starts once from a supply ramp and steps the
+code once a cycle within one run. The switched-capacitor bias needs its 250 MHz clock to hold ibias,
+so it takes a reference of its own, and the first code waits 150 ns, after which ibias drifts by less
+than 0.3 % over the codes.
