@@ -557,3 +557,31 @@ when vdd had reached 0.29 to 0.55 V, at maximum steps of 200, 50 and 20 ps, with
 1 GOhm shunt, and with ref_clk fixed at 0.7 V, driven by an inverter on the ramp or scaled with the
 supply. At 20 ps it took about 15 minutes of CPU to get there, and a failed analysis voids the whole
 deck. The bias bench now runs the 0.5 ns ramp alone, and the slow ramp stands in the pending list.
+
+Trim step followed the corner
+-----------------------------
+
+The capacitive trim line was a 12-fin inverter driving 63 switched units of 0.5 fF. Its step is the
+unit's charge over the inverter's current, and that current follows the process while the unit follows
+cscale, so the step was 1.13 ps at ss and 0.40 ps at ff against 0.5 to 0.8 ps, and the range at ff
+was -12.4 / +13.0 ps. The line is now a ramp: a PMOS source mirrored from the bias cell's ibias
+charges the node through a 24-fin switch, and each unit adds its charge at that current.
+
+With a 1-fin diode and a 36-fin source the step still spread from 0.50 ps at ff to 0.80 ps at ss,
+because the mirror's gain moved with the corner. The source's mean current up to the switching point
+fell to 0.79 of its tt value at ss and rose to 1.24 at ff, while ibias moved by only +8 % and +3 %. A
+4-fin diode keeps the mirror near weak inversion, where its ratio holds better, and a unit of 0.2 fF
+beside each plate's 0.15 fF of wire leaves only about half of each unit's charge following cscale.
+
+The fixed delay was first sized without the loop's own offset, and the loop on main settled at code 53
+at tt. The fixed ramp capacitor (9.4 fF) now puts code 32 where the old line had code 53, 89.1 ps from
+ref_in to ref_pdd in the trim bench at tt.
+
+Trim bench without an operating point
+-------------------------------------
+
+The trim bench ran each code from a DC operating point, which ngspice did not find at ff with the bias
+cell in the deck, nor at some codes at tt. The bench now starts once from a supply ramp and steps the
+code once a cycle within one run. The switched-capacitor bias needs its 250 MHz clock to hold ibias,
+so it takes a reference of its own, and the first code waits 150 ns, after which ibias drifts by less
+than 0.3 % over the codes.
