@@ -215,10 +215,12 @@ xmdll vip 0 {port_list()} n16 inj_en cp_en lf_preset hold pfd_rst div_rst_n clk_
 cload out 0 100f
 {wires("ref_in err_up err_dn inj_early vctrl_high vctrl_low ref_clk div_out")}
 * vmid takes 0.5 us to charge its 20 pF, long settled on the chip before lock; left at 0 V, the filter's
-* off preset gates leak C1 toward it and move the loop's offset through the run
+* off preset gates leak C1 toward it and move the loop's offset through the run. The bias starts
+* settled too, since from 0 V its current comes only 16 to 56 ns after the supply
 .ic v(xmdll.vctrl)={start:.5f} v(xmdll.xcore.cp_out)={start:.5f}
 + v(xmdll.xcore.xcp.rep)={start:.5f} v(xmdll.xcore.xcp.dump)={start:.5f}
 + v(xmdll.xcore.vmid)={corner.vdd / 2:.4f}
++ {" ".join(model.bias_presets(corner, "xmdll.xcore.xbias"))}
 {presets}* a 1 GOhm shunt on every node and a tight truncation error let the solver through at ff and -40 C,
 * where it otherwise stopped on a too small step; the shunt leaks 0.35 nA from C1
 .options method=trap klu abstol=1e-11 rshunt=1e9 trtol=1
@@ -419,9 +421,10 @@ def inj_early_balance(time, value, reference_edges, vdd):
 
 def trim_deck(corner, code, data_file):
     """Reference buffer and trim delay line into the PFD, ref_in to ref_pdd at one code. The bias runs
-    on a 250 MHz clock through a buffer of its own, and the edge waits 150 ns for it to settle. The
-    2 ps step moves the trim bench's delays by less than 0.15 ps against 1 ps."""
-    edge = 150e-9
+    on a 250 MHz clock through a buffer of its own and starts from its settled nodes, so the edge
+    waits five reference cycles, not the 150 ns of a start from 0 V. The 2 ps step moves the trim
+    bench's delays by less than 0.15 ps against 1 ps."""
+    edge = 20e-9
     stop = edge + 0.7e-9
     codes = "".join(f"v{net} {net} 0 {level * corner.vdd:.4g}\n" for net, level in bits("trim", code, 6).items())
     return f"""trim delay at code {code}
@@ -442,6 +445,7 @@ xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
 xcp vip 0 up upb dn dnb icp cp_en cp_out bc_cp
 {wires("ref_in refp refn ref_pd ref_clk_trim ref_pdd up upb dn dnb err_up err_dn icp ibias vmid cp_out "
        "clk_in clkp clkn clk_pd ref_clk")}
+.ic {" ".join(model.bias_presets(corner, "xbias"))}
 .options method=trap klu abstol=1e-11 rshunt=1e9
 .control
 set num_threads=1
