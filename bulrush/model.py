@@ -417,7 +417,9 @@ def pump_deck(corner, lock, data_file):
         *switched("up", vdd, 0), *switched("upb", 0, vdd), *switched("dn", 0, vdd), *switched("dnb", vdd, 0),
         *wires(["up", "upb", "dn", "dnb"]),
         ".options method=trap",
-        *control(f"tran 10p {PUMP_STOP:.6g} 0 25p uic", f"wrdata {data_file} i(vhold)"),
+        # the bias's clock buffer needs a step of 10 ps or less: at 25 ps one Newton iterate ran away on
+        # it at 10 ns, and 12.5 ps against 5 ps moves the current by 0.03 %
+        *control(f"tran 5p {PUMP_STOP:.6g} 0 10p uic", f"wrdata {data_file} i(vhold)"),
     ]) + "\n"
 
 

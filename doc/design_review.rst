@@ -205,3 +205,91 @@ Second reading of the plan
        ring's own edge reaches the mux, so the generator's delay stretches the first ring cycle.
      - The window closes on the rising p2.
      - Bench ``selgen``.
+
+Review of the lock at tt
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - T1
+     - serious
+     - Relock read 0.288 us at every corner whatever the pump did, because the preset band left the
+       natural edge inside the PFD's 20 ps window and the figure was the lock count alone.
+     - Relock runs from the worst start that the preset band leaves (one band step slow and one fast at
+       vmid, and a 3 % frequency step either way once locked, with the band free) until lock is asserted
+       and the natural offset stays within 5 ps for 32 cycles.
+     - Unit tests: the pump at 1/1000 from 12 ps off never relocks, half the current relocks later than
+       the nominal; bench ``model``, row ``relock``, at every corner.
+   * - T2
+     - serious
+     - At ff and -40 C one Newton iterate of the compiled BSIM-CMG model runs away at a 2.5 ps step and
+       the select generator and loop benches stop.
+     - Each bench takes the largest step at which its figures stop moving, by corner: 1.25 ps for the
+       loop's transistor decks at ff, 2.5 ps at tt and ss.
+     - Bench ``selgen`` and bench ``loop`` at ff; the datasheet's time-step tables.
+   * - T3
+     - serious
+     - model_match 32.6 % at tt: the model's first-cycle change after the step is 2.5 times the
+       transistors'.
+     - The model takes the PFD and pump's net charge per cycle from their measured table against the
+       input time difference. That moved the model's change by less than 2 %, so the term is elsewhere;
+       the loop bench now prints cp_out and vctrl after the step against the run without it.
+     - Bench ``loop``, row ``model_match`` (pending).
+   * - T4
+     - serious
+     - The ring with n16 stage drive, the tracking trim line, the switched-capacitor bias and the cheaper
+       pump bench were on branches that CI never judged.
+     - Each was rebuilt and merged where its rows hold; what stays unmerged is in the pending list.
+     - The sign-off run on main.
+   * - T5
+     - moderate
+     - The 3 s/ns target for the whole loop had no basis, and CI ran four loop simulations a corner on 8
+       cores.
+     - The specification's two runs stand. The loop bench runs at most 2, 3 and 3 simulations at once at
+       tt, ss and ff, and the select generator and pump benches were cut to about a third of their CPU.
+     - The CI time with every corner's loop bench, in the README.
+   * - T6
+     - serious
+     - The trim code came from the behavioural runs, and the transistor loop settled two to four LSBs
+       from the detector's balance.
+     - The loop bench fits the settled level of the transistor run's own offsets and prints the code the
+       search would end on beside the code run. Running the transistor pair again at that code is not
+       built yet.
+     - Bench ``loop`` (``transistor_settled_ps``, ``bbpd_balance_ps``, ``trim_search_end``,
+       ``trim_run``); pending ``trim_search_end``.
+   * - T7
+     - moderate
+     - The cycle after an injection is 3.0 to 4.9 ps longer than the free cycles in the loop at tt.
+     - As L2; the ring bench prints it at every corner with the loop's loads.
+     - Bench ``ring``, row ``post_injection``.
+   * - T8
+     - minor
+     - cells/sym held thirteen kit-cell symbols that no schematic used.
+     - Removed.
+     - ``make netlist``.
+   * - T9
+     - serious
+     - Lock and loss of lock read the 20 ps window, so a temperature ramp past the fine range kept lock
+       asserted with the offset up to 20 ps.
+     - See the control logic's section of the datasheet.
+     - The logic bench's temperature-ramp case.
+   * - T10
+     - serious
+     - ``make`` stopped at the loop target because ``signoff sim`` exits 1 on a missed row, so no plot
+       was drawn.
+     - A missed row is printed and the build goes on; a row without a figure stops it, and the plot step
+       fails on missing data.
+     - Unit tests of tools/rows.py; ``make`` on a fresh clone.
+   * - T11
+     - moderate
+     - The period shortened by 0.9 ps where refp fell mid-cycle, because the reference branch's data
+       devices sat on the ring's nodes with their enables at the rails.
+     - The data devices sit at the rails and the enables next to the output.
+     - Bench ``ring``, row ``ref_fall_step``.
