@@ -10,8 +10,8 @@ C {devices/iopin.sym} -200 40 0 0 {name=p3 lab=cp_out}
 C {devices/opin.sym} -200 60 0 0 {name=p4 lab=vctrl}
 C {devices/ipin.sym} -200 80 0 0 {name=p5 lab=vmid}
 C {devices/ipin.sym} -200 100 0 0 {name=p6 lab=lf_preset}
-T {c1 integrates, r2 with c2 in series with c1 puts the ripple pole at 48 MHz} 0 -70 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 0 0 0 {name=C1 value="\{0.5p*cscale\}" footprint=1206 device="ceramic capacitor" m=1}
+T {c1 integrates, sized for 3.2 MHz on the ring's measured Kvco/f of 0.39 /V and an Icp of 20.5 uA at tt; r2 with c2 in series with c1 puts the ripple pole at 51 MHz} 0 -70 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 0 0 0 {name=C1 value="\{0.36p*cscale\}" footprint=1206 device="ceramic capacitor" m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=cp_out}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 C {devices/res.sym} 160 0 0 0 {name=R2 value="\{40k*rscale\}" footprint=1206 device=resistor m=1}
