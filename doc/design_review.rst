@@ -232,8 +232,10 @@ Review of the lock at tt
      - At ff and -40 C one Newton iterate of the compiled BSIM-CMG model runs away at a 2.5 ps step and
        the select generator and loop benches stop.
      - Each bench takes the largest step at which its figures stop moving, by corner: 1.25 ps for the
-       loop's transistor decks at ff, 2.5 ps at tt and ss.
-     - Bench ``selgen`` and bench ``loop`` at ff; the datasheet's time-step tables.
+       loop's transistor decks and the select generator at ff, 2.5 ps at tt and ss; the ring bench
+       1.75 ps everywhere; the block benches from their figures at two steps.
+     - Bench ``selgen`` and bench ``loop`` at ff; the datasheet's time-step tables. The loop bench's
+       own figures at two steps are not run yet.
    * - T3
      - serious
      - model_match 32.6 % at tt: the model's first-cycle change after the step is 2.5 times the
@@ -246,7 +248,9 @@ Review of the lock at tt
      - serious
      - The ring with n16 stage drive, the tracking trim line, the switched-capacitor bias and the cheaper
        pump bench were on branches that CI never judged.
-     - Each was rebuilt and merged where its rows hold; what stays unmerged is in the pending list.
+     - Each was rebuilt and merged: the ring with n16 stage drive and the loop's loads, the trim line on a
+       current mirrored from the bias, the switched-capacitor bias (clocked by ref_clk), the pump bench
+       in two decks, and the bias presets of the loop decks. Nothing stays unmerged.
      - The sign-off run on main.
    * - T5
      - moderate
@@ -263,7 +267,7 @@ Review of the lock at tt
        search would end on beside the code run. Running the transistor pair again at that code is not
        built yet.
      - Bench ``loop`` (``transistor_settled_ps``, ``bbpd_balance_ps``, ``trim_search_end``,
-       ``trim_run``); pending ``trim_search_end``.
+       ``trim_run``); pending ``trim_rerun``.
    * - T7
      - moderate
      - The cycle after an injection is 3.0 to 4.9 ps longer than the free cycles in the loop at tt.
@@ -278,18 +282,21 @@ Review of the lock at tt
      - serious
      - Lock and loss of lock read the 20 ps window, so a temperature ramp past the fine range kept lock
        asserted with the offset up to 20 ps.
-     - See the control logic's section of the datasheet.
-     - The logic bench's temperature-ramp case.
+     - bc_vrange flags vctrl at about 0.66 and 0.35 vdd, inside the range where the loop still
+       tracks. A flag blocks lock, and in LOCKED four readings of one flag drop lock and enter RELOCK
+       with the band one code toward the flag and vctrl held. BAND and RELOCK read the 20 ps pair.
+     - Bench ``vrange`` (rows ``vrange_*``); the logic bench's ``temperature_ramp`` case.
    * - T10
      - serious
      - ``make`` stopped at the loop target because ``signoff sim`` exits 1 on a missed row, so no plot
        was drawn.
      - A missed row is printed and the build goes on; a row without a figure stops it, and the plot step
        fails on missing data.
-     - Unit tests of tools/rows.py; ``make`` on a fresh clone.
+     - Unit tests of tools/rows.py; ``make`` on a fresh clone is not run yet (pending ``make_fresh``).
    * - T11
      - moderate
      - The period shortened by 0.9 ps where refp fell mid-cycle, because the reference branch's data
        devices sat on the ring's nodes with their enables at the rails.
      - The data devices sit at the rails and the enables next to the output.
-     - Bench ``ring``, row ``ref_fall_step``.
+     - Bench ``ring``, row ``ref_fall_step`` (0.14 ps or less, against 1.63 ps on the old branch at tt
+       and 125 C).
