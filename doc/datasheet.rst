@@ -682,8 +682,12 @@ Pump, filter and bias (bc_cp, bc_lf, bc_bias)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pump (40 devices) steers a 20 uA source and sink; the sink is set by a replica so that it equals
-the source at any cp_out, and a follower holds the dump node at cp_out. The filter is C1 = 0.5 pF,
-R2 = 40 kOhm and C2 = 0.1 pF, with preset transmission gates to vmid.
+the source at any cp_out, and a follower holds the dump node at cp_out. The filter is C1 = 0.36 pF,
+R2 = 40 kOhm and C2 = 0.1 pF, with preset transmission gates to vmid. C1 is sized on the ring's
+measured Kvco/f at the 4.0 GHz lock point (0.39 /V at tt with n16 stage drive), which gives 3.05 MHz of
+tracking bandwidth at tt, 2.26 MHz at ss and 3.65 MHz at ff (model bench at each corner on the sources
+of commit 4d6545e, model from block measurements). With the 0.5 pF of the first cut the bandwidth was
+2.28 MHz at tt on the same ring, and about 1.8 MHz at ss by the same scaling.
 
 The bias (77 devices) sets its current with two 52 fF capacitors switched at the reference. Each is
 emptied in one phase of ref_clk and shared with the node x in the other, so x loses 2 Cs f vx on
