@@ -128,7 +128,7 @@ def run(corner, band, vctrl, case, step):
     before = child_cpu()
     spice.run(text, corner.folder, f"selgen_{case.name}")
     print(f"{case.name}: {stop_time(case) * 1e9:.1f} ns simulated in {child_cpu() - before:.0f} s of CPU", flush=True)
-    data = spice.read_wrdata(corner.folder / f"selgen_{case.name}.txt")
+    data = model.increasing(spice.read_wrdata(corner.folder / f"selgen_{case.name}.txt"))
     level = corner.vdd / 2
     edges = {name: {kind: measure.crossings(data["time"], data[f"v({name})"], level, kind) for kind in ("rise", "fall")}
              for name in ("refp", "p0", "p2", "nat", "sel", "fbg", "ref_pdd")}
