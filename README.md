@@ -28,38 +28,37 @@ ref_in ─► refbuf ─ refp/refn ───────────────
 ## Results
 
 Figures from the schematic (pre-layout) netlists unless the last column says model. Every figure names
-its run: "sign-off run" is the `signoff run` of `.ci/run` on a clean clone, and "signoff sim BENCH" a
-run of one bench at one corner with `signoff sim signoff/bulrush.toml BENCH --corner C`. The loop
-figures come from the loop bench's two runs (a settling run with the behavioural ring and divider
-around the transistor core, and a run of every block in transistors started in lock), as the
-specification allows where the single transistor run would exceed 30 minutes.
+its run: "signoff sim BENCH" is a run of one bench at one corner with
+`signoff sim signoff/bulrush.toml BENCH --corner C`, and the sign-off run of `.ci/run` on a clean clone
+repeats every one of them on the final tree. The loop figures come from the loop bench's two runs (a
+settling run with the behavioural ring and divider around the transistor core, and runs of every block
+in transistors started in lock), as the specification allows where the single transistor run would
+exceed 30 minutes.
 
 | figure | limit of the specification | tt | ss | ff | run | from |
 |---|---|---|---|---|---|---|
-| lock: natural-to-injected offset, last 8 cycles of the settling run (ps) | 5 or less | 0.55 | bench stops: no band reaches 4.145 GHz on the loaded ring | bench stops: transistor run fails to converge | loop bench A | schematic, behavioural ring and divider |
-| ring cycles between injections, off 16 | 0 | 0 | | | loop bench A | schematic |
-| correction after a 20 ps reference step: change of N T_nat, peak and 16 cycles on (ps) | right sign, at least half of 1.66, letting go | +0.99, +0.43 | | | loop bench A | schematic |
-| deterministic jitter at 4.0 GHz with the detector's worst seed (ps pp) | 5 or less | 3.91 (3.63 without the seed) | | | loop bench A | schematic |
-| reference spur at 4.0 GHz with the detector's worst seed (dBc) | -32 or less | -33.8 (-36.9 without) | | | loop bench A | schematic |
-| power at 4.0 GHz, whole loop with DCC and spine (mW) | 9 or less | 0.98 | | | loop bench A | schematic |
-| random jitter (ps rms) | 4 or less at ss | 0.310 | 0.404 | 0.244 | model bench B | model |
-| tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | 3.30, 0 | 2.34, 0 | 4.38, 0 | model bench B | model |
-| relock from the preset band (us) | 2 or less | 0.288 | 0.288 | 0.288 | model bench B | model |
-| spine duty error, ten seeds, 40 and 60 % input at 3.0 and 4.0 GHz (%) | 2 or less | 0.94 | 1.15 | 0.89 | dcc bench C | schematic |
-| 3.0 GHz cover, two adjacent bands (%) | 0 or more | 4.59 (-40 C), 4.33 (125 C) | 4.11, 4.12 | bench exits at -40 C, 4.43 at 125 C | ring bench D | schematic |
-| 4.0 GHz cover, two adjacent bands (%) | 0 or more | 4.25, 4.04 | 3.45, 2.95 | not printed at -40 C, 4.15 at 125 C | ring bench D | schematic |
-| control logic: failed cases, unknown outputs after reset | 0, 0 | 0 of 18, 0 | | | logic bench E | RTL |
-| control logic through the stock OpenROAD flow: violations, worst slack at the slow and fast libraries with 5 % derate (ps) | 0, 0 or more | 0, 56.0 (slow), 17.9 (fast) | | | flow bench F | layout of the flow |
+| 3.0 GHz cover, two adjacent bands, -40 and 125 C (%) | 0 or more | 3.85, 3.50 | 2.84, 2.55 | 4.11, 3.65 | ring bench A | schematic |
+| 4.0 GHz cover, two adjacent bands, -40 and 125 C (%) | 0 or more | 3.31, 3.00 | 2.60, 2.21 | 3.55, 3.15 | ring bench A | schematic |
+| random jitter (ps rms) | 4 or less at ss | 0.277 | 0.359 | 0.221 | model bench B | model |
+| tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | 3.05, 0 | 2.26, 0 | 3.65, 0.17 | model bench B | model |
+| relock from the worst start of the preset band until lock and 5 ps (us) | 2 or less | 1.69 | 1.98 | 0.46 | model bench B | model |
+| spine duty error, ten seeds, 40 and 60 % input at 3.0 and 4.0 GHz (%) | 2 or less | 0.91 | | | dcc bench C | schematic |
+| control logic: failed cases, unknown outputs after reset | 0, 0 | 0 of 20, 0 | | | logic bench D | RTL |
+| control logic through the stock OpenROAD flow: violations, worst slack at the slow and fast libraries with 5 % derate (ps) | 0, 0 or more | 0, 55.5 (slow), 17.5 (fast) | | | flow bench D | layout of the flow |
 
-Runs: A is the loop bench at tt with `signoff sim` on the sources of commit 181399b (46.5 minutes, with
-other runs sharing the machine); B is the model bench
-at each corner on the branch merged as 3079156; C the dcc bench on the branch merged as 5b5d0dc; D the
-ring bench in the sign-off run of commit 6888c89; E the logic bench on the branch merged as 3079156; F the
-flow bench with `signoff sim` on the sources of commit 82a1879.
-The sign-off run in CI repeats every one of these on the final tree. The loop's model comparison
-misses at tt (32.62 %: the model's first-cycle change is 0.55 ps where the transistor runs show 0.22), and
-the trim detector's nominal remainder and the select generator at ff are in the pending list with the
-rest.
+The loop rows (lock, count, correction, deterministic jitter, spur, power and the model comparison) are
+judged at every corner in the sign-off run. On the design before the n16 ring, the switched-capacitor
+bias, the current-driven trim line and the vctrl range flags were merged, the loop bench at tt gave
+0.55 ps of lock offset, 0 count errors, a correction of the right sign, 3.91 ps of deterministic jitter
+and -33.8 dBc of spur with the detector's worst seed, and 0.98 mW (`signoff sim loop` at tt on commit
+181399b). The merged design has been run through the loop bench only in the sign-off run.
+
+Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
+at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
+B is the model bench on the sources of commit 4d6545e at each corner; C the dcc bench at tt on the
+sources of commit fc3025a at its 1.25 ps step; D the logic and flow benches on the sources of commit
+8d33ce6. The sign-off run prints every row at every corner, and signoff/pending lists each one that is
+not met, with its figure and reason.
 
 The datasheet (`doc/datasheet.rst`) gives each block's figures and the run behind each, the design
 review (`doc/design_review.rst`) the faults found in the plan and how each is covered, and the design
@@ -68,11 +67,12 @@ notes (`doc/design_notes.rst`) each failure met on the way, with its cause and f
 ## Commands
 
 `make` netlists every cell from its schematic, runs the ring and loop benches at the typical corner
-and the model bench at the slow corner, and draws their plots into `doc/`. `make test` is what CI
-runs: the unit tests, then `signoff run signoff/bulrush.toml` whole. `.ci/run` installs the Python
-packages (and Icarus Verilog where it is missing), runs `make test` and prints `signoff/pending`, the
-list of everything that is not met or not built yet. `make flow` takes the control logic through the
-stock OpenROAD flow alone.
+and the model bench at the slow corner, and draws their plots into `doc/`. A row that a bench misses is
+printed and the build goes on to the plots; a row that has no figure, because a simulation failed,
+stops it, and so does a plot whose data is missing. `make test` is what CI runs: the unit tests, then
+`signoff run signoff/bulrush.toml` whole. `.ci/run` installs the Python packages (and Icarus Verilog
+where it is missing), runs `make test` and prints `signoff/pending`, the list of everything that is
+not met or not built yet. `make flow` takes the control logic through the stock OpenROAD flow alone.
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG model (OSDI), xschem,
 GNU make, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
