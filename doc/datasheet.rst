@@ -305,17 +305,18 @@ gated by the half-rate clock.
      - 9.4
      - 12.7
 
-Reference path and PFD (bc_refbuf, bc_pfd)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Reference path, PFD and trim delay (bc_refbuf, bc_pfd, bc_trim_dly)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The reference buffer (32 devices) squares ref_in and drives refp and refn to the mux and the select
 generator, ref_pd to the trim line and ref_clk to the logic, each with the loop's own gate loads. The
 PFD (80 devices) is two dynamic flops with keepers, cleared by a 24 ps reset delay or by pfd_rst. Its
 error bits are sampled on the reference edge from pulse-width thresholds of about 14 to 25 ps over
 the corners, so a fast and a slow ring read on opposite sides even though dn is cleared before a
-sampling clock from the reset path could reach it.
+sampling clock from the reset path could reach it. The trim line drives a node loaded by 63 equal
+units of a 1-fin switch and 0.5 fF, so each step adds one unit.
 
-.. list-table:: Block benches (signoff sim BENCH at each corner, schematic; refbuf and pfd on the branch merged as f4f6a1d)
+.. list-table:: Block benches (signoff sim BENCH at each corner, schematic; refbuf and pfd on the branch merged as f4f6a1d, trim in the sign-off run of commit 6888c89)
    :header-rows: 1
 
    * - Figure
@@ -330,156 +331,17 @@ sampling clock from the reset path could reach it.
      - 0
      - 0
      - 0
+   * - trim step (ps)
+     - 0.666
+     - 1.126
+     - 0.403
+   * - trim delay at code 0 and 63 against code 32 (ps)
+     - -20.3 / +21.7
+     - -34.1 / +36.8
+     - -12.4 / +13.0
 
-Trim delay (bc_trim_dly)
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The trim line (97 devices) delays the rising reference edge into the PFD with a current ramp. While
-ref_pd is low a 4-fin pull-down holds the ramp node at vss. A rising ref_pd opens a 24-fin PMOS switch,
-and an 80-fin PMOS source charges the node at about twenty times ibias, the 10 uA that bc_bias sinks
-from a 4-fin diode in the line. The node carries 9.4 fF and 63 equal units of a 1-fin switch and
-0.2 fF, 2^k of them for bit k, so each code adds one unit at the same current. A 2-fin inverter senses
-the ramp and a 10-fin inverter drives the PFD's clock inputs. The step is a unit's charge over the
-mirrored current, so it follows C over ibias, and the switched-capacitor bias makes ibias follow
-cscale and the reference frequency.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Function
-   * - ref_pd
-     - in
-     - reference edge from bc_refbuf
-   * - ibias
-     - bias
-     - the line's mirror diode, from which bc_bias sinks 10 uA
-   * - trim[5:0]
-     - in
-     - trim code, binary
-   * - ref_pdd
-     - out
-     - delayed reference edge to bc_pfd
-
-Code 32 is placed where the tracking loop settles at tt. The loop on the capacitive line that this one
-replaces settled at code 53 at tt, and that line gave 89.1 ps from ref_in to ref_pdd at code 53 in
-the trim bench (1 ps step, main's bias). This line gives 89.0 ps at code 32 there.
-
-The trim bench drives ref_in through 1 kOhm with 40 ps edges into bc_refbuf, and ref_pdd clocks bc_pfd
-with fbg low. bc_bias, clocked by a 250 MHz reference of its own through a second bc_refbuf, feeds
-ibias, and bc_cp loads icp. The trim edges come at 1 GHz so that all 66 codes fit into one run. The code counts up by one each cycle after 150 ns of settling, and codes 0 and 1 come again at the
-end to show that an edge does not depend on the code before it. The step is the delay from code 0 to
-63 over 63, and the range is the delay at codes 0 and 63 against code 32.
-
-.. list-table:: Trim bench with the switched-capacitor bias (signoff sim trim at each corner, 2 ps step, schematic, on the sources of commit 1bc65a9)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - step, codes 0 to 63 over 63 (ps)
-     - 0.684
-     - 0.714
-     - 0.683
-   * - delay at codes 0 and 63 against code 32 (ps)
-     - -20.3 / +22.8
-     - -22.3 / +22.7
-     - -19.7 / +23.4
-   * - smallest and largest code step (ps)
-     - 0.552 / 0.780
-     - 0.633 / 0.820
-     - 0.500 / 0.814
-   * - ref_in to ref_pdd at code 32 (ps)
-     - 89.0
-     - 111.7
-     - 74.1
-   * - ref_pdd 20-80 % edge, slowest code (ps)
-     - 5.92
-     - 8.03
-     - 4.95
-   * - repeat of codes 0 and 1, largest change (ps)
-     - 0.001
-     - 0.005
-     - 0.001
-   * - ibias before the first code (uA), drift to the last (%)
-     - 10.29, 0.13
-     - 11.34, 0.27
-     - 8.89, 0.10
-
-Every trim row holds at the three corners. The largest single code step is 0.82 ps at ss and 0.81 ps
-at ff, above the step row's 0.8 ps, which judges the mean step.
-
-The maximum step is 2 ps. Halving it moves the step and the range by 0.03 ps or less, the smallest
-code step by 0.008 ps and the delay at code 32 by 0.15 ps, while the 20-80 % edge, which spans about
-three steps, reads up to 0.3 ps slow. ff at 1 ps was not run.
-The comparison was run with bc_bias as it was before the switched-capacitor bias, whose ibias is set by
-a resistor and moves by +10 % at ss and +2 % at ff. The same figures hold the trim rows with it.
-
-.. list-table:: Trim bench at two steps with the constant-gm bias (signoff sim trim at each corner on the sources of commit a21ed99 at 2 ps, the same deck at 1 ps, schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt 2 ps
-     - tt 1 ps
-     - ss 2 ps
-     - ss 1 ps
-     - ff 2 ps
-     - ff 1 ps
-   * - step, codes 0 to 63 over 63 (ps)
-     - 0.691
-     - 0.691
-     - 0.720
-     - 0.721
-     - 0.604
-     - not run
-   * - delay at codes 0 and 63 against code 32 (ps)
-     - -20.5 / +23.0
-     - -20.5 / +23.0
-     - -22.5 / +22.9
-     - -22.5 / +22.9
-     - -17.5 / +20.5
-     - not run
-   * - smallest and largest code step (ps)
-     - 0.559 / 0.784
-     - 0.567 / 0.771
-     - 0.639 / 0.829
-     - 0.646 / 0.816
-     - 0.437 / 0.709
-     - not run
-   * - ref_in to ref_pdd at code 32 (ps)
-     - 89.3
-     - 89.2
-     - 112.0
-     - 111.9
-     - 70.6
-     - not run
-   * - ref_pdd 20-80 % edge, slowest code (ps)
-     - 5.96
-     - 5.66
-     - 8.02
-     - 7.86
-     - 4.71
-     - not run
-   * - repeat of codes 0 and 1, largest change (ps)
-     - 0.001
-     - 0.001
-     - 0.013
-     - 0.013
-     - 0.000
-     - not run
-   * - ibias before the first code (uA), drift to the last (%)
-     - 10.21, 0.12
-     - 10.21, 0.12
-     - 11.21, 0.25
-     - 11.21, 0.25
-     - 10.45, 0.05
-     - not run
-
-Neither bias has been run at the other temperature end of each corner (tt at -40 and 125 C, ss at
--40 C, ff at 125 C); this is in the pending list. One run of the trim bench takes about 15
-minutes at 2 ps on a shared machine.
+The trim line is a capacitance driven by a current and spreads 2.8 times from ss to ff, against the
+1.6 times that its step and range allow together, so the trim rows miss at ss and ff.
 
 Select generator and trim detector (bc_selgen, bc_bbpd)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -683,286 +545,32 @@ Pump, filter and bias (bc_cp, bc_lf, bc_bias)
 
 The pump (40 devices) steers a 20 uA source and sink; the sink is set by a replica so that it equals
 the source at any cp_out, and a follower holds the dump node at cp_out. The filter is C1 = 0.36 pF,
-R2 = 40 kOhm and C2 = 0.1 pF, with preset transmission gates to vmid. C1 is sized on the ring's
-measured Kvco/f at the 4.0 GHz lock point (0.39 /V at tt with n16 stage drive), which gives 3.05 MHz of
-tracking bandwidth at tt, 2.26 MHz at ss and 3.65 MHz at ff (model bench at each corner on the sources
-of commit 4d6545e, model from block measurements). With the 0.5 pF of the first cut the bandwidth was
-2.28 MHz at tt on the same ring, and about 1.8 MHz at ss by the same scaling.
+R2 = 40 kOhm and C2 = 0.1 pF, with preset transmission gates to vmid. The bias is a beta multiplier with
+a resistor and a start-up branch; vmid is a 2 x 50 kOhm divider with 20 pF. C1 is sized on the ring's
+measured Kvco/f at the 4.0 GHz lock point (0.39 /V at tt with n16 stage drive): the model bench gave
+3.05 MHz of tracking bandwidth at tt, 2.26 MHz at ss and 3.65 MHz at ff with it (on the sources of
+commit 4d6545e, model from block measurements, with the switched-capacitor bias of branch bias, whose
+Icp/C1 differs from the resistor bias's by about 1 % at tt and ss and 19 % at ff). With the 0.5 pF of
+the first cut the bandwidth was 2.28 MHz at tt on the same ring.
 
-The bias (77 devices) sets its current with two 52 fF capacitors switched at the reference. Each is
-emptied in one phase of ref_clk and shared with the node x in the other, so x loses 2 Cs f vx on
-average. An amplifier holds x at vref = vdd/2 through the gate pg of the PMOS preg that feeds it, and
-preg's current is copied into the n-channel outputs. Icp is therefore proportional to Cs f vdd and
-follows cscale as C1 does, with the supply's 5 % on top. The amplifier's pair is degenerated by
-1 MOhm, and its tails are fed from the output line, so that its loads sit at preg's current density
-and its output settles where pg does. Two phases that never overlap come from ref_clk in own gates.
-At power-up a 2 MOhm resistor lifts the start-up node stn, which presets pg from a resistor-fed
-replica of preg until the output diode nd carries a quarter of the replica's current; the replica then
-turns off. The bias needs ref_clk running; it was not simulated with the clock stopped. vmid is a
-2 x 50 kOhm divider with 20 pF.
-
-.. list-table:: Ports of bc_bias
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Function
-   * - vdd, vss
-     - supply
-     -
-   * - ref_clk
-     - in
-     - 250 MHz reference clock from bc_refbuf, which switches the capacitors
-   * - icp
-     - out
-     - sinks the pump's reference current, 20 uA at tt
-   * - ibias
-     - out
-     - sinks 10 uA at tt for the trim line
-   * - vmid
-     - out
-     - vdd/2 for the filter's preset
-
-.. list-table:: Bias into the pump with up held on, after a 0.5 ns supply ramp (signoff sim bias on the sources of commit 50768f3, schematic)
+.. list-table:: Pump and bias (signoff sim cp on the branch merged as f4f6a1d, signoff sim bias in the sign-off run of commit 6888c89, schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - icp (uA)
-     - 20.63
-     - 22.76
-     - 17.81
-   * - icp / cscale (uA), against 20 within 20 %
-     - 20.63
-     - 18.97
-     - 22.26
-   * - pump up current (uA)
-     - 20.41
-     - 22.07
-     - 17.87
-   * - ibias (uA)
-     - 10.34
-     - 11.41
-     - 8.92
-   * - pump current ripple over a reference cycle, peak to peak (%)
-     - 0.031
-     - 0.015
-     - 0.064
-   * - start: icp first at 90 % (ns)
-     - 31.6
-     - 56.3
-     - 16.1
-   * - icp within 10 % for good (ns)
-     - 31.6
-     - 56.3
-     - 32.2
-   * - bias power from vdd (uW)
-     - 27.9
-     - 26.5
-     - 29.1
-   * - CPU of the run (s)
-     - 87
-     - 93
-     - 93
+   * - worst up/down mismatch over 0.3 to 0.7 vdd (%)
+     - 0.12
+     - 0.61
+     - 0.11
+   * - bias start from a 1 us supply ramp (ns)
+     - 778
+     - 802
+     - 810
 
-.. list-table:: Bias bench at tt at two maximum steps (signoff sim bias at 5 ps, and the same deck at 2.5 ps in ngspice outside signoff, on the sources of commit 50768f3, schematic)
-   :header-rows: 1
-
-   * - Figure
-     - 5 ps
-     - 2.5 ps
-   * - icp (uA)
-     - 20.631
-     - 20.633
-   * - pump up current (uA)
-     - 20.414
-     - 20.416
-   * - ibias (uA)
-     - 10.338
-     - 10.339
-   * - ripple (%)
-     - 0.0314
-     - 0.0314
-   * - start (ns)
-     - 31.553
-     - 31.554
-   * - bias power (uW)
-     - 27.880
-     - 27.877
-   * - CPU (s)
-     - 87
-     - 175
-
-The figures stop moving at 5 ps, which the bench uses.
-
-.. list-table:: Bias at the crossings (signoff sim bias --at, on the sources of commit c41405c, schematic)
-   :header-rows: 1
-
-   * - Figure
-     - ss, -40 C
-     - ff, 125 C, 0.665 V
-     - ss, passives 0.8
-     - ff, passives 1.2
-   * - icp (uA)
-     - 22.45
-     - 16.04
-     - 15.58
-     - 26.25
-   * - icp / cscale (uA)
-     - 18.71
-     - 20.05
-     - 19.48
-     - 21.88
-   * - ripple (%)
-     - 0.042
-     - 0.034
-     - 0.031
-     - 0.028
-   * - start (ns)
-     - 50.6
-     - 14.0
-     - 17.9
-     - 46.3
-   * - icp within 10 % for good (ns)
-     - 50.6
-     - 38.9
-     - 38.8
-     - 46.3
-
-Over the three corners and the four crossings, icp / cscale lies within -9.3 to +7.9 % of its tt value,
-so Icp/C1 holds well inside 20 %. icp itself follows cscale by design, so with the passives against
-the process it leaves the 16 to 24 uA of the bias_icp row (15.58 and 26.25 uA); that row holds at the
-three corners of the sign-off run, and the row on icp / cscale holds everywhere.
-
-A loop deck that starts from power-up under ``uic`` and wants the bias settled at once presets these
-nodes of the bias instance (the bias bench prints them as preset_*_v); every other node of the bias
-settles within a reference cycle.
-
-.. list-table:: Settled bias nodes (signoff sim bias on the sources of commit 50768f3, schematic)
-   :header-rows: 1
-
-   * - Node
-     - tt (V)
-     - ss (V)
-     - ff (V)
-   * - pg
-     - 0.3792
-     - 0.3569
-     - 0.4106
-   * - o1
-     - 0.3832
-     - 0.3679
-     - 0.4111
-   * - x (mean)
-     - 0.3524
-     - 0.3316
-     - 0.3695
-   * - vref
-     - 0.3500
-     - 0.3325
-     - 0.3675
-   * - nd and ngo
-     - 0.3018
-     - 0.3011
-     - 0.2966
-   * - stn
-     - 0
-     - 0
-     - 0
-   * - stb
-     - vdd
-     - vdd
-     - vdd
-   * - rp
-     - 0.682
-     - 0.650
-     - 0.664
-   * - vmid
-     - vdd/2
-     - vdd/2
-     - vdd/2
-
-The pump bench runs in two decks. The held copies (up, down, off and both leakage states at vctrl
-0.3, 0.5 and 0.7 vdd, each on its own bias and pump) measure averaged currents and run at a 10 ps
-maximum step in ``benches/cp.sp``; the copy driven by 40 ps up and down pulses runs alone at 2 ps in
-``benches/cp_pulse.sp``. Every held current is rounded to the 1 pA of the simulator's abstol. The
-table compares the single deck that ran every copy at 2 ps with the two decks, both on the resistor
-bias of commit e9ae5d2, at tt; the two decks' figures at the 10 ps step are the
-single deck's at 2 ps to the rounding of the currents, so 10 ps is the step at which they stop moving.
-The ss and ff columns of this comparison were not run.
-
-.. list-table:: Pump bench at tt on the resistor bias (ngspice outside signoff: the single deck of commit e9ae5d2, and the two decks of commit 50768f3 set back to its 48 ns timing and the resistor bias's ports; schematic)
-   :header-rows: 1
-
-   * - Figure
-     - one deck, 2 ps
-     - two decks, held at 10 ps
-   * - icp_up_ua
-     - 20.258956
-     - 20.258954
-   * - icp_dn_ua
-     - 20.250504
-     - 20.250502
-   * - cp_mismatch_pct
-     - 0.118541
-     - 0.118550
-   * - cp_off_leak_na
-     - 0.17633
-     - 0.176
-   * - cp_ripple_mv
-     - 0.0040
-     - 0.0039
-   * - cp_drift_mv
-     - -0.0040
-     - -0.0039
-   * - cp_power_uw
-     - 32.990762
-     - 32.990769
-   * - bias_power_uw
-     - 22.675632
-     - 22.675632
-   * - CPU (s)
-     - 736
-     - 123 held and 38 pulsed, 161 in all (22 %)
-
-On the switched-capacitor bias the held deck runs 100 ns, since the bias settles in up to 56 ns at
-ss, and the pulsed copy's preset is released at 80 ns. The 15 switched biases and the longer run cost
-4.4 times the held copies on the resistor bias at tt. A single deck on the switched-capacitor bias at
-2 ps was not run, so the CPU of the two decks is compared above on the resistor bias only.
-
-.. list-table:: Pump bench on the switched-capacitor bias (signoff sim cp and cp_pulse on the sources of commit 50768f3, schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - icp_up_ua, icp_dn_ua
-     - 20.329, 20.322
-     - 22.262, 22.230
-     - 17.940, 17.930
-   * - cp_mismatch_pct
-     - 0.113
-     - 0.611
-     - 0.097
-   * - cp_off_leak_na
-     - 0.099
-     - 0.726
-     - 0.050
-   * - cp_ripple_mv, cp_drift_mv
-     - 0.0039, -0.0039
-     - 0.003, -0.003
-     - 0.0159, -0.0159
-   * - cp_power_uw, bias_power_uw
-     - 33.14, 31.88
-     - 34.82, 31.53
-     - 30.43, 32.19
-   * - CPU of the held and the pulsed deck (s)
-     - 545, 129
-     - 508, 100
-     - 448, 93
+Icp/C1 moves by -9 % at ss and +28 % at ff, because a resistor sets the bias current, and the ripple
+pole is 75 MHz at ff, outside 30 to 60 MHz. Both are in the pending list.
 
 Duty-cycle corrector and spine (bc_dcc, bc_spine)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

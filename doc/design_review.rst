@@ -248,10 +248,11 @@ Review of the lock at tt
      - serious
      - The ring with n16 stage drive, the tracking trim line, the switched-capacitor bias and the cheaper
        pump bench were on branches that CI never judged.
-     - Each was rebuilt and merged: the ring with n16 stage drive and the loop's loads, the trim line on a
-       current mirrored from the bias, the switched-capacitor bias (clocked by ref_clk), the pump bench
-       in two decks, and the bias presets of the loop decks. Nothing stays unmerged.
-     - The sign-off run on main.
+     - Each was rebuilt. The ring with n16 stage drive and the loop's loads is merged. The
+       switched-capacitor bias, the pump bench in two decks and the trim line on a current from that bias
+       are on branches bias and trim, not merged, because the bias collapses at the start of the loop
+       decks (design notes).
+     - The sign-off run on main; pending ``branch_bias`` and ``branch_trim``.
    * - T5
      - moderate
      - The 3 s/ns target for the whole loop had no basis, and CI ran four loop simulations a corner on 8

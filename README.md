@@ -47,15 +47,15 @@ exceed 30 minutes.
 | control logic through the stock OpenROAD flow: violations, worst slack at the slow and fast libraries with 5 % derate (ps) | 0, 0 or more | 0, 55.5 (slow), 17.5 (fast) | | | flow bench D | layout of the flow |
 
 The loop rows (lock, count, correction, deterministic jitter, spur, power and the model comparison) are
-judged at every corner in the sign-off run. On the design before the n16 ring, the switched-capacitor
-bias, the current-driven trim line and the vctrl range flags were merged, the loop bench at tt gave
+judged at every corner in the sign-off run. On the design before the n16 ring, the vctrl range flags
+and the 0.36 pF C1 were merged, the loop bench at tt gave
 0.55 ps of lock offset, 0 count errors, a correction of the right sign, 3.91 ps of deterministic jitter
 and -33.8 dBc of spur with the detector's worst seed, and 0.98 mW (`signoff sim loop` at tt on commit
 181399b). The merged design has been run through the loop bench only in the sign-off run.
 
 Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
 at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
-B is the model bench on the sources of commit 4d6545e at each corner; C the dcc bench at tt on the
+B is the model bench on the sources of commit 4d6545e at each corner, with the switched-capacitor bias of branch bias (not merged); C the dcc bench at tt on the
 sources of commit fc3025a at its 1.25 ps step; D the logic and flow benches on the sources of commit
 8d33ce6. The sign-off run prints every row at every corner, and signoff/pending lists each one that is
 not met, with its figure and reason.
