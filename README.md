@@ -39,9 +39,9 @@ exceed 30 minutes.
 |---|---|---|---|---|---|---|
 | 3.0 GHz cover, two adjacent bands, -40 and 125 C (%) | 0 or more | 3.85, 3.50 | 2.84, 2.55 | 4.11, 3.65 | ring bench A | schematic |
 | 4.0 GHz cover, two adjacent bands, -40 and 125 C (%) | 0 or more | 3.31, 3.00 | 2.60, 2.21 | 3.55, 3.15 | ring bench A | schematic |
-| random jitter (ps rms) | 4 or less at ss | 0.277 | 0.359 | 0.221 | model bench B | model |
-| tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | 3.05, 0 | 2.26, 0 | 3.65, 0.17 | model bench B | model |
-| relock from the worst start of the preset band until lock and 5 ps (us) | 2 or less | 1.69 | 1.98 | 0.46 | model bench B | model |
+| random jitter (ps rms) | 4 or less at ss | 0.277 | 0.359 | 0.222 | model bench B | model |
+| tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | 3.12, 0 | 2.30, 0 | 4.46, 0.01 | model bench B | model |
+| relock from the worst start of the preset band until lock and 5 ps (us) | 2 or less | 1.69 | 1.98 | 0.44 | model bench B | model |
 | spine duty error, ten seeds, 40 and 60 % input at 3.0 and 4.0 GHz (%) | 2 or less | 0.91 | | | dcc bench C | schematic |
 | control logic: failed cases, unknown outputs after reset | 0, 0 | 0 of 20, 0 | | | logic bench D | RTL |
 | control logic through the stock OpenROAD flow: violations, worst slack at the slow and fast libraries with 5 % derate (ps) | 0, 0 or more | 0, 55.5 (slow), 17.5 (fast) | | | flow bench D | layout of the flow |
@@ -55,7 +55,7 @@ and -33.8 dBc of spur with the detector's worst seed, and 0.98 mW (`signoff sim 
 
 Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
 at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
-B is the model bench on the sources of commit 4d6545e at each corner, with the switched-capacitor bias of branch bias (not merged); C the dcc bench at tt on the
+B is the model bench at each corner in a sign-off run of commit 6d5c806 (stopped before its end, after these benches had run); C the dcc bench at tt on the
 sources of commit fc3025a at its 1.25 ps step; D the logic and flow benches on the sources of commit
 8d33ce6. The sign-off run prints every row at every corner, and signoff/pending lists each one that is
 not met, with its figure and reason.
