@@ -55,7 +55,7 @@ and -33.8 dBc of spur with the detector's worst seed, and 0.98 mW (`signoff sim 
 
 Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
 at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
-B is the model bench at each corner in a sign-off run of commit 6d5c806 (stopped before its end, after these benches had run); C the dcc bench at tt on the
+B is the model bench at each corner in the sign-off run of commit 6d5c806, read from its run folders once that bench had ended; C the dcc bench at tt on the
 sources of commit fc3025a at its 1.25 ps step; D the logic and flow benches on the sources of commit
 8d33ce6. The sign-off run prints every row at every corner, and signoff/pending lists each one that is
 not met, with its figure and reason.
