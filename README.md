@@ -51,7 +51,9 @@ judged at every corner in the sign-off run. On the design before the n16 ring, t
 and the 0.36 pF C1 were merged, the loop bench at tt gave
 0.55 ps of lock offset, 0 count errors, a correction of the right sign, 3.91 ps of deterministic jitter
 and -33.8 dBc of spur with the detector's worst seed, and 0.98 mW (`signoff sim loop` at tt on commit
-181399b). The merged design has been run through the loop bench only in the sign-off run.
+181399b). The merged design has been run through the loop bench only in the sign-off run. In the
+sign-off run of commit 6d5c806 its settling runs end at 1.40 ps at tt and 2.16 ps at ss over their last
+eight cycles, read from the runs' waveforms cycle by cycle.
 
 Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
 at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
