@@ -53,7 +53,9 @@ and the 0.36 pF C1 were merged, the loop bench at tt gave
 and -33.8 dBc of spur with the detector's worst seed, and 0.98 mW (`signoff sim loop` at tt on commit
 181399b). The merged design has been run through the loop bench only in the sign-off run. In the
 sign-off run of commit 6d5c806 its settling runs end at 1.40 ps at tt and 2.16 ps at ss over their last
-eight cycles, read from the runs' waveforms cycle by cycle.
+eight cycles, read from the runs' waveforms cycle by cycle. Its transistor runs at tt give 0 count errors,
+a correction of the right sign, 3.13 ps of deterministic jitter and -42.4 dBc of spur with the
+detector's worst seed (1.7 ps and -54.6 dBc without), 1.03 mW, and a model comparison of 14.8 %.
 
 Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
 at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
