@@ -41,9 +41,6 @@ TRIM_RUN_CYCLES = 15
 TRIM_BRACKET_PS = 10.0
 TAIL_START = 6
 LOAD_TOLERANCE = 0.003
-# the ring bench carries an equivalent of the loop's loads, 0.2 % heavier than the blocks themselves,
-# so its lock point is taken as it is and the probe checks it
-LOAD_GUESS = 1.0
 FIT_PERIOD_TOLERANCE = 0.002
 FIT_DELAY_TOLERANCE = 1e-12
 FIT_ROUNDS = 8
@@ -687,15 +684,16 @@ def main():
     report("simultaneous_runs", by_corner(RUN_SLOTS, corner, "run count"))
 
     # band and vctrl on the loop's loads
-    lock = model.lock_point(corner, F_OUT * LOAD_GUESS)
+    # the ring bench carries an equivalent of the loop's loads, 0.2 % heavier than the blocks
+    # themselves, so its lock point is taken as it is and the probe checks it
+    lock = model.lock_point(corner, F_OUT)
     setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
     transistor, at_lock = lock_probes(corner, setting, "probe")
     ratio = load_ratio(transistor.period)
     report("ring_bench_band", lock.band)
-    report("load_ratio_guess", LOAD_GUESS)
     report("load_ratio_left", ratio)
     if abs(ratio - 1) > LOAD_TOLERANCE or transistor.balance is None:
-        lock = model.lock_point(corner, F_OUT * LOAD_GUESS * ratio)
+        lock = model.lock_point(corner, F_OUT * ratio)
         setting = Setting(lock.band, TRIM_MID, lock.vlock, lock.kvco)
         transistor, at_lock = lock_probes(corner, setting, "probe_loaded")
         report("load_ratio_after", load_ratio(transistor.period))
