@@ -36,6 +36,9 @@ cw12 cp_en 0 {cwire}
 cw13 preset_i 0 {cwire}
 cw14 preset 0 {cwire}
 
+* reads the corner's capacitor scale, against which icp must track (Icp/C1 sets the bandwidth)
+vcscale cscale_v 0 {cscale}
+
 .option method=trap
 .control
 set num_threads=1
@@ -63,6 +66,9 @@ meas tran cp_out_settle_s when v(cp_out)=$&target rise=1
 meas tran vctrl_settle_s when v(vctrl)=$&target rise=1
 meas tran vmid_low_v min v(vmid) from=5u to=5.03u
 let bias_icp_ua = bias_icp_a * 1e6
+meas tran cscale_read find v(cscale_v) at=4.9u
+* Icp/C1 against its design value of 20 uA over the nominal C1
+let bias_icp_track_pct = (bias_icp_ua / cscale_read / 20 - 1) * 100
 let bias_ibias_ua = bias_ibias_a * 1e6
 let bias_start_ns = bias_start_s * 1e9
 let lf_preset_ns = (cp_out_settle_s - preset_s) * 1e9
@@ -73,6 +79,7 @@ print bias_icp_ua
 print bias_ibias_ua
 print vmid_v
 print bias_start_ns
+print bias_icp_track_pct
 print lf_preset_ns
 let bias_cp_power_uw = -supply_a * supply_v * 1e6
 print bias_cp_power_uw

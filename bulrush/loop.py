@@ -270,21 +270,37 @@ def cycles_of(time, refp, p0, nat, vdd, launch):
     return Cycles(reference[:-1], injected[:-1], natural[:-1], counts)
 
 
-def cycle_table(time, refp, p0, nat, sel, vctrl, vdd, launch):
+def cycle_table(time, refp, p0, nat, sel, vctrl, vdd, launch, fbg=None, ref_pdd=None):
     """One line a reference cycle after the launch, the edges against the reference edge in ps, read
-    before any judgement so that a run that loses injection still shows where and how."""
+    before any judgement so that a run that loses injection still shows where and how. With fbg and
+    ref_pdd given, each line also shows fbg against the PFD's reference edge of that cycle (positive:
+    fbg late), the phase error that the pump acts on."""
     level = vdd / 2
     reference = measure.crossings(time, refp, level, "rise")
     ring_edges = measure.crossings(time, p0, level, "rise")
     natural_edges = measure.crossings(time, nat, level, "rise")
     opening = measure.crossings(time, sel, level, "rise")
+    if (fbg is None) != (ref_pdd is None):
+        raise ValueError("fbg and ref_pdd go together")
+    if fbg is not None:
+        fbg_edges = measure.crossings(time, fbg, level, "rise")
+        pdd_edges = measure.crossings(time, ref_pdd, level, "rise")
     lines = []
     for edge in reference[reference > launch + T_REF / 2]:
         def near(edges, before, after):
             found = edges[(edges > edge - before) & (edges < edge + after)]
             return " ".join(f"{(value - edge) * 1e12:+.1f}" for value in found) or "none"
-        lines.append(f"{edge * 1e9:8.3f} ns: p0 {near(ring_edges, 0.5 / F_OUT, 0.5 / F_OUT)}, nat {near(natural_edges, 0.5 / F_OUT, 0.5 / F_OUT)}, "
-                     f"sel opens {near(opening, 0.5 / F_OUT, 0.1e-9)}, vctrl {np.interp(edge, time, vctrl) * 1e3:.2f} mV")
+        line = (f"{edge * 1e9:8.3f} ns: p0 {near(ring_edges, 0.5 / F_OUT, 0.5 / F_OUT)}, nat {near(natural_edges, 0.5 / F_OUT, 0.5 / F_OUT)}, "
+                f"sel opens {near(opening, 0.5 / F_OUT, 0.1e-9)}, vctrl {np.interp(edge, time, vctrl) * 1e3:.2f} mV")
+        if fbg is not None:
+            # the PFD's reference edge follows refp by the buffer and trim delay, well inside a ring cycle
+            pdd = pdd_edges[(pdd_edges > edge) & (pdd_edges < edge + 0.5 / F_OUT)]
+            if pdd.size != 1:
+                line += ", fbg-ref_pdd none"
+            else:
+                partner = fbg_edges[np.abs(fbg_edges - pdd[0]) < T_REF / 2]
+                line += ", fbg-ref_pdd " + (" ".join(f"{(value - pdd[0]) * 1e12:+.1f}" for value in partner) or "none")
+        lines.append(line)
     return lines
 
 
@@ -673,7 +689,8 @@ def detector_and_model(corner, setting, lock):
 def print_run(label, data, corner):
     print(f"edges of each reference cycle after the launch against the reference edge (ps), {label}:")
     for line in cycle_table(data["time"], data["v(xmdll.refp)"], data["v(xmdll.p0)"], data["v(xmdll.nat)"],
-                            data["v(xmdll.sel)"], data["v(xmdll.vctrl)"], corner.vdd, LAUNCH):
+                            data["v(xmdll.sel)"], data["v(xmdll.vctrl)"], corner.vdd, LAUNCH,
+                            fbg=data["v(xmdll.xcore.fbg)"], ref_pdd=data["v(xmdll.xcore.ref_pdd)"]):
         print("  " + line)
 
 

@@ -51,7 +51,7 @@ First review
      - serious
      - The bandwidth spread did not fit 2 to 5 MHz at the crossings.
      - Icp tracks C1, and Kvco/f at the lock point stays within 0.42 to 0.62 /V.
-     - Bench ``ring`` (Kvco/f), the model bench. Not met yet: pending rows ``icp_tracks_c1`` and
+     - Bench ``ring`` (Kvco/f), the model bench. Not met yet: pending rows ``icp_track`` and
        ``kvco_window``.
    * - R6
      - serious
@@ -141,7 +141,7 @@ Review of the first loop
      - Several block benches had no rows, so the sign-off run skipped them.
      - A row of the project's own on each bench's key figure.
      - The sign-off run: rows ``cp_mismatch``, ``refbuf_edge``, ``select_window``, ``bbpd_remainder``,
-       ``spine_*``. The bias bench row is pending (``icp_tracks_c1``).
+       ``spine_*``. The bias bench has rows on its start (``bias_start``) and on Icp over cscale (``icp_track``), which is pending at ff.
    * - L11
      - serious
      - A ten-cycle run met its step with the pump still off and had no spine edges.

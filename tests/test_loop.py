@@ -150,6 +150,23 @@ def test_cycle_table_reads_each_edge_against_its_reference_and_shows_a_missing_i
     assert "p0 +30.0" in lines[1]
 
 
+def test_cycle_table_shows_fbg_against_the_pfd_reference_with_its_sign():
+    time, refp, p0, nat = waves(3e-12, cycles=3)
+    sel = refp.copy()
+    vctrl = np.full_like(time, 0.33)
+    reference = [loop.FIRST_EDGE] + [loop.LAUNCH + k * loop.T_REF for k in range(4)]
+    ref_pdd = square(time, [edge + 40e-12 for edge in reference], 2e-9)
+    # fbg 6 ps late in the first cycle after the launch, 9 ps early in the second, missing in the third
+    late, early = reference[1] + loop.T_REF, reference[1] + 2 * loop.T_REF
+    fbg = square(time, [late + 46e-12, early + 31e-12], 1e-9)
+    lines = loop.cycle_table(time, refp, p0, nat, sel, vctrl, VDD, loop.LAUNCH, fbg=fbg, ref_pdd=ref_pdd)
+    assert "fbg-ref_pdd +6.0" in lines[0]
+    assert "fbg-ref_pdd -9.0" in lines[1]
+    assert "fbg-ref_pdd none" in lines[2]
+    with pytest.raises(ValueError):
+        loop.cycle_table(time, refp, p0, nat, sel, vctrl, VDD, loop.LAUNCH, fbg=fbg)
+
+
 def test_step_change_is_taken_against_the_eight_cycles_before_the_step():
     values, index = first_order(10, before=16)
     values[:8] += 5e-12
