@@ -3,6 +3,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
@@ -561,6 +562,9 @@ class Measured:
     seconds: dict = field(default_factory=dict)
 
 
+BLOCK_RUNS = 3
+
+
 def measure_corner(corner, with_noise=True, lock=None):
     """Every block figure that the model takes, from simulations at this corner. Without noise, the
     sensitivity and noise runs are left out, which is all that a loop response needs. A lock point
@@ -573,16 +577,27 @@ def measure_corner(corner, with_noise=True, lock=None):
         seconds[label] = time.monotonic() - start
         return result
 
+    def ring_noise_runs():
+        found = timed("isf", sensitivity, corner, lock)
+        return found, timed("noise", stage_noise, corner, lock, found)
+
     if lock is None:
         lock = timed("lock", lock_point, corner)
+
+    # the block runs are independent of each other, so they share the cores; the noise run needs the isf
     isf = stage = frequencies = density = None
-    if with_noise:
-        isf = timed("isf", sensitivity, corner, lock)
-        stage = timed("noise", stage_noise, corner, lock, isf)
-        frequencies, density = timed("filter", filter_noise, corner, lock)
-    icp_up, icp_down = timed("pump", pump_current, corner, lock)
+    with ThreadPoolExecutor(max_workers=BLOCK_RUNS) as pool:
+        if with_noise:
+            ring_runs = pool.submit(ring_noise_runs)
+            filter_run = pool.submit(timed, "filter", filter_noise, corner, lock)
+        pump_run = pool.submit(timed, "pump", pump_current, corner, lock)
+        pfd_run = pool.submit(timed, "pfd", pfd_widths, corner, lock)
+        if with_noise:
+            isf, stage = ring_runs.result()
+            frequencies, density = filter_run.result()
+        icp_up, icp_down = pump_run.result()
+        events = pfd_run.result()
     c1, r2, c2 = filter_values(corner)
-    events = timed("pfd", pfd_widths, corner, lock)
     table, drift, once = charge_table(events, icp_up, icp_down)
     up_widths, down_widths = events.up_widths[once], events.down_widths[once]
     dead_zone, reset = fit.dead_zone(events.offsets[once], up_widths - down_widths, up_widths, down_widths)
@@ -666,6 +681,13 @@ def model_figures(params, noise_sources, ring_part, folder):
     figures, curves = {}, {}
     f0 = RATIO * params.f_ref
 
+    # the relock runs in Icarus while the jitter is drawn here
+    relock = None
+    if logic is not None:
+        pool = ThreadPoolExecutor(max_workers=1)
+        relock = pool.submit(logic.worst_relock_us, params, ratio=RATIO, folder=Path(folder) / "relock")
+        pool.shutdown(wait=False)
+
     tones = response.frequency_response(response.plant_runner(params), params.f_ref)
     figures["bw_mhz"] = tones.bandwidth() / 1e6
     figures["peaking_db"] = tones.peaking()
@@ -692,7 +714,7 @@ def model_figures(params, noise_sources, ring_part, folder):
     if logic is None:
         print(f"relock_us is not printed: the logic bench's relock run cannot be imported ({LOGIC_MISSING})", flush=True)
     else:
-        worst, starts = logic.worst_relock_us(params, ratio=RATIO, folder=Path(folder) / "relock")
+        worst, starts = relock.result()
         print("relock_us: the worst start until lock is asserted and the natural offset stays within 5 ps for "
               f"{logic.SETTLED_CYCLES} cycles: " + ", ".join(f"{name} {value:.3f} us" for name, value in starts.items()),
               flush=True)
