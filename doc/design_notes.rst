@@ -541,3 +541,30 @@ either: pg read 1.08 V at the first time point, because the compiled BSIM-CMG de
 nodes start at 0 V under uic and kick the gates in the first step. The bias and the trim line it
 drives went back to main's, and both branches stay listed until the loop decks can start the bias
 settled, for example from a short bias run whose final state is loaded with ngspice's own state file.
+
+Model bench ran past its minutes at ff
+--------------------------------------
+
+In a sign-off run on a machine at a load of about 15, the model bench at ff printed its last line,
+the step response, 22 minutes after its start and gave no bandwidth, jitter or relock before its
+25 minutes ran out (sign-off run of commit 78d5348, read from its run folder). Its block runs (impulse sensitivity, stage noise, filter noise, pump and PFD) ran one after
+another, 1460 s at tt in the same run, although none needs another's result except the stage noise,
+which needs the sensitivity. The block runs now share three workers, and the relock runs in Icarus
+while the jitter is drawn. At ff the bench then took 394 s with every figure as the README gives it
+(bw 4.455 MHz, peaking 0.0067 dB, rj 0.2218 ps, relock 0.44 us; signoff sim model at ff on the
+sources of commit adbf4a4, machine at a load of 3 to 6).
+
+Second transistor pair at the search's end code
+-----------------------------------------------
+
+The on-chip TRIM search runs with the transistor loop closed, and the loop bench's transistor pair
+settled away from the code that the behavioural runs chose. On branch rerun the bench runs the pair
+again at the code where the search would end. At ss the search ended on code 40 against the code run,
+38: the run without the step settles toward -3.82 ps by its fit, with a ratio of 0.991 a cycle,
+against the detector's balance of -0.37 ps. The first pair at code 38 gave 0 count errors, 9.49 ps of
+DJ and -28.7 dBc of spur (9.77 ps and -27.4 dBc with the worst seed), and a correction that failed its
+test, because the response decays slowly at ss (the last four cycles at 0.65 of the peak against 0.6).
+The second pair took the bench past its 90 minutes at ss, and the first pair at ff at its 1.25 ps step
+had not ended either (signoff sim loop at ss and ff on the sources of commit 6e245e6, on a machine at a
+load of 7 to 13). The branch waits until the bench's three corners end within their minutes with a second
+pair.

@@ -234,8 +234,11 @@ Review of the lock at tt
      - Each bench takes the largest step at which its figures stop moving, by corner: 1.25 ps for the
        loop's transistor decks and the select generator at ff, 2.5 ps at tt and ss; the ring bench
        1.75 ps everywhere; the block benches from their figures at two steps.
-     - Bench ``selgen`` and bench ``loop`` at ff; the datasheet's time-step tables. The loop bench's
-       own figures at two steps are not run yet.
+     - Bench ``selgen`` at ff ran to its end at 1.25 ps with 0 count errors, wrong bits and runts in
+       38 minutes (signoff sim selgen at ff on the sources of commit 7d16ab5). Bench ``loop`` at ff:
+       its transistor pair at 1.25 ps had not ended within the bench's 90 minutes on a loaded machine
+       (pending rows). The datasheet's time-step tables. The loop bench's own figures at two steps are
+       not run yet.
    * - T3
      - serious
      - model_match 32.6 % at tt: the model's first-cycle change after the step is 2.5 times the
@@ -265,10 +268,10 @@ Review of the lock at tt
      - The trim code came from the behavioural runs, and the transistor loop settled two to four LSBs
        from the detector's balance.
      - The loop bench fits the settled level of the transistor run's own offsets and prints the code the
-       search would end on beside the code run. Running the transistor pair again at that code is not
-       built yet.
+       search would end on beside the code run. Branch rerun runs the pair again at that code; it is
+       not merged, because the second pair takes the bench past its minutes at ss (design notes).
      - Bench ``loop`` (``transistor_settled_ps``, ``bbpd_balance_ps``, ``trim_search_end``,
-       ``trim_run``); pending ``trim_rerun``.
+       ``trim_run``); pending ``trim_rerun`` and ``branch_rerun``.
    * - T7
      - moderate
      - The cycle after an injection is 3.0 to 4.9 ps longer than the free cycles in the loop at tt.
