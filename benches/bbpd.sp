@@ -143,7 +143,7 @@ cw_l_early l_early 0 {cwire}
 * nat replica's disabled reference branch keeps charge from refp's last edges. Each offset is read
 * at the mux output against the free p0 edge of cycle 16 plus two periods.
 .control
-let runs = 10
+let runs = 14
 let count = 0
 let lo_target = -8p
 let hi_target = 8p
@@ -175,7 +175,7 @@ let offset_ps = 0
 let level_mv = 0
 
 * natural phase
-tran 2.5p 800p 0 2.5p
+tran 1.25p 800p 0 1.25p
 let half = v(vdd)[0] / 2
 let tenth = half / 5
 let upper = 1.8 * half
@@ -210,7 +210,7 @@ while count < runs + 1
   alterparam target = $&trial
   alterparam lead = $&lead_fix
   reset
-  tran 2.5p $&stop 0 2.5p
+  tran 1.25p $&stop 0 1.25p
   meas tran free_p0 when v(p0)=$threshold rise=1 from=$&after_free
   meas tran free_nat when v(nat)=$threshold rise=1 from=$&after_free
   meas tran inject_edge when v(p0)=$threshold rise=1 from=$&after_inject
