@@ -26,7 +26,7 @@ MUX_DELAY = 30e-12
 SOURCE_EDGE = 15e-12
 REF_EDGE = 15e-12
 SEL_DELAY = 10e-12
-STEP = 4e-12
+STEP = 2e-12
 
 # sweep of the natural-minus-injected offset
 COARSE = np.arange(-2, 3) * 1.5e-12
