@@ -377,19 +377,21 @@ on the mux paths that it compares with delvtrand at a threshold sigma of 10 mV, 
      - 0, 0, 0
      - 0, 0, 0
    * - detector remainder, nominal devices (ps)
-     - 0.44 to 1.00 over the three corners
-     - 0.9965
-     - 0.444
+     - 0.224
+     - 0.373
+     - 0.188
    * - detector remainder over ten seeds, sigma (ps)
-     - 1.04
+     - 0.84
      - 1.56
-     - 0.68
+     - 0.82
 
 The window and fbg figures come from ``signoff sim selgen`` at each corner on commit 026718a. The
-ss and ff remainders from the sign-off run of
-commit c9d75d1 and from ``signoff sim bbpd --corner ff`` on the same commit; the seed sigmas from the
-detector's branch merged as a217710. The sigma misses 0.7 ps at tt and ss because the mismatch of
-the mux against its nat replica inside the ring cell dominates.
+nominal remainders come from ``signoff sim bbpd`` at its 1.25 ps step with 14 bisection runs, on commit
+3e7cc77 at tt and ss and on a copy of the same deck on the sources of commit 7d16ab5 at ff. The seed
+sigmas at tt and ff come from the loop bench's seeds at its band and vctrl and the seeds' 2 ps step
+(section on time steps), and at ss from the detector's branch merged as a217710. The sigma misses 0.7
+ps at every corner because the mismatch of the mux against its nat replica inside the ring cell
+dominates.
 
 The select generator bench holds vctrl at the lock point of the band that the search picks for
 4.0 GHz, with the ring, divider, select generator, reference buffer, trim line and PFD on
@@ -928,8 +930,8 @@ sharing it.
      - 15 to 18 min at tt and ss, about 30 min at ff with its 1.75 ps step
    * - select generator (six cases, about 170 ns of ring, divider, select generator and PFD)
      - 30 min at tt and at ss
-   * - trim detector (ten bisection runs)
-     - 5 min at ff
+   * - trim detector (14 bisection runs at 1.25 ps)
+     - 10 to 15 min (signoff sim bbpd on commit 3e7cc77 at tt and ss, at a load of 8 to 15)
    * - loop: ring search and two probes; trim search beside the fit, detector seeds and model; two
        closed-loop trim runs in parallel
      - 4, 3 and 7 min
@@ -953,7 +955,8 @@ to show that it had stopped.
 
 The figures are from the schematic, by ``signoff sim BENCH --corner C`` on the sources of commit
 fc3025a with only the step changed. The CPU time is that of the whole run (ngspice and scripts) on one
-core of a shared machine. No bench stopped or missed a row at any step.
+core of a shared machine. Apart from the trim detector, whose runs follow the tables below, no bench
+stopped or missed a row at any step.
 
 .. list-table:: Maximum step of each bench
    :header-rows: 1
@@ -993,9 +996,17 @@ core of a shared machine. No bench stopped or missed a row at any step.
        and the rows' RJ stayed within a tenth of their margins. The bench was not run at a quarter of
        its steps.
    * - bbpd
-     - 2.5 ps
-     - unchanged
-     - Not yet run at either step.
+     - 2.5 ps, ten bisection runs
+     - 1.25 ps, 14 bisection runs
+     - At ff the power moved by 3.3 % and the skews of nat against p0 by up to 0.06 ps from 2.5 to
+       1.25 ps, and by 0.9 % and 0.007 ps or less from 1.25 to 0.625 ps (14 bisection runs). The flip
+       of inj_early moved by 0.008 and 0.002 ps.
+   * - loop, trim detector seeds
+     - 4 ps
+     - 2 ps
+     - Every 4 ps run at ff stopped and was rerun at 2 ps. At tt the seeds' flips moved by 0.04 to
+       0.14 ps from 4 to 2 ps. From 2 to 1 ps they moved by 0.033 ps or less at tt and 0.027 ps or
+       less at ff, and the nominal flip by 0.039 and 0.015 ps.
 
 The divider's high counts read 1 in every case at both steps. The dcc bench's overshoot (0.03 to 1.1 %
 of its input step) moved by 8 to 42 % between the two steps, so it may still move at 1.25 ps. The
@@ -1637,3 +1648,352 @@ and filter jitter.
      - 0
      - 0.288
      - 429
+
+The trim detector bench and the loop bench's detector seeds were run later, on the sources of commit
+7d16ab5 with only the step and the number of bisection runs changed, from copies of the deck and the
+scripts outside the repository. The bench's remainder is the middle of the bracket that its bisection
+leaves around the flip of inj_early. With ten bisection runs that bracket is about 0.06 ps wide, so
+the printed remainder moved by up to a bracket between two steps while the flip did not. At ff it read
+0.161, 0.211 and 0.166 ps at 2.5, 1.25 and 0.625 ps, where 14 runs, with a 0.004 ps bracket, put the
+flip at 0.180, 0.188 and 0.186 ps. The skews of nat against p0 (bbpd_offset_ps, nat_injected_ps and
+nat_free_ps) have no row and are sub-picosecond residues, so they are judged against 0.05 ps, the
+change that would matter on a remainder, in place of 1 % of their value. At tt and ss every figure
+moved by less than that from 2.5 to 1.25 ps, and the bench keeps one step for every corner. The tt
+and ss rows at 1.25 ps with 14 runs are ``signoff sim bbpd`` on commit 3e7cc77. The wall times are
+those of one run on the shared machine at a load of 8 to 15. The signed remainder is negative in every
+run, and bbpd_resolve_ok reads 0 at ff at every step for a reason that the step does not touch (design
+notes).
+
+.. list-table:: Trim detector bench (signoff sim bbpd, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Bisection runs
+     - bbpd_remainder_ps
+     - bbpd_resolution_ps
+     - bbpd_offset_ps
+     - nat_injected_ps
+     - nat_free_ps
+     - bbpd_settle_ps
+     - bbpd_power_uw
+     - bbpd_resolve_ok
+     - Wall (min)
+   * - tt
+     - 2.5 ps
+     - 10
+     - 0.2510
+     - 0.060
+     - -0.1715
+     - 0.0795
+     - 0.154
+     - 166.13
+     - 0.8580
+     - 1
+     - 5.6
+   * - tt
+     - 1.25 ps
+     - 10
+     - 0.2035
+     - 0.059
+     - -0.1385
+     - 0.0650
+     - 0.129
+     - 165.87
+     - 0.8574
+     - 1
+     - 9.4
+   * - tt
+     - 2.5 ps
+     - 14
+     - 0.2230
+     - 0.004
+     - -0.1440
+     - 0.0790
+     - 0.154
+     - 166.13
+     - 0.8580
+     - 1
+     - 8.6
+   * - tt
+     - 1.25 ps
+     - 14
+     - 0.2240
+     - 0.004
+     - -0.1620
+     - 0.0620
+     - 0.129
+     - 165.87
+     - 0.8574
+     - 1
+     - 14.7
+   * - ss
+     - 2.5 ps
+     - 10
+     - 0.3945
+     - 0.061
+     - -0.2085
+     - 0.1860
+     - 0.225
+     - 200.08
+     - 0.8069
+     - 1
+     - 5.1
+   * - ss
+     - 1.25 ps
+     - 10
+     - 0.3905
+     - 0.061
+     - -0.2325
+     - 0.1580
+     - 0.210
+     - 199.93
+     - 0.8060
+     - 1
+     - 6.7
+   * - ss
+     - 2.5 ps
+     - 14
+     - 0.3740
+     - 0.004
+     - -0.1880
+     - 0.1860
+     - 0.225
+     - 200.08
+     - 0.8069
+     - 1
+     - 7.2
+   * - ss
+     - 1.25 ps
+     - 14
+     - 0.3730
+     - 0.004
+     - -0.2125
+     - 0.1605
+     - 0.210
+     - 199.93
+     - 0.8060
+     - 1
+     - 10.2
+   * - ff
+     - 2.5 ps
+     - 10
+     - 0.1605
+     - 0.057
+     - -0.0515
+     - 0.1090
+     - 0.136
+     - 145.14
+     - 1.3808
+     - 0
+     - 5.9
+   * - ff
+     - 1.25 ps
+     - 10
+     - 0.2105
+     - 0.057
+     - -0.1515
+     - 0.0590
+     - 0.100
+     - 144.88
+     - 1.3355
+     - 0
+     - 8.2
+   * - ff
+     - 0.625 ps
+     - 10
+     - 0.1660
+     - 0.058
+     - -0.1145
+     - 0.0515
+     - 0.099
+     - 144.88
+     - 1.3233
+     - 0
+     - 13.8
+   * - ff
+     - 2.5 ps
+     - 14
+     - 0.1800
+     - 0.004
+     - -0.0710
+     - 0.1090
+     - 0.136
+     - 145.14
+     - 1.3808
+     - 0
+     - 7.5
+   * - ff
+     - 1.25 ps
+     - 14
+     - 0.1880
+     - 0.004
+     - -0.1295
+     - 0.0585
+     - 0.100
+     - 144.88
+     - 1.3355
+     - 0
+     - 10.5
+   * - ff
+     - 0.625 ps
+     - 14
+     - 0.1860
+     - 0.004
+     - -0.1345
+     - 0.0515
+     - 0.099
+     - 144.88
+     - 1.3233
+     - 0
+     - 24.6
+
+The seeds were run as the loop bench runs them, at the band and vctrl that it takes at the corner from
+its ring search and probes (band 40 and 0.3348 V at tt, band 114 and 0.3603 V at ff), with the step set
+from outside. Their search leaves a bracket of up to 0.38 ps around each flip, wider than the change to
+be seen, so they were also run with three fine sweeps in place of one (finer in the table). At 4 ps the
+measured offset of the injected edge jumps by up to 0.2 ps between neighbouring targets, so the finer
+search still left 0.21 ps there. From 4 to 2 ps at tt the nominal devices and every seed moved the same
+way, by -0.04 to -0.14 ps, while the sigma moved by 0.002 ps. From 2 to 1 ps no seed moved by more than
+0.033 ps at tt and 0.027 ps at ff, and the nominal devices by 0.039 and 0.015 ps. The seeds now run at
+2 ps. At tt the normal search at both steps took 907 s of CPU, and a 2 ps run has about 1.6 times the
+time points of a 4 ps run.
+
+.. list-table:: Trim detector seeds of the loop bench, remainders in ps (bbpd.remainders on the sources of commit 7d16ab5, schematic)
+   :header-rows: 1
+
+   * - Seed
+     - tt, 4 ps
+     - tt, 2 ps
+     - ff, 4 ps (every run at 2 ps)
+     - tt, 4 ps, finer
+     - tt, 2 ps, finer
+     - tt, 1 ps, finer
+     - ff, 2 ps, finer
+     - ff, 1 ps, finer
+   * - 01
+     - -0.518
+     - -0.793
+     - -0.742
+     - -0.658
+     - -0.699
+     - -0.698
+     - -0.717
+     - -0.718
+   * - 02
+     - 0.736
+     - 0.608
+     - 0.579
+     - 0.763
+     - 0.681
+     - 0.666
+     - 0.644
+     - 0.651
+   * - 03
+     - -0.352
+     - -0.386
+     - -0.505
+     - -0.332
+     - -0.469
+     - -0.469
+     - -0.447
+     - -0.435
+   * - 04
+     - -0.377
+     - -0.415
+     - -0.299
+     - -0.257
+     - -0.325
+     - -0.335
+     - -0.396
+     - -0.380
+   * - 05
+     - 0.631
+     - 0.724
+     - 0.646
+     - 0.670
+     - 0.621
+     - 0.593
+     - 0.577
+     - 0.562
+   * - 06
+     - -1.028
+     - -1.074
+     - -1.043
+     - -0.939
+     - -1.028
+     - -1.038
+     - -0.940
+     - -0.939
+   * - 07
+     - -1.193
+     - -1.281
+     - -1.330
+     - -1.239
+     - -1.312
+     - -1.345
+     - -1.350
+     - -1.337
+   * - 08
+     - 0.868
+     - 0.728
+     - 0.717
+     - 0.822
+     - 0.729
+     - 0.704
+     - 0.694
+     - 0.677
+   * - 09
+     - -1.533
+     - -1.568
+     - -1.495
+     - -1.515
+     - -1.598
+     - -1.603
+     - -1.532
+     - -1.559
+   * - 10
+     - -0.463
+     - -0.506
+     - -0.730
+     - -0.427
+     - -0.564
+     - -0.572
+     - -0.637
+     - -0.633
+   * - nominal
+     - -0.089
+     - -0.128
+     - -0.204
+     - -0.083
+     - -0.196
+     - -0.235
+     - -0.253
+     - -0.238
+   * - sigma
+     - 0.832
+     - 0.838
+     - 0.818
+     - 0.833
+     - 0.835
+     - 0.831
+     - 0.808
+     - 0.807
+   * - worst
+     - -1.533
+     - -1.568
+     - -1.495
+     - -1.515
+     - -1.598
+     - -1.603
+     - -1.532
+     - -1.559
+   * - widest bracket
+     - 0.379
+     - 0.317
+     - 0.317
+     - 0.209
+     - 0.035
+     - 0.015
+     - 0.037
+     - 0.019

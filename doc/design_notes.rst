@@ -541,3 +541,33 @@ either: pg read 1.08 V at the first time point, because the compiled BSIM-CMG de
 nodes start at 0 V under uic and kick the gates in the first step. The bias and the trim line it
 drives went back to main's, and both branches stay listed until the loop decks can start the bias
 settled, for example from a short bias run whose final state is loaded with ngspice's own state file.
+
+Trim detector bench: warm-up read high at ff
+----------------------------------------------
+
+At ff the bbpd bench reads bbpd_resolve_ok 0 at 2.5, 1.25 and 0.625 ps alike, so the step is not the
+cause. The first run measures the lead from ref_in to the injected edge, starting from a guess of
+60 ps, and places the warm-up edge 8 ps late by that guess. At ff the lead is 52.8 ps, so in that run
+the warm-up edge reaches the mux output only 0.11 ps after the natural edge, inside the detector's
+remainder of -0.18 ps, and inj_early settles high (735 mV) where the bench requires the warm-up to
+leave it low. In every later run the warm-up edge lands 6.9 ps late and reads low, every reading
+settles to a rail and the bisection resolves. At tt and ss the guess is short by 8.2 and 32.8 ps,
+which only makes the warm-up edge later. The bench also reads its power in that first run, so its
+power figure at ff holds the extra flip (1.38 uW). The same deck started from a guess of 52.76 ps
+gave bbpd_resolve_ok 1 and 1.00 uW at ff (ngspice on the deck that signoff sim bbpd wrote on the
+sources of commit 7d16ab5, 2.5 ps). The bench still starts from 60 ps, and the row stays pending.
+
+Trim detector figures moved with the time step
+----------------------------------------------
+
+From 2.5 to 1.25 ps the bbpd bench's skews of nat against p0 moved by 0.015 to 0.06 ps and its power
+at ff by 3.3 %, while the flip of inj_early moved by 0.008 ps or less. Ten bisection runs left a
+0.06 ps bracket around the flip, so the printed remainder moved by up to 0.05 ps between any two
+steps. The bench now runs at 1.25 ps with 14 bisection runs (a 0.004 ps bracket).
+
+The loop bench's detector seeds ran at 4 ps. At ff every one of those runs stopped with a too small
+time step and was rerun at 2 ps by the seeds' own retry (one of them, run again by hand, stopped at
+81 ps with "trouble with node vctrl"). At tt, 2 ps moved every seed's flip by -0.04 to -0.14 ps
+against 4 ps. At 4 ps the measured offset of the injected edge also jumps by up to 0.2 ps between
+neighbouring targets, so no finer search resolves the flip there. The seeds now run at 2 ps. The
+datasheet's section on time steps gives the figures at each step.
