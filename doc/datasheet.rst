@@ -555,7 +555,7 @@ commit 4d6545e, model from block measurements, with the switched-capacitor bias 
 Icp/C1 differs from the resistor bias's by about 1 % at tt and ss and 19 % at ff). With the 0.5 pF of
 the first cut the bandwidth was 2.28 MHz at tt on the same ring.
 
-.. list-table:: Pump and bias (signoff sim cp on the branch merged as f4f6a1d, signoff sim bias in the sign-off run of commit 6888c89, schematic)
+.. list-table:: Pump and bias (signoff sim cp on the branch merged as f4f6a1d; bias start in the sign-off run of commit 6888c89, Icp over cscale from signoff sim bias on the sources of commit 7d16ab5; schematic)
    :header-rows: 1
 
    * - Figure
@@ -570,8 +570,14 @@ the first cut the bandwidth was 2.28 MHz at tt on the same ring.
      - 778
      - 802
      - 810
+   * - Icp over cscale against its 20 uA design value (%), row -20 to +20
+     - +2.3
+     - -6.3
+     - +30.8
 
-Icp/C1 moves by -9 % at ss and +28 % at ff, because a resistor sets the bias current, and the ripple
+The bias bench has two rows of the project's own: the start, within 1000 ns of the start of a 1 us
+supply ramp, and Icp over cscale within 20 % of its design value, since Icp/C1 sets the loop's
+bandwidth. Icp/C1 moves by +31 % at ff, because a resistor sets the bias current, and the ripple
 pole is 75 MHz at ff, outside 30 to 60 MHz. Both are in the pending list.
 
 Duty-cycle corrector and spine (bc_dcc, bc_spine)

@@ -56,6 +56,12 @@ sign-off run of commit 6d5c806 its settling runs end at 1.40 ps at tt and 2.16 p
 eight cycles, read from the runs' waveforms cycle by cycle. Its transistor runs at tt give 0 count errors,
 a correction of the right sign, 3.13 ps of deterministic jitter and -42.4 dBc of spur with the
 detector's worst seed (1.7 ps and -54.6 dBc without), 1.03 mW, and a model comparison of 14.8 %.
+At ss the loop bench's transistor runs at trim code 38 give 0 count errors, 9.49 ps of deterministic
+jitter and -28.7 dBc of spur (9.77 ps and -27.4 dBc with the worst seed), and a correction whose
+response decays slower than its test asks (`signoff sim loop` at ss on the sources of commit 6e245e6,
+whose first transistor pair is main's bench). At ff the trim code reaches the end of its range, and
+the transistor runs at the 1.25 ps step had not ended within the bench's 90 minutes on a loaded
+machine.
 
 Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
 at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
