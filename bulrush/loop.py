@@ -31,9 +31,11 @@ LOGIC_DELAY = 100e-12
 # largest step of the transistor decks by corner: at ff one Newton iterate of the compiled BSIM-CMG model
 # runs away at 2.5 ps with nothing to limit it, and 1.25 ps runs the loop through
 TRANSISTOR_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
-# simultaneous ngspice runs by corner, so that the three corners' loop benches share 8 cores; ff's
-# transistor runs cost twice the others at their shorter step
-RUN_SLOTS = {"tt": 2, "ss": 3, "ff": 3}
+# simultaneous ngspice runs by corner, so that the three corners' loop benches share 8 cores. With three,
+# the settling run and the transistor pair run at once. tt gets three because lock_tt and power are
+# judged there alone, and ff because its transistor runs cost twice the others at their shorter step;
+# ss runs its twin after the settling run
+RUN_SLOTS = {"tt": 3, "ss": 2, "ff": 3}
 SETTLING_MAX_STEP = 5e-12
 PROBE_CYCLES = 1.3
 LOCK_PROBE_CYCLES = 2.3

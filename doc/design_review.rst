@@ -260,7 +260,7 @@ Review of the lock at tt
      - moderate
      - The 3 s/ns target for the whole loop had no basis, and CI ran four loop simulations a corner on 8
        cores.
-     - The specification's two runs stand. The loop bench runs at most 2, 3 and 3 simulations at once at
+     - The specification's two runs stand. The loop bench runs at most 3, 2 and 3 simulations at once at
        tt, ss and ff, and the select generator and pump benches were cut to about a third of their CPU.
      - The CI time with every corner's loop bench, in the README.
    * - T6
