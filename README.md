@@ -84,6 +84,13 @@ stops it, and so does a plot whose data is missing. `make test` is what CI runs:
 where it is missing), runs `make test` and prints `signoff/pending`, the list of everything that is
 not met or not built yet. `make flow` takes the control logic through the stock OpenROAD flow alone.
 
+No run of `make` on a fresh clone has yet been timed to its plots since the main command goes on past
+missed rows. No sign-off run has yet ended with the loop bench run to its end at every corner: at ff
+its transistor runs at the 1.25 ps step had not ended within the bench's 90 minutes in the runs of
+this design so far (signoff sim loop at ff on the sources of commit 6e245e6, and the sign-off run of
+commit 78d5348, both on machines loaded by other runs), so the CI time with every corner's loop bench
+run to its end is not known yet.
+
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG model (OSDI), xschem,
 GNU make, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
 with NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`,
