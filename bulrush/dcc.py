@@ -1,6 +1,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from bulrush import measure, spice
 
 CELLS = ("bc_dcc", "bc_spine")
 SEEDS = tuple(range(1, 11))
+SEED_RUNS = 3
 STEP = 1.25e-12
 EDGE = 15e-12
 SUPPLY_RAMP = 0.5e-9
@@ -339,8 +341,7 @@ def main():
     report("vt_sigma_mv", sigma * 1e3)
     report("seeds", len(SEEDS))
 
-    results, simulated, used = [], 0.0, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for seed in SEEDS:
+    def run_seed(seed):
         text, count = with_mismatch(netlist, sigma, seed)
         cells_file = folder / f"cells_seed{seed:02d}.spice"
         cells_file.write_text(text)
@@ -349,8 +350,16 @@ def main():
         data_file = f"{name}.txt"
         spice.run(deck(header, cells_file, vdd, bounds, rises, falls, enable, data_file), folder, name)
         data = spice.read_wrdata(folder / data_file)
-        simulated += float(data["time"][-1])
-        result = analyse(data, vdd, bounds, enable)
+        return count, float(data["time"][-1]), analyse(data, vdd, bounds, enable)
+
+    # the seeds are independent, so they share the cores; they are printed in seed order
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=SEED_RUNS) as pool:
+        runs = [pool.submit(run_seed, seed) for seed in SEEDS]
+    results, simulated = [], 0.0
+    for seed, run in zip(SEEDS, runs):
+        count, end, result = run.result()
+        simulated += end
         results.append(result)
         shown = " ".join(f"{case} {result.errors[case]:+.3f}" for case in DUTY_CASES)
         print(f"seed {seed}: {count} devices, duty error % {shown}, after re-enable {result.reenable:+.3f}, "

@@ -608,3 +608,13 @@ machine at a load of about 14, that pair of runs was still going 39 minutes afte
 twin still to come, so the bench at tt was headed for its 90-minute limit, and lock_tt and power are
 judged at tt alone. The bench now runs three simulations at once at tt and ff and two at ss, still eight
 in all, so that tt and ff need one wave of long runs after their probes and trim runs.
+
+DCC bench ran past its minutes under load
+-----------------------------------------
+
+The dcc bench ran its ten mismatch seeds one after another. In the sign-off run of commit b5818b9, on
+a machine at a load of about 14, each seed took about 2.2 minutes at tt and ss, so the bench had
+printed six seeds at tt and ss and seven at ff when its 15 minutes ran out, and gave none of its
+figures. The seeds are independent, so they now share three workers and are printed in seed order.
+At tt the bench then took 7.5 minutes on a machine at a load of about 12, with the same worst duty
+error of 0.912 % and every row met (signoff sim dcc at tt on the sources of this change).
