@@ -604,9 +604,9 @@ Loop bench at tt waited for its twin
 
 With two simultaneous runs at tt, the loop bench ran its settling run and the transistor run with the
 step together and the run without the step after them. In the sign-off run of commit b5818b9, on a
-machine at a load of about 14, that pair of runs was still going 39 minutes after it started, with the
-twin still to come, so the bench at tt was headed for its 90-minute limit, and lock_tt and power are
-judged at tt alone. The bench now runs three simulations at once at tt and ff and two at ss, still eight
+machine at a load of about 14, the twin started only 65 minutes into the bench, and the bench was stopped at
+its 90 minutes with the twin unfinished, so lock_tt and power, which are judged at tt alone, had no
+figure. The bench now runs three simulations at once at tt and ff and two at ss, still eight
 in all, so that tt and ff need one wave of long runs after their probes and trim runs.
 
 DCC bench ran past its minutes under load
