@@ -1,6 +1,6 @@
 bbpd: trim detector on the mux output, remainder at the flip of inj_early
 .param period=250p tedge=15p refedge=40p tref=4n seldelay=10p
-.param tfree=500p lead=60p warm=-8p target=0 selected=0 referenced=0
+.param tfree=500p lead=45p warm=-8p target=0 selected=0 referenced=0
 
 * supplies, the detector on its own source for its power
 vdd vdd 0 {vdd}
@@ -157,7 +157,10 @@ let trial = 0
 let offset = 0
 let resolve_ok = 1
 let settle = 0
-let lead_fix = 60p
+* first guess of the lead from ref_in to the mux output, shorter than the lead at every corner
+* (52.8 ps at ff and -40 C, the shortest), so that the first run's warm-up edge lands late by more
+* than its 8 ps and never inside the detector's remainder; that run then measures the lead
+let lead_fix = 45p
 let natural_phase = 0
 let nat_free = 0
 let power = 0
