@@ -377,17 +377,18 @@ on the mux paths that it compares with delvtrand at a threshold sigma of 10 mV, 
      - 0, 0, 0
      - 0, 0, 0
    * - detector remainder, nominal devices (ps)
-     - 0.224
-     - 0.373
-     - 0.188
+     - 0.222
+     - 0.370
+     - 0.186
    * - detector remainder over ten seeds, sigma (ps)
      - 0.84
      - 1.56
      - 0.82
 
 The window and fbg figures come from ``signoff sim selgen`` at each corner on commit 026718a. The
-nominal remainders come from ``signoff sim bbpd`` at its 1.25 ps step with 14 bisection runs, on commit
-3e7cc77 at tt and ss and on a copy of the same deck on the sources of commit 7d16ab5 at ff. The seed
+nominal remainders come from ``signoff sim bbpd`` at its 1.25 ps step with 14 bisection runs at each
+corner on branch bbpd-guess (the bench's first guess of the lead at 45 ps), which also reads
+bbpd_resolve_ok 1 at every corner, and detector powers of 0.857, 0.806 and 0.997 uW. The seed
 sigmas at tt and ff come from the loop bench's seeds at its band and vctrl and the seeds' 2 ps step
 (section on time steps), and at ss from the detector's branch merged as a217710. The sigma misses 0.7
 ps at every corner because the mismatch of the mux against its nat replica inside the ring cell
@@ -1667,8 +1668,9 @@ change that would matter on a remainder, in place of 1 % of their value. At tt a
 moved by less than that from 2.5 to 1.25 ps, and the bench keeps one step for every corner. The tt
 and ss rows at 1.25 ps with 14 runs are ``signoff sim bbpd`` on commit 3e7cc77. The wall times are
 those of one run on the shared machine at a load of 8 to 15. The signed remainder is negative in every
-run, and bbpd_resolve_ok reads 0 at ff at every step for a reason that the step does not touch (design
-notes).
+run. In these runs bbpd_resolve_ok read 0 at ff at every step, for a reason that the step does not
+touch: the bench's first guess of the lead (design notes). With the guess at 45 ps the bench reads 1 at
+every corner (table above).
 
 .. list-table:: Trim detector bench (signoff sim bbpd, schematic)
    :header-rows: 1

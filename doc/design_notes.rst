@@ -582,7 +582,12 @@ settles to a rail and the bisection resolves. At tt and ss the guess is short by
 which only makes the warm-up edge later. The bench also reads its power in that first run, so its
 power figure at ff holds the extra flip (1.38 uW). The same deck started from a guess of 52.76 ps
 gave bbpd_resolve_ok 1 and 1.00 uW at ff (ngspice on the deck that signoff sim bbpd wrote on the
-sources of commit 7d16ab5, 2.5 ps). The bench still starts from 60 ps, and the row stays pending.
+sources of commit 7d16ab5, 2.5 ps). The bench now starts from 45 ps, shorter than the lead at every
+corner, so that the first run's warm-up edge lands 15.8 ps late at ff, 31 ps at tt and 56 ps at ss,
+still inside the select window, which closes 75 ps after the natural edge. It then read
+bbpd_resolve_ok 1 at tt, ss and ff, with remainders of 0.222, 0.370 and 0.186 ps against 0.224, 0.373
+and 0.188 ps before and a power at ff of 0.997 uW (signoff sim bbpd at each corner on branch
+bbpd-guess, 1.25 ps step, 14 bisection runs).
 
 Trim detector figures moved with the time step
 ----------------------------------------------
