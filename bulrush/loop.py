@@ -33,9 +33,14 @@ LOGIC_DELAY = 100e-12
 TRANSISTOR_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
 # simultaneous ngspice runs by corner, so that the three corners' loop benches share 8 cores. With three,
 # the settling run and the transistor pair run at once. tt gets three because lock_tt and power are
-# judged there alone, and ff because its transistor runs cost twice the others at their shorter step;
-# ss runs its twin after the settling run
-RUN_SLOTS = {"tt": 3, "ss": 2, "ff": 3}
+# judged there alone; ss gets three so that its twin does not wait for the settling run, which took its
+# chain past the bench's minutes; ff, whose pair at its shorter step has not ended within the minutes in
+# any sign-off run, runs its twin after the settling run
+RUN_SLOTS = {"tt": 3, "ss": 3, "ff": 2}
+# niceness of the runs by corner: in a sign-off run the loop bench at tt carries lock_tt and power, which
+# are judged there alone, and its chain is the longest that must end; the ss and ff corners take what the
+# other benches leave (nice only orders the scheduler, so no figure moves)
+RUN_NICENESS = {"tt": 0, "ss": 5, "ff": 5}
 SETTLING_MAX_STEP = 5e-12
 PROBE_CYCLES = 1.3
 LOCK_PROBE_CYCLES = 2.3
@@ -699,8 +704,10 @@ def print_run(label, data, corner):
 def main():
     corner = model.Corner.from_environment()
     spice.limit_runs(by_corner(RUN_SLOTS, corner, "run count"))
+    spice.lower_priority(by_corner(RUN_NICENESS, corner, "niceness"))
     report("transistor_step_ps", transistor_step(corner) * 1e12)
     report("simultaneous_runs", by_corner(RUN_SLOTS, corner, "run count"))
+    report("run_niceness", by_corner(RUN_NICENESS, corner, "niceness"))
 
     # band and vctrl on the loop's loads
     # the ring bench carries an equivalent of the loop's loads, 0.2 % heavier than the blocks

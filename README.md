@@ -80,7 +80,8 @@ notes (`doc/design_notes.rst`) each failure met on the way, with its cause and f
 and the model bench at the slow corner, and draws their plots into `doc/`. A row that a bench misses is
 printed and the build goes on to the plots; a row that has no figure, because a simulation failed,
 stops it, and so does a plot whose data is missing. `make test` is what CI runs: the unit tests, then
-`signoff run signoff/bulrush.toml` whole. `.ci/run` installs the Python packages (and Icarus Verilog
+`signoff run -j 9 signoff/bulrush.toml` whole (nine jobs, so that the loop bench's three corners start
+with the ring bench's six points; the Makefile says why). `.ci/run` installs the Python packages (and Icarus Verilog
 where it is missing), runs `make test` and prints `signoff/pending`, the list of everything that is
 not met or not built yet. `make flow` takes the control logic through the stock OpenROAD flow alone.
 
