@@ -119,11 +119,34 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(corner, band, vctrl, case, step):
+# runs that stopped on a too small time step and were run again at half the step
+retries = []
+
+
+def simulate(corner, band, vctrl, case, step):
+    """One run of the case; a run that stops on a too small time step is run once more at half the step,
+    because one Newton iterate of the compiled BSIM-CMG model can run away at a corner of the reference's
+    PWL (the early_far case at tt stopped so at 2.5 ps in the sign-off run of commit 0f10f4c)."""
     text, launch = deck(corner, band, vctrl, case, f"selgen_{case.name}.txt", step)
-    before = child_cpu()
+    try:
+        spice.run(text, corner.folder, f"selgen_{case.name}")
+        return step, launch
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    retries.append(case.name)
+    print(f"{case.name}: stopped on a too small time step at {step * 1e12:.3g} ps, run again at "
+          f"{step * 0.5e12:.3g} ps", flush=True)
+    text, launch = deck(corner, band, vctrl, case, f"selgen_{case.name}.txt", step / 2)
     spice.run(text, corner.folder, f"selgen_{case.name}")
-    print(f"{case.name}: {stop_time(case) * 1e9:.1f} ns simulated in {child_cpu() - before:.0f} s of CPU", flush=True)
+    return step / 2, launch
+
+
+def run(corner, band, vctrl, case, step):
+    before = child_cpu()
+    used, launch = simulate(corner, band, vctrl, case, step)
+    print(f"{case.name}: {stop_time(case) * 1e9:.1f} ns simulated in {child_cpu() - before:.0f} s of CPU "
+          f"at {used * 1e12:.3g} ps", flush=True)
     data = model.increasing(spice.read_wrdata(corner.folder / f"selgen_{case.name}.txt"))
     level = corner.vdd / 2
     edges = {name: {kind: measure.crossings(data["time"], data[f"v({name})"], level, kind) for kind in ("rise", "fall")}
@@ -267,6 +290,7 @@ def main():
     loop.report("fbg_count_err", worst["count_err"])
     loop.report("error_bits_wrong", worst["wrong"])
     loop.report("ring_runt_pulses", worst["runts"])
+    loop.report("step_retries", len(retries))
     return 0
 
 

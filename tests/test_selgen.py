@@ -159,3 +159,48 @@ def test_cases_set_the_natural_edge_against_the_window():
     assert not by_name["falling_reference"].signed
     for name in ("early_outside", "late_outside", "early_far", "falling_reference"):
         assert by_name[name].inject and by_name[name].cycles >= 2
+
+
+class FOLDER:
+    folder = "unused"
+
+
+def step_runs(monkeypatch, failures):
+    """simulate() with a deck that names its step and ngspice runs that fail as listed."""
+    from bulrush import spice
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        failure = failures[len(decks) - 1] if len(decks) <= len(failures) else None
+        if failure:
+            raise spice.SimulationError(failure)
+
+    monkeypatch.setattr(selgen, "deck", lambda corner, band, vctrl, case, output, step: (f"step {step:.3g}", 1e-9))
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(selgen, "retries", [])
+    return decks
+
+
+def test_a_run_stopped_on_a_too_small_step_runs_again_at_half_the_step(monkeypatch):
+    decks = step_runs(monkeypatch, ["x.sp: ngspice failed\ndoAnalyses: TRAN:  Timestep too small; time = 1.1e-08"])
+    case = selgen.Case("early_far", 4e-9, 2, True)
+    used, launch = selgen.simulate(FOLDER, 40, 0.33, case, 2.5e-12)
+    assert used == 1.25e-12 and decks == ["step 2.5e-12", "step 1.25e-12"]
+    assert selgen.retries == ["early_far"]
+
+
+def test_a_run_that_converges_is_not_run_again(monkeypatch):
+    decks = step_runs(monkeypatch, [])
+    used, _ = selgen.simulate(FOLDER, 40, 0.33, selgen.Case("free", 4e-9, 2, False), 2.5e-12)
+    assert used == 2.5e-12 and decks == ["step 2.5e-12"] and selgen.retries == []
+
+
+def test_other_failures_and_a_second_stop_are_not_retried_away(monkeypatch):
+    from bulrush import spice
+    step_runs(monkeypatch, ["x.sp: ngspice failed\nError: unknown subckt"])
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        selgen.simulate(FOLDER, 40, 0.33, selgen.Case("free", 4e-9, 2, False), 2.5e-12)
+    step_runs(monkeypatch, ["Timestep too small", "Timestep too small again"])
+    with pytest.raises(spice.SimulationError, match="again"):
+        selgen.simulate(FOLDER, 40, 0.33, selgen.Case("free", 4e-9, 2, False), 2.5e-12)
