@@ -623,3 +623,28 @@ printed six seeds at tt and ss and seven at ff when its 15 minutes ran out, and 
 figures. The seeds are independent, so they now share three workers and are printed in seed order.
 At tt the bench then took 7.5 minutes on a machine at a load of about 12, with the same worst duty
 error of 0.912 % and every row met (signoff sim dcc at tt on the sources of this change).
+
+Sign-off run of 0f10f4c: the select generator stopped at tt, and the loop's ss and ff ran out
+-------------------------------------------------------------------------------------------------
+
+`.ci/run` on a clean clone of commit 0f10f4c with an empty HOME, on an otherwise quiet machine (load 10
+to 17 from the run itself), took 111.7 minutes and ended in SIGNOFF FAIL. The one failure off the
+pending list was the select generator bench at tt: its early_far case stopped at 11.295 ns, on a corner
+of the reference's PWL, with "Timestep too small ... trouble with node vip#branch" at its 2.5 ps step,
+so the bench gave no figure at tt. This is the runaway Newton iterate that T2 met at ff: the step is a
+convergence question at every corner. The bench now runs a case that stops on a too small time step
+once more at half the step, prints that it did and counts it in step_retries, as the ring and detector
+benches already do. The same deck at 1.25 ps ran to its end (ngspice by hand on the deck that the
+sign-off run wrote).
+
+The sign-off started its bench runs eight at a time, in the order of the rows: the ring bench's six
+points, the loop bench at tt and ss, and then the loop bench at ff only when the first ring point ended,
+22 minutes in. At tt the loop bench ended in 81.5 minutes, with its settling run's last eight cycles at
+1.40 ps, 0 count errors, a correction of the right sign, 3.17 ps of deterministic jitter and -42.25 dBc of
+spur with the detector's worst seed, 1.03 mW and a model comparison of 14.8 %; its transistor pair at
+2.5 ps took 52 and 49 minutes there. At ss, with two simultaneous runs, the twin waited 38 minutes for
+the settling run, and the bench ran out of its 90 minutes; at ff the transistor pair at 1.25 ps started
+40 minutes after the bench and had not ended when its minutes ran out. The sign-off now starts nine
+jobs, so that the loop bench at ff starts with the others; the loop bench at ss runs three simulations
+at once, and at ss and ff it runs them under nice 5, so that the tt bench, which carries lock_tt and
+power alone, and the benches with short minutes get the cores first.

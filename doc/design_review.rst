@@ -238,7 +238,8 @@ Review of the lock at tt
        38 minutes (signoff sim selgen at ff on the sources of commit 7d16ab5). Bench ``loop`` at ff:
        its transistor pair at 1.25 ps had not ended within the bench's 90 minutes on a loaded machine
        (pending rows). The datasheet's time-step tables. The loop bench's own figures at two steps are
-       not run yet.
+       not run yet. At tt the select generator's early_far case stopped at 2.5 ps in the sign-off run
+       of commit 0f10f4c; a case that stops so now runs once more at half the step (design notes).
    * - T3
      - serious
      - model_match 32.6 % at tt: the model's first-cycle change after the step is 2.5 times the
@@ -260,9 +261,12 @@ Review of the lock at tt
      - moderate
      - The 3 s/ns target for the whole loop had no basis, and CI ran four loop simulations a corner on 8
        cores.
-     - The specification's two runs stand. The loop bench runs at most 3, 2 and 3 simulations at once at
-       tt, ss and ff, and the select generator and pump benches were cut to about a third of their CPU.
-     - The CI time with every corner's loop bench, in the README.
+     - The specification's two runs stand. The loop bench runs at most 3, 3 and 2 simulations at once at
+       tt, ss and ff, those at ss and ff under nice 5; the sign-off starts nine jobs, so that the loop
+       bench at ff starts at once; the select generator and pump benches were cut to about a third of
+       their CPU.
+     - The CI time with every corner's loop bench, in the README: 111.7 minutes for commit 0f10f4c,
+       with the loop bench at ss and ff run out of its minutes (design notes).
    * - T6
      - serious
      - The trim code came from the behavioural runs, and the transistor loop settled two to four LSBs

@@ -86,11 +86,12 @@ where it is missing), runs `make test` and prints `signoff/pending`, the list of
 not met or not built yet. `make flow` takes the control logic through the stock OpenROAD flow alone.
 
 No run of `make` on a fresh clone has yet been timed to its plots since the main command goes on past
-missed rows. No sign-off run has yet ended with the loop bench run to its end at every corner: at ff
-its transistor runs at the 1.25 ps step had not ended within the bench's 90 minutes in the runs of
-this design so far (signoff sim loop at ff on the sources of commit 6e245e6, and the sign-off run of
-commit 78d5348, both on machines loaded by other runs), so the CI time with every corner's loop bench
-run to its end is not known yet.
+missed rows. `.ci/run` on a clean clone of commit 0f10f4c with an empty HOME took 111.7 minutes on
+an otherwise quiet machine and ended in SIGNOFF FAIL: the select generator bench at tt stopped on a too
+small time step, and the loop bench at ss and ff had not ended within its 90 minutes (at ff its
+transistor pair started 40 minutes after the bench, which itself started 22 minutes into the sign-off);
+the loop bench at tt ended in 81.5 minutes. The design notes give the run, and the changes made after
+it; the CI time with every corner's loop bench run to its end is not known yet.
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG model (OSDI), xschem,
 GNU make, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
