@@ -648,3 +648,11 @@ the settling run, and the bench ran out of its 90 minutes; at ff the transistor 
 jobs, so that the loop bench at ff starts with the others; the loop bench at ss runs three simulations
 at once, and at ss and ff it runs them under nice 5, so that the tt bench, which carries lock_tt and
 power alone, and the benches with short minutes get the cores first.
+
+The sign-off run of e47247d, with these changes, on a clean clone with an empty HOME on an otherwise
+quiet machine, ended in SIGNOFF OPEN in 90.9 minutes (5452 s in `make test`). The loop bench at tt ended
+about 70 minutes into the sign-off with the same figures as before; its transistor pair started 24
+minutes in, as before, because the ring bench's six points and then the DCC's nine seeds ran beside it
+at the same priority. The select generator's early_far case at tt stopped again at 2.5 ps and ran to its
+end at 1.25 ps (step_retries 1; 0 at ss and ff). The trim detector bench resolved at every corner. The
+loop bench at ss and ff, under nice 5, had not ended within its 90 minutes.

@@ -85,13 +85,16 @@ with the ring bench's six points; the Makefile says why). `.ci/run` installs the
 where it is missing), runs `make test` and prints `signoff/pending`, the list of everything that is
 not met or not built yet. `make flow` takes the control logic through the stock OpenROAD flow alone.
 
-No run of `make` on a fresh clone has yet been timed to its plots since the main command goes on past
-missed rows. `.ci/run` on a clean clone of commit 0f10f4c with an empty HOME took 111.7 minutes on
-an otherwise quiet machine and ended in SIGNOFF FAIL: the select generator bench at tt stopped on a too
-small time step, and the loop bench at ss and ff had not ended within its 90 minutes (at ff its
-transistor pair started 40 minutes after the bench, which itself started 22 minutes into the sign-off);
-the loop bench at tt ended in 81.5 minutes. The design notes give the run, and the changes made after
-it; the CI time with every corner's loop bench run to its end is not known yet.
+`.ci/run` on a clean clone of commit e47247d with an empty HOME, on an otherwise quiet machine, ended in
+SIGNOFF OPEN (every failing row on the pending list) in 90.9 minutes, 5452 s of them in `make test`.
+The loop bench at tt ended about 70 minutes into the sign-off with lock 1.40 ps, 0 count errors, a
+correction of the right sign, 3.17 ps of DJ and -42.25 dBc of spur with the worst seed, 1.03 mW and a
+model comparison of 14.8 %; the select generator ended at every corner, at tt with one case run again at
+half the step; the loop bench at ss and ff had not ended within its 90 minutes, so the CI time with
+every corner's loop bench run to its end is not known yet. The run before it, of commit 0f10f4c, took
+111.7 minutes and failed on the select generator at tt (design notes). `make` on a fresh clone has
+not been timed to its plots: a run at nice 19 beside that sign-off got one minute of CPU in an hour, its
+ring bench ran out of its minutes, and the build stopped there, as it should on a row without a figure.
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG model (OSDI), xschem,
 GNU make, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
