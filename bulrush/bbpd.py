@@ -333,7 +333,7 @@ def simulate(setting, netlist, label, targets, select=True):
             log = spice.run(deck(setting, netlist, targets, data_file, select), setting.folder, name)
         except spice.SimulationError as error:
             # BSIM-CMG can stop on a large step at a fast edge: one retry at half the step
-            if "Timestep too small" not in str(error):
+            if not spice.stopped_on_step(error):
                 raise
             log = spice.run(deck(setting, netlist, targets, data_file, select, setting.step / 2), setting.folder, name)
         if "redefinition of .subckt" in log.read_text(errors="replace"):

@@ -276,7 +276,7 @@ def simulate(code, vctrl, env, power=False, blocks=False):
             period *= 1.6
         except spice.SimulationError as error:
             # BSIM-CMG can fail to converge on a large step at a fast edge: one retry at half the step
-            if attempt == 2 or "Timestep too small" not in str(error):
+            if attempt == 2 or not spice.stopped_on_step(error):
                 raise
             step /= 2
             env.retries += 1

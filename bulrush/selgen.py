@@ -132,7 +132,7 @@ def simulate(corner, band, vctrl, case, step):
         spice.run(text, corner.folder, f"selgen_{case.name}")
         return step, launch
     except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
+        if not spice.stopped_on_step(error):
             raise
     retries.append(case.name)
     print(f"{case.name}: stopped on a too small time step at {step * 1e12:.3g} ps, run again at "

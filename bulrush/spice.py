@@ -85,6 +85,12 @@ def header():
     return "\n".join(lines) + "\n"
 
 
+def stopped_on_step(error):
+    """Whether a failed run stopped on a too small time step, the one failure that a run at a shorter
+    maximum step may cure (BSIM-CMG has no voltage limiting, so one Newton iterate can run away)."""
+    return "Timestep too small" in str(error)
+
+
 def failure_lines(text):
     return [line.strip() for line in text.splitlines()
             if any(pattern.search(line) for pattern in FAILURE_PATTERNS)]

@@ -299,3 +299,9 @@ def test_lower_priority_needs_a_niceness_from_0_to_19():
     for niceness in (-1, 20, 2.5):
         with pytest.raises(ValueError):
             spice.lower_priority(niceness)
+
+
+def test_stopped_on_step_tells_a_step_stop_from_other_failures():
+    stop = spice.SimulationError('x.sp: ngspice failed\ndoAnalyses: TRAN:  Timestep too small; time = 1.1e-08')
+    assert spice.stopped_on_step(stop)
+    assert not spice.stopped_on_step(spice.SimulationError("x.sp: ngspice failed\nError: unknown subckt"))
