@@ -656,3 +656,31 @@ minutes in, as before, because the ring bench's six points and then the DCC's ni
 at the same priority. The select generator's early_far case at tt stopped again at 2.5 ps and ran to its
 end at 1.25 ps (step_retries 1; 0 at ss and ff). The trim detector bench resolved at every corner. The
 loop bench at ss and ff, under nice 5, had not ended within its 90 minutes.
+
+Loop bench at ff ran to its end, off by the trim line's range
+----------------------------------------------------------------
+
+Run alone beside the main command and one other loop bench (load 3 to 6), the loop bench at ff ran to
+its end in 42.5 minutes (signoff sim loop at ff on commit 30cba76): probes, fits and trim runs in 9
+minutes, the transistor pair at its 1.25 ps step in 22 minutes, then the settling run in 12 minutes,
+and the pump, PFD and detector seeds. The pair ran to 114 ns with 0 count errors. The trim code from the
+delays is 63, the end of its range, and the behavioural trim runs predict -14.5 ps left there. The
+settling run's natural offset falls from +13.3 ps to -14.5 ps and settles at -13.6 to -14.5 ps over its
+last fifteen cycles, with fbg 3.0 to 3.6 ps before ref_pdd and vctrl at 361.5 mV, so lock_err reads
+14.45 ps. The transistor run starts at -14.3 ps and drifts from -12.5 to -13.4 ps over its last
+sixteen cycles without the step (settled level -13.57 ps by its fit, against the detector's balance of
+-0.20 ps), and the injected edge replaces a natural edge 13 ps late in every cycle, so the
+deterministic jitter is 12.75 ps and the spur -25.75 dBc (14.24 ps and -24.79 dBc with the worst
+seed). The correction has the right sign, with a peak of 1.654 ps against 1.903 ps, and the model
+follows it within 8.4 %. The loop draws 1.467 mW. The lock at ff therefore waits for a trim line whose
+range holds at ff (branch trim, on the switched-capacitor bias), not for the simulator.
+
+The main command on a fresh clone
+---------------------------------
+
+`make` on a fresh clone of commit 30cba76, beside the loop bench at ff and a branch's bench runs (load
+3 to 6), ran to its plots in 1746 s (29.1 minutes) and exited 0: the ring bench at tt and 25 C in 6.2
+minutes, the loop bench at tt in 19.2 minutes and the model bench at ss in 3.6 minutes, with the rows
+that they miss printed (band_step, kvco_4g0 and post_injection at tt) and the loop's figures as in the
+sign-off runs (lock 1.404 ps, 0 count errors, DJ 3.165 ps, spur -42.25 dBc, 1.033 mW, model comparison
+14.8 %).

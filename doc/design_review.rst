@@ -237,7 +237,8 @@ Review of the lock at tt
      - Bench ``selgen`` at ff ran to its end at 1.25 ps with 0 count errors, wrong bits and runts in
        38 minutes (signoff sim selgen at ff on the sources of commit 7d16ab5). Bench ``loop`` at ff:
        its transistor pair at 1.25 ps had not ended within the bench's 90 minutes on a loaded machine
-       (pending rows). The datasheet's time-step tables. The loop bench's own figures at two steps are
+       (pending rows) in the sign-off runs, and ran to its end in 42.5 minutes in signoff sim loop at ff
+       on commit 30cba76 (design notes). The datasheet's time-step tables. The loop bench's own figures at two steps are
        not run yet. At tt the select generator's early_far case stopped at 2.5 ps in the sign-off run
        of commit 0f10f4c; a case that stops so now runs once more at half the step (design notes).
    * - T3
@@ -300,7 +301,8 @@ Review of the lock at tt
        was drawn.
      - A missed row is printed and the build goes on; a row without a figure stops it, and the plot step
        fails on missing data.
-     - Unit tests of tools/rows.py; ``make`` on a fresh clone is not run yet (pending ``make_fresh``).
+     - Unit tests of tools/rows.py; ``make`` on a fresh clone of commit 30cba76 ran to its plots in
+       29.1 minutes and exited 0, with its missed rows printed (design notes).
    * - T11
      - moderate
      - The period shortened by 0.9 ps where refp fell mid-cycle, because the reference branch's data

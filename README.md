@@ -59,9 +59,11 @@ detector's worst seed (1.7 ps and -54.6 dBc without), 1.03 mW, and a model compa
 At ss the loop bench's transistor runs at trim code 38 give 0 count errors, 9.49 ps of deterministic
 jitter and -28.7 dBc of spur (9.77 ps and -27.4 dBc with the worst seed), and a correction whose
 response decays slower than its test asks (`signoff sim loop` at ss on the sources of commit 6e245e6,
-whose first transistor pair is main's bench). At ff the trim code reaches the end of its range, and
-the transistor runs at the 1.25 ps step had not ended within the bench's 90 minutes on a loaded
-machine.
+whose first transistor pair is main's bench). At ff the loop bench ran to its end in 42.5 minutes, its transistor pair at the 1.25 ps step in 22 of
+them, with 0 count errors, a correction of the right sign, 1.467 mW and a model comparison of 8.4 %, but
+the trim code runs at 63, the end of its range, so the loop settles 14.45 ps off, and that offset gives
+14.24 ps of deterministic jitter and -24.79 dBc of spur with the worst seed (`signoff sim loop` at ff on
+commit 30cba76).
 
 Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
 at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
@@ -92,9 +94,10 @@ correction of the right sign, 3.17 ps of DJ and -42.25 dBc of spur with the wors
 model comparison of 14.8 %; the select generator ended at every corner, at tt with one case run again at
 half the step; the loop bench at ss and ff had not ended within its 90 minutes, so the CI time with
 every corner's loop bench run to its end is not known yet. The run before it, of commit 0f10f4c, took
-111.7 minutes and failed on the select generator at tt (design notes). `make` on a fresh clone has
-not been timed to its plots: a run at nice 19 beside that sign-off got one minute of CPU in an hour, its
-ring bench ran out of its minutes, and the build stopped there, as it should on a row without a figure.
+111.7 minutes and failed on the select generator at tt (design notes). `make` on a fresh clone of
+commit 30cba76 ran to its plots in 29.1 minutes (1746 s) and exited 0, beside two other bench runs on
+the machine (load 3 to 6): the ring bench in 6.2 minutes, the loop bench at tt in 19.2 and the model
+bench at ss in 3.6, each printing the rows it missed.
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG model (OSDI), xschem,
 GNU make, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
