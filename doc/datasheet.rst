@@ -1014,12 +1014,67 @@ stopped or missed a row at any step.
      - Every 4 ps run at ff stopped and was rerun at 2 ps. At tt the seeds' flips moved by 0.04 to
        0.14 ps from 4 to 2 ps. From 2 to 1 ps they moved by 0.033 ps or less at tt and 0.027 ps or
        less at ff, and the nominal flip by 0.039 and 0.015 ps.
+   * - loop, transistor and settling decks
+     - 2.5 ps at tt and ss, 1.25 ps at ff
+     - unchanged
+     - From 2.5 to 1.25 ps at tt the lock offset moved from 1.40 to 0.37 ps, more than a tenth of its
+       margin, with the trim code run moving from 62 to 61 (table below). The bench was not run at
+       0.625 ps, nor at two steps at ss and ff, where 2.5 ps stops.
 
 The divider's high counts read 1 in every case at both steps. The dcc bench's overshoot (0.03 to 1.1 %
 of its input step) moved by 8 to 42 % between the two steps, so it may still move at 1.25 ps. The
 model bench's lock point (band, vctrl and Kvco/f) comes from the ring bench's own search at its own
 step and is the same at both steps, as are the pump currents, filter values, dead zone, vctrl noise
 and filter jitter.
+
+The loop bench at tt was run as it stands and with its transistor step halved (signoff sim loop at tt on
+commit 30cba76, the second with only the step changed). The ring's period at half the step moves the
+probes' natural offsets by about 6 ps over a reference cycle, so the behavioural runs choose trim code 61
+in place of 62, and every figure that depends on the code moves with it. Every row is met at both
+steps.
+
+.. list-table:: Loop bench at two transistor steps at tt (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - 2.5 ps
+     - 1.25 ps
+   * - probe offsets at vstart and vlock (ps)
+     - 16.61, -3.46
+     - 10.53, -9.85
+   * - trim code run, search end
+     - 62, 61
+     - 61, 61
+   * - lock offset, settling run (ps)
+     - 1.404
+     - 0.368
+   * - transistor run's settled level against the detector's balance (ps)
+     - 0.010, -0.128
+     - -0.646, -0.128
+   * - count errors
+     - 0
+     - 0
+   * - correction peak against expected (ps)
+     - 1.274, 1.753
+     - 1.282, 1.753
+   * - DJ without and with the worst seed (ps)
+     - 1.70, 3.165
+     - 1.512, 2.721
+   * - spur without and with the worst seed (dBc)
+     - -54.61, -42.25
+     - -54.86, -42.90
+   * - power (mW)
+     - 1.033
+     - 1.032
+   * - model comparison (%)
+     - 14.8
+     - 18.37
+   * - bench time (minutes)
+     - 19.2
+     - 29.7
+
+The bench times are wall times on a shared machine at a load of 3 to 6, the first within `make` on a
+fresh clone.
 
 .. list-table:: Divider (signoff sim div)
    :header-rows: 1

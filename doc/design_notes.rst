@@ -684,3 +684,18 @@ minutes, the loop bench at tt in 19.2 minutes and the model bench at ss in 3.6 m
 that they miss printed (band_step, kvco_4g0 and post_injection at tt) and the loop's figures as in the
 sign-off runs (lock 1.404 ps, 0 count errors, DJ 3.165 ps, spur -42.25 dBc, 1.033 mW, model comparison
 14.8 %).
+
+Deterministic jitter at ss from the injection, not the offset
+-------------------------------------------------------------
+
+The loop bench at ss ran to its end in 19.0 minutes (signoff sim loop at ss on commit 30cba76), with the
+same figures as the first transistor pair on the sources of commit 6e245e6: the settling run ends 2.16
+ps off, the transistor run without the step holds the natural offset between -3.8 and +1.2 ps and ends
+at 0.42 ps, and yet the deterministic jitter is 9.49 ps (9.82 ps with the worst seed) and the spur
+-28.7 dBc. The loop's probes show why. In the loop decks an injection delays the ring's following edges
+by 7.4 ps at vstart and 10.8 ps at vlock beyond what the free period predicts (injected_cycle_extra,
+1.5 to 2.0 ps at tt and 0.6 to 1.0 ps at ff), and the other fifteen cycles of the reference period make
+it up, so the time interval error is a sawtooth of about that height. The ring bench reads 0.55 to 0.80
+ps for the cycle after an injection at ss, so its injection is not the loop's. The two benches' select
+pulses and reference edges are to be compared at ss before the ring's injection branch is changed
+again.

@@ -238,8 +238,9 @@ Review of the lock at tt
        38 minutes (signoff sim selgen at ff on the sources of commit 7d16ab5). Bench ``loop`` at ff:
        its transistor pair at 1.25 ps had not ended within the bench's 90 minutes on a loaded machine
        (pending rows) in the sign-off runs, and ran to its end in 42.5 minutes in signoff sim loop at ff
-       on commit 30cba76 (design notes). The datasheet's time-step tables. The loop bench's own figures at two steps are
-       not run yet. At tt the select generator's early_far case stopped at 2.5 ps in the sign-off run
+       on commit 30cba76 (design notes). The datasheet's time-step tables. The loop bench at tt at 2.5 and 1.25 ps met every row
+       at both, but its lock offset moved by 1.0 ps (datasheet, section on time steps; pending
+       ``loop_step``); at ss and ff it was not run at two steps. At tt the select generator's early_far case stopped at 2.5 ps in the sign-off run
        of commit 0f10f4c; a case that stops so now runs once more at half the step (design notes).
    * - T3
      - serious

@@ -56,10 +56,11 @@ sign-off run of commit 6d5c806 its settling runs end at 1.40 ps at tt and 2.16 p
 eight cycles, read from the runs' waveforms cycle by cycle. Its transistor runs at tt give 0 count errors,
 a correction of the right sign, 3.13 ps of deterministic jitter and -42.4 dBc of spur with the
 detector's worst seed (1.7 ps and -54.6 dBc without), 1.03 mW, and a model comparison of 14.8 %.
-At ss the loop bench's transistor runs at trim code 38 give 0 count errors, 9.49 ps of deterministic
-jitter and -28.7 dBc of spur (9.77 ps and -27.4 dBc with the worst seed), and a correction whose
-response decays slower than its test asks (`signoff sim loop` at ss on the sources of commit 6e245e6,
-whose first transistor pair is main's bench). At ff the loop bench ran to its end in 42.5 minutes, its transistor pair at the 1.25 ps step in 22 of
+At ss the loop bench ran to its end in 19.0 minutes: its settling run ends 2.16 ps off, and its
+transistor runs at trim code 38 give 0 count errors, 9.49 ps of deterministic jitter and -28.7 dBc of
+spur (9.82 ps and -27.4 dBc with the worst seed), 0.77 mW, a model comparison of 30.7 % and a
+correction whose response decays slower than its test asks (`signoff sim loop` at ss on commit
+30cba76). At ff the loop bench ran to its end in 42.5 minutes, its transistor pair at the 1.25 ps step in 22 of
 them, with 0 count errors, a correction of the right sign, 1.467 mW and a model comparison of 8.4 %, but
 the trim code runs at 63, the end of its range, so the loop settles 14.45 ps off, and that offset gives
 14.24 ps of deterministic jitter and -24.79 dBc of spur with the worst seed (`signoff sim loop` at ff on
