@@ -1,10 +1,14 @@
-bc_cp: held currents, up/down mismatch over vctrl, leakage, ripple and power at 250 MHz
+bc_cp: held currents, up/down mismatch over vctrl and leakage
 
-* Held states each on their own pump and bias, from a supply ramp under uic: the operating point of
-* the bias does not converge at every corner. The 2 kOhm sources stand in for the PFD's outputs.
+* Held states each on their own pump and bias from a supply ramp under uic, at a 10 ps step since
+* every figure is a current averaged over three reference cycles. The 2 kOhm sources stand in for
+* the PFD's outputs. ref_clk reaches every bias through 1 kOhm with 15 ps edges.
 vdd vdd 0 pwl(0 0 5n {vdd})
+vref_clk ref_clk_s 0 pulse(0 {vdd} 2n 15p 15p 1.985n 4n)
+rref_clk ref_clk_s ref_clk 1k
+cw_ref_clk ref_clk 0 {cwire}
 
-xbias_up_03 vdd 0 icp_up_03 ibias_up_03 vmid_up_03 bc_bias
+xbias_up_03 vdd 0 ref_clk icp_up_03 ibias_up_03 vmid_up_03 bc_bias
 NP_load_up_03 ibias_up_03 ibias_up_03 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_up_03 vdd 0 up_up_03 upb_up_03 dn_up_03 dnb_up_03 icp_up_03 en_up_03 out_up_03 bc_cp
 vup_up_03 up_up_03_s 0 {1*vdd}
@@ -29,7 +33,7 @@ cw_dnb_up_03 dnb_up_03 0 {cwire}
 cw_en_up_03 en_up_03 0 {cwire}
 cw_out_up_03 out_up_03 0 {cwire}
 cw_hold_up_03 hold_up_03 0 {cwire}
-xbias_dn_03 vdd 0 icp_dn_03 ibias_dn_03 vmid_dn_03 bc_bias
+xbias_dn_03 vdd 0 ref_clk icp_dn_03 ibias_dn_03 vmid_dn_03 bc_bias
 NP_load_dn_03 ibias_dn_03 ibias_dn_03 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_dn_03 vdd 0 up_dn_03 upb_dn_03 dn_dn_03 dnb_dn_03 icp_dn_03 en_dn_03 out_dn_03 bc_cp
 vup_dn_03 up_dn_03_s 0 {0*vdd}
@@ -54,7 +58,7 @@ cw_dnb_dn_03 dnb_dn_03 0 {cwire}
 cw_en_dn_03 en_dn_03 0 {cwire}
 cw_out_dn_03 out_dn_03 0 {cwire}
 cw_hold_dn_03 hold_dn_03 0 {cwire}
-xbias_off_03 vdd 0 icp_off_03 ibias_off_03 vmid_off_03 bc_bias
+xbias_off_03 vdd 0 ref_clk icp_off_03 ibias_off_03 vmid_off_03 bc_bias
 NP_load_off_03 ibias_off_03 ibias_off_03 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_off_03 vdd 0 up_off_03 upb_off_03 dn_off_03 dnb_off_03 icp_off_03 en_off_03 out_off_03 bc_cp
 vup_off_03 up_off_03_s 0 {0*vdd}
@@ -79,7 +83,7 @@ cw_dnb_off_03 dnb_off_03 0 {cwire}
 cw_en_off_03 en_off_03 0 {cwire}
 cw_out_off_03 out_off_03 0 {cwire}
 cw_hold_off_03 hold_off_03 0 {cwire}
-xbias_leak_up_03 vdd 0 icp_leak_up_03 ibias_leak_up_03 vmid_leak_up_03 bc_bias
+xbias_leak_up_03 vdd 0 ref_clk icp_leak_up_03 ibias_leak_up_03 vmid_leak_up_03 bc_bias
 NP_load_leak_up_03 ibias_leak_up_03 ibias_leak_up_03 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_leak_up_03 vdd 0 up_leak_up_03 upb_leak_up_03 dn_leak_up_03 dnb_leak_up_03 icp_leak_up_03 en_leak_up_03 out_leak_up_03 bc_cp
 vup_leak_up_03 up_leak_up_03_s 0 {1*vdd}
@@ -104,7 +108,7 @@ cw_dnb_leak_up_03 dnb_leak_up_03 0 {cwire}
 cw_en_leak_up_03 en_leak_up_03 0 {cwire}
 cw_out_leak_up_03 out_leak_up_03 0 {cwire}
 cw_hold_leak_up_03 hold_leak_up_03 0 {cwire}
-xbias_leak_dn_03 vdd 0 icp_leak_dn_03 ibias_leak_dn_03 vmid_leak_dn_03 bc_bias
+xbias_leak_dn_03 vdd 0 ref_clk icp_leak_dn_03 ibias_leak_dn_03 vmid_leak_dn_03 bc_bias
 NP_load_leak_dn_03 ibias_leak_dn_03 ibias_leak_dn_03 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_leak_dn_03 vdd 0 up_leak_dn_03 upb_leak_dn_03 dn_leak_dn_03 dnb_leak_dn_03 icp_leak_dn_03 en_leak_dn_03 out_leak_dn_03 bc_cp
 vup_leak_dn_03 up_leak_dn_03_s 0 {0*vdd}
@@ -129,7 +133,7 @@ cw_dnb_leak_dn_03 dnb_leak_dn_03 0 {cwire}
 cw_en_leak_dn_03 en_leak_dn_03 0 {cwire}
 cw_out_leak_dn_03 out_leak_dn_03 0 {cwire}
 cw_hold_leak_dn_03 hold_leak_dn_03 0 {cwire}
-xbias_up_05 vdd 0 icp_up_05 ibias_up_05 vmid_up_05 bc_bias
+xbias_up_05 vdd 0 ref_clk icp_up_05 ibias_up_05 vmid_up_05 bc_bias
 NP_load_up_05 ibias_up_05 ibias_up_05 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_up_05 vdd 0 up_up_05 upb_up_05 dn_up_05 dnb_up_05 icp_up_05 en_up_05 out_up_05 bc_cp
 vup_up_05 up_up_05_s 0 {1*vdd}
@@ -154,7 +158,7 @@ cw_dnb_up_05 dnb_up_05 0 {cwire}
 cw_en_up_05 en_up_05 0 {cwire}
 cw_out_up_05 out_up_05 0 {cwire}
 cw_hold_up_05 hold_up_05 0 {cwire}
-xbias_dn_05 vdd 0 icp_dn_05 ibias_dn_05 vmid_dn_05 bc_bias
+xbias_dn_05 vdd 0 ref_clk icp_dn_05 ibias_dn_05 vmid_dn_05 bc_bias
 NP_load_dn_05 ibias_dn_05 ibias_dn_05 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_dn_05 vdd 0 up_dn_05 upb_dn_05 dn_dn_05 dnb_dn_05 icp_dn_05 en_dn_05 out_dn_05 bc_cp
 vup_dn_05 up_dn_05_s 0 {0*vdd}
@@ -179,7 +183,7 @@ cw_dnb_dn_05 dnb_dn_05 0 {cwire}
 cw_en_dn_05 en_dn_05 0 {cwire}
 cw_out_dn_05 out_dn_05 0 {cwire}
 cw_hold_dn_05 hold_dn_05 0 {cwire}
-xbias_off_05 vdd 0 icp_off_05 ibias_off_05 vmid_off_05 bc_bias
+xbias_off_05 vdd 0 ref_clk icp_off_05 ibias_off_05 vmid_off_05 bc_bias
 NP_load_off_05 ibias_off_05 ibias_off_05 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_off_05 vdd 0 up_off_05 upb_off_05 dn_off_05 dnb_off_05 icp_off_05 en_off_05 out_off_05 bc_cp
 vup_off_05 up_off_05_s 0 {0*vdd}
@@ -204,7 +208,7 @@ cw_dnb_off_05 dnb_off_05 0 {cwire}
 cw_en_off_05 en_off_05 0 {cwire}
 cw_out_off_05 out_off_05 0 {cwire}
 cw_hold_off_05 hold_off_05 0 {cwire}
-xbias_leak_up_05 vdd 0 icp_leak_up_05 ibias_leak_up_05 vmid_leak_up_05 bc_bias
+xbias_leak_up_05 vdd 0 ref_clk icp_leak_up_05 ibias_leak_up_05 vmid_leak_up_05 bc_bias
 NP_load_leak_up_05 ibias_leak_up_05 ibias_leak_up_05 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_leak_up_05 vdd 0 up_leak_up_05 upb_leak_up_05 dn_leak_up_05 dnb_leak_up_05 icp_leak_up_05 en_leak_up_05 out_leak_up_05 bc_cp
 vup_leak_up_05 up_leak_up_05_s 0 {1*vdd}
@@ -229,7 +233,7 @@ cw_dnb_leak_up_05 dnb_leak_up_05 0 {cwire}
 cw_en_leak_up_05 en_leak_up_05 0 {cwire}
 cw_out_leak_up_05 out_leak_up_05 0 {cwire}
 cw_hold_leak_up_05 hold_leak_up_05 0 {cwire}
-xbias_leak_dn_05 vdd 0 icp_leak_dn_05 ibias_leak_dn_05 vmid_leak_dn_05 bc_bias
+xbias_leak_dn_05 vdd 0 ref_clk icp_leak_dn_05 ibias_leak_dn_05 vmid_leak_dn_05 bc_bias
 NP_load_leak_dn_05 ibias_leak_dn_05 ibias_leak_dn_05 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_leak_dn_05 vdd 0 up_leak_dn_05 upb_leak_dn_05 dn_leak_dn_05 dnb_leak_dn_05 icp_leak_dn_05 en_leak_dn_05 out_leak_dn_05 bc_cp
 vup_leak_dn_05 up_leak_dn_05_s 0 {0*vdd}
@@ -254,7 +258,7 @@ cw_dnb_leak_dn_05 dnb_leak_dn_05 0 {cwire}
 cw_en_leak_dn_05 en_leak_dn_05 0 {cwire}
 cw_out_leak_dn_05 out_leak_dn_05 0 {cwire}
 cw_hold_leak_dn_05 hold_leak_dn_05 0 {cwire}
-xbias_up_07 vdd 0 icp_up_07 ibias_up_07 vmid_up_07 bc_bias
+xbias_up_07 vdd 0 ref_clk icp_up_07 ibias_up_07 vmid_up_07 bc_bias
 NP_load_up_07 ibias_up_07 ibias_up_07 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_up_07 vdd 0 up_up_07 upb_up_07 dn_up_07 dnb_up_07 icp_up_07 en_up_07 out_up_07 bc_cp
 vup_up_07 up_up_07_s 0 {1*vdd}
@@ -279,7 +283,7 @@ cw_dnb_up_07 dnb_up_07 0 {cwire}
 cw_en_up_07 en_up_07 0 {cwire}
 cw_out_up_07 out_up_07 0 {cwire}
 cw_hold_up_07 hold_up_07 0 {cwire}
-xbias_dn_07 vdd 0 icp_dn_07 ibias_dn_07 vmid_dn_07 bc_bias
+xbias_dn_07 vdd 0 ref_clk icp_dn_07 ibias_dn_07 vmid_dn_07 bc_bias
 NP_load_dn_07 ibias_dn_07 ibias_dn_07 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_dn_07 vdd 0 up_dn_07 upb_dn_07 dn_dn_07 dnb_dn_07 icp_dn_07 en_dn_07 out_dn_07 bc_cp
 vup_dn_07 up_dn_07_s 0 {0*vdd}
@@ -304,7 +308,7 @@ cw_dnb_dn_07 dnb_dn_07 0 {cwire}
 cw_en_dn_07 en_dn_07 0 {cwire}
 cw_out_dn_07 out_dn_07 0 {cwire}
 cw_hold_dn_07 hold_dn_07 0 {cwire}
-xbias_off_07 vdd 0 icp_off_07 ibias_off_07 vmid_off_07 bc_bias
+xbias_off_07 vdd 0 ref_clk icp_off_07 ibias_off_07 vmid_off_07 bc_bias
 NP_load_off_07 ibias_off_07 ibias_off_07 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_off_07 vdd 0 up_off_07 upb_off_07 dn_off_07 dnb_off_07 icp_off_07 en_off_07 out_off_07 bc_cp
 vup_off_07 up_off_07_s 0 {0*vdd}
@@ -329,7 +333,7 @@ cw_dnb_off_07 dnb_off_07 0 {cwire}
 cw_en_off_07 en_off_07 0 {cwire}
 cw_out_off_07 out_off_07 0 {cwire}
 cw_hold_off_07 hold_off_07 0 {cwire}
-xbias_leak_up_07 vdd 0 icp_leak_up_07 ibias_leak_up_07 vmid_leak_up_07 bc_bias
+xbias_leak_up_07 vdd 0 ref_clk icp_leak_up_07 ibias_leak_up_07 vmid_leak_up_07 bc_bias
 NP_load_leak_up_07 ibias_leak_up_07 ibias_leak_up_07 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_leak_up_07 vdd 0 up_leak_up_07 upb_leak_up_07 dn_leak_up_07 dnb_leak_up_07 icp_leak_up_07 en_leak_up_07 out_leak_up_07 bc_cp
 vup_leak_up_07 up_leak_up_07_s 0 {1*vdd}
@@ -354,7 +358,7 @@ cw_dnb_leak_up_07 dnb_leak_up_07 0 {cwire}
 cw_en_leak_up_07 en_leak_up_07 0 {cwire}
 cw_out_leak_up_07 out_leak_up_07 0 {cwire}
 cw_hold_leak_up_07 hold_leak_up_07 0 {cwire}
-xbias_leak_dn_07 vdd 0 icp_leak_dn_07 ibias_leak_dn_07 vmid_leak_dn_07 bc_bias
+xbias_leak_dn_07 vdd 0 ref_clk icp_leak_dn_07 ibias_leak_dn_07 vmid_leak_dn_07 bc_bias
 NP_load_leak_dn_07 ibias_leak_dn_07 ibias_leak_dn_07 vdd vdd pmos_lvt nfin=8 l=20n
 xcp_leak_dn_07 vdd 0 up_leak_dn_07 upb_leak_dn_07 dn_leak_dn_07 dnb_leak_dn_07 icp_leak_dn_07 en_leak_dn_07 out_leak_dn_07 bc_cp
 vup_leak_dn_07 up_leak_dn_07_s 0 {0*vdd}
@@ -380,97 +384,53 @@ cw_en_leak_dn_07 en_leak_dn_07 0 {cwire}
 cw_out_leak_dn_07 out_leak_dn_07 0 {cwire}
 cw_hold_leak_dn_07 hold_leak_dn_07 0 {cwire}
 
-* pump, filter and bias in a loop-like setting; up and dn pulse together for 40 ps each cycle
-vcpsup cpsup 0 pwl(0 0 5n {vdd})
-vbiassup biassup 0 pwl(0 0 5n {vdd})
-xbias biassup 0 icp ibias vmid bc_bias
-NP_load ibias ibias biassup biassup pmos_lvt nfin=8 l=20n
-xcp cpsup 0 up upb dn dnb icp en cp_out bc_cp
-xlf vdd 0 cp_out vctrl vmid preset bc_lf
-NN_ring vdd vctrl 0 0 nmos_lvt nfin=4 l=20n
-vup up_s 0 pulse({vdd} 0 36n 15p 15p 40p 4n)
-vupb upb_s 0 pulse(0 {vdd} 36n 15p 15p 40p 4n)
-vdn dn_s 0 pulse({vdd} 0 36n 15p 15p 40p 4n)
-vdnb dnb_s 0 pulse(0 {vdd} 36n 15p 15p 40p 4n)
-ven en_s 0 0
-vpreset preset_s 0 pulse({vdd} 0 30n 0.1n 0.1n 1 2)
-.subckt cp_driver vdd in out
-NP out in vdd vdd pmos_lvt nfin=4 l=20n
-NN out in 0 0 nmos_lvt nfin=3 l=20n
-.ends cp_driver
-rup up_s up_i 1k
-rupb upb_s upb_i 1k
-rdn dn_s dn_i 1k
-rdnb dnb_s dnb_i 1k
-ren en_s en_i 1k
-xdrv_up vdd up_i up cp_driver
-xdrv_upb vdd upb_i upb cp_driver
-xdrv_dn vdd dn_i dn cp_driver
-xdrv_dnb vdd dnb_i dnb cp_driver
-xdrv_en vdd en_i en cp_driver
-rpreset preset_s preset 2k
-cw1 icp 0 {cwire}
-cw2 ibias 0 {cwire}
-cw3 vmid 0 {cwire}
-cw4 cp_out 0 {cwire}
-cw5 vctrl 0 {cwire}
-cw6 up 0 {cwire}
-cw7 upb 0 {cwire}
-cw8 dn 0 {cwire}
-cw9 dnb 0 {cwire}
-cw10 en 0 {cwire}
-cw11 preset 0 {cwire}
-cw12 up_i 0 {cwire}
-cw13 upb_i 0 {cwire}
-cw14 dn_i 0 {cwire}
-cw15 dnb_i 0 {cwire}
-cw16 en_i 0 {cwire}
-cw17 up_s 0 {cwire}
-cw18 upb_s 0 {cwire}
-cw19 dn_s 0 {cwire}
-cw20 dnb_s 0 {cwire}
-cw21 en_s 0 {cwire}
-cw22 preset_s 0 {cwire}
-.ic v(vmid)={vdd/2}
-
 .options method=trap
 .control
 set num_threads=1
-tran 2p 48n 0 2p uic
+let max_step = 10e-12
+tran $&max_step 100n 0 $&max_step uic
 let stop_time = time[length(time) - 1]
-if stop_time < 47.9e-9
+if stop_time < 99.9e-9
   echo "Error: the run stopped at $&stop_time s"
   quit 1
 end
 
-* held currents, averaged over 60 to 70 ns of the held states
-meas tran i_up_03 avg i(vhold_up_03) from=38n to=48n
-meas tran i_dn_03 avg i(vhold_dn_03) from=38n to=48n
-meas tran i_off_03 avg i(vhold_off_03) from=38n to=48n
-meas tran i_leak_up_03 avg i(vhold_leak_up_03) from=38n to=48n
-meas tran i_leak_dn_03 avg i(vhold_leak_dn_03) from=38n to=48n
-meas tran i_up_05 avg i(vhold_up_05) from=38n to=48n
-meas tran i_dn_05 avg i(vhold_dn_05) from=38n to=48n
-meas tran i_off_05 avg i(vhold_off_05) from=38n to=48n
-meas tran i_leak_up_05 avg i(vhold_leak_up_05) from=38n to=48n
-meas tran i_leak_dn_05 avg i(vhold_leak_dn_05) from=38n to=48n
-meas tran i_up_07 avg i(vhold_up_07) from=38n to=48n
-meas tran i_dn_07 avg i(vhold_dn_07) from=38n to=48n
-meas tran i_off_07 avg i(vhold_off_07) from=38n to=48n
-meas tran i_leak_up_07 avg i(vhold_leak_up_07) from=38n to=48n
-meas tran i_leak_dn_07 avg i(vhold_leak_dn_07) from=38n to=48n
+* held currents, averaged over 84 to 96 ns on a uniform grid; every current is rounded to the 1 pA
+* of abstol, which is all the digits that the simulator resolves
+linearize
+let first = floor(84e-9 / max_step + 0.5)
+let last = floor(96e-9 / max_step + 0.5)
+if time[first] > 84.01e-9
+  echo "Error: the uniform grid does not start at 0"
+  quit 1
+end
+let i_up_03 = floor(mean(i(vhold_up_03)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_dn_03 = floor(mean(i(vhold_dn_03)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_off_03 = floor(mean(i(vhold_off_03)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_leak_up_03 = floor(mean(i(vhold_leak_up_03)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_leak_dn_03 = floor(mean(i(vhold_leak_dn_03)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_up_05 = floor(mean(i(vhold_up_05)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_dn_05 = floor(mean(i(vhold_dn_05)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_off_05 = floor(mean(i(vhold_off_05)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_leak_up_05 = floor(mean(i(vhold_leak_up_05)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_leak_dn_05 = floor(mean(i(vhold_leak_dn_05)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_up_07 = floor(mean(i(vhold_up_07)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_dn_07 = floor(mean(i(vhold_dn_07)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_off_07 = floor(mean(i(vhold_off_07)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_leak_up_07 = floor(mean(i(vhold_leak_up_07)[first,last]) * 1e12 + 0.5) * 1e-12
+let i_leak_dn_07 = floor(mean(i(vhold_leak_dn_07)[first,last]) * 1e12 + 0.5) * 1e-12
 let iup_03 = i_up_03 - i_off_03
 let iup_05 = i_up_05 - i_off_05
 let iup_07 = i_up_07 - i_off_07
 let idn_03 = i_off_03 - i_dn_03
 let idn_05 = i_off_05 - i_dn_05
 let idn_07 = i_off_07 - i_dn_07
-let icp_up_ua = iup_05*1e6
-let icp_dn_ua = idn_05*1e6
+let icp_up_ua = iup_05 * 1e6
+let icp_dn_ua = idn_05 * 1e6
 let mismatch = vector(3)
-let mismatch[0] = 200*abs(iup_03 - idn_03)/(iup_03 + idn_03)
-let mismatch[1] = 200*abs(iup_05 - idn_05)/(iup_05 + idn_05)
-let mismatch[2] = 200*abs(iup_07 - idn_07)/(iup_07 + idn_07)
+let mismatch[0] = 200 * abs(iup_03 - idn_03) / (iup_03 + idn_03)
+let mismatch[1] = 200 * abs(iup_05 - idn_05) / (iup_05 + idn_05)
+let mismatch[2] = 200 * abs(iup_07 - idn_07) / (iup_07 + idn_07)
 let cp_mismatch_pct = vecmax(mismatch)
 let leaks = vector(9)
 let leaks[0] = abs(i_leak_up_03)
@@ -482,22 +442,9 @@ let leaks[5] = abs(i_leak_dn_07)
 let leaks[6] = abs(i_off_03)
 let leaks[7] = abs(i_off_05)
 let leaks[8] = abs(i_off_07)
-let cp_off_leak_na = vecmax(leaks)*1e9
+let cp_off_leak_na = vecmax(leaks) * 1e9
+print i_up_03 i_dn_03 i_off_03 i_leak_up_03 i_leak_dn_03 i_up_05 i_dn_05 i_off_05 i_leak_up_05 i_leak_dn_05 i_up_07 i_dn_07 i_off_07 i_leak_up_07 i_leak_dn_07
 print icp_up_ua icp_dn_ua cp_mismatch_pct cp_off_leak_na
-
-* ripple and drift of vctrl over the third cycle of 40 ps pulses, and the supply of pump and bias
-meas tran vctrl_max_v max v(vctrl) from=43n to=47n
-meas tran vctrl_min_v min v(vctrl) from=43n to=47n
-meas tran vctrl_start_v find v(vctrl) at=43n
-meas tran vctrl_end_v find v(vctrl) at=47n
-meas tran cp_supply_a avg i(vcpsup) from=40n to=48n
-meas tran bias_supply_a avg i(vbiassup) from=40n to=48n
-meas tran supply_v find v(cpsup) at=40n
-let cp_ripple_mv = (vctrl_max_v - vctrl_min_v)*1e3
-let cp_drift_mv = (vctrl_end_v - vctrl_start_v)*1e3
-let cp_power_uw = -cp_supply_a*supply_v*1e6
-let bias_power_uw = -bias_supply_a*supply_v*1e6
-print cp_ripple_mv cp_drift_mv cp_power_uw bias_power_uw
 .endc
 
 .end

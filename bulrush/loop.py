@@ -219,10 +219,12 @@ xmdll vip 0 {port_list()} n16 inj_en cp_en lf_preset hold pfd_rst div_rst_n clk_
 cload out 0 100f
 {wires("ref_in err_up err_dn inj_early vctrl_high vctrl_low ref_clk div_out")}
 * vmid takes 0.5 us to charge its 20 pF, long settled on the chip before lock; left at 0 V, the filter's
-* off preset gates leak C1 toward it and move the loop's offset through the run
+* off preset gates leak C1 toward it and move the loop's offset through the run. The bias starts
+* settled too, since from 0 V its current comes only 16 to 56 ns after the supply
 .ic v(xmdll.vctrl)={start:.5f} v(xmdll.xcore.cp_out)={start:.5f}
 + v(xmdll.xcore.xcp.rep)={start:.5f} v(xmdll.xcore.xcp.dump)={start:.5f}
 + v(xmdll.xcore.vmid)={corner.vdd / 2:.4f}
++ {" ".join(model.bias_presets(corner, "xmdll.xcore.xbias"))}
 {presets}* a 1 GOhm shunt on every node and a tight truncation error let the solver through at ff and -40 C,
 * where it otherwise stopped on a too small step; the shunt leaks 0.35 nA from C1
 .options method=trap klu abstol=1e-11 rshunt=1e9 trtol=1
@@ -438,26 +440,38 @@ def inj_early_balance(time, value, reference_edges, vdd):
 # codes as the searches reach them
 
 def trim_deck(corner, code, data_file):
-    """Reference buffer and trim delay line into the PFD, ref_in to ref_pdd at one code."""
-    stop = 1.2e-9
+    """Reference buffer and trim delay line into the PFD, ref_in to ref_pdd at one code. The bias runs
+    on a 250 MHz clock through a buffer of its own and starts from its settled nodes, so the edge
+    waits five reference cycles, not the 150 ns of a start from 0 V. The 2 ps step moves the trim
+    bench's delays by less than 0.15 ps against 1 ps."""
+    edge = 20e-9
+    stop = edge + 0.7e-9
     codes = "".join(f"v{net} {net} 0 {level * corner.vdd:.4g}\n" for net, level in bits("trim", code, 6).items())
     return f"""trim delay at code {code}
 {spice.header()}
-vip vip 0 {{vdd}}
-vref ref_s 0 pwl(0 0 0.5n 0 0.54n {{vdd}})
+vip vip 0 pwl(0 0 0.5n {{vdd}})
+vref ref_s 0 pwl(0 0 {edge:.6g} 0 {edge + 40e-12:.6g} {{vdd}})
 rref ref_s ref_in 1k
+vclk clk_s 0 pulse(0 {{vdd}} 2n 40p 40p {0.5 / F_REF - 40e-12:.4g} {1 / F_REF:.4g})
+rclk clk_s clk_in 1k
 {codes}vrst pfd_rst 0 {{vdd}}
 vfbg fbg 0 0
-xref vip 0 ref_in refp refn ref_pd ref_clk bc_refbuf
-xtrim vip 0 ref_pd {" ".join(f"trim{b}" for b in range(6))} ref_pdd bc_trim_dly
+vcp_en cp_en 0 0
+xref vip 0 ref_in refp refn ref_pd ref_clk_trim bc_refbuf
+xclk vip 0 clk_in clkp clkn clk_pd ref_clk bc_refbuf
+xbias vip 0 ref_clk icp ibias vmid bc_bias
+xtrim vip 0 ref_pd ibias {" ".join(f"trim{b}" for b in range(6))} ref_pdd bc_trim_dly
 xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
-{wires("ref_in refp refn ref_pd ref_clk ref_pdd up upb dn dnb err_up err_dn")}
+xcp vip 0 up upb dn dnb icp cp_en cp_out bc_cp
+{wires("ref_in refp refn ref_pd ref_clk_trim ref_pdd up upb dn dnb err_up err_dn icp ibias vmid cp_out "
+       "clk_in clkp clkn clk_pd ref_clk")}
+.ic {" ".join(model.bias_presets(corner, "xbias"))}
 .options method=trap klu abstol=1e-11 rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5p {stop:.3g} 0 0.5p uic
+tran 2p {stop:.6g} 0 2p uic
 wrdata {data_file} v(ref_in) v(ref_pdd)
 .endc
 .end

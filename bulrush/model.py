@@ -365,6 +365,24 @@ def filter_noise(corner, lock):
 
 # pump current, filter capacitors and the pfd
 
+# settled nodes of bc_bias at each corner (bias bench, signoff sim bias on commit 50768f3, schematic);
+# a deck that starts the switched-capacitor bias from 0 V waits up to 56 ns for its current, so decks
+# that need the pump at once preset these, with stn low and stb at vdd
+BIAS_SETTLED = {
+    "tt": {"pg": 0.3792, "o1": 0.3832, "x": 0.3524, "vref": 0.3500, "nd": 0.3018, "ngo": 0.3018, "rp": 0.682},
+    "ss": {"pg": 0.3569, "o1": 0.3679, "x": 0.3316, "vref": 0.3325, "nd": 0.3011, "ngo": 0.3011, "rp": 0.650},
+    "ff": {"pg": 0.4106, "o1": 0.4111, "x": 0.3695, "vref": 0.3675, "nd": 0.2966, "ngo": 0.2966, "rp": 0.664},
+}
+
+
+def bias_presets(corner, path):
+    """.ic terms that start the bias instance at path settled, for the corner."""
+    if corner.name not in BIAS_SETTLED:
+        raise BenchError(f"no settled bias nodes for corner {corner.name}")
+    nodes = {**BIAS_SETTLED[corner.name], "stn": 0.0, "stb": corner.vdd}
+    return [f"v({path}.{node})={value:.4f}" for node, value in nodes.items()]
+
+
 def bias_lines(corner):
     bias = corner.circuit("bc_bias")
     nets = {"vdd": "vdd", "vss": "0", "ref_clk": "ref_clk", "icp": "icp", "ibias": "ibias", "vmid": "vmid"}
@@ -400,7 +418,9 @@ def pump_deck(corner, lock, data_file):
         *switched("up", vdd, 0), *switched("upb", 0, vdd), *switched("dn", 0, vdd), *switched("dnb", vdd, 0),
         *wires(["up", "upb", "dn", "dnb"]),
         ".options method=trap",
-        *control(f"tran 10p {PUMP_STOP:.6g} 0 25p uic", f"wrdata {data_file} i(vhold)"),
+        # the bias's clock buffer needs a step of 10 ps or less: at 25 ps one Newton iterate ran away on
+        # it at 10 ns, and 12.5 ps against 5 ps moves the current by 0.03 %
+        *control(f"tran 5p {PUMP_STOP:.6g} 0 10p uic", f"wrdata {data_file} i(vhold)"),
     ]) + "\n"
 
 
@@ -465,6 +485,7 @@ def pfd_deck(corner, lock, data_file):
         f"vrst pfd_rst_s 0 pwl(0 {vdd:.6g} {PFD_START - 0.5e-9:.6g} {vdd:.6g} {PFD_START - 0.5e-9 + EDGE:.6g} 0)",
         "rrst pfd_rst_s pfd_rst 1k",
         *wires([net for net in pfd.ports if net not in ("vdd", "vss")]),
+        ".ic " + " ".join(bias_presets(corner, "xbias")),
         ".options method=trap rshunt=1e10",
         *control(f"tran {PFD_STEP:.3g} {stop:.6g} 0 {PFD_STEP:.3g}",
                  f"wrdata {data_file} v(up) v(dn) v(ref_pdd) v(fbg) i(vhold)"),

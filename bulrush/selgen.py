@@ -100,13 +100,17 @@ def deck(corner, band, vctrl, case, output, step):
     bands = " ".join(f"band{b}" for b in range(7))
     lines += [
         "xref vip 0 ref_in refp refn ref_pd ref_clk bc_refbuf",
-        f"xtrim vip 0 ref_pd {trim} ref_pdd bc_trim_dly",
+        "xbias vip 0 ref_clk icp ibias vmid bc_bias",
+        "xcp vip 0 up upb dn dnb icp cp_off cp_out bc_cp",
+        "vcp_off cp_off 0 0",
+        f"xtrim vip 0 ref_pd ibias {trim} ref_pdd bc_trim_dly",
         "xsel vip 0 tc p0 p1 p2 p3 n0 n1 n2 n3 nat refp inj_en hold sel fbg bc_selgen",
         "xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd",
         f"xring vip 0 vctrl {bands} n16 sel refp refn p0 p1 p2 p3 n0 n1 n2 n3 nat bc_ring",
         "xdiv vip 0 n0 n16 div_rst_n tc div_out bc_div",
         loop.wires("ref_in refp refn ref_pd ref_clk ref_pdd tc p0 p1 p2 p3 n0 n1 n2 n3 nat sel fbg up upb dn dnb "
-                   "err_up err_dn div_out vctrl"),
+                   "err_up err_dn div_out vctrl icp ibias vmid cp_out"),
+        ".ic " + " ".join(model.bias_presets(corner, "xbias")),
         ".options method=trap klu abstol=1e-11 rshunt=1e9 trtol=1",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran {step:.3g} {stop:.6g} 0 {step:.3g} uic",

@@ -7,7 +7,7 @@
 
 * reference path
 xref vdd vss ref_in refp refn ref_pd ref_clk bc_refbuf
-xtrim vdd vss ref_pd trim0 trim1 trim2 trim3 trim4 trim5 ref_pdd bc_trim_dly
+xtrim vdd vss ref_pd ibias trim0 trim1 trim2 trim3 trim4 trim5 ref_pdd bc_trim_dly
 
 * injection and trim detection
 xsel vdd vss tc p0 p1 p2 p3 n0 n1 n2 n3 nat refp inj_en hold sel fbg bc_selgen
@@ -17,7 +17,7 @@ xbbpd vdd vss p0 nat sel inj_early bc_bbpd
 xpfd vdd vss ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
 xcp vdd vss up upb dn dnb icp cp_en cp_out bc_cp
 xlf vdd vss cp_out vctrl vmid lf_preset bc_lf
-xbias vdd vss icp ibias vmid bc_bias
+xbias vdd vss ref_clk icp ibias vmid bc_bias
 xrange vdd vss vctrl vctrl_high vctrl_low bc_vrange
 
 cw1 ref_pd vss {cwire}
