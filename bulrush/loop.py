@@ -208,6 +208,7 @@ def loop_deck(corner, setting, cycles, output, step_cycle=None, start=None, pump
         level = includes("bc_core.sp", "bc_ring_beh.sp", "bc_div_beh.sp") + settling_level(fit)
         presets = ""
         max_step = SETTLING_MAX_STEP
+    bias_hold = "\n".join(model.bias_hold(corner, "xmdll.xcore.xbias", FIRST_EDGE, SUPPLY_RAMP))
     return f"""{title}, band {setting.band}, trim {setting.trim}, reference step {step} s
 {level}
 vip vip 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})
@@ -220,7 +221,8 @@ cload out 0 100f
 {wires("ref_in err_up err_dn inj_early vctrl_high vctrl_low ref_clk div_out")}
 * vmid takes 0.5 us to charge its 20 pF, long settled on the chip before lock; left at 0 V, the filter's
 * off preset gates leak C1 toward it and move the loop's offset through the run. The bias starts
-* settled too, since from 0 V its current comes only 16 to 56 ns after the supply
+* settled and held too, since from 0 V its current comes only 16 to 56 ns after the supply
+{bias_hold}
 .ic v(xmdll.vctrl)={start:.5f} v(xmdll.xcore.cp_out)={start:.5f}
 + v(xmdll.xcore.xcp.rep)={start:.5f} v(xmdll.xcore.xcp.dump)={start:.5f}
 + v(xmdll.xcore.vmid)={corner.vdd / 2:.4f}
@@ -441,9 +443,11 @@ def inj_early_balance(time, value, reference_edges, vdd):
 
 def trim_deck(corner, code, data_file):
     """Reference buffer and trim delay line into the PFD, ref_in to ref_pdd at one code. The bias runs
-    on a 250 MHz clock through a buffer of its own and starts from its settled nodes, so the edge
+    on a 250 MHz clock through a buffer of its own and starts held on its settled nodes, so the edge
     waits five reference cycles, not the 150 ns of a start from 0 V. The 2 ps step moves the trim
     bench's delays by less than 0.15 ps against 1 ps."""
+    clock_edge = 2e-9
+    bias_hold = "\n".join(model.bias_hold(corner, "xbias", clock_edge, 0.5e-9))
     edge = 20e-9
     stop = edge + 0.7e-9
     codes = "".join(f"v{net} {net} 0 {level * corner.vdd:.4g}\n" for net, level in bits("trim", code, 6).items())
@@ -452,7 +456,7 @@ def trim_deck(corner, code, data_file):
 vip vip 0 pwl(0 0 0.5n {{vdd}})
 vref ref_s 0 pwl(0 0 {edge:.6g} 0 {edge + 40e-12:.6g} {{vdd}})
 rref ref_s ref_in 1k
-vclk clk_s 0 pulse(0 {{vdd}} 2n 40p 40p {0.5 / F_REF - 40e-12:.4g} {1 / F_REF:.4g})
+vclk clk_s 0 pulse(0 {{vdd}} {clock_edge:.4g} 40p 40p {0.5 / F_REF - 40e-12:.4g} {1 / F_REF:.4g})
 rclk clk_s clk_in 1k
 {codes}vrst pfd_rst 0 {{vdd}}
 vfbg fbg 0 0
@@ -465,6 +469,7 @@ xpfd vip 0 ref_pdd fbg pfd_rst up upb dn dnb err_up err_dn bc_pfd
 xcp vip 0 up upb dn dnb icp cp_en cp_out bc_cp
 {wires("ref_in refp refn ref_pd ref_clk_trim ref_pdd up upb dn dnb err_up err_dn icp ibias vmid cp_out "
        "clk_in clkp clkn clk_pd ref_clk")}
+{bias_hold}
 .ic {" ".join(model.bias_presets(corner, "xbias"))}
 .options method=trap klu abstol=1e-11 rshunt=1e9
 .control

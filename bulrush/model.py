@@ -365,22 +365,50 @@ def filter_noise(corner, lock):
 
 # pump current, filter capacitors and the pfd
 
-# settled nodes of bc_bias at each corner (bias bench, signoff sim bias on commit 50768f3, schematic);
-# a deck that starts the switched-capacitor bias from 0 V waits up to 56 ns for its current, so decks
-# that need the pump at once preset these, with stn low and stb at vdd
+# bc_bias at each corner 100 ps before a rising ref_clk edge, while ref_clk is low, so that sc1 shares
+# x and sc2 is cleared (bias bench, signoff sim bias on branch bias-start, schematic)
 BIAS_SETTLED = {
-    "tt": {"pg": 0.3792, "o1": 0.3832, "x": 0.3524, "vref": 0.3500, "nd": 0.3018, "ngo": 0.3018, "rp": 0.682},
-    "ss": {"pg": 0.3569, "o1": 0.3679, "x": 0.3316, "vref": 0.3325, "nd": 0.3011, "ngo": 0.3011, "rp": 0.650},
-    "ff": {"pg": 0.4106, "o1": 0.4111, "x": 0.3695, "vref": 0.3675, "nd": 0.2966, "ngo": 0.2966, "rp": 0.664},
+    "tt": {"pg": 0.3793, "o1": 0.3798, "x": 0.3823, "vref": 0.3500, "nd": 0.3017, "ngo": 0.3018, "rp": 0.6823,
+           "stn": 0.0074, "sc1": 0.3780, "sc2": 0.0},
+    "ss": {"pg": 0.3570, "o1": 0.3626, "x": 0.3567, "vref": 0.3325, "nd": 0.3011, "ngo": 0.3011, "rp": 0.6497,
+           "stn": 0.0070, "sc1": 0.3499, "sc2": 0.0},
+    "ff": {"pg": 0.4108, "o1": 0.4089, "x": 0.4033, "vref": 0.3675, "nd": 0.2965, "ngo": 0.2966, "rp": 0.6639,
+           "stn": 0.0089, "sc1": 0.4008, "sc2": 0.0},
 }
+# the compiled BSIM-CMG devices start their own internal nodes at 0 V under uic, and the supply ramp
+# couples into pg through its 0.3 pF, so presets alone let the bias collapse for 30 to 40 ns. The decks
+# hold these nodes through 100 Ohm until just before their first rising ref_clk edge, the phase in which
+# they were sampled, and then let go within 20 ps
+BIAS_HOLD_SIEMENS = 0.01
+BIAS_RELEASE_LEAD = 100e-12
+BIAS_RELEASE_EDGE = 20e-12
+
+
+def bias_settled(corner):
+    if not BIAS_SETTLED.get(corner.name):
+        raise BenchError(f"no settled bias nodes for corner {corner.name}")
+    return BIAS_SETTLED[corner.name]
 
 
 def bias_presets(corner, path):
     """.ic terms that start the bias instance at path settled, for the corner."""
-    if corner.name not in BIAS_SETTLED:
-        raise BenchError(f"no settled bias nodes for corner {corner.name}")
-    nodes = {**BIAS_SETTLED[corner.name], "stn": 0.0, "stb": corner.vdd}
+    nodes = {**bias_settled(corner), "stb": corner.vdd}
     return [f"v({path}.{node})={value:.4f}" for node, value in nodes.items()]
+
+
+def bias_hold(corner, path, first_edge, ramp_end):
+    """Sources that hold the bias instance at path on its settled nodes from the start until
+    BIAS_RELEASE_LEAD before first_edge, the first rising edge of its ref_clk, after the supply ramp."""
+    release = first_edge - BIAS_RELEASE_LEAD
+    if release < ramp_end + 0.2e-9:
+        raise BenchError(f"bias released at {release * 1e9:.3f} ns, too soon after the supply ramp's end at "
+                         f"{ramp_end * 1e9:.3f} ns")
+    tag = path.replace(".", "_")
+    lines = [f"vhold_{tag} hold_{tag} 0 pwl(0 1 {release:.6g} 1 {release + BIAS_RELEASE_EDGE:.6g} 0)"]
+    for node, value in bias_settled(corner).items():
+        lines.append(f"bhold_{tag}_{node} {path}.{node} 0 "
+                     f"i = {BIAS_HOLD_SIEMENS:g} * v(hold_{tag}) * (v({path}.{node}) - {value:.4f})")
+    return lines
 
 
 def bias_lines(corner):
@@ -485,6 +513,7 @@ def pfd_deck(corner, lock, data_file):
         f"vrst pfd_rst_s 0 pwl(0 {vdd:.6g} {PFD_START - 0.5e-9:.6g} {vdd:.6g} {PFD_START - 0.5e-9 + EDGE:.6g} 0)",
         "rrst pfd_rst_s pfd_rst 1k",
         *wires([net for net in pfd.ports if net not in ("vdd", "vss")]),
+        *bias_hold(corner, "xbias", 0.5 / F_REF, 0.0),
         ".ic " + " ".join(bias_presets(corner, "xbias")),
         ".options method=trap rshunt=1e10",
         *control(f"tran {PFD_STEP:.3g} {stop:.6g} 0 {PFD_STEP:.3g}",

@@ -110,6 +110,7 @@ def deck(corner, band, vctrl, case, output, step):
         "xdiv vip 0 n0 n16 div_rst_n tc div_out bc_div",
         loop.wires("ref_in refp refn ref_pd ref_clk ref_pdd tc p0 p1 p2 p3 n0 n1 n2 n3 nat sel fbg up upb dn dnb "
                    "err_up err_dn div_out vctrl icp ibias vmid cp_out"),
+        *model.bias_hold(corner, "xbias", FIRST_EDGE, 0.5e-9),
         ".ic " + " ".join(model.bias_presets(corner, "xbias")),
         ".options method=trap klu abstol=1e-11 rshunt=1e9 trtol=1",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

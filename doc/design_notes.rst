@@ -528,7 +528,7 @@ flicker corner 9 to 17 % high against 0.75 ps, at tt and at ff. The model bench 
 impulse-sensitivity, PFD and pump decks at half their former steps.
 
 Switched-capacitor bias collapsed at the start of the loop decks
-------------------------------------------------------------------
+-----------------------------------------------------------------
 
 The switched-capacitor bias (branch bias) takes 16 to 56 ns to start from power-up, so the loop decks
 preset its nodes. With seven of them preset, the loop bench at tt on the merged design gave a settling
@@ -538,9 +538,34 @@ presets showed why: pg rose to 0.76 V in the first nanoseconds, icp fell to 3 uA
 after about 40 ns, and the trim line, fed by ibias, moved ref_pdd by tens of picoseconds meanwhile.
 Presetting all 56 internal nodes, sampled in the same phase of ref_clk after 400 ns, did not hold it
 either: pg read 1.08 V at the first time point, because the compiled BSIM-CMG devices' own internal
-nodes start at 0 V under uic and kick the gates in the first step. The bias and the trim line it
-drives went back to main's, and both branches stay listed until the loop decks can start the bias
-settled, for example from a short bias run whose final state is loaded with ngspice's own state file.
+nodes start at 0 V under uic and kick the gates in the first step. The supply ramp of the loop decks
+adds to the kick, since pg hangs on vdd through the 0.3 pF compensation capacitor.
+
+The bias and the trim line were taken back off main by commit 6d5c806 and are back on branch
+bias-start, where every deck that instantiates bc_bias (the loop bench's transistor, settling and trim
+decks, the model bench's PFD deck and the select generator deck) holds ten of its nodes (pg, o1, x,
+vref, nd, ngo, rp, stn, sc1 and sc2) on their settled values through 100 Ohm from the start. The values
+are those of the bias bench 100 ps before a rising ref_clk edge (signoff sim bias at tt, ss and ff on
+branch bias-start, schematic), while ref_clk is low, so that sc1
+shares x and sc2 is cleared. The hold lets go within 20 ps, 100 ps before the deck's own first rising
+ref_clk edge, which comes after the supply ramp and after the devices' internal nodes have settled
+under the hold. Averages over a cycle are not used, because x ripples by 66 mV over the cycle (0.323
+to 0.389 V at tt), and reads 0.382 V before the edge against a mean of 0.352 V.
+
+A bias deck run by hand with the loop decks' start (0.5 ns supply ramp, ref_clk low until 2 ns, the
+bias bench's pump load, schematic, 80 ns at a 5 ps step, on branch bias-start) shows the fix:
+
+========  ==================  ================================  ====================================
+Corner    Settled icp (uA)    icp from 1 to 80 ns, held start   icp, presets alone under uic
+========  ==================  ================================  ====================================
+tt        20.631              -0.03 to +0.05 %                  -92.3 to +12.6 %, 1.6 uA at worst
+ss        22.764              -0.07 to +0.01 %                  not run
+ff        17.807              -0.15 to +0.05 %                  not run
+========  ==================  ================================  ====================================
+
+pg stays within -0.09 to +0.03 % of its settled value at every corner with the hold. With the same
+presets alone, pg reaches 1.04 V at the end of the supply ramp, and icp falls to 3.2 uA over the
+cycles from 22 to 26 ns and stays more than 5 % off until 66 ns, after an overshoot.
 
 Model bench ran past its minutes at ff
 --------------------------------------

@@ -196,3 +196,26 @@ def test_charge_table_with_a_swapped_pump_fails():
 def test_parameters_take_the_charge_table():
     values = measured()
     assert bench.parameters(values, corner()).charge_table == values.charge_table
+
+
+def test_bias_hold_pulls_each_settled_node_back_until_just_before_the_first_clock_edge():
+    lines = bench.bias_hold(corner(), "xmdll.xcore.xbias", 2e-9, 0.5e-9)
+    assert lines[0] == "vhold_xmdll_xcore_xbias hold_xmdll_xcore_xbias 0 pwl(0 1 1.9e-09 1 1.92e-09 0)"
+    held = {line.split()[1]: line for line in lines[1:]}
+    assert set(held) == {f"xmdll.xcore.xbias.{node}" for node in bench.BIAS_SETTLED["ss"]}
+    assert held["xmdll.xcore.xbias.pg"].endswith(
+        "i = 0.01 * v(hold_xmdll_xcore_xbias) * (v(xmdll.xcore.xbias.pg) - 0.3570)")
+
+
+def test_bias_hold_refuses_a_release_within_the_supply_ramp_and_an_unknown_corner():
+    with pytest.raises(bench.BenchError, match="too soon"):
+        bench.bias_hold(corner(), "xbias", 0.6e-9, 0.5e-9)
+    unknown = bench.Corner("sf", 0.7, 25, Path("."), {"rscale": 1.0, "cscale": 1.0}, STAGE)
+    with pytest.raises(bench.BenchError, match="sf"):
+        bench.bias_hold(unknown, "xbias", 2e-9, 0.5e-9)
+
+
+def test_bias_presets_start_the_held_nodes_and_stb_at_the_supply():
+    terms = bench.bias_presets(corner(), "xbias")
+    assert "v(xbias.x)=0.3567" in terms and "v(xbias.sc2)=0.0000" in terms
+    assert terms[-1] == "v(xbias.stb)=0.6650"
