@@ -567,6 +567,35 @@ pg stays within -0.09 to +0.03 % of its settled value at every corner with the h
 presets alone, pg reaches 1.04 V at the end of the supply ramp, and icp falls to 3.2 uA over the
 cycles from 22 to 26 ns and stays more than 5 % off until 66 ns, after an overshoot.
 
+With the hold, the loop bench at tt (signoff sim loop at tt on branch bias-start, schematic, 26
+minutes at three runs) ends on trim code 41 and gives 0.478 ps of lock offset over the settling run's
+last eight cycles, 0 count errors, a correction of the right sign (peak 1.237 ps against 1.753 ps
+expected), 2.677 ps of DJ and -41.0 dBc of spur with the detector's worst seed (1.539 ps and -51.2 dBc
+without), 1.049 mW and a model comparison of 15.05 %. The transistor run without the step starts at
+-0.61 ps, moves out to +1.99 ps by its sixth cycle and comes back to -0.20 ps by its last, where the
+transistor runs of the collapsed start drifted off lock. The loop bench has not been run at ss or ff on
+the branch.
+
+The other runs on the branch, each read to its end (schematic):
+
+==============================  ========================================================================
+Run                             Figures
+==============================  ========================================================================
+signoff sim bias at tt          icp 20.63 uA, icp/cscale +3.15 % off 20 uA, ripple 0.031 %, start 31.6 ns
+signoff sim bias at ss          icp 22.76 uA, icp/cscale -5.15 %, ripple 0.014 %, start 56.3 ns
+signoff sim bias at ff          icp 17.81 uA, icp/cscale +11.29 %, ripple 0.064 %, start 16.1 ns
+signoff sim trim at tt          step 0.684 ps, range -20.30 and +22.79 ps, edge 5.92 ps
+signoff sim trim at ss          step 0.714 ps, range -22.30 and +22.67 ps, edge 8.03 ps
+signoff sim trim at ff          step 0.683 ps, range -19.67 and +23.35 ps, edge 4.95 ps
+signoff sim cp at tt            up 20.33 uA, down 20.32 uA, mismatch 0.113 %
+signoff sim cp_pulse at tt      ripple 0.0053 mV, drift -0.0053 mV, pump 33.1 uW, bias 31.8 uW
+==============================  ========================================================================
+
+Main's row on the bias start from a 1 us supply ramp has no figure on this bias yet. A 1 us ramp added
+to the bias bench at a 20 ps step stopped with a too small time step on ref_clk at 882 ns, with vdd at
+0.62 V (signoff sim bias at tt on branch bias-start), as the 10 us ramp on branch bias did at 4.1 to
+7.8 us, so the bench runs the 0.5 ns ramp alone and both rows stay pending.
+
 Model bench ran past its minutes at ff
 --------------------------------------
 
