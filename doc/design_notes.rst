@@ -573,8 +573,12 @@ last eight cycles, 0 count errors, a correction of the right sign (peak 1.237 ps
 expected), 2.677 ps of DJ and -41.0 dBc of spur with the detector's worst seed (1.539 ps and -51.2 dBc
 without), 1.049 mW and a model comparison of 15.05 %. The transistor run without the step starts at
 -0.61 ps, moves out to +1.99 ps by its sixth cycle and comes back to -0.20 ps by its last, where the
-transistor runs of the collapsed start drifted off lock. The loop bench has not been run at ss or ff on
-the branch.
+transistor runs of the collapsed start drifted off lock. At ss the loop bench (signoff sim loop at ss on
+branch bias-start, schematic, 27.5 minutes at three runs) ends on trim code 35 with 2.45 ps of lock
+offset and 0 count errors, and misses as main's bench did at ss: 9.65 ps of DJ and -27.53 dBc of spur
+with the worst seed (9.404 ps and -28.89 dBc without), a correction that peaks at 0.919 ps against
+1.445 ps expected and decays too slowly for its test, and a model comparison of 29.8 %, with 0.787 mW.
+The loop bench has not been run at ff on the branch.
 
 The other runs on the branch, each read to its end (schematic):
 
