@@ -594,6 +594,8 @@ signoff sim trim at ff          step 0.683 ps, range -19.67 and +23.35 ps, edge 
 signoff sim cp at tt            up 20.33 uA, down 20.32 uA, mismatch 0.113 %
 signoff sim cp_pulse at tt      ripple 0.0053 mV, drift -0.0053 mV, pump 33.1 uW, bias 31.8 uW
 signoff sim model at tt         rj 0.277 ps, bandwidth 3.147 MHz, peaking 0 dB, relock 1.688 us
+signoff sim model at ss         rj 0.359 ps, bandwidth 2.324 MHz, peaking 0 dB, relock 1.976 us
+signoff sim model at ff         rj 0.221 ps, bandwidth 3.761 MHz, peaking 0.020 dB, relock 0.46 us
 ==============================  ========================================================================
 
 Main's row on the bias start from a 1 us supply ramp has no figure on this bias yet. A 1 us ramp added
