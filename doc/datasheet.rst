@@ -548,15 +548,19 @@ Pump, filter and bias (bc_cp, bc_lf, bc_bias)
 
 The pump (40 devices) steers a 20 uA source and sink; the sink is set by a replica so that it equals
 the source at any cp_out, and a follower holds the dump node at cp_out. The filter is C1 = 0.36 pF,
-R2 = 40 kOhm and C2 = 0.1 pF, with preset transmission gates to vmid. The bias is a beta multiplier with
-a resistor and a start-up branch; vmid is a 2 x 50 kOhm divider with 20 pF. C1 is sized on the ring's
+R2 = 40 kOhm and C2 = 0.1 pF, with preset transmission gates to vmid. The bias is a switched-capacitor
+current reference clocked from ref_clk, so that its current follows C f_ref vdd/2 and Icp/C1 holds over
+the corners; it also feeds the trim line's charging current. vmid is a 2 x 50 kOhm divider with 20 pF.
+Decks that contain the bias hold ten of its nodes on their settled values, sampled just before a rising
+ref_clk edge, and release them just before their own first edge, because under uic the compiled
+devices' internal nodes start at 0 V and the bias otherwise collapses for 30 to 40 ns. C1 is sized on the ring's
 measured Kvco/f at the 4.0 GHz lock point (0.39 /V at tt with n16 stage drive): the model bench gave
 3.05 MHz of tracking bandwidth at tt, 2.26 MHz at ss and 3.65 MHz at ff with it (on the sources of
 commit 4d6545e, model from block measurements, with the switched-capacitor bias of branch bias, whose
 Icp/C1 differs from the resistor bias's by about 1 % at tt and ss and 19 % at ff). With the 0.5 pF of
 the first cut the bandwidth was 2.28 MHz at tt on the same ring.
 
-.. list-table:: Pump and bias (signoff sim cp on the branch merged as f4f6a1d; bias start in the sign-off run of commit 6888c89, Icp over cscale from signoff sim bias on the sources of commit 7d16ab5; schematic)
+.. list-table:: Pump and bias (signoff sim cp, bias and bias_ramp at each corner on branch bias-start, merged here; schematic)
    :header-rows: 1
 
    * - Figure
@@ -564,22 +568,35 @@ the first cut the bandwidth was 2.28 MHz at tt on the same ring.
      - ss
      - ff
    * - worst up/down mismatch over 0.3 to 0.7 vdd (%)
-     - 0.12
-     - 0.61
-     - 0.11
-   * - bias start from a 1 us supply ramp (ns)
-     - 778
-     - 802
-     - 810
+     - 0.113
+     - 0.611
+     - 0.097
+   * - bias current into the pump (uA)
+     - 20.63
+     - 22.76
+     - 17.81
    * - Icp over cscale against its 20 uA design value (%), row -20 to +20
-     - +2.3
-     - -6.3
-     - +30.8
+     - +3.15
+     - -5.15
+     - +11.29
+   * - pump current ripple over a reference cycle (%)
+     - 0.031
+     - 0.014
+     - 0.064
+   * - bias start from a 0.5 ns supply ramp (ns)
+     - 31.6
+     - 56.3
+     - 16.1
+   * - bias at 90 % from the start of a 1 us supply ramp (ns)
+     - 919.8
+     - 927.7
+     - 913.8
 
-The bias bench has two rows of the project's own: the start, within 1000 ns of the start of a 1 us
-supply ramp, and Icp over cscale within 20 % of its design value, since Icp/C1 sets the loop's
-bandwidth. Icp/C1 moves by +31 % at ff, because a resistor sets the bias current, and the ripple
-pole is 75 MHz at ff, outside 30 to 60 MHz. Both are in the pending list.
+The bias bench's rows are the project's own: Icp over cscale within 20 % of its design value, since
+Icp/C1 sets the loop's bandwidth, the ripple, and the start from a 0.5 ns, a 1 us and a 10 us supply
+ramp. The 1 us ramp runs at a 5 ps step in a deck of its own (bench bias_ramp), because at 20 ps it
+stopped on a runaway iterate at 882 ns. The 10 us ramp stopped at steps of 200, 50 and 20 ps and was not run at 5 ps, so that row has no
+figure and is in the pending list, as is the ripple pole of about 79 MHz at ff, outside 30 to 60 MHz.
 
 Duty-cycle corrector and spine (bc_dcc, bc_spine)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

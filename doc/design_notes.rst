@@ -528,7 +528,7 @@ flicker corner 9 to 17 % high against 0.75 ps, at tt and at ff. The model bench 
 impulse-sensitivity, PFD and pump decks at half their former steps.
 
 Switched-capacitor bias collapsed at the start of the loop decks
-------------------------------------------------------------------
+-----------------------------------------------------------------
 
 The switched-capacitor bias (branch bias) takes 16 to 56 ns to start from power-up, so the loop decks
 preset its nodes. With seven of them preset, the loop bench at tt on the merged design gave a settling
@@ -538,9 +538,70 @@ presets showed why: pg rose to 0.76 V in the first nanoseconds, icp fell to 3 uA
 after about 40 ns, and the trim line, fed by ibias, moved ref_pdd by tens of picoseconds meanwhile.
 Presetting all 56 internal nodes, sampled in the same phase of ref_clk after 400 ns, did not hold it
 either: pg read 1.08 V at the first time point, because the compiled BSIM-CMG devices' own internal
-nodes start at 0 V under uic and kick the gates in the first step. The bias and the trim line it
-drives went back to main's, and both branches stay listed until the loop decks can start the bias
-settled, for example from a short bias run whose final state is loaded with ngspice's own state file.
+nodes start at 0 V under uic and kick the gates in the first step. The supply ramp of the loop decks
+adds to the kick, since pg hangs on vdd through the 0.3 pF compensation capacitor.
+
+The bias and the trim line were taken back off main by commit 6d5c806 and are back on branch
+bias-start, where every deck that instantiates bc_bias (the loop bench's transistor, settling and trim
+decks, the model bench's PFD deck and the select generator deck) holds ten of its nodes (pg, o1, x,
+vref, nd, ngo, rp, stn, sc1 and sc2) on their settled values through 100 Ohm from the start. The values
+are those of the bias bench 100 ps before a rising ref_clk edge (signoff sim bias at tt, ss and ff on
+branch bias-start, schematic), while ref_clk is low, so that sc1
+shares x and sc2 is cleared. The hold lets go within 20 ps, 100 ps before the deck's own first rising
+ref_clk edge, which comes after the supply ramp and after the devices' internal nodes have settled
+under the hold. Averages over a cycle are not used, because x ripples by 66 mV over the cycle (0.323
+to 0.389 V at tt), and reads 0.382 V before the edge against a mean of 0.352 V.
+
+A bias deck run by hand with the loop decks' start (0.5 ns supply ramp, ref_clk low until 2 ns, the
+bias bench's pump load, schematic, 80 ns at a 5 ps step, on branch bias-start) shows the fix:
+
+========  ==================  ================================  ====================================
+Corner    Settled icp (uA)    icp from 1 to 80 ns, held start   icp, presets alone under uic
+========  ==================  ================================  ====================================
+tt        20.631              -0.03 to +0.05 %                  -92.3 to +12.6 %, 1.6 uA at worst
+ss        22.764              -0.07 to +0.01 %                  not run
+ff        17.807              -0.15 to +0.05 %                  not run
+========  ==================  ================================  ====================================
+
+pg stays within -0.09 to +0.03 % of its settled value at every corner with the hold. With the same
+presets alone, pg reaches 1.04 V at the end of the supply ramp, and icp falls to 3.2 uA over the
+cycles from 22 to 26 ns and stays more than 5 % off until 66 ns, after an overshoot.
+
+With the hold, the loop bench at tt (signoff sim loop at tt on branch bias-start, schematic, 26
+minutes at three runs) ends on trim code 41 and gives 0.478 ps of lock offset over the settling run's
+last eight cycles, 0 count errors, a correction of the right sign (peak 1.237 ps against 1.753 ps
+expected), 2.677 ps of DJ and -41.0 dBc of spur with the detector's worst seed (1.539 ps and -51.2 dBc
+without), 1.049 mW and a model comparison of 15.05 %. The transistor run without the step starts at
+-0.61 ps, moves out to +1.99 ps by its sixth cycle and comes back to -0.20 ps by its last, where the
+transistor runs of the collapsed start drifted off lock. At ss the loop bench (signoff sim loop at ss on
+branch bias-start, schematic, 27.5 minutes at three runs) ends on trim code 35 with 2.45 ps of lock
+offset and 0 count errors, and misses as main's bench did at ss: 9.65 ps of DJ and -27.53 dBc of spur
+with the worst seed (9.404 ps and -28.89 dBc without), a correction that peaks at 0.919 ps against
+1.445 ps expected and decays too slowly for its test, and a model comparison of 29.8 %, with 0.787 mW.
+The loop bench has not been run at ff on the branch.
+
+The other runs on the branch, each read to its end (schematic):
+
+==============================  ========================================================================
+Run                             Figures
+==============================  ========================================================================
+signoff sim bias at tt          icp 20.63 uA, icp/cscale +3.15 % off 20 uA, ripple 0.031 %, start 31.6 ns
+signoff sim bias at ss          icp 22.76 uA, icp/cscale -5.15 %, ripple 0.014 %, start 56.3 ns
+signoff sim bias at ff          icp 17.81 uA, icp/cscale +11.29 %, ripple 0.064 %, start 16.1 ns
+signoff sim trim at tt          step 0.684 ps, range -20.30 and +22.79 ps, edge 5.92 ps
+signoff sim trim at ss          step 0.714 ps, range -22.30 and +22.67 ps, edge 8.03 ps
+signoff sim trim at ff          step 0.683 ps, range -19.67 and +23.35 ps, edge 4.95 ps
+signoff sim cp at tt            up 20.33 uA, down 20.32 uA, mismatch 0.113 %
+signoff sim cp_pulse at tt      ripple 0.0053 mV, drift -0.0053 mV, pump 33.1 uW, bias 31.8 uW
+signoff sim model at tt         rj 0.277 ps, bandwidth 3.147 MHz, peaking 0 dB, relock 1.688 us
+signoff sim model at ss         rj 0.359 ps, bandwidth 2.324 MHz, peaking 0 dB, relock 1.976 us
+signoff sim model at ff         rj 0.221 ps, bandwidth 3.761 MHz, peaking 0.020 dB, relock 0.46 us
+==============================  ========================================================================
+
+Main's row on the bias start from a 1 us supply ramp has no figure on this bias yet. A 1 us ramp added
+to the bias bench at a 20 ps step stopped with a too small time step on ref_clk at 882 ns, with vdd at
+0.62 V (signoff sim bias at tt on branch bias-start), as the 10 us ramp on branch bias did at 4.1 to
+7.8 us, so the bench runs the 0.5 ns ramp alone and both rows stay pending.
 
 Model bench ran past its minutes at ff
 --------------------------------------
@@ -699,3 +760,39 @@ it up, so the time interval error is a sawtooth of about that height. The ring b
 ps for the cycle after an injection at ss, so its injection is not the loop's. The two benches' select
 pulses and reference edges are to be compared at ss before the ring's injection branch is changed
 again.
+
+Lock at ff on the current-driven trim line
+------------------------------------------
+
+With the switched-capacitor bias and the trim line that it drives merged from branch bias-start, the
+loop bench at ff ran to its end with every row met (signoff sim loop at ff on branch bias-start, 58.7
+minutes on a machine at a load of 6 to 11). The delays put the trim code at 38 and the behavioural trim
+runs at 43, with 0.16 ps predicted left, where main's capacitive line had ended at code 63 with 14.5 ps
+left. The settling run's natural offset falls from 13.6 ps to within -0.3 to +0.8 ps, alternating
+between the two from cycle to cycle over its last sixteen cycles, so lock_err reads 0.78 ps. The
+transistor run without the step starts at -0.55 ps, rises to 2.42 ps and decays to 0.26 ps (settled
+level -0.16 ps against the detector's balance of -0.20 ps, so the search would end on code 42), with 0
+count errors, 0.76 ps of deterministic jitter and -56.8 dBc of spur (2.15 ps and -42.55 dBc with the
+worst seed) and 1.474 mW. The correction peaks at 1.514 ps against 1.903 ps expected and the model
+follows it within 13.0 %. The trim code now lands at 35 to 43 of 63 at tt, ss and ff in the loop bench,
+so the range leaves at least 20 codes on each side.
+
+On the same branch the model bench met every row at ss and ff (bandwidth 2.32 and 3.76 MHz, relock
+1.976 and 0.46 us), the pump bench its mismatch row at ss and ff (0.61 and 0.10 %) and the select
+generator every row at tt, ss and ff with no case run again at half the step (signoff sim on branch
+bias-start at each corner). The pulsed pump deck stopped at 6 ns with a too small time step at ff and
+-40 C at its 2 ps step, at the end of its supply ramp, and ran to its end at 1.5 and 1 ps with ripples of
+0.021 and 0.020 mV (ngspice by hand on the deck that signoff sim cp_pulse wrote), so it now runs at 1 ps.
+
+Bias start from a 1 us supply ramp
+----------------------------------
+
+With the 1 us supply ramp in the bias bench at a 20 ps step, the run stopped with a too small time step
+on ref_clk at 882 ns at tt and the whole bench lost its figures. An inverter from the ramping supply in
+place of the behavioural ref_clk source stopped the same way at 822 ns, so the source is not the cause:
+it is the runaway iterate of the compiled BSIM-CMG model met elsewhere. At a 5 ps step the same deck ran
+to its end at tt, ss and ff, and the ramp now runs in a deck of its own (bench bias_ramp), so that a stop
+there cannot take the bias bench's other figures with it. The bias reaches 90 % of its current 919.8,
+927.7 and 913.8 ns into the ramp, in about five minutes at each corner (signoff sim bias_ramp at each
+corner on the merged sources); since its current scales with vdd, this is the supply reaching about
+0.93 of its final value.

@@ -256,9 +256,11 @@ Review of the lock at tt
        pump bench were on branches that CI never judged.
      - Each was rebuilt. The ring with n16 stage drive and the loop's loads is merged. The
        switched-capacitor bias, the pump bench in two decks and the trim line on a current from that bias
-       are on branches bias and trim, not merged, because the bias collapses at the start of the loop
-       decks (design notes).
-     - The sign-off run on main; pending ``branch_bias`` and ``branch_trim``.
+       collapsed at the start of the loop decks and were taken off main once; they are merged from
+       branch bias-start, whose decks hold the bias's nodes until just before the first ref_clk edge
+       (design notes). Branch rerun is not at hand and is listed.
+     - The sign-off run on main; signoff sim loop at tt, ss and ff on branch bias-start; pending
+       ``branch_rerun``.
    * - T5
      - moderate
      - The 3 s/ns target for the whole loop had no basis, and CI ran four loop simulations a corner on 8

@@ -47,24 +47,26 @@ exceed 30 minutes.
 | control logic through the stock OpenROAD flow: violations, worst slack at the slow and fast libraries with 5 % derate (ps) | 0, 0 or more | 0, 55.5 (slow), 17.5 (fast) | | | flow bench D | layout of the flow |
 
 The loop rows (lock, count, correction, deterministic jitter, spur, power and the model comparison) are
-judged at every corner in the sign-off run. On the design before the n16 ring, the vctrl range flags
-and the 0.36 pF C1 were merged, the loop bench at tt gave
-0.55 ps of lock offset, 0 count errors, a correction of the right sign, 3.91 ps of deterministic jitter
-and -33.8 dBc of spur with the detector's worst seed, and 0.98 mW (`signoff sim loop` at tt on commit
-181399b). The merged design has been run through the loop bench only in the sign-off run. In the
-sign-off run of commit 6d5c806 its settling runs end at 1.40 ps at tt and 2.16 ps at ss over their last
-eight cycles, read from the runs' waveforms cycle by cycle. Its transistor runs at tt give 0 count errors,
-a correction of the right sign, 3.13 ps of deterministic jitter and -42.4 dBc of spur with the
-detector's worst seed (1.7 ps and -54.6 dBc without), 1.03 mW, and a model comparison of 14.8 %.
-At ss the loop bench ran to its end in 19.0 minutes: its settling run ends 2.16 ps off, and its
-transistor runs at trim code 38 give 0 count errors, 9.49 ps of deterministic jitter and -28.7 dBc of
-spur (9.82 ps and -27.4 dBc with the worst seed), 0.77 mW, a model comparison of 30.7 % and a
-correction whose response decays slower than its test asks (`signoff sim loop` at ss on commit
-30cba76). At ff the loop bench ran to its end in 42.5 minutes, its transistor pair at the 1.25 ps step in 22 of
-them, with 0 count errors, a correction of the right sign, 1.467 mW and a model comparison of 8.4 %, but
-the trim code runs at 63, the end of its range, so the loop settles 14.45 ps off, and that offset gives
-14.24 ps of deterministic jitter and -24.79 dBc of spur with the worst seed (`signoff sim loop` at ff on
-commit 30cba76).
+judged at every corner in the sign-off run. With the switched-capacitor bias and the trim line that it
+drives (merged from branch bias-start), the loop bench run alone at each corner gives:
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock offset, settling run's last eight cycles (ps) | 5 or less | 0.478 | 2.45 | 0.783 |
+| trim code run, of 63 | | 41 | 35 | 43 |
+| count errors | 0 | 0 | 0 | 0 |
+| correction peak against expected (ps) | right sign, decaying | 1.237, 1.753 | 0.919, 1.445 (decays too slowly) | 1.514, 1.903 |
+| deterministic jitter with the worst seed (ps) | 5 or less | 2.677 | 9.65 | 2.154 |
+| spur with the worst seed (dBc) | -32 or less | -41.0 | -27.53 | -42.55 |
+| power (mW) | 9 or less at tt | 1.049 | 0.787 | 1.474 |
+| model comparison (%) | 20 or less | 15.05 | 29.8 | 12.98 |
+| bench time (minutes) | | 26 | 27.5 | 58.7 |
+
+These are schematic figures from `signoff sim loop` at each corner on branch bias-start, on a machine
+shared with other bench runs (ff at a load of 6 to 11). At ss the injection stretches the ring's
+following cycles by 7 to 11 ps in the loop, which sets the jitter and the spur there (design notes).
+Before the merge, main's capacitive trim line ended at code 63 at ff and left the loop 14.45 ps off,
+with 14.24 ps of jitter (`signoff sim loop` at ff on commit 30cba76).
 
 Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
 at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
