@@ -37,10 +37,11 @@ TRANSISTOR_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
 # chain past the bench's minutes; ff, whose pair at its shorter step has not ended within the minutes in
 # any sign-off run, runs its twin after the settling run
 RUN_SLOTS = {"tt": 3, "ss": 3, "ff": 2}
-# niceness of the runs by corner: in a sign-off run the loop bench at tt carries lock_tt and power, which
-# are judged there alone, and its chain is the longest that must end; the ss and ff corners take what the
-# other benches leave (nice only orders the scheduler, so no figure moves)
-RUN_NICENESS = {"tt": 0, "ss": 5, "ff": 5}
+# niceness of the runs by corner: tt carries lock_tt and power, judged there alone, and ff's chain at its
+# 1.25 ps step is the longest (under nice 5 it ended 84.5 of its 90 minutes into a sign-off run), so both
+# run at full priority and ss takes what the other benches leave (nice only orders the scheduler, so no
+# figure moves)
+RUN_NICENESS = {"tt": 0, "ss": 5, "ff": 0}
 SETTLING_MAX_STEP = 5e-12
 PROBE_CYCLES = 1.3
 LOCK_PROBE_CYCLES = 2.3

@@ -796,3 +796,16 @@ there cannot take the bias bench's other figures with it. The bias reaches 90 % 
 927.7 and 913.8 ns into the ramp, in about five minutes at each corner (signoff sim bias_ramp at each
 corner on the merged sources); since its current scales with vdd, this is the supply reaching about
 0.93 of its final value.
+
+Sign-off run of b3fa814: every loop corner ended, and two pending rows had nothing under them
+-----------------------------------------------------------------------------------------------
+
+`.ci/run` on a clean clone of the merge commit b3fa814, with an empty HOME on an otherwise quiet
+machine, took 85.9 minutes (5120 s in the sign-off). The loop bench ended at tt 42 minutes into the
+sign-off, at ss 62 and at ff 84.5 minutes, with the figures of the runs of the bench alone on branch
+bias-start at every corner. Every failing row was on the pending list, but the verdict was SIGNOFF
+FAIL, because the pending rows of lock and count, kept until a sign-off run showed the loop bench at ss
+and ff ended, had nothing failing under them. They were removed. The loop bench at ff ran under nice 5
+and ended within six minutes of its 90, after its probes had waited about 45 minutes for the cores, so
+it now runs at full priority beside tt, whose bench ended with 48 minutes to spare. The pulsed pump deck
+was not run, because no row uses it; this is in the pending list.

@@ -269,8 +269,8 @@ Review of the lock at tt
        tt, ss and ff, those at ss and ff under nice 5; the sign-off starts nine jobs, so that the loop
        bench at ff starts at once; the select generator and pump benches were cut to about a third of
        their CPU.
-     - The CI time with every corner's loop bench, in the README: 111.7 minutes for commit 0f10f4c,
-       with the loop bench at ss and ff run out of its minutes (design notes).
+     - The CI time with every corner's loop bench, in the README: 85.9 minutes for commit b3fa814,
+       with the loop bench run to its end at tt, ss and ff (design notes; pending ``ci_time``).
    * - T6
      - serious
      - The trim code came from the behavioural runs, and the transistor loop settled two to four LSBs

@@ -39,9 +39,9 @@ exceed 30 minutes.
 |---|---|---|---|---|---|---|
 | 3.0 GHz cover, two adjacent bands, -40 and 125 C (%) | 0 or more | 3.85, 3.50 | 2.84, 2.55 | 4.11, 3.65 | ring bench A | schematic |
 | 4.0 GHz cover, two adjacent bands, -40 and 125 C (%) | 0 or more | 3.31, 3.00 | 2.60, 2.21 | 3.55, 3.15 | ring bench A | schematic |
-| random jitter (ps rms) | 4 or less at ss | 0.277 | 0.359 | 0.222 | model bench B | model |
-| tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | 3.12, 0 | 2.30, 0 | 4.46, 0.01 | model bench B | model |
-| relock from the worst start of the preset band until lock and 5 ps (us) | 2 or less | 1.69 | 1.98 | 0.44 | model bench B | model |
+| random jitter (ps rms) | 4 or less at ss | 0.277 | 0.359 | 0.221 | model bench B | model |
+| tracking bandwidth (MHz), peaking (dB) | 2 to 5, 1 or less | 3.15, 0 | 2.32, 0 | 3.76, 0.02 | model bench B | model |
+| relock from the worst start of the preset band until lock and 5 ps (us) | 2 or less | 1.69 | 1.98 | 0.46 | model bench B | model |
 | spine duty error, ten seeds, 40 and 60 % input at 3.0 and 4.0 GHz (%) | 2 or less | 0.91 | | | dcc bench C | schematic |
 | control logic: failed cases, unknown outputs after reset | 0, 0 | 0 of 20, 0 | | | logic bench D | RTL |
 | control logic through the stock OpenROAD flow: violations, worst slack at the slow and fast libraries with 5 % derate (ps) | 0, 0 or more | 0, 55.5 (slow), 17.5 (fast) | | | flow bench D | layout of the flow |
@@ -63,14 +63,15 @@ drives (merged from branch bias-start), the loop bench run alone at each corner 
 | bench time (minutes) | | 26 | 27.5 | 58.7 |
 
 These are schematic figures from `signoff sim loop` at each corner on branch bias-start, on a machine
-shared with other bench runs (ff at a load of 6 to 11). At ss the injection stretches the ring's
+shared with other bench runs (ff at a load of 6 to 11), and the sign-off run of commit b3fa814, the
+merge, gave the same figures at every corner with the bench run to its end at tt, ss and ff. At ss the injection stretches the ring's
 following cycles by 7 to 11 ps in the loop, which sets the jitter and the spur there (design notes).
 Before the merge, main's capacitive trim line ended at code 63 at ff and left the loop 14.45 ps off,
 with 14.24 ps of jitter (`signoff sim loop` at ff on commit 30cba76).
 
 Runs: A is the ring bench with `signoff sim` on the sources of commit 6c69c92 at tt and ff and 56bf121
 at ss (cells as merged), at a 3.5 ps step at tt and ss, against the 1.75 ps that the bench now takes;
-B is the model bench at each corner in the sign-off run of commit 6d5c806, read from its run folders once that bench had ended; C the dcc bench at tt on the
+B is the model bench at each corner in the sign-off run of commit b3fa814; C the dcc bench at tt on the
 sources of commit fc3025a at its 1.25 ps step; D the logic and flow benches on the sources of commit
 8d33ce6. The sign-off run prints every row at every corner, and signoff/pending lists each one that is
 not met, with its figure and reason.
@@ -90,14 +91,14 @@ with the ring bench's six points; the Makefile says why). `.ci/run` installs the
 where it is missing), runs `make test` and prints `signoff/pending`, the list of everything that is
 not met or not built yet. `make flow` takes the control logic through the stock OpenROAD flow alone.
 
-`.ci/run` on a clean clone of commit e47247d with an empty HOME, on an otherwise quiet machine, ended in
-SIGNOFF OPEN (every failing row on the pending list) in 90.9 minutes, 5452 s of them in `make test`.
-The loop bench at tt ended about 70 minutes into the sign-off with lock 1.40 ps, 0 count errors, a
-correction of the right sign, 3.17 ps of DJ and -42.25 dBc of spur with the worst seed, 1.03 mW and a
-model comparison of 14.8 %; the select generator ended at every corner, at tt with one case run again at
-half the step; the loop bench at ss and ff had not ended within its 90 minutes, so the CI time with
-every corner's loop bench run to its end is not known yet. The run before it, of commit 0f10f4c, took
-111.7 minutes and failed on the select generator at tt (design notes). `make` on a fresh clone of
+`.ci/run` on a clean clone of commit b3fa814 with an empty HOME, on an otherwise quiet machine, took
+85.9 minutes (5120 s in the sign-off) and ran the loop bench to its end at every corner for the first
+time: at tt 42 minutes into the sign-off, at ss 62 and at ff 84.5, the last under nice 5 and within 6
+minutes of its 90. Every failing row was on the pending list, but the run ended in SIGNOFF FAIL because
+the pending rows of lock and count no longer had anything failing under them. They were taken out, and
+the loop bench at ff now runs at full priority beside tt; that change and the ones after it have not
+been through a sign-off run. The run of commit e47247d, on the design before the merge, ended in
+SIGNOFF OPEN in 90.9 minutes with the loop bench at ss and ff run out of its minutes. `make` on a fresh clone of
 commit 30cba76 ran to its plots in 29.1 minutes (1746 s) and exited 0, beside two other bench runs on
 the machine (load 3 to 6): the ring bench in 6.2 minutes, the loop bench at tt in 19.2 and the model
 bench at ss in 3.6, each printing the rows it missed.
