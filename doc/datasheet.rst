@@ -927,7 +927,7 @@ difference of their natural durations is the loop's own response to the step.
 .. figure:: lock_tt.png
 
    Natural-to-injected offset of each reference cycle in the settling run and in the stepped transistor
-   run, and vctrl in the settling run (loop bench at tt, signoff sim on the sources of commit 181399b,
+   run, and vctrl in the settling run (loop bench at tt in ``make`` on a fresh clone of commit 117023c,
    schematic).
 
 The settling run ends at 0.53 ps. The transistor runs start 0.26 ps from the injected edge, where fbg

@@ -99,9 +99,10 @@ the pending rows of lock and count no longer had anything failing under them. Th
 the loop bench at ff now runs at full priority beside tt; that change and the ones after it have not
 been through a sign-off run. The run of commit e47247d, on the design before the merge, ended in
 SIGNOFF OPEN in 90.9 minutes with the loop bench at ss and ff run out of its minutes. `make` on a fresh clone of
-commit 30cba76 ran to its plots in 29.1 minutes (1746 s) and exited 0, beside two other bench runs on
-the machine (load 3 to 6): the ring bench in 6.2 minutes, the loop bench at tt in 19.2 and the model
-bench at ss in 3.6, each printing the rows it missed.
+commit 117023c, the merged design, ran to its plots in 43.2 minutes (2591 s) and exited 0, beside three
+other loop bench runs on the machine (load 7 to 11): the ring bench in 6.8 minutes, the loop bench at tt
+in 31.8 and the model bench at ss in 4.5, each printing the rows it missed. The plots in `doc/` are from
+that run.
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG model (OSDI), xschem,
 GNU make, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
