@@ -1034,9 +1034,10 @@ stopped or missed a row at any step.
    * - loop, transistor and settling decks
      - 2.5 ps at tt and ss, 1.25 ps at ff
      - unchanged
-     - From 2.5 to 1.25 ps at tt the lock offset moved from 1.40 to 0.37 ps, more than a tenth of its
-       margin, with the trim code run moving from 62 to 61 (table below). The bench was not run at
-       0.625 ps, nor at two steps at ss and ff, where 2.5 ps stops.
+     - From 2.5 to 1.25 ps the lock offset moved from 1.40 to 0.37 ps at tt and from 2.45 to 1.52 ps at
+       ss, more than a tenth of its margin, with the trim code run moving by one and three codes
+       (tables below). At ff, where 2.5 ps stops, the bench at 0.625 ps ran out of its minutes. The
+       bench was not run at 0.625 ps at tt or ss.
 
 The divider's high counts read 1 in every case at both steps. The dcc bench's overshoot (0.03 to 1.1 %
 of its input step) moved by 8 to 42 % between the two steps, so it may still move at 1.25 ps. The
@@ -1092,6 +1093,54 @@ steps.
 
 The bench times are wall times on a shared machine at a load of 3 to 6, the first within `make` on a
 fresh clone.
+
+At ss the bench was run on the merged design with its transistor step at 2.5 ps and at 1.25 ps (signoff
+sim loop at ss on branch trim-rerun, whose transistor pair is main's, and on commit 117023c with only the
+step changed, each 54 to 57 minutes at a load of 7 to 11). As at tt, the probes' offsets move by about
+6 ps, the trim code run by three codes and the lock offset by 0.9 ps. The rows missed at ss are missed at
+both steps, and those met are met at both.
+
+.. list-table:: Loop bench at two transistor steps at ss (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - 2.5 ps
+     - 1.25 ps
+   * - probe offsets at vstart and vlock (ps)
+     - 24.79, 9.38
+     - 22.28, 3.53
+   * - trim code run, search end
+     - 35, 40
+     - 32, 36
+   * - lock offset, settling run (ps)
+     - 2.45
+     - 1.515
+   * - transistor run's settled level against the detector's balance (ps)
+     - -4.139, -0.341
+     - -3.837, -0.341
+   * - count errors
+     - 0
+     - 0
+   * - correction peak against expected (ps)
+     - 0.919, 1.445
+     - 0.910, 1.445
+   * - DJ without and with the worst seed at the code run (ps)
+     - 9.40, 9.65
+     - 9.99, 10.35
+   * - spur without and with the worst seed at the code run (dBc)
+     - -28.89, -27.53
+     - -28.52, -27.21
+   * - power (mW)
+     - 0.787
+     - 0.786
+   * - model comparison (%)
+     - 29.8
+     - 27.13
+
+At ff the bench with its step halved to 0.625 ps ran out of its 90 minutes: the stepped run took 55
+minutes and the run without the step waited 15 minutes for the settling run (signoff sim loop at ff on
+commit 117023c with only the step changed, at a load of 5 to 11). It chose trim code 46, against 43 at
+1.25 ps.
 
 .. list-table:: Divider (signoff sim div)
    :header-rows: 1

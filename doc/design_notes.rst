@@ -809,3 +809,54 @@ and ff ended, had nothing failing under them. They were removed. The loop bench 
 and ended within six minutes of its 90, after its probes had waited about 45 minutes for the cores, so
 it now runs at full priority beside tt, whose bench ended with 48 minutes to spare. The pulsed pump deck
 was not run, because no row uses it; this is in the pending list.
+
+Run at the code where the trim search ends
+------------------------------------------
+
+Branch rerun was not at hand, so its second transistor pair was redone from the note above as branch
+trim-rerun. DJ and spur need only the run without the step, so where the code that the search would
+end on (from the settled level of that run) is not the code run, the branch's loop bench makes one more
+run without the step at that code and reads DJ and spur there. That run starts from the first run's end
+vctrl, moved along the line of the lock probes by the offset that the other code's delay makes.
+
+At ss the run at code 35 heads for -4.14 ps by its fit, against the detector's balance of -0.34 ps, so
+the search would end on code 40. The run at code 40 rises to 7.4 ps and falls to 5.1 ps by its last
+cycle, still falling at a ratio of 0.962 a cycle, and heads for +2.92 ps, so the search would end on
+code 35 again. Five codes (3.7 ps of delay) moved the settled level by 7.1 ps, while the last cycles of
+the two runs differ by 4.4 ps. Neither run settles within its 26 cycles at ss, so each fit reaches far
+out along a slow decay and the search's end swings between the two codes. At ff the run at code 43
+heads for -0.16 ps against a balance of -0.20 ps, so the search would end on 42, and the run at 42
+heads for -1.31 ps, which points back to 43. At tt the run at 41 points to 42 and the run at 42 to 43.
+Taken linear in the trim delay, the two levels put the search's end at code 37 at ss, 43 at tt and 42
+at ff.
+
+.. list-table:: Runs without the step at the code run and at the search's end code (signoff sim loop on branch trim-rerun, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Settled levels, balance (ps)
+     - DJ with the worst seed (ps)
+     - Spur with the worst seed (dBc)
+   * - tt
+     - 41, 42
+     - -1.53, -0.91; -0.13
+     - 2.677, 2.671
+     - -41.0, -43.15
+   * - ss
+     - 35, 40
+     - -4.14, +2.92; -0.34
+     - 9.65, 10.17
+     - -27.53, -31.9
+   * - ff
+     - 43, 42
+     - -0.16, -1.31; -0.20
+     - 2.154, 2.377
+     - -42.55, -43.01
+
+Count errors were 0 in every run, and every row held its verdict. The extra run is one more transistor
+run in each corner's chain, about 9 minutes at ss, 15 at tt and 27 at ff at its 1.25 ps step, and the
+bench at ff took 72 minutes alone on a machine at a load of 2 to 6, with three runs at once. In a
+sign-off run, where the bench at ff on main already takes most of its 90 minutes, that leaves too little,
+so the branch is not merged. A search that the chip would end on needs runs that settle, or a level
+that two runs bracket.

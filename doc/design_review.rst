@@ -238,9 +238,9 @@ Review of the lock at tt
        38 minutes (signoff sim selgen at ff on the sources of commit 7d16ab5). Bench ``loop`` at ff:
        its transistor pair at 1.25 ps had not ended within the bench's 90 minutes on a loaded machine
        (pending rows) in the sign-off runs, and ran to its end in 42.5 minutes in signoff sim loop at ff
-       on commit 30cba76 (design notes). The datasheet's time-step tables. The loop bench at tt at 2.5 and 1.25 ps met every row
-       at both, but its lock offset moved by 1.0 ps (datasheet, section on time steps; pending
-       ``loop_step``); at ss and ff it was not run at two steps. At tt the select generator's early_far case stopped at 2.5 ps in the sign-off run
+       on commit 30cba76 (design notes). The datasheet's time-step tables. The loop bench at tt and at ss at 2.5 and 1.25 ps kept
+       every row's verdict at both, but its lock offset moved by 1.0 and 0.9 ps (datasheet, section on
+       time steps; pending ``loop_step``); at ff it ran out of its minutes at 0.625 ps. At tt the select generator's early_far case stopped at 2.5 ps in the sign-off run
        of commit 0f10f4c; a case that stops so now runs once more at half the step (design notes).
    * - T3
      - serious
@@ -258,9 +258,10 @@ Review of the lock at tt
        switched-capacitor bias, the pump bench in two decks and the trim line on a current from that bias
        collapsed at the start of the loop decks and were taken off main once; they are merged from
        branch bias-start, whose decks hold the bias's nodes until just before the first ref_clk edge
-       (design notes). Branch rerun is not at hand and is listed.
+       (design notes). Branch rerun was not at hand and was redone from its design note as branch
+       trim-rerun, which is not merged.
      - The sign-off run on main; signoff sim loop at tt, ss and ff on branch bias-start; pending
-       ``branch_rerun``.
+       ``branch_trim_rerun``.
    * - T5
      - moderate
      - The 3 s/ns target for the whole loop had no basis, and CI ran four loop simulations a corner on 8
@@ -276,10 +277,12 @@ Review of the lock at tt
      - The trim code came from the behavioural runs, and the transistor loop settled two to four LSBs
        from the detector's balance.
      - The loop bench fits the settled level of the transistor run's own offsets and prints the code the
-       search would end on beside the code run. Branch rerun runs the pair again at that code; it is
-       not merged, because the second pair takes the bench past its minutes at ss (design notes).
+       search would end on beside the code run. Branch trim-rerun runs once more without the step at
+       that code and reads DJ and spur there. The run there points the search back to the code run at
+       ss and ff, since neither run settles within its cycles; the branch is not merged, because the
+       run takes the bench at ff past 70 of its 90 minutes (design notes).
      - Bench ``loop`` (``transistor_settled_ps``, ``bbpd_balance_ps``, ``trim_search_end``,
-       ``trim_run``); pending ``trim_rerun`` and ``branch_rerun``.
+       ``trim_run``); pending ``trim_rerun`` and ``branch_trim_rerun``.
    * - T7
      - moderate
      - The cycle after an injection is 3.0 to 4.9 ps longer than the free cycles in the loop at tt.
