@@ -855,13 +855,13 @@ At the crossings, in model bench runs made before the charge table, the bandwidt
 Loop
 ----
 
-The whole loop on transistors costs about 15 s of CPU per simulated ns at tt, so the single settling
-run of 80 cycles would take about 80 minutes a corner, and the loop bench stands in with the
-specification's two runs. It first takes the band and vctrl for 4.0 GHz from the ring bench, then
-reads the free-running period of the whole loop between its launch and first injection. The loop's
-loads slow the ring by about 3 % (2.9 % at tt), so the band and vctrl are taken for 4.0 GHz times
-1.03, and the band is searched again only where the short run is off by more than 0.3 % or does not
-inject. The trim code comes first from the delays of that run, and then from two 15-cycle runs of
+The whole loop on transistors costs about 8 s of CPU per simulated ns at tt at a 2.5 ps step on an idle
+core (a timed copy of the transistor run, finding T5 of the design review), so the
+single settling run of 80 cycles would take about 40 minutes of CPU a corner, and the loop bench stands
+in with the specification's two runs. It first takes the band and vctrl for 4.0 GHz from the ring bench,
+whose ring carries the loop's loads, then reads the free-running period of the whole loop between its
+launch and first injection. The band is searched again only where that short run is off by more than
+0.3 % or does not inject. The trim code comes first from the delays of that run, and then from two 15-cycle runs of
 the closed loop at that code, one started at the predicted lock point and one 10 ps ahead of it. One
 level and one ratio a cycle are fitted to both, which gives the offset that the loop settles at. The
 TRIM search on the chip trims that offset away in the same way.
@@ -876,53 +876,102 @@ LOCKING (pfd_rst through the launch, cp_en eight cycles later) and runs 56 refer
 transistor runs start from the predicted lock point with the pump on, as in LOCKED, with clk_force
 running the spine. That point comes from two probes of the transistor loop with the pump off, at vstart
 and at the lock vctrl, each run on to its second injection. The cycle after an injection is longer
-than the free ones, so the offset there lies 3.0 ps (vstart) and 4.9 ps (lock vctrl) later than N free
-periods imply, and the line through the two offsets gives the start. One steps the reference by 20 ps after nine cycles and the other does not. The
+than the free ones, so the offset there lies later than N free periods imply (table below), and the
+line through the two offsets gives the start. One steps the reference by 20 ps after nine cycles and the other does not. The
 difference of their natural durations is the loop's own response to the step.
 
-.. list-table:: Loop bench at tt, signoff sim on the sources of commit 181399b (schematic)
+The figures are from signoff sim loop at each corner on branch trim-rerun, whose runs up to the end of
+the transistor pair are main's, read from each run's log; they equal those of the sign-off run of
+commit b3fa814 at every corner. The transistor step is 2.5 ps at tt and ss and 1.25 ps at ff.
+
+.. list-table:: Loop bench at each corner (schematic)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
+     - ff
      - Run
-   * - band, lock vctrl, Kvco/f; loaded ring against 4.0 GHz times 1.03 on the bench ring
-     - 29, 0.349 V, 0.520 /V; 0.18 % fast
+   * - band, lock vctrl, Kvco/f from the ring bench; loaded ring's period against it
+     - 40, 0.335 V, 0.395 /V; 0.13 % fast
+     - 5, 0.328 V, 0.325 /V; 0.06 % fast
+     - 114, 0.360 V, 0.428 /V; 0.28 % fast
      - ring bench runs and whole-loop probe
-   * - Kvco/f of the free-running loaded ring; offset after one injected cycle at vstart and at the
-       lock vctrl
-     - 0.543 /V; +15.77 ps and -3.17 ps
+   * - Kvco/f of the free-running loaded ring
+     - 0.386 /V
+     - 0.310 /V
+     - 0.421 /V
      - whole-loop probes
-   * - injection delay, refp to p0
-     - 31.2 ps
+   * - offset after one injected cycle at vstart and at the lock vctrl (ps)
+     - +16.72, -3.31
+     - +24.79, +9.38
+     - +9.67, -10.26
+     - whole-loop probes
+   * - injected cycle against N free periods at vstart and at the lock vctrl (ps)
+     - +2.03, +1.53
+     - +7.22, +10.85
+     - +0.96, +0.64
+     - whole-loop probes
+   * - injection delay, refp to p0 (ps)
+     - 36.4
+     - 38.0
+     - 36.3
      - whole-loop probe
-   * - behavioural fit: period, injection delay
-     - +0.044 %, 0.00 ps
+   * - behavioural fit: period (%), injection delay (ps)
+     - -0.006, +0.04
+     - -0.016, +0.21
+     - -0.010, -0.78
      - behavioural probes
-   * - trim code from the delays; settled offset there; trim code after it
-     - 46; -5.02 ps; 53
+   * - trim code from the delays; settled offset there (ps); trim code run
+     - 33; -6.39; 41
+     - 26; -6.88; 35
+     - 38; -3.82; 43
      - two closed-loop runs, behavioural ring
-   * - lock: largest natural-to-injected offset over the last eight cycles
-     - 0.55 ps
+   * - lock: largest natural-to-injected offset over the last eight cycles (ps)
+     - 0.478
+     - 2.45
+     - 0.783
      - settling run, behavioural ring and divider
-   * - count, ring cycles between injections
-     - 16 in every cycle
+   * - count errors
+     - 0
+     - 0
+     - 0
      - transistor runs
-   * - change of N T_nat after the step, peak and at 16 cycles
-     - +0.99 ps and +0.43 ps, against 1.66 ps from the nominal gain
+   * - change of N T_nat after the step, peak against the nominal gain (ps)
+     - 1.237, 1.753
+     - 0.919, 1.445
+     - 1.514, 1.903
      - transistor runs, with and without the step
-   * - DJ and spur over the last 16 cycles, without and with the detector's worst seed (1.64 ps)
-     - 3.63 ps and -36.9 dBc; 3.91 ps and -33.8 dBc
+   * - DJ over the last 16 cycles, without and with the detector's worst seed (ps)
+     - 1.539, 2.677
+     - 9.40, 9.65
+     - 0.758, 2.154
      - transistor run without the step
-   * - power at 4.0 GHz, whole loop with DCC and spine
-     - 0.98 mW
+   * - spur, without and with the worst seed (dBc)
+     - -51.22, -41.0
+     - -28.89, -27.53
+     - -56.75, -42.55
      - transistor run without the step
-   * - model against the transistor runs, worst difference of the change over the peak
-     - 32.62 %
+   * - power at 4.0 GHz, whole loop with DCC and spine (mW)
+     - 1.049
+     - 0.787
+     - 1.474
+     - transistor run without the step
+   * - model against the transistor runs, worst difference of the change over the peak (%)
+     - 15.05
+     - 29.8
+     - 12.98
      - transistor runs and model
-   * - trim detector remainder over ten seeds, sigma and worst
-     - 1.01 ps, 1.64 ps
-     - trim detector seeds at tt
+   * - transistor run's settled level, detector's balance (ps); code the search would end on
+     - -1.53, -0.13; 42
+     - -4.14, -0.34; 40
+     - -0.16, -0.20; 42
+     - transistor run without the step, detector seeds
+   * - trim detector remainder over ten seeds, sigma and worst (ps)
+     - 0.84, -1.57
+     - 0.80, -1.62
+     - 0.82, -1.50
+     - trim detector seeds
 
 .. figure:: lock_tt.png
 
@@ -930,14 +979,13 @@ difference of their natural durations is the loop's own response to the step.
    run, and vctrl in the settling run (loop bench at tt in ``make`` on a fresh clone of commit 117023c,
    schematic).
 
-The settling run ends at 0.53 ps. The transistor runs start 0.26 ps from the injected edge, where fbg
-leads ref_pdd by 6.3 ps. The pump pulls vctrl down by 1.4 mV over five cycles, the offset moves out to
-2.3 ps, and it falls back to 0.9 ps by the last cycle, still falling. The start lies within 1 ps of
-the settling run's end, but the transistor loop answers it with this excursion, which sets DJ at tt
-more than the detector's seed does. At
-ss the loaded ring needs 4.145 GHz of the bench ring, which no band reaches, and at ff the transistor
-runs stop on a too small time step. The model's response to the step rises faster in the first cycle
-than the transistor runs (0.55 against 0.22 ps) and decays faster, so the model comparison misses.
+At tt the settling run's offset falls from 19 ps to within 0.5 ps over its 56 cycles. The transistor
+run without the step starts at -0.6 ps, rises to 2.0 ps and decays to -0.2 ps by its last cycle. At ss
+it rises to 1.2 ps and is still falling at 0.7 ps, and at ff it rises to 2.4 ps and decays to 0.3 ps.
+At ss the cycle after an injection is 7 to 11 ps longer than N free periods imply, against 0.6 to 2 ps
+at tt and ff, and that stretch sets the jitter and the spur there (design notes). The change of N T_nat
+after the step at ss peaks at 0.92 ps and still stands at 0.50 ps sixteen cycles on, so the correction
+test, which asks for less than 0.6 of the peak over the last four cycles, fails there.
 
 Bench run times
 ---------------
@@ -1139,8 +1187,43 @@ both steps, and those met are met at both.
 
 At ff the bench with its step halved to 0.625 ps ran out of its 90 minutes: the stepped run took 55
 minutes and the run without the step waited 15 minutes for the settling run (signoff sim loop at ff on
-commit 117023c with only the step changed, at a load of 5 to 11). It chose trim code 46, against 43 at
-1.25 ps.
+commit 117023c with only the step changed, at a load of 5 to 11). That run was then finished with
+ngspice on the deck that the bench wrote (55 minutes), and the bench's own analysis read the two runs
+and the settling run. The detector's worst seed is taken from the run at 1.25 ps, since the seeds' deck
+has its own step, and the model comparison was not made. At 0.625 ps the probes chose code 46, where the
+transistor loop settles 2.3 ps late, against 0.16 ps early at code 43 at 1.25 ps, and the jitter and
+spur follow that offset. Every row keeps its verdict.
+
+.. list-table:: Loop bench at two transistor steps at ff (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - 1.25 ps
+     - 0.625 ps
+   * - trim code run
+     - 43
+     - 46
+   * - lock offset, settling run (ps)
+     - 0.783
+     - 0.417
+   * - transistor run's settled level against the detector's balance (ps)
+     - -0.159, -0.204
+     - +2.258, -0.204
+   * - count errors
+     - 0
+     - 0
+   * - correction peak against expected (ps)
+     - 1.514, 1.903
+     - 1.463, 1.910
+   * - DJ without and with the worst seed (ps)
+     - 0.758, 2.154
+     - 1.754, 3.238
+   * - spur without and with the worst seed (dBc)
+     - -56.75, -42.55
+     - -42.05, -37.14
+   * - power (mW)
+     - 1.474
+     - 1.477
 
 .. list-table:: Divider (signoff sim div)
    :header-rows: 1

@@ -860,3 +860,13 @@ bench at ff took 72 minutes alone on a machine at a load of 2 to 6, with three r
 sign-off run, where the bench at ff on main already takes most of its 90 minutes, that leaves too little,
 so the branch is not merged. A search that the chip would end on needs runs that settle, or a level
 that two runs bracket.
+
+Sign-off run of 260bb62
+-----------------------
+
+`.ci/run` on a clean clone of commit 260bb62, with an empty HOME, took 71.3 minutes (4252 s in the
+sign-off) and ended in SIGNOFF OPEN: 59 of 68 items passed, and every failing row was on the pending
+list. The loop bench ran to its end at tt 43.7 minutes after the start, at ss 67.8 and at ff 71.3, with
+the figures of the runs of the bench alone at every corner, and the select generator bench at ff ended
+49.4 minutes in. At ff, with two runs at once, the transistor pair ran first and the settling run
+after it (about 15 minutes at its 5 ps step), so the settling run now closes the ff chain.

@@ -240,7 +240,8 @@ Review of the lock at tt
        (pending rows) in the sign-off runs, and ran to its end in 42.5 minutes in signoff sim loop at ff
        on commit 30cba76 (design notes). The datasheet's time-step tables. The loop bench at tt and at ss at 2.5 and 1.25 ps kept
        every row's verdict at both, but its lock offset moved by 1.0 and 0.9 ps (datasheet, section on
-       time steps; pending ``loop_step``); at ff it ran out of its minutes at 0.625 ps. At tt the select generator's early_far case stopped at 2.5 ps in the sign-off run
+       time steps; pending ``loop_step``); at ff it ran out of its minutes at 0.625 ps, and its run
+       without the step, finished by hand, moved the trim code by three and DJ by 1.1 ps, every row keeping its verdict. At tt the select generator's early_far case stopped at 2.5 ps in the sign-off run
        of commit 0f10f4c; a case that stops so now runs once more at half the step (design notes).
    * - T3
      - serious
@@ -270,7 +271,7 @@ Review of the lock at tt
        tt, ss and ff, those at ss and ff under nice 5; the sign-off starts nine jobs, so that the loop
        bench at ff starts at once; the select generator and pump benches were cut to about a third of
        their CPU.
-     - The CI time with every corner's loop bench, in the README: 85.9 minutes for commit b3fa814,
+     - The CI time with every corner's loop bench, in the README: 71.3 minutes for commit 260bb62,
        with the loop bench run to its end at tt, ss and ff (design notes; pending ``ci_time``).
    * - T6
      - serious

@@ -91,14 +91,12 @@ with the ring bench's six points; the Makefile says why). `.ci/run` installs the
 where it is missing), runs `make test` and prints `signoff/pending`, the list of everything that is
 not met or not built yet. `make flow` takes the control logic through the stock OpenROAD flow alone.
 
-`.ci/run` on a clean clone of commit b3fa814 with an empty HOME, on an otherwise quiet machine, took
-85.9 minutes (5120 s in the sign-off) and ran the loop bench to its end at every corner for the first
-time: at tt 42 minutes into the sign-off, at ss 62 and at ff 84.5, the last under nice 5 and within 6
-minutes of its 90. Every failing row was on the pending list, but the run ended in SIGNOFF FAIL because
-the pending rows of lock and count no longer had anything failing under them. They were taken out, and
-the loop bench at ff now runs at full priority beside tt; that change and the ones after it have not
-been through a sign-off run. The run of commit e47247d, on the design before the merge, ended in
-SIGNOFF OPEN in 90.9 minutes with the loop bench at ss and ff run out of its minutes. `make` on a fresh clone of
+`.ci/run` on a clean clone of commit 260bb62 with an empty HOME took 71.3 minutes (4276 s, 4252 s in
+the sign-off) and ended in `SIGNOFF OPEN`, with every failing row on the pending list. The loop bench
+ran to its end at every corner, at tt 43.7 minutes after the start of `.ci/run`, at ss 67.8 and at ff
+71.3, and the select generator bench at ff at 49.4. One ngspice run by hand shared the machine for the
+first 20 minutes. The run of commit b3fa814, with the loop bench at ff under nice 5, took 85.9 minutes.
+`make` on a fresh clone of
 commit 117023c, the merged design, ran to its plots in 43.2 minutes (2591 s) and exited 0, beside three
 other loop bench runs on the machine (load 7 to 11): the ring bench in 6.8 minutes, the loop bench at tt
 in 31.8 and the model bench at ss in 4.5, each printing the rows it missed. The plots in `doc/` are from
