@@ -827,8 +827,9 @@ the two runs differ by 4.4 ps. Neither run settles within its 26 cycles at ss, s
 out along a slow decay and the search's end swings between the two codes. At ff the run at code 43
 heads for -0.16 ps against a balance of -0.20 ps, so the search would end on 42, and the run at 42
 heads for -1.31 ps, which points back to 43. At tt the run at 41 points to 42 and the run at 42 to 43.
-Taken linear in the trim delay, the two levels put the search's end at code 37 at ss, 43 at tt and 42
-at ff.
+Taken linear in the code with each corner's LSB, the two printed levels put the search's end at code
+37 at ss, 43 at tt and 42 at ff (worked from the logs, since the branch's own search over both runs was
+added after these runs).
 
 .. list-table:: Runs without the step at the code run and at the search's end code (signoff sim loop on branch trim-rerun, schematic)
    :header-rows: 1
