@@ -871,3 +871,13 @@ list. The loop bench ran to its end at tt 43.7 minutes after the start, at ss 67
 the figures of the runs of the bench alone at every corner, and the select generator bench at ff ended
 49.4 minutes in. At ff, with two runs at once, the transistor pair ran first and the settling run
 after it (about 15 minutes at its 5 ps step), so the settling run now closes the ff chain.
+
+Bias start from a 10 us supply ramp at 5 ps
+-------------------------------------------
+
+The 10 us ramp, which stopped at 4.1 to 7.8 us with maximum steps of 200, 50 and 20 ps, ran to its end
+at tt at the 5 ps step that the 1 us ramp takes: icp reached 90 % of its final 20.63 uA 9.151 us into
+the ramp, with the supply at about 0.92 of its final value (ngspice by hand on the deck that signoff sim
+bias_ramp at tt wrote on commit 93ee7cd, with the ramp, the stop and the final window lengthened ten
+times). The run took 41.7 minutes on one core, so at three corners it is too long for the sign-off run,
+and ss and ff were not run.
