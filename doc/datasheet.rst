@@ -1192,7 +1192,9 @@ ngspice on the deck that the bench wrote (55 minutes), and the bench's own analy
 and the settling run. The detector's worst seed is taken from the run at 1.25 ps, since the seeds' deck
 has its own step, and the model comparison was not made. At 0.625 ps the probes chose code 46, where the
 transistor loop settles 2.3 ps late, against 0.16 ps early at code 43 at 1.25 ps, and the jitter and
-spur follow that offset. Every row keeps its verdict.
+spur follow that offset. Every row keeps its verdict. The 1.25 ps column is the loop bench at ff in
+the sign-off run of commit 260bb62, which gave the same figures as signoff sim loop at ff on branch
+trim-rerun.
 
 .. list-table:: Loop bench at two transistor steps at ff (schematic)
    :header-rows: 1
