@@ -683,7 +683,9 @@ The logic bench closes the loops around the plant model in cocotb. All 20 cases 
 shows no unknown output (python3 -m bulrush.logic on commit 8d33ce6). In the temperature ramp case the ring's
 period moves by 16 % over 200 us (50,000 reference cycles) in LOCKED, once from cold to hot and once back.
 Each way the range flag gives 10 or 11 losses of lock, each followed by RELOCK with a band step and lock
-again within 89 cycles, without a band search. The natural offset never exceeds 0.69 ps while lock is
+again within 89 cycles, without a band search. clk_en is high only in LOCKED or while CTRL clk_force is
+set. Unless clk_force is set, the spine clock is therefore gated off at each of these losses of lock and
+stays off until LOCKED is reached again. The natural offset never exceeds 0.69 ps while lock is
 asserted.
 
 .. list-table:: Registers
@@ -764,37 +766,9 @@ The model bench measures every block that the loop's response and noise depend o
 and noise, PFD dead zone and reset, and the net charge of the PFD and pump together) and runs the
 sampled phase-domain model built from them.
 
-.. list-table:: Model bench (signoff sim model at each corner on commit 4a8a0d0, model)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - tracking bandwidth (MHz)
-     - 3.47
-     - 2.37
-     - 4.62
-   * - peaking (dB)
-     - 0.05
-     - 0
-     - 0.09
-   * - random jitter (ps rms)
-     - 0.310
-     - 0.404
-     - 0.245
-   * - relock from the worst start (us)
-     - 0.492
-     - not reached after the 3 % slow step
-     - 0.440
-   * - change of N T_nat in the first three cycles after a 20 ps reference step (ps)
-     - 0.586, 1.210, 1.347
-     - 0.318, 0.734, 0.899
-     - 1.035, 1.808, 1.797
-
-At ss the 4.0 GHz lock point lies in band 1. After the 3 % slow step the model's band 0 at vmid is
-still 1.3 % slow, and that relock case does not end within its 2000 cycles, with or without the
-pump's charge table.
+Its figures at each corner for the design as merged (tracking bandwidth, peaking, random jitter and
+relock from the worst start) are in the section "Results" of the README, from the model bench in the
+sign-off run of commit b3fa814 (model).
 
 The pump enters the model as its net charge per reference cycle, measured with the PFD. bc_pfd drives
 bc_cp with cp_out held at the lock point's vctrl through 10 Ohm, from an operating point with pfd_rst
@@ -841,16 +815,18 @@ table's value for its input difference, continued beyond the ends at their slope
      - 3.4
 
 The charge follows the input difference at the pump's current and carries an offset of 4.4 to 7.6 ps
-of it, which the trim code takes up. The gain near balance is 2 to 5 % above Icp at tt, so the
-bandwidth at tt is 3.47 MHz where Icp times the difference gave 3.28 MHz (commit 27fd000).
+of it, which the trim code takes up. The gain near balance is 2 to 5 % above Icp at tt, and the
+model's bandwidth follows that gain through the table (design notes, "Pump charge near balance").
 
 .. figure:: phase_noise_ss.png
 
    Phase noise at the output by source at ss (model bench, model).
 
-At the crossings, in model bench runs made before the charge table, the bandwidth leaves 2 to 5 MHz
-(1.98 MHz at ss, -40 C and 0.665 V; 5.64 MHz at ff, 125 C and 0.665 V; 6.22 MHz at ss with passives
-0.8 times; 1.55 MHz at ff with passives 1.2 times), because the pump current does not track C1 yet.
+At the crossings, in model bench runs made on the earlier resistor bias and before the charge table,
+the bandwidth left 2 to 5 MHz (1.98 MHz at ss, -40 C and 0.665 V; 5.64 MHz at ff, 125 C and 0.665 V;
+6.22 MHz at ss with passives 0.8 times; 1.55 MHz at ff with passives 1.2 times), because the pump current
+of that bias did not track C1. The model bench has not been run at the crossings on the
+switched-capacitor bias, as the pending list says.
 
 Loop
 ----
