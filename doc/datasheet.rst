@@ -683,10 +683,9 @@ The logic bench closes the loops around the plant model in cocotb. All 20 cases 
 shows no unknown output (python3 -m bulrush.logic on commit 8d33ce6). In the temperature ramp case the ring's
 period moves by 16 % over 200 us (50,000 reference cycles) in LOCKED, once from cold to hot and once back.
 Each way the range flag gives 10 or 11 losses of lock, each followed by RELOCK with a band step and lock
-again within 89 cycles, without a band search. clk_en is high only in LOCKED or while CTRL clk_force is
-set. Unless clk_force is set, the spine clock is therefore gated off at each of these losses of lock and
-stays off until LOCKED is reached again. The natural offset never exceeds 0.69 ps while lock is
-asserted.
+again within 89 cycles, without a band search. Unless CTRL clk_force is set, clk_en is high only in
+LOCKED, so the spine clock is gated off at each of these losses of lock and stays off until LOCKED is
+reached again. The natural offset never exceeds 0.69 ps while lock is asserted.
 
 .. list-table:: Registers
    :header-rows: 1
