@@ -32,16 +32,16 @@ LOGIC_DELAY = 100e-12
 # runs away at 2.5 ps with nothing to limit it, and 1.25 ps runs the loop through
 TRANSISTOR_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
 # simultaneous ngspice runs by corner, so that the three corners' loop benches share 8 cores. With three,
-# the settling run and the transistor pair run at once. tt gets three because lock_tt and power are
-# judged there alone; ss gets three so that its twin does not wait for the settling run, which took its
-# chain past the bench's minutes; ff, whose pair at its shorter step has not ended within the minutes in
-# any sign-off run, runs its twin after the settling run
-RUN_SLOTS = {"tt": 3, "ss": 3, "ff": 2}
-# niceness of the runs by corner: tt carries lock_tt and power, judged there alone, and ff's chain at its
-# 1.25 ps step is the longest (under nice 5 it ended 84.5 of its 90 minutes into a sign-off run), so both
-# run at full priority and ss takes what the other benches leave (nice only orders the scheduler, so no
-# figure moves)
-RUN_NICENESS = {"tt": 0, "ss": 5, "ff": 0}
+# the settling run and the transistor pair run at once; with two, one of the pair waits for the
+# settling run. ff gets three, since its pair at the 1.25 ps step is the longest run of the bench and,
+# with two, waited for the settling run (16.5 minutes alone, signoff sim loop at ff on commit a80b8d1);
+# tt gets three, its transistor runs taking about 15 minutes at 2.5 ps; ss, whose runs take about 9,
+# runs its twin after the settling run
+RUN_SLOTS = {"tt": 3, "ss": 2, "ff": 3}
+# niceness of the runs by corner: every corner's chain ends on its transistor pair, and under nice 5 the
+# bench at ss ran out of its 90 minutes in sign-off runs on a loaded machine, so all run at full
+# priority (nice only orders the scheduler, so no figure moves)
+RUN_NICENESS = {"tt": 0, "ss": 0, "ff": 0}
 SETTLING_MAX_STEP = 5e-12
 PROBE_CYCLES = 1.3
 LOCK_PROBE_CYCLES = 2.3
