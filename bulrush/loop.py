@@ -1,5 +1,5 @@
 import sys
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_EXCEPTION, Future, InvalidStateError, ThreadPoolExecutor, wait
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -34,7 +34,7 @@ TRANSISTOR_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
 # simultaneous ngspice runs by corner, so that the three corners' loop benches share 8 cores. With three,
 # the settling run and the transistor pair run at once; with two, one of the pair waits for the
 # settling run. ff gets three, since its pair at the 1.25 ps step is the longest run of the bench and,
-# with two, waited for the settling run (16.5 minutes alone, signoff sim loop at ff on commit a80b8d1);
+# with two, waited for the settling run (16.6 minutes, signoff sim loop at ff on commit a80b8d1, load 2 to 5);
 # tt gets three, its transistor runs taking about 15 minutes at 2.5 ps; ss, whose runs take about 9,
 # runs its twin after the settling run
 RUN_SLOTS = {"tt": 3, "ss": 2, "ff": 3}
@@ -672,6 +672,44 @@ def trim_runs(corner, setting, fit, transistor, kvco, offset, pool):
     return offsets, settled * 1e-12, ratio
 
 
+def trial_codes(final):
+    """The codes that the TRIM search tries on its way to final: from the MSB, the bits of final above
+    each bit with that bit set."""
+    return [(final >> (bit + 1) << (bit + 1)) | (1 << bit) for bit in reversed(range(6))]
+
+
+def likely_codes(reference_code, offset_mid, cache, spread=1):
+    """Codes that the search is likely to try, from the delays of codes 0 and 63 taken as a straight
+    line: the trial codes of the code that the line predicts and of its neighbours within spread."""
+    first, last, reference = cache[0], cache[63], cache[reference_code]
+    lsb = (last - first) / 63
+    if not lsb > 0:
+        raise spice.SimulationError(f"the trim line's delay falls from code 0 to 63 ({first * 1e12:.2f} to {last * 1e12:.2f} ps)")
+    # the search keeps a bit while offset_mid + delay(code) - reference <= 0
+    predicted = int(np.clip(np.floor((reference - offset_mid - first) / lsb), 0, 63))
+    codes = set()
+    for final in range(max(predicted - spread, 0), min(predicted + spread, 63) + 1):
+        codes.update(trial_codes(final))
+    return sorted(codes)
+
+
+def fetch_delays(corner, codes, cache):
+    """Delays of the codes not yet in cache, simulated at once (the bench's run slots cap them)."""
+    missing = [code for code in dict.fromkeys(codes) if code not in cache]
+    if missing:
+        with ThreadPoolExecutor(max_workers=len(missing)) as pool:
+            gather([pool.submit(trim_delay, corner, code, cache) for code in missing])
+
+
+def prefetched_search(corner, setting, offset_mid, cache):
+    """search_trim on delays simulated side by side where the search is likely to go: the reference
+    code and the two ends first, then the likely trial codes. The search itself is unchanged and
+    simulates any code that it reaches and the guess missed, so the code found is the same."""
+    fetch_delays(corner, [setting.trim, 0, 63], cache)
+    fetch_delays(corner, likely_codes(setting.trim, offset_mid, cache), cache)
+    return search_trim(corner, setting, offset_mid, cache)
+
+
 def search_trim(corner, setting, offset_mid, cache):
     """The TRIM search with a detector of no offset: from the MSB, keep a bit while the natural edge
     is not late. cache holds the delay of each code already simulated."""
@@ -711,6 +749,21 @@ def detector_and_model(corner, setting, lock):
     detector = bbpd.remainders(band=setting.band, vctrl=setting.vlock, folder=corner.folder / "bbpd")
     params = model.parameters(model.measure_corner(corner, with_noise=False, lock=lock), corner)
     return detector, params
+
+
+def release(future):
+    """Mark a bare future done, once: the settling run's end and a failure may both release it."""
+    try:
+        future.set_result(None)
+    except InvalidStateError:
+        pass
+
+
+def seeds_after(start, corner, setting, lock):
+    """detector_and_model once start (a future, or None for at once) is done."""
+    if start is not None:
+        start.result()
+    return detector_and_model(corner, setting, lock)
 
 
 def print_run(label, data, corner):
@@ -756,13 +809,19 @@ def main():
             report(f"probe_offset_{label}_ps", found.offset * 1e12)
             report(f"injected_cycle_extra_{label}_ps", (found.offset - (RATIO * found.period - T_REF)) * 1e12)
 
-    # detector seeds, model runs and the behavioural fit need no trim code
+    # detector seeds, model runs and the behavioural fit need no trim code. Where the bench has a run
+    # slot beside the settling run and the transistor pair, the seeds wait for the settling run and take
+    # its slot while the pair goes on, so that the trim search and the fit, which every later run waits
+    # for, have the slots to themselves; otherwise the seeds run from the start, since they would hold
+    # up the second of the pair
     delays = {}
+    seeds_wait = by_corner(RUN_SLOTS, corner, "run count") >= 3
+    settled_first = Future()
     with ThreadPoolExecutor(max_workers=4) as pool:
         try:
-            seeds = pool.submit(detector_and_model, corner, replace(setting), lock)
+            seeds = pool.submit(seeds_after, settled_first if seeds_wait else None, corner, replace(setting), lock)
             fitting = pool.submit(fit_ring, corner, replace(setting), transistor, kvco)
-            setting.trim, offset_mid, predicted, lsb = search_trim(corner, setting, transistor.balance, delays)
+            setting.trim, offset_mid, predicted, lsb = prefetched_search(corner, setting, transistor.balance, delays)
             fit, period_error, delay_error = gather([fitting])[0]
             report("trim_from_delays", setting.trim)
             report("trim_offset_mid_ps", offset_mid * 1e12)
@@ -777,19 +836,21 @@ def main():
                       f"{label}, behavioural ring: " + " ".join(f"{value:.2f}" for value in run))
             report("trim_run_settled_ps", settled * 1e12)
             report("trim_run_ratio", ratio)
-            setting.trim, _, predicted, _ = search_trim(corner, setting, settled, delays)
+            setting.trim, _, predicted, _ = prefetched_search(corner, setting, settled, delays)
             report("trim", setting.trim)
             report("trim_offset_predicted_ps", predicted * 1e12)
 
             # settling run and transistor runs
             start = locked_vctrl(transistor, at_lock, predicted)
             settling = pool.submit(settling_run, corner, setting, fit)
+            settling.add_done_callback(lambda done: release(settled_first))
             locked = [pool.submit(spice.run, loop_deck(corner, setting, RUN_CYCLES, f"{name}.txt " + PROBES, step,
                                                         start=start, pump_delay=0), corner.folder, name)
                       for name, step in (("run", STEP_CYCLE), ("twin", None))]
             settle, _, _, (detector, params) = gather([settling, *locked, seeds])
         except BaseException as error:
             spice.stop_all(f"the loop bench failed: {str(error).splitlines()[0] if str(error) else type(error).__name__}")
+            release(settled_first)
             raise
 
     print_run("settling run (behavioural ring and divider)", settle, corner)
@@ -830,7 +891,7 @@ def main():
     # where the on-chip TRIM search would end, from the level that the transistor loop itself settles at
     settled_run, settled_ratio = settled_offset([result["twin_offsets"][TAIL_START:]])
     balance = detector.nominal * 1e12
-    search_end, _, end_offset, _ = search_trim(corner, setting, (settled_run - balance) * 1e-12, delays)
+    search_end, _, end_offset, _ = prefetched_search(corner, setting, (settled_run - balance) * 1e-12, delays)
     print("trim_search_end: the code whose settled offset lies at or just before the detector's balance, "
           "from the settled level of the transistor run without the step and the trim line's delays")
     report("transistor_settled_ps", settled_run)

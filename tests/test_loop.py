@@ -366,3 +366,62 @@ def test_node_change_is_the_stepped_run_less_the_other_at_each_time():
     assert loop.node_change(twin, stepped, "v(x)", [2e-9])[0] == pytest.approx(-2e-3)
     with pytest.raises(spice.SimulationError):
         loop.node_change(stepped, {"time": time}, "v(x)", [2e-9])
+
+
+def test_trial_codes_are_the_search_path_to_a_code():
+    assert loop.trial_codes(0) == [32, 16, 8, 4, 2, 1]
+    assert loop.trial_codes(63) == [32, 48, 56, 60, 62, 63]
+    # 41 = 101001: the bits above each bit, with that bit set
+    assert loop.trial_codes(41) == [32, 48, 40, 44, 42, 41]
+
+
+@pytest.mark.parametrize("offset_ps, expected", [(3.0, 28), (-3.0, 37), (0.3, 31), (30.0, 0), (-30.0, 63)])
+def test_prefetched_search_finds_the_code_of_the_plain_search(monkeypatch, offset_ps, expected):
+    """A line with a 0.9 ps step from code 30 on, off the straight line through its ends, and the search
+    still ends on the plain search's code, each code simulated once; 120.1 ps at code 32, so 3 ps late
+    keeps the codes up to 117.1 ps, code 28."""
+    from types import SimpleNamespace
+    table = {code: 100e-12 + code * 0.6e-12 + (0.9e-12 if code >= 30 else 0.0) for code in range(64)}
+    fetched = []
+
+    def fake_delay(corner, code, cache):
+        if code not in cache:
+            fetched.append(code)
+            cache[code] = table[code]
+        return cache[code]
+
+    monkeypatch.setattr(loop, "trim_delay", fake_delay)
+    plain = loop.search_trim(None, SimpleNamespace(trim=32), offset_ps * 1e-12, dict(table))
+    assert not fetched
+    cache = {}
+    found = loop.prefetched_search(None, SimpleNamespace(trim=32), offset_ps * 1e-12, cache)
+    assert found[0] == plain[0] == expected
+    assert found[1:] == pytest.approx(plain[1:])
+    assert len(fetched) == len(set(fetched))
+    assert set(loop.trial_codes(expected)) <= set(cache)
+
+
+def test_likely_codes_follow_the_line_and_a_falling_line_fails():
+    cache = {0: 100e-12, 63: 100e-12 + 63 * 0.6e-12, 32: 100e-12 + 32 * 0.6e-12}
+    # 3 ps late at code 32: five LSBs fewer, code 27 (011011), and its neighbours 26 and 28
+    codes = loop.likely_codes(32, 3e-12, cache)
+    assert set(loop.trial_codes(27)) | set(loop.trial_codes(26)) | set(loop.trial_codes(28)) == set(codes)
+    # 3 ps early: code 37
+    assert set(loop.trial_codes(37)) <= set(loop.likely_codes(32, -3e-12, cache))
+    with pytest.raises(spice.SimulationError):
+        loop.likely_codes(32, 0.0, {0: 120e-12, 63: 100e-12, 32: 110e-12})
+    with pytest.raises(KeyError):
+        loop.likely_codes(32, 0.0, {0: 100e-12, 32: 110e-12})
+
+
+def test_seeds_wait_for_their_start_and_release_takes_a_second_call():
+    from concurrent.futures import Future
+    start = Future()
+    order = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        job = pool.submit(lambda: (start.result(), order.append("seeds")))
+        order.append("before")
+        loop.release(start)
+        loop.release(start)
+        job.result(timeout=10)
+    assert order == ["before", "seeds"]
