@@ -42,7 +42,7 @@ unit:
 # the sign-off starts one bench run a job, in the order of the rows: the ring bench's six points, then
 # the loop bench's three corners. With one job a core the loop at ff, the longest chain, waited for a
 # ring point (22 minutes in the sign-off run of 0f10f4c); nine jobs start it with the others. The loop
-# bench caps its own simulations and lets ss and ff yield (bulrush/loop.py)
+# bench caps its own simulations (bulrush/loop.py)
 SIGNOFF_JOBS = 9
 
 test: netlist unit

@@ -678,9 +678,10 @@ def trial_codes(final):
     return [(final >> (bit + 1) << (bit + 1)) | (1 << bit) for bit in reversed(range(6))]
 
 
-def likely_codes(reference_code, offset_mid, cache, spread=1):
+def likely_codes(reference_code, offset_mid, cache, spread=2):
     """Codes that the search is likely to try, from the delays of codes 0 and 63 taken as a straight
-    line: the trial codes of the code that the line predicts and of its neighbours within spread."""
+    line: the trial codes of the code that the line predicts and of its neighbours within spread. The
+    line missed the code by two in the second search at ff (signoff sim loop at ff on commit f694a0f)."""
     first, last, reference = cache[0], cache[63], cache[reference_code]
     lsb = (last - first) / 63
     if not lsb > 0:

@@ -267,10 +267,11 @@ Review of the lock at tt
      - moderate
      - The 3 s/ns target for the whole loop had no basis, and CI ran four loop simulations a corner on 8
        cores.
-     - The specification's two runs stand. The loop bench runs at most 3, 3 and 2 simulations at once at
-       tt, ss and ff, those at ss under nice 5; the sign-off starts nine jobs, so that the loop
-       bench at ff starts at once; the select generator and pump benches were cut to about a third of
-       their CPU.
+     - The specification's two runs stand. The loop bench runs at most 3, 2 and 3 simulations at once at
+       tt, ss and ff, all at full priority, simulates the trim search's likely codes side by side and,
+       with three slots, starts its detector and model seeds when the settling run ends; the sign-off
+       starts nine jobs, so that the loop bench at ff starts at once; the select generator and pump
+       benches were cut to about a third of their CPU.
      - The CI time with every corner's loop bench, in the README: 71.3 minutes for commit 260bb62,
        with the loop bench run to its end at tt, ss and ff (design notes; pending ``ci_time``).
    * - T6

@@ -403,9 +403,9 @@ def test_prefetched_search_finds_the_code_of_the_plain_search(monkeypatch, offse
 
 def test_likely_codes_follow_the_line_and_a_falling_line_fails():
     cache = {0: 100e-12, 63: 100e-12 + 63 * 0.6e-12, 32: 100e-12 + 32 * 0.6e-12}
-    # 3 ps late at code 32: five LSBs fewer, code 27 (011011), and its neighbours 26 and 28
+    # 3 ps late at code 32: five LSBs fewer, code 27 (011011), and the codes within two of it
     codes = loop.likely_codes(32, 3e-12, cache)
-    assert set(loop.trial_codes(27)) | set(loop.trial_codes(26)) | set(loop.trial_codes(28)) == set(codes)
+    assert set().union(*(loop.trial_codes(code) for code in range(25, 30))) == set(codes)
     # 3 ps early: code 37
     assert set(loop.trial_codes(37)) <= set(loop.likely_codes(32, -3e-12, cache))
     with pytest.raises(spice.SimulationError):
