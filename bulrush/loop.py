@@ -33,10 +33,11 @@ LOGIC_DELAY = 100e-12
 TRANSISTOR_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
 # simultaneous ngspice runs by corner, so that the three corners' loop benches share 8 cores. With three,
 # the settling run and the transistor pair run at once; with two, one of the pair waits for the
-# settling run. ff gets three, since its pair at the 1.25 ps step is the longest run of the bench and,
-# with two, waited for the settling run (16.6 minutes, signoff sim loop at ff on commit a80b8d1, load 2 to 5);
-# tt gets three, its transistor runs taking about 15 minutes at 2.5 ps; ss, whose runs take about 9,
-# runs its twin after the settling run
+# settling run. ff gets three, since its pair at the 1.25 ps step is the longest run of the bench: with
+# two, its twin waited for the settling run, and the bench took 66.3 minutes, with three 51.0, at a
+# load of 2 to 5 (signoff sim loop at ff on commits a80b8d1 and f694a0f); ss runs its twin after the
+# settling run and took 49.7 minutes at the same load (signoff sim loop at ss on commit 528d24b); tt
+# gets three
 RUN_SLOTS = {"tt": 3, "ss": 2, "ff": 3}
 # niceness of the runs by corner: every corner's chain ends on its transistor pair, and under nice 5 the
 # bench at ss ran out of its 90 minutes in sign-off runs on a loaded machine, so all run at full

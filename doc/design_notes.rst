@@ -881,3 +881,31 @@ the ramp, with the supply at about 0.92 of its final value (ngspice by hand on t
 bias_ramp at tt wrote on commit 93ee7cd, with the ramp, the stop and the final window lengthened ten
 times). The run took 41.7 minutes on one core, so at three corners it is too long for the sign-off run,
 and ss and ff were not run.
+
+Loop bench at ff: its twin waited for the settling run
+-------------------------------------------------------
+
+On an 8-core machine where the select generator's runs cost 1.6 to 2.0 times the CPU recorded on commit
+026718a, two `.ci/run` on clean clones of commits 951a0fd and 5e6c0ed ended in SIGNOFF FAIL after 109
+and 97.3 minutes: the loop bench ran out of its 90 minutes at ss and ff (pending ``ci_time``). Run at
+ff beside a few other bench runs (load 2 to 5), the bench on commit a80b8d1 took 66.3 minutes: lock
+point and probes 4.6 minutes, fits and trim codes 6.8, trim runs 4.4 and the second trim search 2.1,
+then the settling run (16.6 minutes) and the stepped run (33.8) took its two run slots, and the run
+without the step waited for the settling run and ended 48.4 minutes after the pair's start. The trim
+search simulated its codes one after another, since each bit waits for the one above it, and the
+detector and model seeds took run slots away from it.
+
+Fix: at ff the bench now runs three simulations at once (2 at ss, 3 at tt, 8 in all), so the settling
+run goes beside the pair; every corner runs at full priority, since under nice 5 the bench at ss ran
+out of its minutes; the trim search first simulates, side by side, codes 0 and 63, the reference code,
+and the codes that it would try on its way to any code within two of the straight line through the
+ends, and then runs as before, simulating any code that the guess missed; with three slots the seeds
+wait for the settling run and take its slot while the pair runs on. The search is unchanged, so it
+ends on the same code. On commit f694a0f, at the same load, the bench at ff took 51.0 minutes, with
+every printed figure and cycle table equal to those of a80b8d1 (trim code 43, lock 0.7826 ps, 0 count
+errors, DJ 2.154 ps and spur -42.55 dBc with the worst seed, 1.474 mW, model comparison 12.98 %) but
+the number of simultaneous runs; the line missed the second search's code by two there, so the guess
+now takes the codes within two. At ss, with two slots and without the guess (commit 528d24b), the
+bench took 49.7 minutes with the figures on the pending list (trim code 35, lock 2.45 ps, DJ 9.65 ps,
+spur -27.53 dBc, model comparison 29.8 %). Each run is signoff sim loop at its corner, on the
+schematic.
