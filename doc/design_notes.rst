@@ -909,3 +909,14 @@ now takes the codes within two. At ss, with two slots and without the guess (com
 bench took 49.7 minutes with the figures on the pending list (trim code 35, lock 2.45 ps, DJ 9.65 ps,
 spur -27.53 dBc, model comparison 29.8 %). Each run is signoff sim loop at its corner, on the
 schematic.
+
+`.ci/run` on a clean clone of commit 73268b9, with an empty HOME on an 8-core machine, took 78.3 minutes
+(4668 s in the sign-off) and ended in SIGNOFF OPEN, 59 of 68 items passed, with every failing row on
+the pending list; the load was 12 to 14 for its first hour. The loop bench ended at tt 61 minutes after
+the start, at ss 78 and at ff 78, 12 minutes inside its 90, with the figures of the runs above at ss and
+ff and those of 260bb62 at tt (trim code 41, lock 0.478 ps, DJ 2.677 ps, spur -41 dBc, 1.049 mW, model
+comparison 15.05 %). At ff the transistor pair started 30 minutes in and ran beside the settling run;
+the run without the step holds the natural offset between -0.55 and +2.42 ps and ends at 0.26 ps. The
+change was not run on the 2.0 GHz machine above; at up to twice the CPU there, the chain at ff (51.0
+minutes here at a load of 2 to 5) would take about the bench's 90 minutes or more, as the pending row
+``ci_time`` says.

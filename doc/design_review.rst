@@ -272,7 +272,7 @@ Review of the lock at tt
        with three slots, starts its detector and model seeds when the settling run ends; the sign-off
        starts nine jobs, so that the loop bench at ff starts at once; the select generator and pump
        benches were cut to about a third of their CPU.
-     - The CI time with every corner's loop bench, in the README: 71.3 minutes for commit 260bb62,
+     - The CI time with every corner's loop bench, in the README: 78.3 minutes for commit 73268b9,
        with the loop bench run to its end at tt, ss and ff (design notes; pending ``ci_time``).
    * - T6
      - serious

@@ -91,11 +91,11 @@ with the ring bench's six points; the Makefile says why). `.ci/run` installs the
 where it is missing), runs `make test` and prints `signoff/pending`, the list of everything that is
 not met or not built yet. `make flow` takes the control logic through the stock OpenROAD flow alone.
 
-`.ci/run` on a clean clone of commit 260bb62 with an empty HOME took 71.3 minutes (4276 s, 4252 s in
-the sign-off) and ended in `SIGNOFF OPEN`, with every failing row on the pending list. The loop bench
-ran to its end at every corner, at tt 43.7 minutes after the start of `.ci/run`, at ss 67.8 and at ff
-71.3, and the select generator bench at ff at 49.4. One ngspice run by hand shared the machine for the
-first 20 minutes. The run of commit b3fa814, with the loop bench at ff under nice 5, took 85.9 minutes.
+`.ci/run` on a clean clone of commit 73268b9 with an empty HOME took 78.3 minutes (4699 s, 4668 s in
+the sign-off) and ended in `SIGNOFF OPEN`, 59 of 68 items passed, with every failing row on the pending
+list. The loop bench ran to its end at every corner, at tt 61 minutes after the start of `.ci/run`, at ss
+78 and at ff 78, and the select generator bench at ff at 71; the machine's load was 12 to 14 for the
+first hour.
 `make` on a fresh clone of
 commit 117023c, the merged design, ran to its plots in 43.2 minutes (2591 s) and exited 0, beside three
 other loop bench runs on the machine (load 7 to 11): the ring bench in 6.8 minutes, the loop bench at tt
