@@ -37,12 +37,9 @@ TRANSISTOR_STEPS = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
 # two, its twin waited for the settling run, and the bench took 66.3 minutes, with three 51.0, at a
 # load of 2 to 5 (signoff sim loop at ff on commits a80b8d1 and f694a0f); ss runs its twin after the
 # settling run and took 49.7 minutes at the same load (signoff sim loop at ss on commit 528d24b); tt
-# gets three
+# gets three. Every corner runs at full priority, since under nice 5 the bench at ss ran out of its 90
+# minutes in sign-off runs on a loaded machine
 RUN_SLOTS = {"tt": 3, "ss": 2, "ff": 3}
-# niceness of the runs by corner: every corner's chain ends on its transistor pair, and under nice 5 the
-# bench at ss ran out of its 90 minutes in sign-off runs on a loaded machine, so all run at full
-# priority (nice only orders the scheduler, so no figure moves)
-RUN_NICENESS = {"tt": 0, "ss": 0, "ff": 0}
 SETTLING_MAX_STEP = 5e-12
 PROBE_CYCLES = 1.3
 LOCK_PROBE_CYCLES = 2.3
@@ -779,10 +776,8 @@ def print_run(label, data, corner):
 def main():
     corner = model.Corner.from_environment()
     spice.limit_runs(by_corner(RUN_SLOTS, corner, "run count"))
-    spice.lower_priority(by_corner(RUN_NICENESS, corner, "niceness"))
     report("transistor_step_ps", transistor_step(corner) * 1e12)
     report("simultaneous_runs", by_corner(RUN_SLOTS, corner, "run count"))
-    report("run_niceness", by_corner(RUN_NICENESS, corner, "niceness"))
 
     # band and vctrl on the loop's loads
     # the ring bench carries an equivalent of the loop's loads, 0.2 % heavier than the blocks

@@ -37,9 +37,6 @@ _stopped = []
 # ngspice processes of this bench at once; a bench sharing the machine with others sets it lower
 _slots = threading.BoundedSemaphore(64)
 
-# niceness of this bench's ngspice processes; a bench whose runs may yield to the others sets it higher
-_niceness = 0
-
 
 def limit_runs(count):
     """Run at most count ngspice processes of this bench at once; the others wait for a slot."""
@@ -49,19 +46,9 @@ def limit_runs(count):
     _slots = threading.BoundedSemaphore(int(count))
 
 
-def lower_priority(niceness):
-    """Start this bench's ngspice runs at the given niceness (0 to 19): the scheduler gives them what
-    the machine's other runs leave, and their figures do not change."""
-    global _niceness
-    if int(niceness) != niceness or not 0 <= niceness <= 19:
-        raise ValueError(f"a niceness is a whole number from 0 to 19, not {niceness}")
-    _niceness = int(niceness)
-
-
 def command(deck_name, log_name):
-    """The ngspice command line for one run, under nice when this bench yields."""
-    words = ["ngspice", "-b", deck_name, "-o", log_name]
-    return ["nice", "-n", str(_niceness), *words] if _niceness else words
+    """The ngspice command line for one run."""
+    return ["ngspice", "-b", deck_name, "-o", log_name]
 
 
 def stop_all(reason):

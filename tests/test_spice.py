@@ -284,21 +284,8 @@ def test_limit_runs_needs_a_whole_positive_count():
             spice.limit_runs(count)
 
 
-def test_lower_priority_puts_ngspice_under_nice():
-    try:
-        assert spice.command("a.sp", "a.log") == ["ngspice", "-b", "a.sp", "-o", "a.log"]
-        spice.lower_priority(5)
-        assert spice.command("a.sp", "a.log") == ["nice", "-n", "5", "ngspice", "-b", "a.sp", "-o", "a.log"]
-        spice.lower_priority(0)
-        assert spice.command("a.sp", "a.log")[0] == "ngspice"
-    finally:
-        spice.lower_priority(0)
-
-
-def test_lower_priority_needs_a_niceness_from_0_to_19():
-    for niceness in (-1, 20, 2.5):
-        with pytest.raises(ValueError):
-            spice.lower_priority(niceness)
+def test_ngspice_runs_in_batch_mode_with_its_log():
+    assert spice.command("a.sp", "a.log") == ["ngspice", "-b", "a.sp", "-o", "a.log"]
 
 
 def test_stopped_on_step_tells_a_step_stop_from_other_failures():
